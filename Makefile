@@ -1,0 +1,72 @@
+CELLS := gasc_inv_2 gasc_tap gasc_fill_1
+STUDY_CASES := tgate_single tgate_pair
+
+CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
+KIT := sky130
+RULES := tech/sky130.rules
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+GENERATOR := build/bin/gasc_gen
+UNIT_TESTS := build/bin/gasc_tests
+
+SOURCES := $(wildcard src/*.cpp)
+TEST_SOURCES := $(wildcard tests/unit/*.cpp)
+GENERATOR_OBJECTS := $(SOURCES:%.cpp=build/obj/%.o)
+TEST_OBJECTS := $(TEST_SOURCES:%.cpp=build/obj/%.o) $(filter-out build/obj/src/main.o,$(GENERATOR_OBJECTS))
+
+CELL_VIEWS := $(foreach cell,$(CELLS),$(addprefix build/cells/$(cell)/$(cell),.mag .cdl .lef))
+SITE_LEF := build/tech/gasc_16t.lef
+COMMITTED_VIEWS := $(patsubst build/%,%,$(CELL_VIEWS) $(SITE_LEF))
+
+
+# stage NAME,COMMAND runs COMMAND and prints its wall time as minutes:seconds
+stage = start=$$(date +%s); $(2); status=$$?; \
+	elapsed=$$(($$(date +%s) - start)); \
+	printf '== %s: %d:%02d\n' '$(1)' $$((elapsed / 60)) $$((elapsed % 60)); \
+	exit $$status
+
+.PHONY: all views check clean
+.DELETE_ON_ERROR:
+.SUFFIXES:
+
+all: $(GENERATOR) $(UNIT_TESTS) $(CELL_VIEWS) $(SITE_LEF)
+
+# tools
+build/obj/%.o: %.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Isrc -MMD -MP -c $< -o $@
+
+$(GENERATOR): $(GENERATOR_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(UNIT_TESTS): $(TEST_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+-include $(GENERATOR_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d)
+
+# cell views
+build/cells/%.mag build/cells/%.cdl: cells/%.stick $(GENERATOR) $(RULES)
+	@mkdir -p $(@D)
+	$(GENERATOR) --kit $(KIT) --rules $(RULES) $< --mag build/cells/$*.mag --cdl build/cells/$*.cdl
+
+build/%.lef: build/%.mag magic/lef.tcl
+	GASC_MAG=$< GASC_LEF=$@ $(MAGIC) magic/lef.tcl </dev/null >$@.log 2>&1 || { cat $@.log; exit 1; }
+
+$(SITE_LEF): $(GENERATOR) $(RULES)
+	@mkdir -p $(@D)
+	$(GENERATOR) --kit $(KIT) --rules $(RULES) --site $@
+
+# committed copies, renewed only where they differ
+views: all
+	@for view in $(COMMITTED_VIEWS); do cmp -s build/$$view $$view || cp -v build/$$view $$view; done
+
+check: all
+	@$(call stage,unit tests,$(UNIT_TESTS))
+	@$(call stage,router study,tests/study.sh $(STUDY_CASES))
+	@$(call stage,signoff,signoff run signoff/gasc.toml)
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,209 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 510 314 1126
+<< pwell >>
+rect 34 -12 58 12
+<< ndiff >>
+rect 29 257 81 295
+rect 111 257 165 295
+rect 195 257 247 295
+rect 29 295 37 329
+rect 71 295 81 329
+rect 111 295 121 329
+rect 155 295 165 329
+rect 195 295 205 329
+rect 239 295 247 329
+rect 29 329 81 387
+rect 111 329 165 387
+rect 195 329 247 387
+<< pdiff >>
+rect 29 642 81 688
+rect 111 642 165 688
+rect 195 642 247 688
+rect 29 688 37 722
+rect 71 688 81 722
+rect 111 688 121 722
+rect 155 688 165 722
+rect 195 688 205 722
+rect 239 688 247 722
+rect 29 722 81 756
+rect 111 722 165 756
+rect 195 722 247 756
+rect 29 756 37 790
+rect 71 756 81 790
+rect 111 756 121 790
+rect 155 756 165 790
+rect 195 756 205 790
+rect 239 756 247 790
+rect 29 790 81 824
+rect 111 790 165 824
+rect 195 790 247 824
+rect 29 824 37 858
+rect 71 824 81 858
+rect 111 824 121 858
+rect 155 824 165 858
+rect 195 824 205 858
+rect 239 824 247 858
+rect 29 858 81 892
+rect 111 858 165 892
+rect 195 858 247 892
+rect 29 892 37 926
+rect 71 892 81 926
+rect 111 892 121 926
+rect 155 892 165 926
+rect 195 892 205 926
+rect 239 892 247 926
+rect 29 926 81 960
+rect 111 926 165 960
+rect 195 926 247 960
+rect 29 960 37 994
+rect 71 960 81 994
+rect 111 960 121 994
+rect 155 960 165 994
+rect 195 960 205 994
+rect 239 960 247 994
+rect 29 994 81 1040
+rect 111 994 165 1040
+rect 195 994 247 1040
+<< scnmos >>
+rect 81 257 111 387
+rect 165 257 195 387
+<< scpmos >>
+rect 81 642 111 1040
+rect 165 642 195 1040
+<< poly >>
+rect 81 231 111 257
+rect 165 231 195 257
+rect 81 387 111 477
+rect 165 387 195 477
+rect 69 477 207 493
+rect 69 493 79 527
+rect 113 493 207 527
+rect 69 527 207 543
+rect 81 543 111 642
+rect 165 543 195 642
+rect 81 1040 111 1066
+rect 165 1040 195 1066
+<< ndiffc >>
+rect 37 295 71 329
+rect 121 295 155 329
+rect 205 295 239 329
+<< pdiffc >>
+rect 37 688 71 722
+rect 121 688 155 722
+rect 205 688 239 722
+rect 37 756 71 790
+rect 121 756 155 790
+rect 205 756 239 790
+rect 37 824 71 858
+rect 121 824 155 858
+rect 205 824 239 858
+rect 37 892 71 926
+rect 121 892 155 926
+rect 205 892 239 926
+rect 37 960 71 994
+rect 121 960 155 994
+rect 205 960 239 994
+<< polycont >>
+rect 79 493 113 527
+<< locali >>
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 29 17 63 279
+rect 213 17 247 279
+rect 29 279 71 295
+rect 121 279 155 295
+rect 205 279 247 295
+rect 29 295 37 323
+rect 239 295 247 323
+rect 37 329 71 345
+rect 121 329 155 357
+rect 205 329 239 345
+rect 79 477 113 493
+rect 75 493 79 527
+rect 113 493 247 527
+rect 79 527 113 543
+rect 121 663 155 688
+rect 37 672 71 688
+rect 205 672 239 688
+rect 37 722 71 756
+rect 121 722 155 756
+rect 205 722 239 756
+rect 37 790 71 824
+rect 121 790 155 824
+rect 205 790 239 824
+rect 37 858 71 892
+rect 121 858 155 892
+rect 205 858 239 892
+rect 37 926 71 960
+rect 121 926 155 960
+rect 205 926 239 960
+rect 29 969 37 994
+rect 239 969 247 994
+rect 29 994 71 1010
+rect 121 994 155 1010
+rect 205 994 247 1010
+rect 29 1010 63 1071
+rect 213 1010 247 1071
+rect 0 1071 29 1105
+rect 63 1071 121 1105
+rect 155 1071 213 1105
+rect 247 1071 276 1105
+<< viali >>
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 121 357 155 391
+rect 121 629 155 663
+rect 29 1071 63 1105
+rect 121 1071 155 1105
+rect 213 1071 247 1105
+<< metal1 >>
+rect 0 -48 276 -17
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 0 17 276 48
+rect 115 345 161 357
+rect 115 357 121 391
+rect 155 357 161 391
+rect 115 391 161 403
+rect 124 403 152 617
+rect 115 617 161 629
+rect 115 629 121 663
+rect 155 629 161 663
+rect 115 663 161 675
+rect 0 1040 276 1071
+rect 0 1071 29 1105
+rect 63 1071 121 1105
+rect 155 1071 213 1105
+rect 247 1071 276 1105
+rect 0 1105 276 1136
+<< labels >>
+flabel locali s 213 493 247 527 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
+flabel locali s 121 289 155 323 0 FreeSans 200 0 0 0 Y
+port 2 nsew signal output
+flabel metal1 s 0 -48 276 48 0 FreeSans 200 0 0 0 VGND
+port 3 nsew ground bidirectional abutment
+flabel pwell s 36 -10 56 10 0 FreeSans 200 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell s 36 1078 56 1098 0 FreeSans 200 0 0 0 VPB
+port 5 nsew power bidirectional
+flabel metal1 s 0 1040 276 1136 0 FreeSans 200 0 0 0 VPWR
+port 6 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 276 1088
+string GENERATOR gasc_gen cells/gasc_inv_2/gasc_inv_2.stick
+string LEFclass CORE
+string LEFsite gasc_16t
+string LEFsymmetry X Y
+string MASKHINTS_NSDM 0 0 276 510
+string MASKHINTS_PSDM 0 617 276 1088
+<< end >>

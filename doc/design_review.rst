@@ -1,0 +1,114 @@
+=============
+Design review
+=============
+
+The plan was examined once before any design work by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. Each finding below keeps its failing case, the fix now in the design, and the test or run that covers it. Where that test belongs to a later step of the order of work, the step is named.
+
+Plan review
+===========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - An end contact on the 0.23 um grid puts diffusion 0.105 um from the cell edge, so two abutted cells leave 0.21 um between diffusions against difftap.3's 0.27 um.
+     - End columns as in the kit's cells, with the contact 0.27 um and the gate 0.48 um from the edge.
+     - signoff abutment on every pair and flip of gasc_inv_2, gasc_tap and gasc_fill_1
+   * - R2
+     - high
+     - Poly pads in neighbouring gate columns leave 0.19 um on one track and 0.01 um on the next against poly.2's 0.21 um, and gasc_tgmux2_1 needs four gate contacts in two adjacent columns.
+     - The generator places gate contacts in slots, and adds a spare column where no assignment exists.
+     - tests/cases/tgate_pair.stick through the generator and ``signoff run signoff/study.toml --only drc,lvs`` in ``make check``, then gasc_tgmux2_1 in signoff drc (step 3)
+   * - R3
+     - high
+     - Full-width NSDM over the lower half of gasc_tap also covers its ptap, and the deck reports NSDM overlapping PSDM.
+     - gasc_tap draws implant islands over its taps, 0.38 um from the neighbours' bands, and matches those bands only under the rails.
+     - signoff drc of gasc_tap and signoff abutment of gasc_tap beside every logic cell
+   * - R4
+     - high
+     - On a 2-core machine characterisation takes about 40 minutes instead of 10, and the whole run 71 to 100 minutes against a 60-minute cap.
+     - A budget of 30 minutes on 8 cores and 60 on 2, stage times printed by ``make check``, one ngspice process for each cell and corner, 3 by 3 constraint grids, and ``signoff run --only`` while working.
+     - the timed CI run, with stage times in doc/ci_times.rst, and the 2-core run (step 2)
+   * - R5
+     - high
+     - The planted faults named no build. With ``make`` as the build, the swapped gasc_ppm_1 stops the characteriser, which counts as no catch, and four full rebuilds take about 72 minutes.
+     - Each fault's build regenerates only the patched cell's CDL and ``.mag`` (the router fault also the router and every cell), and the committed Liberty and Verilog judge the faulty netlist.
+     - signoff faults, each turning its item from pass to fail (steps 3, 5 and 7)
+   * - R6
+     - medium
+     - gasc_sbmux4_4 with two high selects and opposite inputs leaves its output between the rails, which no function describes.
+     - ``legal`` allows at most one high select, and the ``when`` conditions follow it. Power-up is judged by bench rows.
+     - signoff logic and the power-up rows (step 8)
+   * - R7
+     - medium
+     - The tile used no gasc_inv_2, gasc_inv_8, gasc_buf_16 or gasc_fill_1, so signoff ``routed`` fails.
+     - gasc_buf_16 drives the CCLK and CLK spines, inverter pairs drive WE and RE, and gasc_fill_1 fills the rows.
+     - signoff routed (steps 6 and 9)
+   * - R8
+     - medium
+     - A project script comparing tap distances with 15.0 um would repeat what signoff's routed check judges with LU.2 and LU.3.
+     - No script. The specification states the tap spacing and its arithmetic.
+     - signoff routed (step 6)
+   * - R9
+     - medium
+     - One finger a side cannot put gasc_inv_2's threshold at VDD/2 with the kit cell's drive (Wp/Wn of 3.1 to 4.2 at tt), and at ss_100C_1v60 the same sizes give 0.841 V.
+     - Fingers sized for the kit cell's drive. The threshold row binds at tt only, and the slow corner is reported.
+     - the locked row inv_switching_threshold (step 2)
+   * - R10
+     - medium
+     - A full-swing 28-transistor PPM needs 22.52 um2, above __fa_1's 20.02 um2.
+     - No area claim for the adders. The locked goals record each central cell's area as a multiple of its kit cell's.
+     - the goals figures in report.json (from step 3)
+   * - R11
+     - medium
+     - A floating storage node at ss_100C_1v60 that stores 1 flips only after 5.9 ms, so a one-level retention bench misses a cut keeper.
+     - Two rows, one for each stored level, with a 200 us hold. A stored 0 flips in about 18 us with the keeper cut.
+     - the locked rows cfglat_keeps_one and cfglat_keeps_zero, and the keeper fault failing one of them (step 5)
+   * - R12
+     - medium
+     - Setup and hold of a static master-slave flip-flop cross zero. A 30% disturbance of a negative hold moves the data edge to the safe side, and values under 3.3 ps sit inside a 1 ps bisection.
+     - How signoff judges such values is measured first on the kit's dfxtp_1. Bisection runs to 0.1 ps, and a trial is judged by the stored value a fixed time after the closing edge. A 'tool:' row and the project's own bench stand in where signoff cannot judge.
+     - the constraint study (step 4)
+   * - R13
+     - medium
+     - One unroutable study case makes the router exit non-zero and stops ``make check``, although up to 10% of cases may miss.
+     - Router failures are recorded as misses, the study configuration is built from the routed cases, and the gate is on the share over all cases. A missing report.json still fails.
+     - an unroutable case kept in tests/cases (step 7)
+   * - R14
+     - medium
+     - The first step held more than three hours of work.
+     - The order of work was cut into eleven steps of about three hours each.
+     - the issues as filed
+
+Second review
+=============
+
+A second review of the plan, filed as issue 4, reported three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - P+ implant over the poly contacts of the gap band breaks licon.9's 0.11 um from a poly licon to PSDM.
+     - In the template, PSDM starts at y = 3.085 um and the P strip's bottom edge moves to y = 3.21 um.
+     - signoff drc of gasc_inv_2 and the study case
+   * - 2
+     - Setup taken at the bare capture limit, where clock-to-Q is already slower than the table says.
+     - A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. The rule is in the specification's characterisation section.
+     - not built yet (step 4)
+   * - 3
+     - No minimum pulse width is given for CLK or WE.
+     - Liberty gives the minimum high and low pulse widths of CLK and the minimum high width of WE at both corners, and the specification states the tile's minimum WE strobe.
+     - not built yet (steps 4 and 5)

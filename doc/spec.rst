@@ -1,0 +1,271 @@
+==========================
+gasc library specification
+==========================
+
+gasc is a standard-cell library for the SKY130 process (kit sky130A), drawn on a 16-track template and built for an embedded FPGA tile with hard signed-digit arithmetic. No cell is drawn by hand. Each cell is described once in a stick file, and the project's C++17 generator places its devices on a fixed grid, routes them with its own maze router on li1 and met1, and writes the layout as Magic ``.mag`` text and the schematic as CDL. Magic, netgen, ngspice, OpenROAD and the other tools work from these files, and ``signoff`` judges the result.
+
+Site
+====
+
+A row cell is a whole number of sites wide. Rows are placed alternately unflipped and flipped about the x axis, so neighbouring rows share a rail and the n-well.
+
+=============  ==============================================================
+item           value
+=============  ==============================================================
+site           ``gasc_16t``, 0.46 by 5.44 um, CLASS CORE, SYMMETRY X Y
+coordinates    Magic internal units of 0.005 um (magscale 1 2), every edge
+               on that grid
+cell origin    lower left corner, on the VGND rail centre
+=============  ==============================================================
+
+Template
+========
+
+Grid
+----
+
+==================  ===========================================================
+item                value
+==================  ===========================================================
+horizontal tracks   y = 0.17 + 0.34 j, j = 0 to 15
+signal tracks       1 to 14 (tracks 0 and 15 lie under the rails)
+vertical grid       x = 0.23 k
+contact columns     site centres, x = 0.23 + 0.46 m
+gate columns        site edges, x = 0.46 m, inside the cell only
+end columns         first and last contact columns 0.27 um from the cell edge,
+                    first and last gate columns 0.48 um from it (R1)
+edge inset          diffusion stays 0.145 um inside the left and right edges
+==================  ===========================================================
+
+The end columns follow the kit's cells. Diffusion, poly, li1 and met1 keep at least half of their spacing rule from the left and right edges, so any two cells abut in any flip.
+
+Rails
+-----
+
+=====  ==========  ===========  =====================
+rail   centre      met1 width   li1 (0.17 um wide)
+=====  ==========  ===========  =====================
+VGND   y = 0       0.48 um      y = -0.085 to 0.085
+VPWR   y = 5.44    0.48 um      y = 5.355 to 5.525
+=====  ==========  ===========  =====================
+
+Both rails run the full cell width on met1 and on li1, joined by an mcon at every site centre.
+
+Bands
+-----
+
+A cell holds one n-diffusion strip in the N band and one p-diffusion strip in the P band, each against the gap band between them. The gap band carries the gate contacts and horizontal li1.
+
+==========  ======================================  ========================
+band        strip edge                              finger width W
+==========  ======================================  ========================
+N           top edge at y = 1.935                   0.36 to 1.70 um
+gap         gate contact slots on tracks 6, 7, 8    none
+P           bottom edge at y = 3.21                 0.36 to 1.995 um
+==========  ======================================  ========================
+
+The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it.
+
+Gate contacts
+-------------
+
+A gate contact is a 0.17 um licon in a poly pad of 0.27 um (x) by 0.33 um (y), covered by li1 of 0.17 by 0.33 um. The generator places each pad in a slot before routing, and the router does not move it.
+
+Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or more (R2). On the same track they leave 0.19 um of poly space and on the next track 0.01 um, both under the 0.21 um of poly.2. A column whose gates all carry one net takes one pad on track 6, 7 or 8. A column whose N and P gates carry different nets is cut and takes two pads, on tracks 6 (N) and 8 (P). Same-net gates in neighbouring columns may share one poly strap on one track and one pad. When no assignment exists, the generator adds a spare column next to the conflict, which widens the cell by one site, and the cell's area shows it.
+
+Implants and wells
+------------------
+
+===================  =========================================================
+layer                extent
+===================  =========================================================
+n-well               y = 2.55 to 5.63, x = -0.19 to the cell width + 0.19
+MASKHINTS_NSDM       y = 0 to 2.55, full cell width
+MASKHINTS_PSDM       y = 3.085 to 5.44, full cell width
+MASKHINTS_HVTP       over hvt devices
+===================  =========================================================
+
+Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
+
+Devices
+-------
+
+===========  ==================  =============================================
+device       Magic type          model
+===========  ==================  =============================================
+nfet         scnfet              sky130_fd_pr__nfet_01v8, L = 0.15 um
+pfet         scpfet              sky130_fd_pr__pfet_01v8, L = 0.15 um
+hvt pfet     scpfethvt           sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um
+===========  ==================  =============================================
+
+The standard-cell device types put areaid.standardc (81/4) in the GDS, which sets the minimum finger width to 0.36 um. Only latch pull-ups use the hvt pfet. Magic extraction names an scnfet under 0.42 um ``sky130_fd_pr__special_nfet_01v8`` (and an hvt pfet under 0.42 um ``sky130_fd_pr__special_pfet_01v8_hvt``), and the CDL writer names the same models. The cells keep their N fingers at 0.42 um or more, so each nfet in them is a ``sky130_fd_pr__nfet_01v8``, although the stick format accepts 0.36 um.
+
+Supplies
+========
+
+=====  ==============================  =======================================
+port   connects to                     cells
+=====  ==============================  =======================================
+VPWR   met1 rail at the top            all cells
+VGND   met1 rail at the bottom         all cells
+VPB    n-well (body of the pfets)      logic cells and gasc_fill_1
+VNB    substrate (body of the nfets)   logic cells and gasc_fill_1
+=====  ==============================  =======================================
+
+The supply ports are named as in the kit's cells. Wells are tied only in gasc_tap, which joins VPB to VPWR and VNB to VGND and therefore has VPWR and VGND as its only ports. A stick file does not declare supplies.
+
+Stick format
+============
+
+Each cell is one text file, ``cells/NAME/NAME.stick``, and it is the only source of both the layout and the schematic. A statement takes one line, and ``#`` starts a comment.
+
+==================================  ===========================================
+statement                           meaning
+==================================  ===========================================
+``cell NAME``                       the cell's name, ``gasc_`` and then a-z,
+                                    0-9 or ``_``, before any other statement
+``port NAME in|out|inout``          a signal port, in port order
+``net NAME ...``                    internal nets
+``function PIN = EXPR``             Liberty-style function of an output port
+``strip n|p ROW [hvt]``             starts a diffusion strip in row ROW of
+                                    its band (0 against the gap band), with
+                                    ``hvt`` allowed on p strips only
+``col TOKEN ...``                   appends positions to the last strip
+``pin NAME m``                      puts pin NAME over site m, counted from 0
+``tap SITES``                       a tap cell of SITES sites
+``fill SITES``                      a fill cell of SITES sites
+==================================  ===========================================
+
+Positions along a strip alternate between contact columns (even positions, from 0) and gate columns (odd positions). A strip holds an odd count of five positions or more, and the longest strip sets the cell's width of (positions + 1) / 2 sites.
+
+=========  ==========  =========================================================
+token      position    meaning
+=========  ==========  =========================================================
+``NET``    contact     diffusion contacted to net NET
+``~``      contact     shared diffusion with no contact, between two gates
+``NET/W``  gate        a finger of gate net NET and width W um (0.005 um grid)
+``.``      either      nothing
+=========  ==========  =========================================================
+
+Gates of one net in one column share a poly stripe across both bands. A tap or fill cell holds only its ``cell`` statement and its ``tap`` or ``fill`` statement. The CDL writer emits one device for each finger, with the kit's model names, so the schematic comes from the stick file and not from the layout. gasc_inv_2 is described by:
+
+.. code-block:: text
+
+   cell gasc_inv_2
+   port A in
+   port Y out
+   function Y = !A
+   strip n 0
+   col VGND A/0.65 Y A/0.65 VGND
+   strip p 0
+   col VPWR A/1.99 Y A/1.99 VPWR
+
+A stick file that is garbled or inconsistent is refused with its file, line and reason, and nothing is written. The refusals include:
+
+- an unknown statement, a repeated or missing ``cell`` statement, or a bad name
+- an unknown net in a strip, function or pin, or a supply used as a port or net
+- a port or net that no strip connects, or a function on an input port
+- a finger below 0.36 um, above the band's maximum, or off the 0.005 um grid
+- a gate entry on a contact position, or a contact net or ``~`` on a gate position
+- an unknown device, such as ``strip n 0 hvt`` (an hvt nfet)
+- a second strip in one band, which the template does not provide yet
+- a tap or fill cell with ports, nets, strips or pins
+- an unknown kit, such as ``--kit nokit``
+
+Generator and router
+====================
+
+The generator reads the stick file and the rule table (``tech/sky130.rules``, the kit's rules that the generator and router use, in um), assigns the gate contact slots, draws diffusion, poly, contacts and the rails, and hands the terminals to the router.
+
+The router is a Lee/A* maze router on a grid of li1 and met1 nodes at x = 0.23 k and y = 0.17 + 0.34 j, with mcon as the only via. Terminals are the li1 over diffusion and poly contacts, the rails and the pins. Each candidate step is checked geometrically against the kit's li1, mcon and met1 width, spacing and enclosure rules for the shapes of other nets already placed, so the grid alone never decides spacing. Costs prefer li1 over met1 and penalise vias and wrong-way met1. Nets are ordered by a fixed rule, multi-terminal nets grow as trees, and a failed pass is repeated with the failed nets first for a fixed count of passes.
+
+Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the sites nearest the net's contacts first. The met1 above each pin is kept free of other nets, so the block router can reach it.
+
+A cell that does not route after the last pass is a failure. The generator names the nets left open, exits non-zero and writes no file, so a partly routed cell never reaches the views. Output is deterministic. The same stick file and rule table give the same ``.mag`` and CDL byte for byte, and the ``.mag`` carries the fixed timestamp 0.
+
+Views
+=====
+
+The views of a cell live beside its stick file in ``cells/NAME/``. Generated files name their generator, in the first line or, for ``.mag``, in the GENERATOR property.
+
+======================================  ===================================  =========
+view                                    made by                              committed
+======================================  ===================================  =========
+``cells/NAME/NAME.stick``               written by hand                      yes
+``cells/NAME/NAME.cdl``                 gasc_gen, from the stick file        yes
+``cells/NAME/NAME.mag``                 gasc_gen, from the router            yes
+``cells/NAME/NAME.lef``                 Magic (``magic/lef.tcl``)            yes
+``tech/gasc_16t.lef``                   ``gasc_gen --site``                  yes
+``cells/NAME/NAME.v``                   Verilog generator (not built yet)    yes
+``cells/NAME/NAME__tt_025C_1v80.lib``   characteriser (not built yet)        yes
+``cells/NAME/NAME__ss_100C_1v60.lib``   characteriser (not built yet)        yes
+``cells/NAME/NAME.md``                  datasheet generator (not built yet)  yes
+``build/cells/NAME/``                   ``make``                             no
+``build/lib/gasc__CORNER.lib``          header and all cell files            no
+``build/gds``, ``build/extracted``      Magic and ``signoff extract``        no
+======================================  ===================================  =========
+
+``make views`` copies the rebuilt views into place, and signoff compares each committed view with the one just built.
+
+Cells
+=====
+
+===============  ===========================  ==================================  ===============================
+cell             function                     devices                             kit cell compared
+===============  ===========================  ==================================  ===============================
+gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
+gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
+gasc_fill_1      none                         none, 1 site                        none
+===============  ===========================  ==================================  ===============================
+
+The finger widths of gasc_inv_2 are provisional until the Wp/Wn ratio study, which also sets its size.
+
+gasc_tap places a ptap 0.17 um wide in the N band and an ntap 0.17 um wide in the P band, each with its contact column at the site centre and li1 to its rail. Its ptap needs p+ and its ntap n+ implant, so it carries implant islands instead of the logic cells' bands (R3):
+
+=======================  ====================================================
+region                   implant
+=======================  ====================================================
+y = 0 to 0.38            NSDM, continuing the neighbours' band under VGND
+y = 0.38 to 2.705        PSDM island over the ptap
+y = 2.93 to 5.06         NSDM island over the ntap
+y = 5.06 to 5.44         PSDM, continuing the neighbours' band under VPWR
+=======================  ====================================================
+
+Each island keeps the implant spacing of 0.38 um from the neighbours' band of the other implant. gasc_fill_1 holds the rails with their li1 and mcon, the n-well and the implant hints only.
+
+Tap spacing
+===========
+
+The kit's latch-up rules are LU.2 (every n-diffusion within 15.0 um of a p-tap) and LU.3 (every p-diffusion within 15.0 um of an n-tap). The figures below come from the kit's Magic technology file (``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``, version 1.0.493), in its ``drc`` output style and the ``full`` rule variant. There, ``ptap_reach`` starts from the tap contact type ``psc`` (a tap licon contacted to li1) outside deep n-well and is grown 16 times by 0.84 um and once by 0.635 um, losing all n-well after every step, and ``ptap_missing`` (n-diffusion left uncovered) must be empty. ``ntap_reach`` starts from ``nsc`` and is grown 11 times by 1.27 um and once by 0.945 um, keeping only n-well after every step, and ``ntap_missing`` must be empty. Both grow 14.915 um in total from a licon of 0.17 um, which is 15.0 um from its centre. The ``grow`` operator keeps corners square, so the reach is a square about the licon centre and not a circle, and neither reach crosses an n-well. In a trial of LU.2 in Magic with these rules, n-diffusion 14.99 um from the licon centre in both x and y passed, n-diffusion 15.01 um away in x alone failed, and a 1 um wide n-well wall across the path made diffusion 5 um away fail.
+
+All cells, gasc_fill_1 included, carry the n-well across their width, so in a filled row the n-well runs the row's length and the rows form horizontal bands. Each p band is shared by the two rows that meet at a VGND rail and each n band by the two rows that meet at a VPWR rail, and both are under 6 um tall. Only the horizontal distance from a diffusion to the nearest tap licon centre in its band therefore counts. The licons of gasc_tap are centred 0.23 um from its left edge.
+
+The OpenROAD tapcell documentation defines ``-distance`` as the distance between tap cells in the checkerboard. With the installed OpenROAD (26Q2) on empty ``gasc_16t`` rows of 33 to 420 sites, in blocks of 2, 3 and 5 rows, tapcell placed taps every ``-distance`` in the first and last rows and every twice ``-distance`` in the other rows, each position rounded down to the site grid. The first tap of a row lay ``-distance`` from its left end, or twice ``-distance`` in the odd rows between the first and the last. A band shared by two rows therefore holds a tap about every ``-distance``.
+
+The worst diffusion lies at the left end of a row, 0.145 um in, while the nearest licon centre lies at the first tap's position plus 0.23 um. With the first tap D from the row's left end, that distance is D + 0.085 um, which must not exceed 15.0 um, so D is at most 14.915 um, or 32 sites (14.72 um) on the site grid. The tile is placed with::
+
+   tapcell -distance 14.72 -tapcell_master gasc_tap
+
+The farthest diffusion then lies 14.805 um from a licon centre at the left end of a row, 14.345 um at the right end and 7.36 um between two taps of a band, as computed from the tap positions of the runs above. Because 14.72 um is a whole number of sites, no position is rounded and the placement equals the figure. A row of 32 sites or fewer receives no tap. The signoff check ``routed`` runs the full Magic rules, LU.2 and LU.3 among them, on the routed tile.
+
+Characterisation
+================
+
+The characteriser is not built yet. It reads the netlist that ``signoff extract`` writes and the kit's models from ``libs.tech/combined``, and writes one Liberty file for each cell and corner.
+
+=========================  ====================================================
+item                       value
+=========================  ====================================================
+corners                    tt_025C_1v80 and ss_100C_1v60
+delay threshold            50%
+slew thresholds            20% and 80%
+input waveform             straight ramp
+table grid                 the kit's 7 by 7 loads and slews for the cell's drive
+combinational side state   the slowest that the ``when`` condition allows
+setup and hold grid        3 by 3 data and clock slews
+bisection resolution       0.1 ps
+=========================  ====================================================
+
+Setup and hold of gasc_dff_1 and gasc_cfglat_1 are the time between the 50% points of the data edge and of the clock edge, as defined in High Speed Digital FIR Filter Design, section 4.4.3. They are found by bisection on the data edge, coarse first. A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. A trial that captures the value at the bare limit, with a slower output, fails.
+
+Liberty also gives the minimum high and low pulse widths of CLK of gasc_dff_1 and the minimum high pulse width of WE of gasc_cfglat_1, at both corners. The tile's minimum WE strobe is derived from the latch's figure and stated in this specification once gasc_cfglat_1 is characterised.

@@ -1,0 +1,46 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "layout.hpp"
+#include "router.hpp"
+#include "rules.hpp"
+#include "stick.hpp"
+#include "writers.hpp"
+
+namespace gasc {
+
+// a cell that does not route: its open nets
+struct RouteError : std::runtime_error {
+    std::vector<std::string> open_nets;
+    RouteError(const std::string &what, std::vector<std::string> nets)
+        : std::runtime_error(what), open_nets(std::move(nets)) {}
+};
+
+struct Generated {
+    Cell cell;          // as drawn, spare columns included
+    Layout layout;
+    RouteResult routing;
+    std::string mag, cdl;
+    int spare_columns = 0;
+};
+
+struct GenerateOptions {
+    int slot_plans = 24;
+    int spare_columns = 4;
+    RouterOptions router;
+};
+
+Generated generate(const std::string &stick_path, const Rules &rules, const GenerateOptions &options = {});
+Generated generate_cell(const Cell &cell, const Rules &rules, const GenerateOptions &options = {});
+
+Limits limits_from(const Rules &rules);
+
+// writes every file or none
+void write_files(const std::vector<std::pair<std::string, std::string>> &files);
+void write_file(const std::string &path, const std::string &text);
+
+}  // namespace gasc

@@ -1,0 +1,38 @@
+# gasc
+
+gasc is a standard-cell library for the SkyWater SKY130 process, drawn on a 16-track template of its own (site `gasc_16t`, 0.46 um by 5.44 um). No cell is drawn by hand. Each cell is described once in a stick file, `cells/NAME/NAME.stick`, from which the project's C++17 generator places the devices, routes them with its own maze router on li1 and met1, and writes the layout as a Magic `.mag` file and the schematic as CDL. Magic writes the LEF abstract from that layout. The library is built for an embedded FPGA tile with hard signed-digit arithmetic.
+
+## Building
+
+On a fresh machine, from the repository root:
+
+    make
+    make check
+
+`make` builds the generator and its unit tests into `build/bin/`, every cell's views into `build/cells/NAME/`, and the site LEF into `build/tech/`. A second `make` does nothing unless a source, stick file or rule changed, and `make -j` is safe.
+
+`make check` runs the unit tests, the router study, then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run. The router study generates each case that `STUDY_CASES` in the Makefile names into `build/study/` and runs `signoff run signoff/study.toml --only drc,lvs` on them. A case file `tests/cases/NAME.stick` must declare the cell `gasc_NAME`, because the generator requires the prefix.
+
+The views in `cells/` and `tech/` are committed, and sign-off compares each of them with its rebuilt twin in `build/`. After a change to a stick file or to the generator, `make views` copies the rebuilt `.mag`, `.cdl` and `.lef` files and the site LEF into place for committing.
+
+CI runs `.ci/run`, which installs the Debian packages that the build uses and then runs `make` and `make check` with an empty `HOME`.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| g++ 12, GNU make | the generator, router and unit tests |
+| Magic | LEF abstracts, and signoff's DRC, extraction and LVS |
+| netgen | signoff's LVS |
+| ngspice | signoff's simulations and the project's benches |
+| KLayout | signoff's DRC with the kit's deck |
+| Yosys, OpenSTA | signoff's Liberty checks and the tile netlist |
+| Icarus Verilog | the tile's tests |
+| OpenROAD | placement and routing of the tile |
+| `signoff` | the sign-off command |
+
+The sky130A kit must be installed under `$PDK_ROOT`.
+
+## Sign-off
+
+The library is signed off only when the last line printed by `signoff run signoff/gasc.toml` is `SIGNOFF PASS`. `signoff/pending` lists what is open, with one row for each item not met and for each planned cell or check that is not built yet.
