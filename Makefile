@@ -5,6 +5,7 @@ CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 KIT := sky130
 RULES := tech/sky130.rules
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 GENERATOR := build/bin/gasc_gen
 UNIT_TESTS := build/bin/gasc_tests
@@ -16,6 +17,7 @@ TEST_OBJECTS := $(TEST_SOURCES:%.cpp=build/obj/%.o) $(filter-out build/obj/src/m
 
 CELL_VIEWS := $(foreach cell,$(CELLS),$(addprefix build/cells/$(cell)/$(cell),.mag .cdl .lef))
 SITE_LEF := build/tech/gasc_16t.lef
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
 COMMITTED_VIEWS := $(patsubst build/%,%,$(CELL_VIEWS) $(SITE_LEF))
 
 
@@ -54,6 +56,14 @@ build/cells/%.mag build/cells/%.cdl: cells/%.stick $(GENERATOR) $(RULES)
 build/%.lef: build/%.mag magic/lef.tcl
 	GASC_MAG=$< GASC_LEF=$@ $(MAGIC) magic/lef.tcl </dev/null >$@.log 2>&1 || { cat $@.log; exit 1; }
 
+# gds, one rule per cell because a pattern rule fills in only the first % of build/cells/%/%.mag
+define gds_rule
+build/gds/$(1).gds: build/cells/$(1)/$(1).mag magic/gds.tcl
+	@mkdir -p $$(@D)
+	GASC_MAG=$$< GASC_GDS=$$@ $$(MAGIC) magic/gds.tcl </dev/null >$$@.log 2>&1 || { cat $$@.log; exit 1; }
+endef
+$(foreach cell,$(CELLS),$(eval $(call gds_rule,$(cell))))
+
 $(SITE_LEF): $(GENERATOR) $(RULES)
 	@mkdir -p $(@D)
 	$(GENERATOR) --kit $(KIT) --rules $(RULES) --site $@
@@ -62,8 +72,10 @@ $(SITE_LEF): $(GENERATOR) $(RULES)
 views: all
 	@for view in $(COMMITTED_VIEWS); do cmp -s build/$$view $$view || cp -v build/$$view $$view; done
 
+check: $(CELL_GDS)
 check: all
 	@$(call stage,unit tests,$(UNIT_TESTS))
+	@$(call stage,licon9,$(PYTHON_EXE) -m unittest tests/test_licon9.py && $(PYTHON_EXE) tests/licon9.py $(CELL_GDS))
 	@$(call stage,router study,tests/study.sh $(STUDY_CASES))
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending

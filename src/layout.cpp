@@ -166,6 +166,14 @@ void add_wells(Layout &layout) {
     layout.shapes.push_back({Layer::Pwell, Rect{34, -12, 58, 12}, -1});
 }
 
+// li of a terminal widened to cover the nearest router column, so that wires leaving it make no jog
+Rect on_grid(const Rect &li, const Template &grid) {
+    int centre = (li.x0 + li.x1) / 2;
+    int column = (centre + grid.grid / 2) / grid.grid * grid.grid;
+    int half = li.width() / 2;
+    return Rect{std::min(li.x0, column - half), li.y0, std::max(li.x1, column + half), li.y1};
+}
+
 // contacts spread evenly over a finger, with their li kept clear of the li rails
 std::vector<int> contact_centres(int low, int high, const Rules &rules, int end_enclosure, const Template &grid,
                                  int clamp_low = -1000000, int clamp_high = 1000000) {
@@ -198,7 +206,8 @@ void add_contact_column(Layout &layout, const Rules &rules, int x, int low, int 
                                    : contact_centres(low, high, rules, end_enclosure, grid, clamp_low, 1000000);
     if (centres.empty()) throw InputError(layout.cell.file, 0, "diffusion too narrow for a contact");
     for (int y : centres) layout.shapes.push_back({contact, centred(x, y, size, size), net});
-    Rect li{x - size / 2, centres.front() - size / 2 - li_end, x + size / 2, centres.back() + size / 2 + li_end};
+    Rect li = on_grid(Rect{x - size / 2, centres.front() - size / 2 - li_end, x + size / 2, centres.back() + size / 2 + li_end},
+                      grid);
     layout.shapes.push_back({Layer::Li, li, net});
     layout.terminals.push_back(Terminal{net, {li}, -1});
 }
@@ -331,7 +340,7 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
         }
         if (strapped_left) continue;
         layout.shapes.push_back({Layer::PolyContact, centred(x, y, contact, contact), net});
-        Rect li = centred(x, y, contact, pad_height);
+        Rect li = on_grid(centred(x, y, contact, pad_height), grid);
         layout.shapes.push_back({Layer::Li, li, net});
         layout.terminals.push_back(Terminal{net, {li}, -1});
     }

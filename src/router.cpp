@@ -69,11 +69,11 @@ public:
             }
             int gx = gap_x(rect, other.rect), gy = gap_y(rect, other.rect);
             if (gx >= space || gy >= space) continue;
-            if (other.net != net || (gx == 0 && gy == 0)) {
+            if (other.net != net) {
                 if (why) *why = "spacing";
                 return false;
             }
-            if (lenient) continue;
+            if (lenient || (gx == 0 && gy == 0)) continue;
             std::vector<Rect> cover = same_net(list, net);
             cover.insert(cover.end(), also.begin(), also.end());
             cover.push_back(rect);

@@ -152,7 +152,7 @@ std::string mag_text(const Layout &layout, const RouteResult &routing, const std
     out << "magic\n";
     out << "tech " << magic_tech << "\n";
     out << "magscale 1 2\n";
-    out << "timestamp 0\n";
+    out << "timestamp 1\n";
     for (int index = 0; index < int(Layer::Count); index++) {
         Layer layer = Layer(index);
         auto found = written.find(layer);

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 0
+timestamp 1
 << nwell >>
 rect -38 510 314 1126
 << pwell >>
@@ -77,14 +77,14 @@ rect 165 642 195 1040
 << poly >>
 rect 81 231 111 257
 rect 165 231 195 257
-rect 81 387 111 477
-rect 165 387 195 477
-rect 69 477 207 493
-rect 69 493 79 527
-rect 113 493 207 527
-rect 69 527 207 543
-rect 81 543 111 642
-rect 165 543 195 642
+rect 81 387 111 409
+rect 165 387 195 409
+rect 69 409 207 425
+rect 69 425 79 459
+rect 113 425 207 459
+rect 69 459 207 475
+rect 81 475 111 642
+rect 165 475 195 642
 rect 81 1040 111 1066
 rect 165 1040 195 1066
 << ndiffc >>
@@ -108,7 +108,7 @@ rect 37 960 71 994
 rect 121 960 155 994
 rect 205 960 239 994
 << polycont >>
-rect 79 493 113 527
+rect 79 425 113 459
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -116,35 +116,45 @@ rect 155 -17 213 17
 rect 247 -17 276 17
 rect 29 17 63 279
 rect 213 17 247 279
+rect 121 255 155 295
 rect 29 279 71 295
-rect 121 279 155 295
 rect 205 279 247 295
-rect 29 295 37 323
-rect 239 295 247 323
-rect 37 329 71 345
-rect 121 329 155 357
-rect 205 329 239 345
-rect 79 477 113 493
-rect 75 493 79 527
-rect 113 493 247 527
-rect 79 527 113 543
-rect 121 663 155 688
-rect 37 672 71 688
-rect 205 672 239 688
-rect 37 722 71 756
+rect 29 295 37 329
+rect 239 295 247 329
+rect 29 329 71 345
+rect 121 329 155 345
+rect 205 329 247 345
+rect 75 409 113 425
+rect 75 425 79 459
+rect 113 425 247 459
+rect 75 459 113 475
+rect 213 459 247 527
+rect 109 561 155 595
+rect 121 595 155 688
+rect 29 672 71 688
+rect 205 672 247 688
+rect 29 688 37 722
+rect 239 688 247 722
+rect 29 722 71 756
 rect 121 722 155 756
-rect 205 722 239 756
-rect 37 790 71 824
+rect 205 722 247 756
+rect 29 756 37 790
+rect 239 756 247 790
+rect 29 790 71 824
 rect 121 790 155 824
-rect 205 790 239 824
-rect 37 858 71 892
+rect 205 790 247 824
+rect 29 824 37 858
+rect 239 824 247 858
+rect 29 858 71 892
 rect 121 858 155 892
-rect 205 858 239 892
-rect 37 926 71 960
+rect 205 858 247 892
+rect 29 892 37 926
+rect 239 892 247 926
+rect 29 926 71 960
 rect 121 926 155 960
-rect 205 926 239 960
-rect 29 969 37 994
-rect 239 969 247 994
+rect 205 926 247 960
+rect 29 960 37 994
+rect 239 960 247 994
 rect 29 994 71 1010
 rect 121 994 155 1010
 rect 205 994 247 1010
@@ -158,8 +168,8 @@ rect 247 1071 276 1105
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
-rect 121 357 155 391
-rect 121 629 155 663
+rect 121 221 155 255
+rect 75 561 109 595
 rect 29 1071 63 1105
 rect 121 1071 155 1105
 rect 213 1071 247 1105
@@ -170,15 +180,16 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 17 276 48
-rect 115 345 161 357
-rect 115 357 121 391
-rect 155 357 161 391
-rect 115 391 161 403
-rect 124 403 152 617
-rect 115 617 161 629
-rect 115 629 121 663
-rect 155 629 161 663
-rect 115 663 161 675
+rect 115 209 161 221
+rect 115 221 121 224
+rect 155 221 161 255
+rect 78 224 121 255
+rect 78 255 161 267
+rect 78 267 106 549
+rect 69 549 115 561
+rect 69 561 75 595
+rect 109 561 115 595
+rect 69 595 115 607
 rect 0 1040 276 1071
 rect 0 1071 29 1105
 rect 63 1071 121 1105
