@@ -575,7 +575,7 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
         std::set<Node> blocked;
         std::vector<PinPlace> pins;
         std::map<int, std::vector<Terminal>> terminals = by_net;
-        bool pins_placed = true;
+        bool pins_placed = true, pins_movable = false;
         for (size_t p = 0; p < layout.pins.size(); p++) {
             const PinSpot &spot = layout.pins[p];
             // spots on the net's own li come first, as they block nothing new
@@ -609,10 +609,20 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
                 pins_placed = false;
                 result.open_nets = {spot.name};
                 result.detail = "no free pin spot for " + spot.name;
+
+                // the pin placed before this one moves to its next spot, and this one starts again
+                if (p > 0) {
+                    pin_choice[p - 1]++;
+                    for (size_t later = p; later < pin_choice.size(); later++) pin_choice[later] = 0;
+                    pins_movable = true;
+                }
                 break;
             }
         }
-        if (!pins_placed) break;
+        if (!pins_placed) {
+            if (!pins_movable) break;
+            continue;
+        }
 
         std::vector<Shape> wires;
         std::vector<std::string> open;
@@ -625,7 +635,7 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
             fill_notches(layout.shapes, wires, spacing);
             std::vector<Shape> all = layout.shapes;
             for (const Shape &shape : wires) all.push_back(shape);
-            std::vector<std::string> problems = wiring_violations(all, rules);
+            std::vector<std::pair<int, std::string>> problems = wiring_problems(all, rules);
             if (problems.empty()) {
                 result.routed = true;
                 result.wires = wires;
@@ -634,10 +644,14 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
                 result.detail.clear();
                 return result;
             }
-            result.detail = "wiring check: " + problems.front();
+            result.detail = "wiring check: " + problems.front().second;
             result.wires = wires;
             result.pins = pins;
-            open.push_back(problems.front());
+            for (const auto &problem : problems) {
+                if (problem.first < 0) continue;
+                const std::string &name = layout.nets[problem.first];
+                if (std::find(open.begin(), open.end(), name) == open.end()) open.push_back(name);
+            }
         }
         result.open_nets = open;
 
@@ -658,9 +672,9 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
     return result;
 }
 
-std::vector<std::string> wiring_violations(const std::vector<Shape> &shapes, const Rules &rules) {
+std::vector<std::pair<int, std::string>> wiring_problems(const std::vector<Shape> &shapes, const Rules &rules) {
     Spacing spacing = spacing_from(rules);
-    std::vector<std::string> problems;
+    std::vector<std::pair<int, std::string>> problems;
     auto where = [](Layer layer, const Rect &rect) {
         return std::string(magic_name(layer)) + " at " + format_um(rect.x0) + "," + format_um(rect.y0);
     };
@@ -680,11 +694,11 @@ std::vector<std::string> wiring_violations(const std::vector<Shape> &shapes, con
                 } else if (same) {
                     continue;
                 } else if (joined(first.rect, second.rect)) {
-                    problems.push_back(where(layer, first.rect) + ": short");
+                    problems.push_back({first.net, where(layer, first.rect) + ": short"});
                     continue;
                 }
                 if (World::gap_x(first.rect, second.rect) < space && World::gap_y(first.rect, second.rect) < space)
-                    problems.push_back(where(layer, first.rect) + ": spacing");
+                    problems.push_back({first.net, where(layer, first.rect) + ": spacing"});
             }
         }
     }
@@ -694,11 +708,17 @@ std::vector<std::string> wiring_violations(const std::vector<Shape> &shapes, con
         int space = layer == Layer::Li ? spacing.li : spacing.metal;
         Bitmap bitmap(shapes, layer);
         for (const Bitmap::Gap &gap : bitmap.gaps(space)) {
-            problems.push_back(where(layer, gap.rect) + (gap.left == gap.right ? ": notch" : ": spacing"));
+            problems.push_back({gap.left, where(layer, gap.rect) + (gap.left == gap.right ? ": notch" : ": spacing")});
             break;
         }
     }
     return problems;
+}
+
+std::vector<std::string> wiring_violations(const std::vector<Shape> &shapes, const Rules &rules) {
+    std::vector<std::string> out;
+    for (const auto &problem : wiring_problems(shapes, rules)) out.push_back(problem.second);
+    return out;
 }
 
 }  // namespace gasc

@@ -32,4 +32,7 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
 // every li, mcon and metal1 shape against the kit's spacing, and other nets for shorts; empty when clean
 std::vector<std::string> wiring_violations(const std::vector<Shape> &shapes, const Rules &rules);
 
+// the same, each with the net of the shape that breaks the rule
+std::vector<std::pair<int, std::string>> wiring_problems(const std::vector<Shape> &shapes, const Rules &rules);
+
 }  // namespace gasc
