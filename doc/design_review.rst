@@ -25,7 +25,7 @@ Plan review
      - high
      - Poly pads in neighbouring gate columns leave 0.19 um on one track and 0.01 um on the next against poly.2's 0.21 um, and gasc_tgmux2_1 needs four gate contacts in two adjacent columns.
      - The generator places gate contacts in slots, and adds a spare column where no assignment exists.
-     - tests/cases/tgate_pair.stick through the generator and ``signoff run signoff/study.toml --only drc,lvs`` in ``make check``, then gasc_tgmux2_1 in signoff drc (step 3)
+     - tests/cases/tgate_pair.stick and tests/cases/tgate_single.stick through the generator and ``tests/study.sh``, which runs ``signoff run --only drc,lvs`` on the routed cases in ``make check``. Both were clean in the CI run of doc/ci_times.rst. gasc_tgmux2_1 follows in signoff drc (step 3)
    * - R3
      - high
      - Full-width NSDM over the lower half of gasc_tap also covers its ptap, and the deck reports NSDM overlapping PSDM.
@@ -103,7 +103,7 @@ A second review of the plan, filed as issue 4, reported three more cases.
    * - 1
      - P+ implant over the poly contacts of the gap band breaks licon.9's 0.11 um from a poly licon to PSDM.
      - In the template, PSDM starts at y = 3.085 um and the P strip's bottom edge moves to y = 3.21 um.
-     - signoff drc of gasc_inv_2 and the study case
+     - ``tests/licon9.py`` on the GDS that Magic writes of every cell, and its own tests in ``tests/test_licon9.py``, in ``make check``. signoff's decks do not check this rule: its KLayout deck has no licon.9, and Magic's rule only measures a poly contact to p-diffusion (0.235 um).
    * - 2
      - Setup taken at the bare capture limit, where clock-to-Q is already slower than the table says.
      - A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. The rule is in the specification's characterisation section.

@@ -71,7 +71,9 @@ Gate contacts
 
 A gate contact is a 0.17 um licon in a poly pad of 0.27 um (x) by 0.33 um (y), covered by li1 of 0.17 by 0.33 um. The generator places each pad in a slot before routing, and the router does not move it.
 
-Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or more (R2). On the same track they leave 0.19 um of poly space and on the next track 0.01 um, both under the 0.21 um of poly.2. A column whose gates all carry one net takes one pad on track 6, 7 or 8. A column whose N and P gates carry different nets is cut and takes two pads, on tracks 6 (N) and 8 (P). Same-net gates in neighbouring columns may share one poly strap on one track and one pad. When no assignment exists, the generator adds a spare column next to the conflict, which widens the cell by one site, and the cell's area shows it.
+Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or more (R2). On the same track they leave 0.19 um of poly space and on the next track 0.01 um, both under the 0.21 um of poly.2. A column whose gates all carry one net takes one pad on track 6, 7 or 8. A column whose N and P gates carry different nets is cut and takes two pads, on tracks 6 (N) and 8 (P). Same-net gates in neighbouring columns may share one poly strap on one track and one pad. When no assignment exists, the generator adds a spare column next to the conflict, which widens the cell by one site, and the cell's area shows it. A spare column repeats the diffusion of the contact column before it without a contact, so the netlist does not change.
+
+Diffusion contacts are spread evenly over each finger. Their li1 keeps 0.17 um from the li1 of a gate contact in the next gate column, which lies only 0.04 um away in x, so the licons of an N contact column end at y = 1.795 um and those of a P contact column start at y = 3.305 um. The li1 over an end contact or an end gate contact is widened to cover the nearest router column as well, because a wire leaving it 0.04 um off its edge would make a jog narrower than li.1 across its corner.
 
 Implants and wells
 ------------------
@@ -169,6 +171,7 @@ A stick file that is garbled or inconsistent is refused with its file, line and 
 - a gate entry on a contact position, or a contact net or ``~`` on a gate position
 - an unknown device, such as ``strip n 0 hvt`` (an hvt nfet)
 - a second strip in one band, which the template does not provide yet
+- fingers of different widths in one diffusion run, which would need a stepped diffusion edge
 - a tap or fill cell with ports, nets, strips or pins
 - an unknown kit, such as ``--kit nokit``
 
@@ -177,11 +180,13 @@ Generator and router
 
 The generator reads the stick file and the rule table (``tech/sky130.rules``, the kit's rules that the generator and router use, in um), assigns the gate contact slots, draws diffusion, poly, contacts and the rails, and hands the terminals to the router.
 
-The router is a Lee/A* maze router on a grid of li1 and met1 nodes at x = 0.23 k and y = 0.17 + 0.34 j, with mcon as the only via. Terminals are the li1 over diffusion and poly contacts, the rails and the pins. Each candidate step is checked geometrically against the kit's li1, mcon and met1 width, spacing and enclosure rules for the shapes of other nets already placed, so the grid alone never decides spacing. Costs prefer li1 over met1 and penalise vias and wrong-way met1. Nets are ordered by a fixed rule, multi-terminal nets grow as trees, and a failed pass is repeated with the failed nets first for a fixed count of passes.
+The router is a Lee/A* maze router on a grid of li1 and met1 nodes at x = 0.23 k and y = 0.17 + 0.34 j, with mcon as the only via. Terminals are the li1 over diffusion and poly contacts, the rails and the pins. Each candidate step is checked geometrically against the kit's li1, mcon and met1 width, spacing and enclosure rules for the shapes of other nets already placed, so the grid alone never decides spacing. Costs prefer li1 over met1 and penalise vias and wrong-way met1. Nets are ordered by a fixed rule (the rails first, then by span and name), multi-terminal nets grow as trees, and a failed pass is repeated with the failed nets first, for at most 12 passes. Two vias of one wire lie at least two straight steps or three steps apart, which keeps mcon.2. After the last net, gaps narrower than the spacing between two parts of one net are filled where other nets leave room, and the whole wiring is checked once more for shorts, spacing and notches before the cell is accepted.
 
-Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the sites nearest the net's contacts first. The met1 above each pin is kept free of other nets, so the block router can reach it.
+When no slot plan routes, the generator adds a spare column at the middle contact position and tries again, up to four spare columns in all. The transmission-gate study case ``tests/cases/tgate_pair.stick`` takes three and is six sites wide.
 
-A cell that does not route after the last pass is a failure. The generator names the nets left open, exits non-zero and writes no file, so a partly routed cell never reaches the views. Output is deterministic. The same stick file and rule table give the same ``.mag`` and CDL byte for byte, and the ``.mag`` carries the fixed timestamp 0.
+Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the spots on the net's own li1 first, then the sites nearest the net's contacts, on the gap tracks before the others. A pin that finds no free spot moves the pin placed before it to its next spot. The met1 above each pin is kept free of other nets, so the block router can reach it.
+
+A cell that does not route after the last pass is a failure. The generator names the nets left open, exits non-zero and writes no file, so a partly routed cell never reaches the views. Output is deterministic. The same stick file and rule table give the same ``.mag`` and CDL byte for byte, and the ``.mag`` carries the fixed timestamp 1.
 
 Views
 =====
