@@ -35,7 +35,7 @@ Plan review
      - high
      - On a 2-core machine characterisation takes about 40 minutes instead of 10, and the whole run 71 to 100 minutes against a 60-minute cap.
      - A budget of 30 minutes on 8 cores and 60 on 2, stage times printed by ``make check``, one ngspice process for each cell and corner, 3 by 3 constraint grids, and ``signoff run --only`` while working.
-     - the timed CI run, with stage times in doc/ci_times.rst, and the 2-core run (step 2)
+     - the timed CI runs on 8 cores and under ``taskset -c 0,1``, with stage times in doc/ci_times.rst, repeated at every landing
    * - R5
      - high
      - The planted faults named no build. With ``make`` as the build, the swapped gasc_ppm_1 stops the characteriser, which counts as no catch, and four full rebuilds take about 72 minutes.
