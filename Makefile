@@ -53,12 +53,12 @@ build/cells/%.mag build/cells/%.cdl: cells/%.stick $(GENERATOR) $(RULES)
 	@mkdir -p $(@D)
 	$(GENERATOR) --kit $(KIT) --rules $(RULES) $< --mag build/cells/$*.mag --cdl build/cells/$*.cdl
 
-build/%.lef: build/%.mag magic/lef.tcl
+build/%.lef: build/%.mag magic/lef.tcl magic/load.tcl
 	GASC_MAG=$< GASC_LEF=$@ $(MAGIC) magic/lef.tcl </dev/null >$@.log 2>&1 || { cat $@.log; exit 1; }
 
 # gds, one rule per cell because a pattern rule fills in only the first % of build/cells/%/%.mag
 define gds_rule
-build/gds/$(1).gds: build/cells/$(1)/$(1).mag magic/gds.tcl
+build/gds/$(1).gds: build/cells/$(1)/$(1).mag magic/gds.tcl magic/load.tcl
 	@mkdir -p $$(@D)
 	GASC_MAG=$$< GASC_GDS=$$@ $$(MAGIC) magic/gds.tcl </dev/null >$$@.log 2>&1 || { cat $$@.log; exit 1; }
 endef
@@ -76,6 +76,7 @@ check: $(CELL_GDS)
 check: all
 	@$(call stage,unit tests,$(UNIT_TESTS))
 	@$(call stage,licon9,$(PYTHON_EXE) -m unittest tests/test_licon9.py && $(PYTHON_EXE) tests/licon9.py $(CELL_GDS))
+	@$(call stage,study gate tests,tests/test_study.sh)
 	@$(call stage,router study,tests/study.sh $(STUDY_CASES))
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending

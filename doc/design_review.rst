@@ -80,7 +80,7 @@ Plan review
      - medium
      - One unroutable study case makes the router exit non-zero and stops ``make check``, although up to 10% of cases may miss.
      - Router failures are recorded as misses, the study configuration is built from the routed cases, and the gate is on the share over all cases. A missing report.json still fails.
-     - an unroutable case kept in tests/cases (step 7)
+     - ``tests/test_study.sh`` in ``make check`` runs the study's gate on an unroutable case, tests/cases/generator/blocked_pin.stick, both listed and unlisted in the pending list. The share gate over 40 or more cases follows in step 7
    * - R14
      - medium
      - The first step held more than three hours of work.

@@ -1,23 +1,7 @@
 if {[catch {
-    set mag $::env(GASC_MAG)
     set lef $::env(GASC_LEF)
-    set cell [file rootname [file tail $mag]]
-
-    # without the kit's rcfile Magic falls back to its minimum technology
-    if {[tech name] ne "sky130A"} {
-        error "technology is [tech name], not sky130A"
-    }
-
-    # load on a missing file makes an empty cell, so refuse it first
-    if {![file readable $mag]} {
-        error "cannot read $mag"
-    }
-
-    drc off
-    load $mag
-    if {[cellname list self] ne $cell} {
-        error "$mag loaded as [cellname list self], not $cell"
-    }
+    source [file join [file dirname [info script]] load.tcl]
+    set cell [gasc_load]
 
     # signal pins only where labelled, rails on met1, the rest as OBS
     set body [file rootname $lef].body.lef

@@ -1,35 +1,50 @@
 #!/usr/bin/env bash
 # usage: tests/study.sh CASE...   (run from the project root after make)
+# GASC_CASES, GASC_PENDING and GASC_STUDY name other case, pending and output folders
 set -uo pipefail
 
+cases=${GASC_CASES:-tests/cases}
+pending=${GASC_PENDING:-signoff/pending}
+out=${GASC_STUDY:-build/study}
 generator=build/bin/gasc_gen
 magic_cmd=(magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
-mkdir -p build/study
+
+if [ ! -r "$pending" ]; then
+    echo "study: cannot read $pending"
+    exit 1
+fi
+mkdir -p "$out"
 routed=()
 status=0
 
 for case in "$@"; do
-    cell=gasc_$case
-    listed=$(grep -c "^brief:study:$cell " signoff/pending)
-    if "$generator" --kit sky130 --rules tech/sky130.rules "tests/cases/$case.stick" \
-        --mag "build/study/$cell.mag" --cdl "build/study/$cell.cdl" 2>"build/study/$cell.err"; then
-        if ! GASC_MAG="build/study/$cell.mag" GASC_LEF="build/study/$cell.lef" "${magic_cmd[@]}" magic/lef.tcl \
-            </dev/null >"build/study/$cell.lef.log" 2>&1; then
+    stick=$cases/$case.stick
+    cell=$(awk '$1 == "cell" { print $2; exit }' "$stick" 2>/dev/null)
+    if [ -z "$cell" ]; then
+        echo "study: $stick names no cell"
+        status=1
+        continue
+    fi
+    listed=$(grep -c "^brief:study:$cell " "$pending")
+    if "$generator" --kit sky130 --rules tech/sky130.rules "$stick" \
+        --mag "$out/$cell.mag" --cdl "$out/$cell.cdl" 2>"$out/$cell.err"; then
+        if ! GASC_MAG="$out/$cell.mag" GASC_LEF="$out/$cell.lef" "${magic_cmd[@]}" magic/lef.tcl \
+            </dev/null >"$out/$cell.lef.log" 2>&1; then
             echo "study: $cell: LEF not written"
-            cat "build/study/$cell.lef.log"
+            cat "$out/$cell.lef.log"
             status=1
             continue
         fi
         routed+=("$cell")
         echo "study: $cell routed"
         if [ "$listed" -gt 0 ]; then
-            echo "study: $cell routes now, so its row brief:study:$cell must leave signoff/pending"
+            echo "study: $cell routes now, so its row brief:study:$cell must leave $pending"
             status=1
         fi
     else
-        echo "study: $cell does not route: $(head -n 1 "build/study/$cell.err")"
+        echo "study: $cell does not route: $(head -n 1 "$out/$cell.err")"
         if [ "$listed" -eq 0 ]; then
-            echo "study: $cell is a miss that signoff/pending does not list"
+            echo "study: $cell is a miss that $pending does not list"
             status=1
         else
             echo "study: $cell is a listed miss"
@@ -50,9 +65,9 @@ fi
     echo
     echo '[library]'
     printf 'cells = [%s]\n' "$(printf '"%s", ' "${routed[@]}" | sed 's/, $//')"
-    echo 'layout = "build/study/{cell}.mag"'
-    echo 'schematic = "build/study/{cell}.cdl"'
-    echo 'lef = ["build/study/{cell}.lef", "build/tech/gasc_16t.lef"]'
+    echo "layout = \"$out/{cell}.mag\""
+    echo "schematic = \"$out/{cell}.cdl\""
+    echo "lef = [\"$out/{cell}.lef\", \"build/tech/gasc_16t.lef\"]"
     echo 'tap = "gasc_tap"'
     echo
     echo '[[cell]]'
@@ -61,7 +76,7 @@ fi
     echo 'schematic = "build/cells/gasc_tap/gasc_tap.cdl"'
     echo 'lef = ["build/cells/gasc_tap/gasc_tap.lef", "build/tech/gasc_16t.lef"]'
     echo 'ports = "VGND VPWR"'
-} >build/study/study.toml
+} >"$out/study.toml"
 
-signoff run build/study/study.toml --only drc,lvs || status=1
+signoff run "$out/study.toml" --only drc,lvs || status=1
 exit $status
