@@ -1,8 +1,5 @@
-#include <cstdio>
-#include <fstream>
 #include <iostream>
 #include <string>
-#include <vector>
 
 #include "generate.hpp"
 

@@ -3,10 +3,10 @@
 #include <algorithm>
 #include <climits>
 #include <cstdlib>
-#include <tuple>
 #include <map>
 #include <queue>
 #include <set>
+#include <tuple>
 
 namespace gasc {
 
@@ -525,12 +525,6 @@ void fill_notches(const std::vector<Shape> &fixed, std::vector<Shape> &wires, co
         }
     }
 }
-
-struct NetWork {
-    int net;
-    std::vector<Terminal> terminals;
-    int span;
-};
 
 }  // namespace
 
