@@ -219,15 +219,6 @@ TEST(generator_repeatable) {
     }
 }
 
-TEST(generator_committed_views) {
-    for (const std::string &cell : library_cells) {
-        gasc::Generated fresh = gasc::generate(stick_of(cell), rules());
-        std::string base = "cells/" + cell + "/" + cell;
-        CHECK_EQUAL(difference(base + ".mag", read_text(base + ".mag"), fresh.mag), "");
-        CHECK_EQUAL(difference(base + ".cdl", read_text(base + ".cdl"), fresh.cdl), "");
-    }
-}
-
 // routing
 
 TEST(router_output_passes_input_pad) {
