@@ -303,8 +303,16 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
 
     // gate poly and pads
     int pad_width = 54, pad_height = 66, contact = rules.length("licon.size");
-    std::set<int> uncontacted;
-    for (auto &strap : plan.straps) uncontacted.insert(strap.second);
+    auto strapped = [&](int left, int right, const Pad &pad) {
+        int other_column = pad.column == left ? right : left;
+        for (auto &strap : plan.straps) {
+            if (strap.first != left || strap.second != right) continue;
+            for (const Pad &other : plan.pads) {
+                if (other.column == other_column && other.track == pad.track && other.net == pad.net) return true;
+            }
+        }
+        return false;
+    };
     for (const Pad &pad : plan.pads) {
         int x = layout.x_of(pad.column);
         int y = grid.track_y(pad.track);
@@ -318,34 +326,20 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
         int net = layout.net(pad.net);
         layout.shapes.push_back({Layer::Poly, Rect{x - half_gate, std::min(low, y), x + half_gate, std::max(high, y)}, net});
         layout.shapes.push_back({Layer::Poly, centred(x, y, pad_width, pad_height), net});
-        bool strapped_right = false;
-        for (auto &strap : plan.straps) {
-            if (strap.first == pad.column) {
-                for (const Pad &other : plan.pads) {
-                    if (other.column == strap.second && other.track == pad.track && other.net == pad.net) strapped_right = true;
-                }
-            }
-        }
-        if (strapped_right) {
+        if (strapped(pad.column, pad.column + 2, pad)) {
             int x_right = layout.x_of(pad.column + 2);
             layout.shapes.push_back({Layer::Poly, Rect{x, y - pad_height / 2, x_right, y + pad_height / 2}, net});
         }
-        bool strapped_left = false;
-        for (auto &strap : plan.straps) {
-            if (strap.second == pad.column) {
-                for (const Pad &other : plan.pads) {
-                    if (other.column == strap.first && other.track == pad.track && other.net == pad.net) strapped_left = true;
-                }
-            }
-        }
-        if (strapped_left) continue;
+
+        // the right end of a strap shares the left end's contact
+        if (strapped(pad.column - 2, pad.column, pad)) continue;
         layout.shapes.push_back({Layer::PolyContact, centred(x, y, contact, contact), net});
         Rect li = on_grid(centred(x, y, contact, pad_height), grid);
         layout.shapes.push_back({Layer::Li, li, net});
         layout.terminals.push_back(Terminal{net, {li}, -1});
     }
 
-    // pins: gap tracks first, then outwards, each over every site nearest the net first
+    // pin spots: gap tracks first, and on each track the sites nearest the net first
     std::vector<int> track_order{7, 6, 8, 5, 9, 4, 10, 3, 11, 2, 12, 1, 13, 14};
     int sites = cell.width_sites();
     for (const Port &port : cell.ports) {
