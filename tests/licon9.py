@@ -6,8 +6,6 @@ from pathlib import Path
 import klayout.db as kdb
 
 POLY = (66, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
 LICON = (66, 44)
 PSDM = (94, 20)
 LIMIT_UM = 0.110
@@ -41,10 +39,9 @@ def check(path):
     dbu = layout.dbu
     limit = round(LIMIT_UM / dbu)
 
-    # a poly licon overlaps poly and no diffusion or tap
+    # a licon that overlaps poly is a poly licon, even where diffusion lies under it too
     licon = layer_region(layout, top, LICON)
-    active = layer_region(layout, top, DIFF) + layer_region(layout, top, TAP)
-    poly_licons = licon.overlapping(layer_region(layout, top, POLY)).not_overlapping(active)
+    poly_licons = licon.overlapping(layer_region(layout, top, POLY))
     psdm = layer_region(layout, top, PSDM)
 
     # euclidean metric, so a licon corner is measured diagonally to a PSDM corner

@@ -91,6 +91,13 @@ class Licon9Test(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertIn("0 poly licons, 0 within 0.11 um of PSDM", result.stdout)
 
+    def test_licon_on_poly_and_diffusion_is_counted(self):
+        shapes = poly_contact(0.335 + 0.105)
+        shapes[DIFF] = [(0.0, 0.0, 0.5, 0.2)]
+        result = self.check_cell(shapes)
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("1 poly licons, 1 within 0.11 um of PSDM", result.stdout)
+
     def test_missing_file_fails(self):
         result = self.run_check(Path(self.folder.name) / "absent.gds")
         self.assertEqual(result.returncode, 1, result.stdout)
