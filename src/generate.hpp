@@ -31,6 +31,7 @@ struct Generated {
 struct GenerateOptions {
     int slot_plans = 24;
     int spare_columns = 4;
+    int spare_candidates = 4;  // positions tried for each spare column
     RouterOptions router;
 };
 

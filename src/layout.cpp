@@ -30,6 +30,7 @@ namespace {
 struct ColumnNeed {
     int position = 0;
     std::string n_net, p_net;
+    int n_width = 0;
 };
 
 std::vector<ColumnNeed> column_needs(const Cell &cell) {
@@ -40,7 +41,12 @@ std::vector<ColumnNeed> column_needs(const Cell &cell) {
             if (token.kind != TokenKind::Gate) continue;
             ColumnNeed &need = needs[i];
             need.position = i;
-            (strip.type == 'n' ? need.n_net : need.p_net) = token.net;
+            if (strip.type == 'n') {
+                need.n_net = token.net;
+                need.n_width = token.width;
+            } else {
+                need.p_net = token.net;
+            }
         }
     }
     std::vector<ColumnNeed> out;
@@ -49,16 +55,24 @@ std::vector<ColumnNeed> column_needs(const Cell &cell) {
 }
 
 // pad options of one column, in the order the search tries them
-std::vector<std::vector<Pad>> column_options(const ColumnNeed &need, const Template &grid) {
+std::vector<std::vector<Pad>> column_options(const ColumnNeed &need, const Rules &rules, const Template &grid) {
     std::vector<std::vector<Pad>> options;
     bool has_n = !need.n_net.empty(), has_p = !need.p_net.empty();
+    std::vector<int> below = has_n ? tracks_below_n(need.n_width, rules, grid) : std::vector<int>{};
+
+    // a pad on track 6 would touch the poly end cap of an n gate that is contacted from below
     if (has_n && has_p && need.n_net != need.p_net) {
         options.push_back({Pad{need.position, 6, need.n_net, 'n'}, Pad{need.position, 8, need.p_net, 'p'}});
+        for (int p_track : {7, 8}) {
+            for (int track : below)
+                options.push_back({Pad{need.position, track, need.n_net, 'n'}, Pad{need.position, p_track, need.p_net, 'p'}});
+        }
         return options;
     }
     std::string net = has_n ? need.n_net : need.p_net;
     char side = has_n && has_p ? 'b' : (has_n ? 'n' : 'p');
     for (int track : grid.gap_tracks) options.push_back({Pad{need.position, track, net, side}});
+    for (int track : below) options.push_back({Pad{need.position, track, net, side}});
     return options;
 }
 
@@ -78,11 +92,34 @@ bool compatible(const std::vector<Pad> &left, const std::vector<Pad> &right, boo
 
 }  // namespace
 
-std::vector<SlotPlan> slot_plans(const Cell &cell, int limit, int *conflict_column) {
+int pad_reach(const Rules &rules) {
+    return 33 + rules.length("li.space") + rules.length("li.licon_enclosure_end");
+}
+
+std::vector<int> tracks_below_n(int n_width, const Rules &rules, const Template &grid) {
+    int half_contact = rules.length("licon.size") / 2;
+    int rail_clear = grid.rail_li_half + rules.length("li.space") + 33;
+    int diff_bottom = grid.n_top - n_width;
+    int contact_top = std::min(grid.n_top - rules.length("diff.licon_enclosure_end"),
+                               grid.track_y(grid.gap_tracks.front()) - pad_reach(rules));
+    std::vector<int> tracks;
+    for (int track = grid.gap_tracks.front() - 1; track >= 1; track--) {
+        int y = grid.track_y(track);
+        if (y + half_contact + rules.length("licon.poly_diff_space") > diff_bottom) continue;
+        if (y < rail_clear) continue;
+
+        // the neighbouring contact columns must still hold a contact above the pad's li
+        if (contact_top - (y + pad_reach(rules)) < rules.length("licon.size")) continue;
+        tracks.push_back(track);
+    }
+    return tracks;
+}
+
+std::vector<SlotPlan> slot_plans(const Cell &cell, const Rules &rules, int limit, int *conflict_column) {
     Template grid;
     std::vector<ColumnNeed> needs = column_needs(cell);
     std::vector<std::vector<std::vector<Pad>>> options;
-    for (const ColumnNeed &need : needs) options.push_back(column_options(need, grid));
+    for (const ColumnNeed &need : needs) options.push_back(column_options(need, rules, grid));
 
     std::vector<SlotPlan> plans;
     std::vector<int> choice(needs.size(), 0);
@@ -127,8 +164,10 @@ Cell with_spare_column(const Cell &cell, int contact_position) {
         if (contact_position >= int(strip.tokens.size())) continue;
         Token gap;
         gap.kind = TokenKind::Empty;
+        gap.spare = true;
         Token copy = strip.tokens[contact_position];
         if (copy.kind == TokenKind::Contact) copy.contacted = false;
+        copy.spare = copy.kind != TokenKind::Empty;
         strip.tokens.insert(strip.tokens.begin() + contact_position + 1, {gap, copy});
     }
     for (PinSite &pin : wider.pins) {
@@ -193,21 +232,16 @@ std::vector<int> contact_centres(int low, int high, const Rules &rules, int end_
     return centres;
 }
 
-// diffusion contacts keep their li 0.17 um from a gap-band pad li in the next gate column
+// a column of diffusion contacts between clamp_low and clamp_high, which keep its li clear of gate pads beside it
 void add_contact_column(Layout &layout, const Rules &rules, int x, int low, int high, Layer contact, int net,
-                        int end_enclosure) {
+                        int clamp_low, int clamp_high) {
     int size = rules.length("licon.size"), li_end = rules.length("li.licon_enclosure_end");
-    const Template &grid = layout.grid;
-    int pad_reach = 33 + rules.length("li.space") + li_end;
-    int clamp_high = grid.track_y(grid.gap_tracks.front()) - pad_reach;
-    int clamp_low = grid.track_y(grid.gap_tracks.back()) + pad_reach;
-    std::vector<int> centres = contact == Layer::NdiffContact
-                                   ? contact_centres(low, high, rules, end_enclosure, grid, -1000000, clamp_high)
-                                   : contact_centres(low, high, rules, end_enclosure, grid, clamp_low, 1000000);
+    int end_enclosure = rules.length("diff.licon_enclosure_end");
+    std::vector<int> centres = contact_centres(low, high, rules, end_enclosure, layout.grid, clamp_low, clamp_high);
     if (centres.empty()) throw InputError(layout.cell.file, 0, "diffusion too narrow for a contact");
     for (int y : centres) layout.shapes.push_back({contact, centred(x, y, size, size), net});
     Rect li = on_grid(Rect{x - size / 2, centres.front() - size / 2 - li_end, x + size / 2, centres.back() + size / 2 + li_end},
-                      grid);
+                      layout.grid);
     layout.shapes.push_back({Layer::Li, li, net});
     layout.terminals.push_back(Terminal{net, {li}, -1});
 }
@@ -239,8 +273,16 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
     int contact_reach = rules.length("licon.size") / 2 + rules.length("diff.licon_enclosure");
     int endcap = rules.length("poly.endcap");
     int diff_space = rules.length("diff.space");
-    int enclosure = rules.length("diff.licon_enclosure");
     std::map<int, GateSpan> n_gates, p_gates;
+
+    // contacts keep their li clear of gap-band pads on tracks 6 and 8, and of pads below the n strip
+    int gap_clamp_high = grid.track_y(grid.gap_tracks.front()) - pad_reach(rules);
+    int gap_clamp_low = grid.track_y(grid.gap_tracks.back()) + pad_reach(rules);
+    std::map<int, int> below_pad_clamp;
+    for (const Pad &pad : plan.pads) {
+        if (pad.track < grid.gap_tracks.front()) below_pad_clamp[pad.column] = grid.track_y(pad.track) + pad_reach(rules);
+    }
+    for (int c = -1; c <= cell.positions(); c++) below_pad_clamp.emplace(c, -1000000);
 
     for (const Strip &strip : cell.strips) {
         if (strip.row != 0) throw InputError(cell.file, strip.line, "two strips in one band are not built yet");
@@ -257,8 +299,7 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
             int first = i;
             auto continues = [&](int at) {
                 if (at + 2 >= count || tokens[at + 2].kind == TokenKind::Empty) return false;
-                if (tokens[at + 1].kind == TokenKind::Gate) return true;
-                return tokens[at + 2].kind == TokenKind::Contact && !tokens[at + 2].contacted;
+                return tokens[at + 1].kind == TokenKind::Gate || tokens[at + 2].spare;
             };
             while (continues(i)) i += 2;
             int last = i;
@@ -285,8 +326,11 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
             for (int c = first; c <= last; c += 2) {
                 const Token &token = tokens[c];
                 if (token.kind != TokenKind::Contact || !token.contacted) continue;
+                int clamp_low = is_n ? std::max(below_pad_clamp[c - 1], below_pad_clamp[c + 1]) : gap_clamp_low;
+                int clamp_high = is_n ? gap_clamp_high : 1000000;
                 add_contact_column(layout, rules, layout.x_of(c), low, high,
-                                   is_n ? Layer::NdiffContact : Layer::PdiffContact, layout.net(token.net), enclosure);
+                                   is_n ? Layer::NdiffContact : Layer::PdiffContact, layout.net(token.net), clamp_low,
+                                   clamp_high);
             }
             for (int g = first + 1; g < last; g += 2) {
                 const Token &token = tokens[g];
@@ -318,13 +362,19 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
         int y = grid.track_y(pad.track);
         const GateSpan &n = n_gates[pad.column];
         const GateSpan &p = p_gates[pad.column];
-        int low = y, high = y;
-        if (pad.side == 'b' || pad.side == 'n') low = n.present ? n.low - endcap : y;
-        if (pad.side == 'b' || pad.side == 'p') high = p.present ? p.high + endcap : y;
         if (pad.side == 'n' && !n.present) throw InputError(cell.file, 0, "pad without an n gate");
         if (pad.side == 'p' && !p.present) throw InputError(cell.file, 0, "pad without a p gate");
+        int low = y, high = y;
+        if ((pad.side == 'b' || pad.side == 'n') && n.present) {
+            low = std::min(low, n.low - endcap);
+            high = std::max(high, n.high + endcap);
+        }
+        if ((pad.side == 'b' || pad.side == 'p') && p.present) {
+            low = std::min(low, p.low - endcap);
+            high = std::max(high, p.high + endcap);
+        }
         int net = layout.net(pad.net);
-        layout.shapes.push_back({Layer::Poly, Rect{x - half_gate, std::min(low, y), x + half_gate, std::max(high, y)}, net});
+        layout.shapes.push_back({Layer::Poly, Rect{x - half_gate, low, x + half_gate, high}, net});
         layout.shapes.push_back({Layer::Poly, centred(x, y, pad_width, pad_height), net});
         if (strapped(pad.column, pad.column + 2, pad)) {
             int x_right = layout.x_of(pad.column + 2);

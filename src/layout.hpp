@@ -74,7 +74,13 @@ struct SlotPlan {
 };
 
 // every slot plan of a cell, best first; empty when no assignment exists
-std::vector<SlotPlan> slot_plans(const Cell &cell, int limit, int *conflict_column);
+std::vector<SlotPlan> slot_plans(const Cell &cell, const Rules &rules, int limit, int *conflict_column);
+
+// tracks below an n strip of this finger width that can hold a gate pad, nearest the strip first
+std::vector<int> tracks_below_n(int n_width, const Rules &rules, const Template &grid);
+
+// least distance from a gate pad's centre to the licon of a diffusion contact beside it, in y
+int pad_reach(const Rules &rules);
 
 // widen the cell by one site after contact position
 Cell with_spare_column(const Cell &cell, int contact_position);

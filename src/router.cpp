@@ -207,14 +207,42 @@ public:
 
     bool inside(int k, int j) const { return k >= 1 && k <= grid_.columns - 2 && j >= 0 && j < grid_.tracks; }
 
+    int index_of(const Node &node) const { return (node.plane * grid_.columns + node.k) * grid_.tracks + node.j; }
+
+    Node node_at(int index) const {
+        int j = index % grid_.tracks, rest = index / grid_.tracks;
+        return Node{rest / grid_.columns, rest % grid_.columns, j};
+    }
+
+    // the world changed, so every cached answer goes
+    void forget() {
+        int nodes = 2 * grid_.columns * grid_.tracks;
+        node_cache_.assign(nodes, -1);
+        edge_cache_.assign(nodes * 4, -1);
+        via_cache_.assign(nodes, -1);
+    }
+
     bool node_ok(const Node &node, int net) {
-        auto key = std::make_tuple(node.plane, node.k, node.j);
-        auto found = node_cache_.find(key);
-        if (found != node_cache_.end()) return found->second;
-        bool ok = inside(node.k, node.j) && !blocked_.count(node) &&
-                  world_.fits(node.plane == LiPlane ? Layer::Li : Layer::Metal1, node_rect(node), net, nullptr, true);
-        node_cache_[key] = ok;
-        return ok;
+        if (!inside(node.k, node.j)) return false;
+        signed char &known = node_cache_[index_of(node)];
+        if (known < 0)
+            known = !blocked_.count(node) &&
+                    world_.fits(node.plane == LiPlane ? Layer::Li : Layer::Metal1, node_rect(node), net, nullptr, true);
+        return known;
+    }
+
+    // a step's wire against other nets; same-net shapes are left to the notch fill
+    bool edge_ok(const Node &node, int direction, const Node &next, int net) {
+        signed char &known = edge_cache_[index_of(node) * 4 + direction];
+        if (known < 0)
+            known = world_.fits(node.plane == LiPlane ? Layer::Li : Layer::Metal1, edge_rect(node, next), net, nullptr, true);
+        return known;
+    }
+
+    bool via_cached(int k, int j, int net) {
+        signed char &known = via_cache_[index_of(Node{LiPlane, k, j})];
+        if (known < 0) known = via_ok(k, j, net);
+        return known;
     }
 
     bool via_ok(int k, int j, int net) {
@@ -239,21 +267,9 @@ public:
         return out;
     }
 
-    // steps since the last via (3 is three or more), and whether they kept one direction
-    struct State {
-        Node node;
-        int since_via;
-        int heading = -1;  // direction of the steps since the via, 4 once they turned
-        bool operator<(const State &o) const {
-            if (!(node == o.node)) return node < o.node;
-            if (since_via != o.since_via) return since_via < o.since_via;
-            return heading < o.heading;
-        }
-    };
-
     // connect every terminal of a net; false leaves the world unchanged
     bool route_net(int net, const std::vector<Terminal> &terminals, std::vector<Shape> &added) {
-        node_cache_.clear();
+        forget();
         std::vector<std::vector<Node>> accesses;
         for (const Terminal &terminal : terminals) {
             accesses.push_back(access(terminal, net));
@@ -283,7 +299,7 @@ public:
                 world_.add(shape);
                 local.push_back(shape);
             }
-            node_cache_.clear();
+            forget();
             for (auto &step : steps) {
                 tree.insert(step.first);
                 tree.insert(step.second);
@@ -305,83 +321,80 @@ public:
 private:
     bool search(int net, const std::set<Node> &tree, const std::set<Node> &targets,
                 std::vector<std::pair<Node, Node>> &steps) {
-        auto heuristic = [&](const Node &node) {
-            int best = INT_MAX;
-            for (const Node &target : targets) {
-                int h = options_.costs_li * (std::abs(target.k - node.k) + std::abs(target.j - node.j));
-                best = std::min(best, h);
-            }
-            return best;
-        };
-        std::map<State, int> cost;
-        std::map<State, State> parent;
-        using Entry = std::pair<std::pair<int, int>, State>;
-        auto later = [](const Entry &a, const Entry &b) {
-            if (a.first != b.first) return a.first > b.first;
-            return b.second < a.second;
-        };
-        std::priority_queue<Entry, std::vector<Entry>, decltype(later)> open(later);
-        for (const Node &node : tree) {
-            State state{node, 3, 4};
-            cost[state] = 0;
-            open.push({{heuristic(node), 0}, state});
+        int nodes = 2 * grid_.columns * grid_.tracks;
+        std::vector<int> heuristic(nodes, INT_MAX);
+        std::vector<char> is_target(nodes, 0);
+        for (const Node &target : targets) is_target[index_of(target)] = 1;
+        for (int index = 0; index < nodes; index++) {
+            Node node = node_at(index);
+            for (const Node &target : targets)
+                heuristic[index] = std::min(heuristic[index],
+                                            options_.costs_li * (std::abs(target.k - node.k) + std::abs(target.j - node.j)));
         }
+
+        // state: node, steps since the via (0 to 3), heading (-1 to 4), last direction (-1 to 3)
+        const int per_node = 4 * 6 * 5;
+        auto state_of = [&](int node, int since, int heading, int last) {
+            return node * per_node + (since * 6 + heading + 1) * 5 + last + 1;
+        };
+        std::vector<int> cost(size_t(nodes) * per_node, INT_MAX), parent(size_t(nodes) * per_node, -1);
+        using Entry = std::tuple<int, int, int>;  // f, g, state
+        std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> open;
+        for (const Node &node : tree) {
+            int state = state_of(index_of(node), 3, 4, -1);
+            cost[state] = 0;
+            open.push({heuristic[index_of(node)], 0, state});
+        }
+
+        const int dk[4] = {1, -1, 0, 0}, dj[4] = {0, 0, 1, -1};
         int expanded = 0;
         while (!open.empty()) {
-            Entry entry = open.top();
+            auto [f, g, state] = open.top();
             open.pop();
-            State state = entry.second;
-            int g = cost[state];
-            if (entry.first.second != g) continue;
-            if (state.node.plane == LiPlane && targets.count(state.node)) {
-                State at = state;
-                while (parent.count(at)) {
-                    State from = parent[at];
-                    steps.push_back({from.node, at.node});
-                    at = from;
+            if (g != cost[state]) continue;
+            int node_index = state / per_node, rest = state % per_node;
+            int last = rest % 5 - 1, since = rest / 5 / 6, heading = rest / 5 % 6 - 1;
+            Node node = node_at(node_index);
+            if (node.plane == LiPlane && is_target[node_index]) {
+                int at = state;
+                while (parent[at] >= 0) {
+                    steps.push_back({node_at(parent[at] / per_node), node_at(at / per_node)});
+                    at = parent[at];
                 }
-                if (steps.empty()) steps.push_back({state.node, state.node});
+                if (steps.empty()) steps.push_back({node, node});
                 std::reverse(steps.begin(), steps.end());
                 return true;
             }
             if (++expanded > 200000) return false;
 
-            auto relax = [&](const State &next, int step_cost) {
+            auto relax = [&](int next, int step_cost) {
                 int total = g + step_cost;
-                auto found = cost.find(next);
-                if (found != cost.end() && found->second <= total) return;
+                if (cost[next] <= total) return;
                 cost[next] = total;
                 parent[next] = state;
-                open.push({{total + heuristic(next.node), total}, next});
+                open.push({total + heuristic[next / per_node], total, next});
             };
 
-            const Node &node = state.node;
-            int since = std::min(3, state.since_via + 1);
-            auto heading_after = [&](int d) {
-                if (state.since_via >= 3) return 4;
-                if (state.since_via == 0) return d;
-                return state.heading == d ? d : 4;
-            };
-            const int dk[4] = {1, -1, 0, 0}, dj[4] = {0, 0, 1, -1};
+            int after = std::min(3, since + 1);
             for (int d = 0; d < 4; d++) {
                 Node next{node.plane, node.k + dk[d], node.j + dj[d]};
-                if (!node_ok(next, net)) continue;
-                Layer layer = node.plane == LiPlane ? Layer::Li : Layer::Metal1;
-                std::vector<Rect> also{node_rect(node)};
-                auto up = parent.find(state);
-                if (up != parent.end() && up->second.node.plane == node.plane) also.push_back(edge_rect(up->second.node, node));
-                if (!world_.fits(layer, edge_rect(node, next), net, nullptr, true, also)) continue;
+                if (!node_ok(next, net) || !edge_ok(node, d, next, net)) continue;
                 int step;
                 if (node.plane == LiPlane) step = dk[d] ? options_.costs_li : options_.costs_li_vertical;
                 else step = dk[d] ? options_.costs_metal_wrong : options_.costs_metal;
-                relax(State{next, since, since >= 3 ? 4 : heading_after(d)}, step);
+                if (last >= 0 && last != d) step += options_.costs_bend;
+                int next_heading = 4;
+                if (since < 3) next_heading = since == 0 ? d : (heading == d ? d : 4);
+                if (after >= 3) next_heading = 4;
+                relax(state_of(index_of(next), after, next_heading, d), step);
             }
+
             // vias two straight steps apart clear mcon.2; after a turn they need three
-            bool via_room = state.since_via >= 3 || (state.since_via == 2 && state.heading < 4);
+            bool via_room = since >= 3 || (since == 2 && heading < 4);
             if (via_room) {
                 Node other{1 - node.plane, node.k, node.j};
-                if (node_ok(other, net) && node_ok(Node{LiPlane, node.k, node.j}, net) && via_ok(node.k, node.j, net))
-                    relax(State{other, 0, -1}, options_.costs_via);
+                if (node_ok(other, net) && node_ok(Node{LiPlane, node.k, node.j}, net) && via_cached(node.k, node.j, net))
+                    relax(state_of(index_of(other), 0, -1, -1), options_.costs_via);
             }
         }
         return false;
@@ -420,7 +433,7 @@ private:
     World &world_;
     const std::set<Node> &blocked_;
     Grid grid_;
-    std::map<std::tuple<int, int, int>, bool> node_cache_;
+    std::vector<signed char> node_cache_, edge_cache_, via_cache_;
 };
 
 // one layer drawn on the database grid, each point holding its net
@@ -496,30 +509,76 @@ private:
     std::vector<int> cells_;
 };
 
+// convex corners of one net that face each other across less than the spacing in both x and y, with the space
+// between them empty; Magic and KLayout measure these as a spacing fault although the net is one
+struct Corner {
+    int net;
+    Rect first, second, window;
+};
+
+std::vector<Corner> facing_corners(const std::vector<Shape> &shapes, Layer layer, int space) {
+    std::map<int, std::vector<Rect>> by_net;
+    for (const Shape &shape : shapes) {
+        if (shape.layer == layer && shape.net >= 0) by_net[shape.net].push_back(shape.rect);
+    }
+    std::vector<Corner> out;
+    for (auto &entry : by_net) {
+        const std::vector<Rect> &rects = entry.second;
+        for (size_t a = 0; a < rects.size(); a++) {
+            for (size_t b = a + 1; b < rects.size(); b++) {
+                int gx = World::gap_x(rects[a], rects[b]), gy = World::gap_y(rects[a], rects[b]);
+                if (gx <= 0 || gy <= 0 || gx >= space || gy >= space) continue;
+                Rect window = World::window(rects[a], rects[b]);
+                if (covered(window, rects)) continue;
+                out.push_back({entry.first, rects[a], rects[b], window});
+            }
+        }
+    }
+    return out;
+}
+
+// a block over both corners, reaching a wire's width into each shape
+Rect corner_block(const Corner &corner, int width) {
+    const Rect &a = corner.first, &b = corner.second;
+    const Rect &left = a.x1 <= b.x0 ? a : b, &right = a.x1 <= b.x0 ? b : a;
+    const Rect &low = a.y1 <= b.y0 ? a : b, &high = a.y1 <= b.y0 ? b : a;
+    return Rect{std::max(left.x0, left.x1 - width), std::max(low.y0, low.y1 - width),
+                std::min(right.x1, right.x0 + width), std::min(high.y1, high.y0 + width)};
+}
+
 // close gaps narrower than the spacing between two parts of one net, where other nets leave room
 void fill_notches(const std::vector<Shape> &fixed, std::vector<Shape> &wires, const Spacing &spacing) {
     for (Layer layer : {Layer::Li, Layer::Metal1}) {
         int space = layer == Layer::Li ? spacing.li : spacing.metal;
+        int width = layer == Layer::Li ? spacing.li_width : spacing.metal_width;
         for (int round = 0; round < 3; round++) {
             std::vector<Shape> all = fixed;
             for (const Shape &shape : wires) all.push_back(shape);
             Bitmap bitmap(all, layer);
             World world(spacing);
             for (const Shape &shape : all) world.add(shape);
-            std::vector<std::pair<Layer, Rect>> pieces;
             std::map<int, std::vector<std::pair<Layer, Rect>>> by_net;
             for (const Bitmap::Gap &gap : bitmap.gaps(space)) {
                 if (gap.left != gap.right || gap.left < 0) continue;
                 by_net[gap.left].push_back({layer, gap.rect});
             }
-            if (by_net.empty()) break;
+            std::vector<Corner> corners = facing_corners(all, layer, space);
+            if (by_net.empty() && corners.empty()) break;
             bool changed = false;
             for (auto &entry : by_net) {
                 for (const Rect &rect : merge_rects(entry.second)) {
                     if (!world.fits(layer, rect, entry.first, nullptr, true)) continue;
                     wires.push_back({layer, rect, entry.first});
+                    world.add(wires.back());
                     changed = true;
                 }
+            }
+            for (const Corner &corner : corners) {
+                Rect block = corner_block(corner, width);
+                if (!world.fits(layer, block, corner.net, nullptr, true)) continue;
+                wires.push_back({layer, block, corner.net});
+                world.add(wires.back());
+                changed = true;
             }
             if (!changed) break;
         }
@@ -618,7 +677,9 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
             continue;
         }
 
+        // a pin on its own net's li may overhang it, so its li is always drawn
         std::vector<Shape> wires;
+        for (const PinPlace &pin : pins) wires.push_back({Layer::Li, pin.li, pin.net});
         std::vector<std::string> open;
         for (int net : order) {
             NetRouter router(layout, spacing, options, world, blocked);
@@ -697,7 +758,7 @@ std::vector<std::pair<int, std::string>> wiring_problems(const std::vector<Shape
         }
     }
 
-    // one net: notches along rows and columns
+    // one net: notches along rows and columns, and corners facing across a gap
     for (Layer layer : {Layer::Li, Layer::Metal1}) {
         int space = layer == Layer::Li ? spacing.li : spacing.metal;
         Bitmap bitmap(shapes, layer);
@@ -705,6 +766,8 @@ std::vector<std::pair<int, std::string>> wiring_problems(const std::vector<Shape
             problems.push_back({gap.left, where(layer, gap.rect) + (gap.left == gap.right ? ": notch" : ": spacing")});
             break;
         }
+        for (const Corner &corner : facing_corners(shapes, layer, space))
+            problems.push_back({corner.net, where(layer, corner.window) + ": corner"});
     }
     return problems;
 }

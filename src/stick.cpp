@@ -345,8 +345,10 @@ private:
         if (parsed == WidthText::OffGrid)
             refuse(line, "width " + width_text + " in " + text + " is not a multiple of 0.005 um");
         int widest = strip.type == 'n' ? limits.max_width_n : limits.max_width_p;
-        if (units < limits.min_width)
-            refuse(line, "finger " + text + " is narrower than " + format_um(limits.min_width) + " um");
+        int narrowest = strip.type == 'n' ? limits.min_width_n : limits.min_width_p;
+        if (units < narrowest)
+            refuse(line, "finger " + text + " is narrower than the " + strip.type + " minimum of " +
+                             format_um(narrowest) + " um");
         if (units > widest)
             refuse(line, "finger " + text + " is wider than the " + strip.type + " maximum of " +
                              format_um(widest) + " um");

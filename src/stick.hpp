@@ -24,6 +24,7 @@ struct Token {
     std::string net;   // contact net or gate net
     int width = 0;     // gate finger width in database units (0.005 um)
     bool contacted = true;  // false for diffusion the generator widens without a contact
+    bool spare = false;     // part of a spare column, which continues the diffusion before it
 };
 
 struct Strip {
@@ -71,7 +72,8 @@ struct Cell {
 };
 
 struct Limits {
-    int min_width = 72;     // 0.36 um under areaid.standardc
+    int min_width_n = 74;   // 0.37 um, the narrowest n finger whose contact keeps licon.5c below a gap pad
+    int min_width_p = 72;   // 0.36 um under areaid.standardc
     int max_width_n = 340;  // 1.70 um
     int max_width_p = 399;  // 1.995 um
 };

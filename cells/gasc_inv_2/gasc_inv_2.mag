@@ -7,18 +7,18 @@ rect -38 510 314 1126
 << pwell >>
 rect 34 -12 58 12
 << ndiff >>
-rect 29 257 81 295
-rect 111 257 165 295
-rect 195 257 247 295
-rect 29 295 37 329
-rect 71 295 81 329
-rect 111 295 121 329
-rect 155 295 165 329
-rect 195 295 205 329
-rect 239 295 247 329
-rect 29 329 81 387
-rect 111 329 165 387
-rect 195 329 247 387
+rect 29 257 81 297
+rect 111 257 165 297
+rect 195 257 247 297
+rect 29 297 37 331
+rect 71 297 81 331
+rect 111 297 121 331
+rect 155 297 165 331
+rect 195 297 205 331
+rect 239 297 247 331
+rect 29 331 81 387
+rect 111 331 165 387
+rect 195 331 247 387
 << pdiff >>
 rect 29 642 81 688
 rect 111 642 165 688
@@ -88,9 +88,9 @@ rect 165 475 195 642
 rect 81 1040 111 1066
 rect 165 1040 195 1066
 << ndiffc >>
-rect 37 295 71 329
-rect 121 295 155 329
-rect 205 295 239 329
+rect 37 297 71 331
+rect 121 297 155 331
+rect 205 297 239 331
 << pdiffc >>
 rect 37 688 71 722
 rect 121 688 155 722
@@ -114,21 +114,21 @@ rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
-rect 29 17 63 279
-rect 213 17 247 279
-rect 121 255 155 295
-rect 29 279 71 295
-rect 205 279 247 295
-rect 29 295 37 329
-rect 239 295 247 329
-rect 29 329 71 345
-rect 121 329 155 345
-rect 205 329 247 345
+rect 29 17 63 281
+rect 213 17 247 281
+rect 121 255 155 297
+rect 29 281 71 297
+rect 205 281 247 297
+rect 29 297 37 331
+rect 239 297 247 331
+rect 29 331 71 347
+rect 121 331 155 347
+rect 205 331 247 347
 rect 75 409 113 425
 rect 75 425 79 459
-rect 113 425 247 459
-rect 75 459 113 475
-rect 213 459 247 527
+rect 113 441 155 459
+rect 75 459 155 493
+rect 75 493 247 527
 rect 109 561 155 595
 rect 121 595 155 688
 rect 29 672 71 688
@@ -185,7 +185,8 @@ rect 115 221 121 224
 rect 155 221 161 255
 rect 78 224 121 255
 rect 78 255 161 267
-rect 78 267 106 549
+rect 78 267 143 320
+rect 78 320 106 549
 rect 69 549 115 561
 rect 69 561 75 595
 rect 109 561 115 595

@@ -9,7 +9,9 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <set>
 #include <sys/wait.h>
+#include <tuple>
 #include <vector>
 
 namespace {
@@ -17,6 +19,7 @@ namespace {
 using gasc::Layer;
 using gasc::Rect;
 using gasc::Shape;
+using gasc::centred;
 
 const gasc::Rules &rules() {
     static const gasc::Rules loaded = gasc::Rules::load("tech/sky130.rules", "sky130");
@@ -253,7 +256,7 @@ TEST(generator_unroutable_pin) {
         gasc::generate_cell(parse_file(stick), rules());
     } catch (const gasc::RouteError &error) {
         threw = true;
-        CHECK_EQUAL(listed(error.open_nets), "Y");
+        CHECK_EQUAL(listed(error.open_nets), "A");
     }
     CHECK(threw);
 
@@ -270,7 +273,7 @@ TEST(generator_unroutable_pin) {
     CHECK(WEXITSTATUS(status) != 0);
     std::string message = read_text(out + ".err");
     CHECK(message.find("does not route") != std::string::npos);
-    CHECK(has_word(message, "Y"));
+    CHECK(has_word(message, "A"));
     CHECK(!std::filesystem::exists(out + ".mag"));
     CHECK(!std::filesystem::exists(out + ".cdl"));
 }
@@ -323,6 +326,18 @@ TEST(wiring_notch) {
     CHECK(check({li(0, lower), li(0, upper), li(0, Rect{0, 34, 100, 54})}).empty());
 }
 
+// corners of one net facing across a gap under li.3 in both x and y, in both diagonal senses
+TEST(wiring_facing_corners) {
+    Rect low_left{0, 0, 34, 34};
+    CHECK(listed(check({li(0, low_left), li(0, Rect{67, 67, 101, 101})})).find("corner") != std::string::npos);
+    CHECK(listed(check({li(0, Rect{67, 0, 101, 34}), li(0, Rect{0, 67, 34, 101})})).find("corner") != std::string::npos);
+    CHECK(check({li(0, low_left), li(0, Rect{68, 67, 102, 101})}).empty());
+    CHECK(check({li(0, low_left), li(0, Rect{67, 68, 101, 102})}).empty());
+
+    // material of the net between the corners closes the gap
+    CHECK(check({li(0, low_left), li(0, Rect{67, 67, 101, 101}), li(0, Rect{0, 0, 101, 101})}).empty());
+}
+
 // a wiring shape without a net may belong to any net, so one touching net 0 counts as a short
 TEST(wiring_shape_without_net) {
     std::vector<std::string> problems = check({li(-1, Rect{0, 0, 34, 100}), li(0, Rect{34, 0, 68, 100})});
@@ -333,7 +348,7 @@ TEST(wiring_shape_without_net) {
 
 TEST(slot_plans_inverter) {
     int conflict = 0;
-    std::vector<gasc::SlotPlan> plans = gasc::slot_plans(parse(inverter), 24, &conflict);
+    std::vector<gasc::SlotPlan> plans = gasc::slot_plans(parse(inverter), rules(), 24, &conflict);
     CHECK(!plans.empty());
     CHECK_EQUAL(conflict, -1);
 }
@@ -341,18 +356,18 @@ TEST(slot_plans_inverter) {
 TEST(slot_plans_conflict) {
     gasc::Cell pair = parse_file("tests/cases/tgate_pair.stick");
     int conflict = 0;
-    CHECK(gasc::slot_plans(pair, 24, &conflict).empty());
+    CHECK(gasc::slot_plans(pair, rules(), 24, &conflict).empty());
     CHECK_EQUAL(conflict, 3);
 }
 
 TEST(slot_plans_spare_column) {
     gasc::Cell pair = parse_file("tests/cases/tgate_pair.stick");
     int conflict = 0;
-    gasc::slot_plans(pair, 24, &conflict);
+    gasc::slot_plans(pair, rules(), 24, &conflict);
     gasc::Cell wider = gasc::with_spare_column(pair, conflict - 1);
     CHECK_EQUAL(wider.positions(), pair.positions() + 2);
     CHECK_EQUAL(wider.width_sites(), pair.width_sites() + 1);
-    CHECK(!gasc::slot_plans(wider, 24, &conflict).empty());
+    CHECK(!gasc::slot_plans(wider, rules(), 24, &conflict).empty());
     CHECK_EQUAL(conflict, -1);
 }
 
@@ -367,7 +382,7 @@ TEST(slot_plans_pad_distance) {
     int plan_count = 0;
     for (const gasc::Cell &cell : cells) {
         int conflict = 0;
-        for (const gasc::SlotPlan &plan : gasc::slot_plans(cell, 1000, &conflict)) {
+        for (const gasc::SlotPlan &plan : gasc::slot_plans(cell, rules(), 1000, &conflict)) {
             plan_count++;
             for (const gasc::Pad &left : plan.pads) {
                 for (const gasc::Pad &right : plan.pads) {
@@ -450,5 +465,285 @@ TEST(mag_polycont_below_psdm) {
         std::vector<Rect> contacts = mag_rects(mag, "polycont");
         CHECK(!contacts.empty());
         for (const Rect &contact : contacts) CHECK(contact.y1 <= 595);
+    }
+}
+
+// licon.5c: every diffusion contact is enclosed by 0.06 um on both sides in x or in y, and by 0.04 um all round
+
+namespace {
+
+const int licon_5a = 8;   // 0.04 um, the kit's rule manual
+const int licon_5c = 12;  // 0.06 um, in one direction
+
+// enclosures left, right, bottom, top of each diffusion contact by its diffusion; "" when every contact keeps both rules
+std::string contact_enclosure_faults(const gasc::Layout &layout) {
+    std::string faults;
+    for (const Shape &contact : layout.shapes) {
+        if (contact.layer != Layer::NdiffContact && contact.layer != Layer::PdiffContact) continue;
+        Layer diffusion = contact.layer == Layer::NdiffContact ? Layer::Ndiff : Layer::Pdiff;
+        const Rect *inside = nullptr;
+        for (const Shape &shape : layout.shapes) {
+            const Rect &r = shape.rect;
+            bool holds = r.x0 <= contact.rect.x0 && contact.rect.x1 <= r.x1 && r.y0 <= contact.rect.y0 &&
+                         contact.rect.y1 <= r.y1;
+            if (shape.layer == diffusion && holds) inside = &shape.rect;
+        }
+        std::string where = gasc::format_um(contact.rect.x0) + "," + gasc::format_um(contact.rect.y0);
+        if (!inside) {
+            faults += " contact at " + where + " outside diffusion;";
+            continue;
+        }
+        int left = contact.rect.x0 - inside->x0, right = inside->x1 - contact.rect.x1;
+        int bottom = contact.rect.y0 - inside->y0, top = inside->y1 - contact.rect.y1;
+        bool all_round = std::min({left, right, bottom, top}) >= licon_5a;
+        bool one_direction = std::min(left, right) >= licon_5c || std::min(bottom, top) >= licon_5c;
+        if (!all_round || !one_direction)
+            faults += " contact at " + where + " encloses " + std::to_string(left) + " " + std::to_string(right) + " " +
+                      std::to_string(bottom) + " " + std::to_string(top) + ";";
+    }
+    return faults;
+}
+
+std::string inverter_of(int n_width, int p_width) {
+    std::string n = gasc::format_um(n_width), p = gasc::format_um(p_width);
+    return "cell gasc_sweep_1\nport A in\nport Y out\nstrip n 0\ncol VGND A/" + n + " Y A/" + n +
+           " VGND\nstrip p 0\ncol VPWR A/" + p + " Y A/" + p + " VPWR\n";
+}
+
+}  // namespace
+
+TEST(licon_5c_sweep) {
+    gasc::Limits limits = gasc::limits_from(rules());
+    int checked = 0, failing = 0;
+    std::string faults;
+    for (char band : {'n', 'p'}) {
+        int low = band == 'n' ? limits.min_width_n : limits.min_width_p;
+        int high = band == 'n' ? limits.max_width_n : limits.max_width_p;
+        for (int width = low; width <= high; width++) {
+            gasc::Cell cell = parse(band == 'n' ? inverter_of(width, 300) : inverter_of(100, width));
+            int conflict = 0;
+            std::string found;
+            for (const gasc::SlotPlan &plan : gasc::slot_plans(cell, rules(), 24, &conflict)) {
+                if (found.empty()) found = contact_enclosure_faults(gasc::build_logic(cell, rules(), plan));
+                checked++;
+            }
+            if (found.empty()) continue;
+            if (++failing <= 6) faults += std::string(1, band) + " " + gasc::format_um(width) + ":" + found + "\n";
+        }
+    }
+    if (failing > 6) faults += "and " + std::to_string(failing - 6) + " more widths";
+    CHECK_EQUAL(faults, "");
+    CHECK(checked > 2 * (limits.max_width_n - limits.min_width_n));
+}
+
+// the widths where an even spread of contacts once left 0.04 um at a strip end lie inside the sweep
+TEST(licon_5c_sweep_range) {
+    gasc::Limits limits = gasc::limits_from(rules());
+    for (double edge : {0.645, 0.675, 0.985, 1.015, 1.325, 1.355, 1.665, 1.695}) {
+        int width = int(edge * 200 + 0.5);
+        CHECK(limits.min_width_p <= width - 1 && width + 1 <= limits.max_width_p);
+    }
+    for (double edge : {0.36, 0.385, 0.69, 0.725, 1.03, 1.065, 1.37, 1.405}) {
+        int width = int(edge * 200 + 0.5);
+        CHECK(width + 1 <= limits.max_width_n);
+    }
+    CHECK_EQUAL(limits.min_width_n, 74);
+    CHECK_EQUAL(limits.min_width_p, 72);
+}
+
+// study cases of the generator faults
+
+namespace {
+
+gasc::Generated generate_case(const std::string &name) {
+    return gasc::generate("tests/cases/" + name + ".stick", rules());
+}
+
+std::vector<Shape> drawn(const gasc::Generated &cell) {
+    std::vector<Shape> shapes = cell.layout.shapes;
+    shapes.insert(shapes.end(), cell.routing.wires.begin(), cell.routing.wires.end());
+    return shapes;
+}
+
+// positions of spare columns, each the empty gate position that a spare adds
+std::vector<int> spare_gates(const gasc::Cell &cell) {
+    std::vector<int> out;
+    for (int position = 1; position < cell.positions(); position += 2) {
+        bool spare = false;
+        for (const gasc::Strip &strip : cell.strips)
+            spare = spare || (position < int(strip.tokens.size()) && strip.tokens[position].spare);
+        if (spare) out.push_back(position);
+    }
+    return out;
+}
+
+// two one-track jogs of one sense joined by a straight run (right, up one, right, up one, right) on one net and
+// layer, rebuilt from the router's node and step shapes
+int staircases(const gasc::Generated &cell) {
+    const gasc::Template &grid = cell.layout.grid;
+    const int dk[4] = {1, -1, 0, 0}, dj[4] = {0, 0, 1, -1};
+    int count = 0;
+    for (Layer layer : {Layer::Li, Layer::Metal1}) {
+        int size = layer == Layer::Li ? rules().length("li.width") : rules().length("met1.width");
+        std::set<std::tuple<int, int, int, int>> steps;  // net, k, j, direction
+        for (const Shape &wire : cell.routing.wires) {
+            if (wire.layer != layer) continue;
+            const Rect &r = wire.rect;
+            int x = r.x0 + size / 2, y = r.y0 + size / 2 - grid.track_offset;
+            if (x % grid.grid || y % grid.track_pitch) continue;
+            int k = x / grid.grid, j = y / grid.track_pitch;
+            if (r.width() == size + grid.grid && r.height() == size) {
+                steps.insert({wire.net, k, j, 0});
+                steps.insert({wire.net, k + 1, j, 1});
+            } else if (r.width() == size && r.height() == size + grid.track_pitch) {
+                steps.insert({wire.net, k, j, 2});
+                steps.insert({wire.net, k, j + 1, 3});
+            }
+        }
+
+        // a node whose only steps are the two directions given
+        auto only = [&](int net, int k, int j, int first, int second) {
+            for (int d = 0; d < 4; d++)
+                if (bool(steps.count({net, k, j, d})) != (d == first || d == second)) return false;
+            return true;
+        };
+        auto back = [](int d) { return d ^ 1; };
+        for (const auto &[net, k, j, unused] : steps) {
+            (void)unused;
+            for (int along = 0; along < 4; along++) {
+                for (int side : along < 2 ? std::vector<int>{2, 3} : std::vector<int>{0, 1}) {
+                    // first jog: into the node along, one step to the side, out along
+                    if (!only(net, k, j, back(along), side)) continue;
+                    int bk = k + dk[side], bj = j + dj[side];
+                    if (!only(net, bk, bj, back(side), along)) continue;
+
+                    // straight run to the second jog
+                    int ak = bk + dk[along], aj = bj + dj[along];
+                    while (only(net, ak, aj, back(along), along)) {
+                        ak += dk[along];
+                        aj += dj[along];
+                    }
+                    if (only(net, ak, aj, back(along), side) && only(net, ak + dk[side], aj + dj[side], back(side), along))
+                        count++;
+                }
+            }
+        }
+    }
+    return count;
+}
+
+}  // namespace
+
+TEST(staircase_detector) {
+    // a path of unit steps through the grid points given, drawn as the router draws it
+    auto path = [](const std::vector<std::pair<int, int>> &points) {
+        gasc::Generated cell;
+        auto node = [](int k, int j) { return centred(46 * k, 34 + 68 * j, 34, 34); };
+        for (size_t i = 0; i + 1 < points.size(); i++) {
+            auto [k, j] = points[i];
+            auto [k2, j2] = points[i + 1];
+            while (k != k2 || j != j2) {
+                int next_k = k + (k2 > k) - (k2 < k), next_j = j + (j2 > j) - (j2 < j);
+                cell.routing.wires.push_back(li(0, node(k, j)));
+                cell.routing.wires.push_back(li(0, gasc::bounding(node(k, j), node(next_k, next_j))));
+                k = next_k;
+                j = next_j;
+            }
+            cell.routing.wires.push_back(li(0, node(k, j)));
+        }
+        return cell;
+    };
+    CHECK(staircases(path({{1, 2}, {2, 2}, {2, 3}, {4, 3}, {4, 4}, {6, 4}})) > 0);
+    CHECK(staircases(path({{6, 4}, {4, 4}, {4, 3}, {2, 3}, {2, 2}, {1, 2}})) > 0);
+
+    // one jog turned back makes a U and a Z, and a single jog is no staircase
+    CHECK_EQUAL(staircases(path({{1, 2}, {2, 2}, {2, 3}, {4, 3}, {4, 2}, {6, 2}})), 0);
+    CHECK_EQUAL(staircases(path({{1, 2}, {2, 2}, {2, 3}, {6, 3}})), 0);
+}
+
+// a spare beside shared diffusion repeats it, so the series stack of the clocked inverter stays whole
+TEST(spare_beside_shared_diffusion) {
+    gasc::Generated cell = generate_case("cinv_cross");
+    CHECK(cell.spare_columns >= 1);
+    int beside_shared = 0;
+    for (int gate : spare_gates(cell.cell)) {
+        for (const gasc::Strip &strip : cell.cell.strips) {
+            const gasc::Token &copy = strip.tokens[gate + 1];
+            if (copy.kind != gasc::TokenKind::Shared) continue;
+            beside_shared++;
+            CHECK(copy.spare);
+            CHECK(strip.tokens[gate - 1].kind == gasc::TokenKind::Shared);
+        }
+    }
+    CHECK(beside_shared >= 1);
+
+    // one diffusion run a strip, from the first contact to the last
+    for (Layer layer : {Layer::Ndiff, Layer::Pdiff}) {
+        std::vector<Rect> runs;
+        for (const Shape &shape : cell.layout.shapes)
+            if (shape.layer == layer) runs.push_back(shape.rect);
+        CHECK_EQUAL(runs.size(), 1u);
+    }
+    CHECK_EQUAL(cell.cdl, gasc::cdl_text(parse_file("tests/cases/cinv_cross.stick"), "tests/cases/cinv_cross.stick"));
+}
+
+// the spare that routing needs goes beside the pinned input that found no room, not to the middle
+TEST(spare_beside_open_nets) {
+    gasc::Cell source = parse_file("tests/cases/o31a_4.stick");
+    gasc::GenerateOptions none;
+    none.spare_columns = 0;
+    std::vector<std::string> open;
+    try {
+        gasc::generate_cell(source, rules(), none);
+    } catch (const gasc::RouteError &error) {
+        open = error.open_nets;
+    }
+    CHECK(!open.empty());
+
+    gasc::Generated cell = gasc::generate_cell(source, rules());
+    CHECK_EQUAL(cell.spare_columns, 1);
+    std::vector<int> spares = spare_gates(cell.cell);
+    CHECK_EQUAL(spares.size(), 1u);
+    bool beside = false;
+    for (const gasc::Strip &strip : source.strips) {
+        for (int position = 0; position < int(strip.tokens.size()); position++) {
+            if (std::find(open.begin(), open.end(), strip.tokens[position].net) == open.end()) continue;
+            beside = beside || std::abs(spares[0] - position) <= 2;
+        }
+    }
+    CHECK(beside);
+    CHECK(std::abs(spares[0] - source.positions() / 2) > 2);
+}
+
+// a column of different n and p nets beside a column of one net needs no spare
+TEST(slot_split_column_without_spare) {
+    gasc::Cell cell = parse_file("tests/cases/tinv.stick");
+    int conflict = 0;
+    CHECK(!gasc::slot_plans(cell, rules(), 24, &conflict).empty());
+    CHECK_EQUAL(conflict, -1);
+    gasc::Generated generated = gasc::generate_cell(cell, rules());
+    CHECK_EQUAL(generated.spare_columns, 0);
+    CHECK_EQUAL(generated.layout.width, cell.width_sites() * 92);
+}
+
+TEST(routes_without_staircases) {
+    for (std::string name : {"maj3", "tgate_pair", "mux2_tg"}) {
+        gasc::Generated cell = generate_case(name);
+        CHECK_EQUAL(name + " " + std::to_string(staircases(cell)), name + " 0");
+    }
+}
+
+// each pin label lies wholly on li1 of its own net
+TEST(pins_on_own_li) {
+    for (std::string name : {"mux2_tg", "o31a_4", "tinv", "maj3"}) {
+        gasc::Generated cell = generate_case(name);
+        std::vector<Shape> shapes = drawn(cell);
+        for (const gasc::PinPlace &pin : cell.routing.pins) {
+            std::vector<Rect> own;
+            for (const Shape &shape : shapes)
+                if (shape.layer == Layer::Li && shape.net == pin.net) own.push_back(shape.rect);
+            CHECK_EQUAL(name + " " + pin.name + " " + (gasc::covered(pin.li, own) ? "on li" : "off li"),
+                        name + " " + pin.name + " on li");
+        }
     }
 }

@@ -138,7 +138,7 @@ TEST(stick_every_form) {
         "col VGND A/0.42 x1\n"
         "col EN/0.42 Y\n"
         "strip n 1\n"
-        "col VGND EN/0.36 x2 . x2 A/0.50 VGND\n"
+        "col VGND EN/0.37 x2 . x2 A/0.50 VGND\n"
         "strip p 0 hvt\n"
         "col VPWR A/0.42 ~ EN/0.42 Y\n"
         "strip p 1\n"
@@ -158,7 +158,7 @@ TEST(stick_every_form) {
     CHECK_EQUAL(cell.strips[0].tokens.size(), 5u);
     CHECK_EQUAL(cell.strips[0].tokens[3].net, "EN");
     CHECK_EQUAL(cell.strips[1].row, 1);
-    CHECK_EQUAL(cell.strips[1].tokens[1].width, 72);
+    CHECK_EQUAL(cell.strips[1].tokens[1].width, 74);
     CHECK(cell.strips[1].tokens[3].kind == TokenKind::Empty);
     CHECK(cell.strips[2].hvt);
     CHECK(!cell.strips[3].hvt);
@@ -221,11 +221,11 @@ TEST(stick_exact_widths) {
 // width limits, just past each bound
 
 TEST(stick_minimum_width) {
-    CHECK_THROWS(parse(inverter_with(6, "col VGND A/0.355 Y A/0.42 VGND")),
-                 "t.stick:6: finger A/0.355 is narrower than 0.36 um");
+    CHECK_THROWS(parse(inverter_with(6, "col VGND A/0.365 Y A/0.42 VGND")),
+                 "t.stick:6: finger A/0.365 is narrower than the n minimum of 0.37 um");
     CHECK_THROWS(parse(inverter_with(8, "col VPWR A/1.40 Y A/0.355 VPWR")),
-                 "t.stick:8: finger A/0.355 is narrower than 0.36 um");
-    CHECK_EQUAL(parse(inverter_with(6, "col VGND A/0.36 Y A/0.36 VGND")).strips[0].tokens[1].width, 72);
+                 "t.stick:8: finger A/0.355 is narrower than the p minimum of 0.36 um");
+    CHECK_EQUAL(parse(inverter_with(6, "col VGND A/0.37 Y A/0.37 VGND")).strips[0].tokens[1].width, 74);
     CHECK_EQUAL(parse(inverter_with(8, "col VPWR A/0.36 Y A/0.36 VPWR")).strips[1].tokens[3].width, 72);
 }
 
@@ -243,10 +243,10 @@ TEST(stick_maximum_width_p) {
 
 TEST(stick_limits_from_caller) {
     gasc::Limits tight;
-    tight.min_width = 80;
+    tight.min_width_n = 80;
     tight.max_width_p = 200;
     CHECK_THROWS(parse(inverter_with(6, "col VGND A/0.395 Y A/0.42 VGND"), tight),
-                 "t.stick:6: finger A/0.395 is narrower than 0.40 um");
+                 "t.stick:6: finger A/0.395 is narrower than the n minimum of 0.40 um");
     CHECK_THROWS(parse(inverter, tight), "t.stick:8: finger A/1.40 is wider than the p maximum of 1.00 um");
     CHECK_EQUAL(parse(inverter_with(8, "col VPWR A/1.0 Y A/0.4 VPWR"), tight).strips[1].tokens[3].width, 80);
 }
