@@ -1,5 +1,5 @@
 CELLS := gasc_inv_2 gasc_tap gasc_fill_1
-STUDY_CASES := tgate_single tgate_pair
+STUDY_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.stick))))
 
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 KIT := sky130
@@ -76,8 +76,8 @@ check: $(CELL_GDS)
 check: all
 	@$(call stage,unit tests,$(UNIT_TESTS))
 	@$(call stage,licon9,$(PYTHON_EXE) -m unittest tests/test_licon9.py && $(PYTHON_EXE) tests/licon9.py $(CELL_GDS))
-	@$(call stage,study gate tests,tests/test_study.sh)
-	@$(call stage,router study,tests/study.sh $(STUDY_CASES))
+	@$(call stage,study gate tests,$(PYTHON_EXE) -m unittest tests/test_study_report.py && PYTHON_EXE=$(PYTHON_EXE) tests/test_study.sh)
+	@$(call stage,router study,PYTHON_EXE=$(PYTHON_EXE) tests/study.sh $(STUDY_CASES))
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending
 

@@ -1,16 +1,17 @@
 #!/usr/bin/env bash
-# the study's gate on listed misses; run from the project root after make
+# the study end to end on one case that routes and one that cannot; run from the project root after make
 set -u
 
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
+python=${PYTHON_EXE:-python3}
 passed=0
 failed=0
 
 expect() {
     local name=$1 want=$2
     shift 2
-    GASC_STUDY=$scratch/$name "$@" >"$scratch/$name.out" 2>&1
+    "$@" >"$scratch/$name.out" 2>&1
     local got=$?
     if { [ "$want" = pass ] && [ $got -eq 0 ]; } || { [ "$want" = fail ] && [ $got -ne 0 ]; }; then
         passed=$((passed + 1))
@@ -21,15 +22,29 @@ expect() {
     fi
 }
 
+study() {
+    local name=$1 pending=$2
+    shift 2
+    GASC_CASES="$scratch/cases" GASC_STUDY="$scratch/$name" GASC_PENDING="$scratch/$pending" tests/study.sh "$@"
+}
+
+mkdir "$scratch/cases"
+cp tests/cases/generator/blocked_pin.stick tests/cases/stick/gasc_inv_2.stick "$scratch/cases/"
 printf 'brief:study:gasc_blocked_pin  does not route by design\n' >"$scratch/listed"
 printf 'brief:other  a row of something else\n' >"$scratch/unlisted"
-printf 'brief:study:gasc_inv_2  a row for a cell that routes\n' >"$scratch/stale"
+printf 'brief:study:gasc_blocked_pin  does not route by design\nbrief:study:gasc_inv_2  routes\n' >"$scratch/stale"
 
-expect unlisted_miss fail env GASC_CASES=tests/cases/generator GASC_PENDING="$scratch/unlisted" tests/study.sh blocked_pin
-expect listed_miss pass env GASC_CASES=tests/cases/generator GASC_PENDING="$scratch/listed" tests/study.sh blocked_pin
-expect missing_case fail env GASC_CASES=tests/cases/generator GASC_PENDING="$scratch/listed" tests/study.sh no_such_case
-expect missing_pending fail env GASC_CASES=tests/cases/generator GASC_PENDING="$scratch/none" tests/study.sh blocked_pin
-expect stale_row fail env GASC_CASES=tests/cases/stick GASC_PENDING="$scratch/stale" tests/study.sh gasc_inv_2
+# the only signoff run, whose table and report the stale row is then judged on
+expect listed_miss pass study both listed blocked_pin gasc_inv_2
+expect table pass awk -F '\t' '
+    $1 == "blocked_pin" && $2 == "gasc_blocked_pin" && $3 == "no" && $4 ~ /^[1-9][0-9]*$/ && $5 == "-" && $7 ~ /does not route/ { miss = 1 }
+    $0 == "gasc_inv_2\tgasc_inv_2\tyes\t3\t3\tpass\t-" { clean = 1 }
+    END { exit !(miss && clean) }' "$scratch/both/cases.tsv"
+expect stale_row fail "$python" tests/study_report.py "$scratch/both/cases.tsv" build/signoff/study/report.json "$scratch/stale"
+
+expect unlisted_miss fail study unlisted unlisted blocked_pin
+expect missing_case fail study missing listed no_such_case
+expect missing_pending fail study pending none blocked_pin
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]
