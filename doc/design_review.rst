@@ -25,7 +25,7 @@ Plan review
      - high
      - Poly pads in neighbouring gate columns leave 0.19 um on one track and 0.01 um on the next against poly.2's 0.21 um, and gasc_tgmux2_1 needs four gate contacts in two adjacent columns.
      - The generator places gate contacts in slots, and adds a spare column where no assignment exists.
-     - tests/cases/tgate_pair.stick and tests/cases/tgate_single.stick through the generator and ``tests/study.sh``, which runs ``signoff run --only drc,lvs`` on the routed cases in ``make check``. Both were clean in the CI run of doc/ci_times.rst. gasc_tgmux2_1 follows in signoff drc (step 3)
+     - tests/cases/tgate_pair.stick and tests/cases/tgate_single.stick through the generator and ``tests/study.sh``, which runs ``signoff run --only drc,lvs`` on the routed cases in ``make check``. Both were clean in the CI run of doc/ci_times.rst. gasc_tgmux2_1 follows in signoff drc (step 4)
    * - R3
      - high
      - Full-width NSDM over the lower half of gasc_tap also covers its ptap, and the deck reports NSDM overlapping PSDM.
@@ -40,51 +40,51 @@ Plan review
      - high
      - The planted faults named no build. With ``make`` as the build, the swapped gasc_ppm_1 stops the characteriser, which counts as no catch, and four full rebuilds take about 72 minutes.
      - Each fault's build regenerates only the patched cell's CDL and ``.mag`` (the router fault also the router and every cell), and the committed Liberty and Verilog judge the faulty netlist.
-     - signoff faults, each turning its item from pass to fail (steps 3, 5 and 7)
+     - signoff faults, each turning its item from pass to fail (steps 4, 6, 8 and 9)
    * - R6
      - medium
      - gasc_sbmux4_4 with two high selects and opposite inputs leaves its output between the rails, which no function describes.
      - ``legal`` allows at most one high select, and the ``when`` conditions follow it. Power-up is judged by bench rows.
-     - signoff logic and the power-up rows (step 8)
+     - signoff logic and the power-up rows (step 10)
    * - R7
      - medium
      - The tile used no gasc_inv_2, gasc_inv_8, gasc_buf_16 or gasc_fill_1, so signoff ``routed`` fails.
      - gasc_buf_16 drives the CCLK and CLK spines, inverter pairs drive WE and RE, and gasc_fill_1 fills the rows.
-     - signoff routed (steps 6 and 9)
+     - signoff routed (steps 5 and 11)
    * - R8
      - medium
      - A project script comparing tap distances with 15.0 um would repeat what signoff's routed check judges with LU.2 and LU.3.
      - No script. The specification states the tap spacing and its arithmetic.
-     - signoff routed (step 6)
+     - signoff routed (step 5)
    * - R9
      - medium
      - One finger a side cannot put gasc_inv_2's threshold at VDD/2 with the kit cell's drive (Wp/Wn of 3.1 to 4.2 at tt), and at ss_100C_1v60 the same sizes give 0.841 V.
      - Fingers sized for the kit cell's drive. The threshold row binds at tt only, and the slow corner is reported.
-     - the locked row inv_switching_threshold (step 2)
+     - the locked row inv_switching_threshold (step 3)
    * - R10
      - medium
      - A full-swing 28-transistor PPM needs 22.52 um2, above __fa_1's 20.02 um2.
      - No area claim for the adders. The locked goals record each central cell's area as a multiple of its kit cell's.
-     - the goals figures in report.json (from step 3)
+     - the goals figures in report.json (from step 4)
    * - R11
      - medium
      - A floating storage node at ss_100C_1v60 that stores 1 flips only after 5.9 ms, so a one-level retention bench misses a cut keeper.
      - Two rows, one for each stored level, with a 200 us hold. A stored 0 flips in about 18 us with the keeper cut.
-     - the locked rows cfglat_keeps_one and cfglat_keeps_zero, and the keeper fault failing one of them (step 5)
+     - the locked rows cfglat_keeps_one and cfglat_keeps_zero, and the keeper fault failing one of them (step 8)
    * - R12
      - medium
      - Setup and hold of a static master-slave flip-flop cross zero. A 30% disturbance of a negative hold moves the data edge to the safe side, and values under 3.3 ps sit inside a 1 ps bisection.
      - How signoff judges such values is measured first on the kit's dfxtp_1. Bisection runs to 0.1 ps, and a trial is judged by the stored value a fixed time after the closing edge. A 'tool:' row and the project's own bench stand in where signoff cannot judge.
-     - the constraint study (step 4)
+     - the constraint study (step 7)
    * - R13
      - medium
      - One unroutable study case makes the router exit non-zero and stops ``make check``, although up to 10% of cases may miss.
      - Router failures are recorded as misses, the study configuration is built from the routed cases, and the gate is on the share over all cases. A missing report.json still fails.
-     - ``tests/test_study.sh`` in ``make check`` runs the study's gate on an unroutable case, tests/cases/generator/blocked_pin.stick, both listed and unlisted in the pending list. The share gate over 40 or more cases follows in step 7
+     - ``tests/study_report.py`` judges each case from signoff's report.json, with its own tests in ``tests/test_study_report.py`` (a listed miss passes, an unlisted one fails, a missing report fails). ``tests/test_study.sh`` in ``make check`` runs the whole study on an unroutable case, tests/cases/generator/blocked_pin.stick, both listed and unlisted in the pending list. The share gate over 40 or more cases follows in step 9
    * - R14
      - medium
      - The first step held more than three hours of work.
-     - The order of work was cut into eleven steps of about three hours each.
+     - The order of work was cut into steps of about three hours each.
      - the issues as filed
 
 Second review
@@ -107,8 +107,50 @@ A second review of the plan, filed as issue 4, reported three more cases.
    * - 2
      - Setup taken at the bare capture limit, where clock-to-Q is already slower than the table says.
      - A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. The rule is in the specification's characterisation section.
-     - not built yet (step 4)
+     - not built yet (step 7)
    * - 3
      - No minimum pulse width is given for CLK or WE.
      - Liberty gives the minimum high and low pulse widths of CLK and the minimum high width of WE at both corners, and the specification states the tile's minimum WE strobe.
-     - not built yet (steps 4 and 5)
+     - not built yet (steps 7 and 8)
+
+Generator repairs
+=================
+
+A measurement of the generator on fourteen stick cells that it had not seen, filed as issue 6, found five faults. Each has a case in ``tests/cases`` that failed with the generator of commit f7204e2 in the way given, and each case is clean in the router study of ``make check`` now. Two more faults came to light while the cases were written and routed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - fault
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - A spare column next to shared diffusion (``~``) broke the series stack, and the cell was refused with "diffusion break before position 4 is narrower than diff.space" (``tests/cases/cinv_cross.stick``, a clocked inverter whose two gate columns both carry different N and P nets).
+     - A spare repeats shared diffusion as shared diffusion, so the stack runs on through it.
+     - the unit test ``spare_beside_shared_diffusion`` (one diffusion run a strip, the CDL unchanged) and cinv_cross in the router study
+   * - 2
+     - A nor2 with P fingers of 1.68 um routed, and signoff's drc found contacts enclosed by 0.04 um at a strip end (licon.5c), on P and on N (``tests/cases/nor2_p168.stick``).
+     - licon.5c is in the rule table (``diff.licon_enclosure_end``), and every contact column keeps 0.06 um of diffusion above and below it. The N band's least finger becomes 0.37 um.
+     - the unit test ``licon_5c_sweep``, which builds every slot plan of an inverter at every finger width from the band's least to its widest in 0.005 um steps and measures each contact's enclosure against the kit's figures. With ``diff.licon_enclosure_end`` set to 0.04 um in a copy of the rule table the test failed at 58 widths, among them every range of the issue. nor2_p168 in the router study
+   * - 3
+     - A spare column for routing room always went to the middle contact position. ``tests/cases/o31a_4.stick``, whose pinned input A1 found no pin spot near the right end, took two middle spares and was 11 sites wide for 9 asked.
+     - Spares go beside the terminals of the nets that the best plan left open, and the refusal of a cell that still does not route names those nets.
+     - the unit test ``spare_beside_open_nets`` (one spare, within two positions of an open net's terminal and away from the middle), and o31a_4 at 10 sites in the router study
+   * - 4
+     - A column of different N and P nets had only the slots 6 and 8, so beside any column of another net it cost a site. The tristate inverter ``tests/cases/tinv.stick`` got a spare beside its ``~`` and was refused by fault 1; with only fault 1 mended it was 4 sites wide for 3 asked.
+     - Pads below the N strip on tracks 1 to 3, with the P pad on track 7 or 8.
+     - the unit test ``slot_split_column_without_spare`` (a slot plan exists and no spare is added), and tinv at its asked 3 sites in the router study
+   * - 5
+     - Routes ran as staircases of one-track jogs. On the generator of commit f7204e2 the test's staircase count was 12 for ``tests/cases/maj3.stick``, 8 for mux2_tg and 8 for tgate_pair.
+     - A bend costs as much as one li1 step.
+     - the unit test ``routes_without_staircases`` on maj3, tgate_pair and mux2_tg, and ``staircase_detector`` for the count itself
+   * - 6
+     - A pin placed on its own net's li1 was never drawn where it overhung that li1. ``tests/cases/mux2_tg.stick`` on the generator of commit f7204e2 had its A0 label off li1, so A0 floated after extraction and lvs failed.
+     - The router always draws each pin's li1 square.
+     - the unit test ``pins_on_own_li``, and mux2_tg in the router study
+   * - 7
+     - Convex corners of one net facing each other across less than li.3 in x and y were left to Magic. In ``tests/cases/o31a_4.stick`` a via's li1 stood 0.06 um by 0.09 um from its own net's pad, which both of signoff's decks reported (li.3, li.c2).
+     - The notch fill adds a block over such corners, and the router's wiring check refuses any that remain.
+     - the unit test ``wiring_facing_corners``, and o31a_4 in the router study

@@ -59,21 +59,43 @@ A cell holds one n-diffusion strip in the N band and one p-diffusion strip in th
 ==========  ======================================  ========================
 band        strip edge                              finger width W
 ==========  ======================================  ========================
-N           top edge at y = 1.935                   0.36 to 1.70 um
+N           top edge at y = 1.935                   0.37 to 1.70 um
 gap         gate contact slots on tracks 6, 7, 8    none
 P           bottom edge at y = 3.21                 0.36 to 1.995 um
 ==========  ======================================  ========================
 
-The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it.
+The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it. The narrowest P finger is the 0.36 um that areaid.standardc allows. An N finger must be 0.37 um or wider, because its contacts end at y = 1.795 um below a pad on track 6 and start 0.06 um above the strip's bottom edge (licon.5c), which leaves 0.17 um for one licon only from 0.37 um on.
 
 Gate contacts
 -------------
 
 A gate contact is a 0.17 um licon in a poly pad of 0.27 um (x) by 0.33 um (y), covered by li1 of 0.17 by 0.33 um. The generator places each pad in a slot before routing, and the router does not move it.
 
-Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or more (R2). On the same track they leave 0.19 um of poly space and on the next track 0.01 um, both under the 0.21 um of poly.2. A column whose gates all carry one net takes one pad on track 6, 7 or 8. A column whose N and P gates carry different nets is cut and takes two pads, on tracks 6 (N) and 8 (P). Same-net gates in neighbouring columns may share one poly strap on one track and one pad. When no assignment exists, the generator adds a spare column next to the conflict, which widens the cell by one site, and the cell's area shows it. A spare column repeats the diffusion of the contact column before it without a contact, so the netlist does not change.
+Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or more (R2). On the same track they leave 0.19 um of poly space and on the next track 0.01 um, both under the 0.21 um of poly.2. Same-net pads of neighbouring columns on one track are joined by a poly strap instead and share one licon. The slots of a column are tried in this order:
 
-Diffusion contacts are spread evenly over each finger. Their li1 keeps 0.17 um from the li1 of a gate contact in the next gate column, which lies only 0.04 um away in x, so the licons of an N contact column end at y = 1.795 um and those of a P contact column start at y = 3.305 um. The li1 over an end contact or an end gate contact is widened to cover the nearest router column as well, because a wire leaving it 0.04 um off its edge would make a jog narrower than li.1 across its corner.
+==========================  =====================================================
+gates of the column         slots
+==========================  =====================================================
+one net                     one pad on track 6, 7 or 8, then below the N strip
+N and P of different nets   N on 6 and P on 8, then N below the N strip with P
+                            on 7 or 8
+==========================  =====================================================
+
+A pad on track 7 needs both neighbouring columns free of pads on tracks 6 to 8, which the two-track rule gives. A pad below the N strip sits on track 1, 2 or 3, the one nearest the strip first. Its licon keeps licon.14's 0.19 um from the n-diffusion above, its li1 keeps 0.17 um from the VGND rail's li1, and the diffusion contacts of the two contact columns beside it start 0.415 um above its centre, so that their li1 clears the pad's li1. The contacts must still hold one licon below y = 1.795 um, so track 3 serves fingers up to 0.47 um, track 2 up to 0.81 um and track 1 up to 1.15 um. With the N pad below the strip, the N gate's poly ends 0.13 um above the n-diffusion, and a P pad on track 6 would lie within poly.2 of it, so the P pad takes track 7 or 8.
+
+The slot search walks the columns from left to right and keeps the first 24 complete assignments. When no assignment exists, the generator adds a spare column just before the column where the search failed.
+
+Spare columns
+-------------
+
+A spare column is an empty gate position and a copy of the contact position before it. A contacted diffusion is repeated without a contact, and a shared diffusion (``~``) is repeated as shared diffusion, so a series stack runs on through the spare and the netlist does not change. Each spare widens the cell by one site, and the cell's area shows it.
+
+When every slot plan of a cell fails to route, the generator adds a spare column beside the terminals of the nets that the best plan left open (the plan with the fewest). It tries up to four contact positions whose spare lies within two positions of a contact or gate of an open net, nearest the middle of those terminals first, and keeps the first that routes, or else the one that leaves the fewest nets open. A cell takes at most four spare columns. A cell that still does not route is refused with the nets left open by its best plan.
+
+Diffusion contacts
+------------------
+
+Diffusion contacts are spread evenly over each finger. At the ends of a diffusion run the diffusion encloses a contact by only 0.04 um in x (licon.5a), so every contact column keeps 0.06 um of diffusion above its top licon and below its bottom licon (licon.5c, the enclosure in one direction). Inside a run the gates' diffusion encloses a contact by more than 0.06 um in x. Their li1 keeps 0.17 um from the li1 of a gate contact in the next gate column, which lies only 0.04 um away in x, so the licons of an N contact column end at y = 1.795 um and those of a P contact column start at y = 3.305 um. The li1 over an end contact or an end gate contact is widened to cover the nearest router column as well, because a wire leaving it 0.04 um off its edge would make a jog narrower than li.1 across its corner.
 
 Implants and wells
 ------------------
@@ -100,7 +122,7 @@ pfet         scpfet              sky130_fd_pr__pfet_01v8, L = 0.15 um
 hvt pfet     scpfethvt           sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um
 ===========  ==================  =============================================
 
-The standard-cell device types put areaid.standardc (81/4) in the GDS, which sets the minimum finger width to 0.36 um. Only latch pull-ups use the hvt pfet. Magic extraction names an scnfet under 0.42 um ``sky130_fd_pr__special_nfet_01v8`` (and an hvt pfet under 0.42 um ``sky130_fd_pr__special_pfet_01v8_hvt``), and the CDL writer names the same models. The cells keep their N fingers at 0.42 um or more, so each nfet in them is a ``sky130_fd_pr__nfet_01v8``, although the stick format accepts 0.36 um.
+The standard-cell device types put areaid.standardc (81/4) in the GDS, which sets the minimum finger width to 0.36 um. Only latch pull-ups use the hvt pfet. Magic extraction names an scnfet under 0.42 um ``sky130_fd_pr__special_nfet_01v8`` (and an hvt pfet under 0.42 um ``sky130_fd_pr__special_pfet_01v8_hvt``), and the CDL writer names the same models. The cells keep their N fingers at 0.42 um or more, so each nfet in them is a ``sky130_fd_pr__nfet_01v8``, although the stick format accepts 0.37 um.
 
 Supplies
 ========
@@ -167,7 +189,7 @@ A stick file that is garbled or inconsistent is refused with its file, line and 
 - an unknown statement, a repeated or missing ``cell`` statement, or a bad name
 - an unknown net in a strip, function or pin, or a supply used as a port or net
 - a port or net that no strip connects, or a function on an input port
-- a finger below 0.36 um, above the band's maximum, or off the 0.005 um grid
+- a finger below the band's minimum (0.37 um for N, 0.36 um for P), above its maximum, or off the 0.005 um grid
 - a gate entry on a contact position, or a contact net or ``~`` on a gate position
 - an unknown device, such as ``strip n 0 hvt`` (an hvt nfet)
 - a second strip in one band, which the template does not provide yet
@@ -180,13 +202,31 @@ Generator and router
 
 The generator reads the stick file and the rule table (``tech/sky130.rules``, the kit's rules that the generator and router use, in um), assigns the gate contact slots, draws diffusion, poly, contacts and the rails, and hands the terminals to the router.
 
-The router is a Lee/A* maze router on a grid of li1 and met1 nodes at x = 0.23 k and y = 0.17 + 0.34 j, with mcon as the only via. Terminals are the li1 over diffusion and poly contacts, the rails and the pins. Each candidate step is checked geometrically against the kit's li1, mcon and met1 width, spacing and enclosure rules for the shapes of other nets already placed, so the grid alone never decides spacing. Costs prefer li1 over met1 and penalise vias and wrong-way met1. Nets are ordered by a fixed rule (the rails first, then by span and name), multi-terminal nets grow as trees, and a failed pass is repeated with the failed nets first, for at most 12 passes. Two vias of one wire lie at least two straight steps or three steps apart, which keeps mcon.2. After the last net, gaps narrower than the spacing between two parts of one net are filled where other nets leave room, and the whole wiring is checked once more for shorts, spacing and notches before the cell is accepted.
+The router is a Lee/A* maze router on a grid of li1 and met1 nodes at x = 0.23 k and y = 0.17 + 0.34 j, with mcon as the only via. Terminals are the li1 over diffusion and poly contacts, the rails and the pins. Each candidate step is checked geometrically against the kit's li1, mcon and met1 width, spacing and enclosure rules for the shapes of other nets already placed, so the grid alone never decides spacing. Nets are ordered by a fixed rule (the rails first, then by span and name), multi-terminal nets grow as trees, and a failed pass is repeated with the failed nets first, for at most 12 passes. Two vias of one wire lie at least two straight steps or three steps apart, which keeps mcon.2. A search expands at most 200,000 states.
 
-When no slot plan routes, the generator adds a spare column at the middle contact position and tries again, up to four spare columns in all. The transmission-gate study case ``tests/cases/tgate_pair.stick`` takes three and is six sites wide.
+========================  ====
+step                      cost
+========================  ====
+li1, along x              10
+li1, along y              12
+met1, along y             20
+met1, along x             26
+via                       50
+bend, added to the step   10
+========================  ====
 
-Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the spots on the net's own li1 first, then the sites nearest the net's contacts, on the gap tracks before the others. A pin that finds no free spot moves the pin placed before it to its next spot. The met1 above each pin is kept free of other nets, so the block router can reach it.
+The bend cost keeps wires straight. Without it, paths of equal length tie and the search returns staircases of one-track jogs.
 
-A cell that does not route after the last pass is a failure. The generator names the nets left open, exits non-zero and writes no file, so a partly routed cell never reaches the views. Output is deterministic. The same stick file and rule table give the same ``.mag`` and CDL byte for byte, and the ``.mag`` carries the fixed timestamp 1.
+After the last net, gaps narrower than the spacing between two parts of one net are filled where other nets leave room. This covers gaps along a row or a column and convex corners of one net that face each other across less than the spacing in both x and y, which Magic and the kit's KLayout deck report as li.3 or met1.2 faults although the net is one. Such a corner pair gets a block that reaches one wire width into both shapes. The whole wiring is then checked once more for shorts, spacing, notches and facing corners before the cell is accepted.
+
+Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the spots on the net's own li1 first, then the sites nearest the net's contacts, on the gap tracks before the others. A pin's li1 square is always drawn, because a spot on its own net's li1 may overhang that li1, and a label off li1 leaves the port floating. A pin that finds no free spot moves the pin placed before it to its next spot. The met1 above each pin is kept free of other nets, so the block router can reach it.
+
+A cell that does not route with four spare columns is a failure. The generator names the nets left open, exits non-zero and writes no file, so a partly routed cell never reaches the views. Output is deterministic. The same stick file and rule table give the same ``.mag`` and CDL byte for byte, and the ``.mag`` carries the fixed timestamp 1.
+
+Router study
+------------
+
+The router study runs the generator on every stick file at the top of ``tests/cases`` (``tests/study.sh``, in ``make check``). These cells are written for the study and are not library cells. For each case it records whether the cell routed, the width that the stick file asks and the width generated, and the project's licon.9 check on its GDS. ``signoff run --only drc,lvs`` then judges every routed case, and ``tests/study_report.py`` reads signoff's report and prints one row a case, the share of clean cases and the total width generated over the total asked. A case is clean when it routed and passes drc, every lvs item and licon.9. A case that is not clean must have a row ``brief:study:CELL`` in ``signoff/pending``, and a clean case must not.
 
 Views
 =====

@@ -11,7 +11,9 @@ On a fresh machine, from the repository root:
 
 `make` builds the generator and its unit tests into `build/bin/`, every cell's views into `build/cells/NAME/`, and the site LEF into `build/tech/`. A second `make` does nothing unless a source, stick file or rule changed, and `make -j` is safe.
 
-`make check` runs the unit tests, the licon.9 check on each cell's GDS and its tests, the tests of the study's gate, the router study, then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run. The router study (`tests/study.sh`) generates each case that `STUDY_CASES` in the Makefile names from `tests/cases/` into `build/study/`, writes `build/study/study.toml` for the cases that route and runs `signoff run --only drc,lvs` on it. A case that does not route must have a row `brief:study:CELL` in `signoff/pending`, and a case that routes must not.
+`make check` runs the unit tests, the licon.9 check on each cell's GDS and its tests, the tests of the study's gate, the router study, then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run.
+
+The router study (`tests/study.sh`) generates every stick file at the top of `tests/cases/` into `build/study/`, runs the licon.9 check on each, writes `build/study/study.toml` for the cases that route and runs `signoff run --only drc,lvs` on it. `tests/study_report.py` then reads signoff's `report.json` and prints a row for each case (routed, drc, lvs, licon.9, the width that its stick file asks and the width generated), the share of clean cases and the total width generated over the total asked. A case that is not clean must have a row `brief:study:CELL` in `signoff/pending`, and a clean case must not.
 
 The views in `cells/` and `tech/` are committed, and sign-off compares each of them with its rebuilt twin in `build/`. After a change to a stick file or to the generator, `make views` copies the rebuilt `.mag`, `.cdl` and `.lef` files and the site LEF into place for committing.
 
