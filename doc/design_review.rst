@@ -151,6 +151,6 @@ A measurement of the generator on fourteen stick cells that it had not seen, fil
      - The router always draws each pin's li1 square.
      - the unit test ``pins_on_own_li``, and mux2_tg in the router study
    * - 7
-     - Convex corners of one net facing each other across less than li.3 in x and y were left to Magic. In ``tests/cases/o31a_4.stick`` a via's li1 stood 0.06 um by 0.09 um from its own net's pad, which both of signoff's decks reported (li.3, li.c2).
+     - Convex corners of one net facing each other closer than li.3 were left to Magic. In ``tests/cases/o31a_4.stick`` a via's li1 stood 0.06 um by 0.09 um from its own net's pad, which both of signoff's decks reported (li.3, li.c2).
      - The notch fill adds a block over such corners, and the router's wiring check refuses any that remain.
      - the unit test ``wiring_facing_corners``, and o31a_4 in the router study

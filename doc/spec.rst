@@ -217,7 +217,7 @@ bend, added to the step   10
 
 The bend cost keeps wires straight. Without it, paths of equal length tie and the search returns staircases of one-track jogs.
 
-After the last net, gaps narrower than the spacing between two parts of one net are filled where other nets leave room. This covers gaps along a row or a column and convex corners of one net that face each other across less than the spacing in both x and y, which Magic and the kit's KLayout deck report as li.3 or met1.2 faults although the net is one. Such a corner pair gets a block that reaches one wire width into both shapes. The whole wiring is then checked once more for shorts, spacing, notches and facing corners before the cell is accepted.
+Spacing between corners is the straight-line distance from corner to corner, which is how Magic and the kit's KLayout deck measure it (Magic reports li1 corners 0.12 um apart in x and in y, and passes them at 0.13 um). After the last net, gaps narrower than the spacing between two parts of one net are filled where other nets leave room. This covers gaps along a row or a column and convex corners of one net that face each other closer than the spacing, which both decks report as li.3 or m1.2 faults although the net is one. Such a corner pair gets a block that reaches one wire width into both shapes, because a smaller block that met a shape only at its corner would leave a neck under li.1. The whole wiring is then checked once more for shorts, spacing, notches and facing corners before the cell is accepted.
 
 Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the spots on the net's own li1 first, then the sites nearest the net's contacts, on the gap tracks before the others. A pin's li1 square is always drawn, because a spot on its own net's li1 may overhang that li1, and a label off li1 leaves the port floating. A pin that finds no free spot moves the pin placed before it to its next spot. The met1 above each pin is kept free of other nets, so the block router can reach it.
 

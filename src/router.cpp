@@ -50,7 +50,7 @@ public:
         if (layer == Layer::Mcon) {
             for (const Shape &other : mcon_) {
                 if (other.rect == rect && other.net == net) continue;
-                if (gap_x(rect, other.rect) < spacing_.mcon && gap_y(rect, other.rect) < spacing_.mcon) {
+                if (too_close(rect, other.rect, spacing_.mcon)) {
                     if (why) *why = "mcon spacing";
                     return false;
                 }
@@ -68,7 +68,7 @@ public:
                 continue;
             }
             int gx = gap_x(rect, other.rect), gy = gap_y(rect, other.rect);
-            if (gx >= space || gy >= space) continue;
+            if (!too_close(rect, other.rect, space)) continue;
             if (other.net != net) {
                 if (why) *why = "spacing";
                 return false;
@@ -87,6 +87,14 @@ public:
 
     static int gap_x(const Rect &a, const Rect &b) { return std::max(b.x0 - a.x1, a.x0 - b.x1); }
     static int gap_y(const Rect &a, const Rect &b) { return std::max(b.y0 - a.y1, a.y0 - b.y1); }
+
+    // closer than space, corner to corner by the straight line, as Magic and the kit's KLayout deck measure
+    static bool too_close(const Rect &a, const Rect &b, int space) {
+        int gx = gap_x(a, b), gy = gap_y(a, b);
+        if (gx >= space || gy >= space) return false;
+        if (gx <= 0 || gy <= 0) return true;
+        return long(gx) * gx + long(gy) * gy < long(space) * space;
+    }
 
     static Rect window(const Rect &a, const Rect &b) {
         Rect w;
@@ -509,8 +517,8 @@ private:
     std::vector<int> cells_;
 };
 
-// convex corners of one net that face each other across less than the spacing in both x and y, with the space
-// between them empty; Magic and KLayout measure these as a spacing fault although the net is one
+// convex corners of one net that face each other closer than the spacing, with the space between them empty;
+// Magic and KLayout measure these as a spacing fault although the net is one
 struct Corner {
     int net;
     Rect first, second, window;
@@ -527,7 +535,7 @@ std::vector<Corner> facing_corners(const std::vector<Shape> &shapes, Layer layer
         for (size_t a = 0; a < rects.size(); a++) {
             for (size_t b = a + 1; b < rects.size(); b++) {
                 int gx = World::gap_x(rects[a], rects[b]), gy = World::gap_y(rects[a], rects[b]);
-                if (gx <= 0 || gy <= 0 || gx >= space || gy >= space) continue;
+                if (gx <= 0 || gy <= 0 || !World::too_close(rects[a], rects[b], space)) continue;
                 Rect window = World::window(rects[a], rects[b]);
                 if (covered(window, rects)) continue;
                 out.push_back({entry.first, rects[a], rects[b], window});
@@ -537,7 +545,8 @@ std::vector<Corner> facing_corners(const std::vector<Shape> &shapes, Layer layer
     return out;
 }
 
-// a block over both corners, reaching a wire's width into each shape
+// a block over both corners, reaching a wire's width into each shape; a smaller one that met a shape only at
+// its corner would leave a neck narrower than the width rule
 Rect corner_block(const Corner &corner, int width) {
     const Rect &a = corner.first, &b = corner.second;
     const Rect &left = a.x1 <= b.x0 ? a : b, &right = a.x1 <= b.x0 ? b : a;
@@ -752,7 +761,7 @@ std::vector<std::pair<int, std::string>> wiring_problems(const std::vector<Shape
                     problems.push_back({first.net, where(layer, first.rect) + ": short"});
                     continue;
                 }
-                if (World::gap_x(first.rect, second.rect) < space && World::gap_y(first.rect, second.rect) < space)
+                if (World::too_close(first.rect, second.rect, space))
                     problems.push_back({first.net, where(layer, first.rect) + ": spacing"});
             }
         }

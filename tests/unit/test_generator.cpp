@@ -326,16 +326,26 @@ TEST(wiring_notch) {
     CHECK(check({li(0, lower), li(0, upper), li(0, Rect{0, 34, 100, 54})}).empty());
 }
 
-// corners of one net facing across a gap under li.3 in both x and y, in both diagonal senses
+// corners facing across a gap are measured by the straight line: 0.12 um in x and y is under li.3's 0.17 um
+TEST(wiring_corner_spacing) {
+    Rect low_left{0, 0, 34, 34};
+    CHECK(!check({li(0, low_left), li(1, Rect{58, 58, 92, 92})}).empty());
+    CHECK(check({li(0, low_left), li(1, Rect{59, 58, 93, 92})}).empty());
+    CHECK(check({li(0, low_left), li(1, Rect{58, 59, 92, 93})}).empty());
+    CHECK(!check({mcon(0, low_left), mcon(1, Rect{60, 60, 94, 94})}).empty());
+    CHECK(check({mcon(0, low_left), mcon(1, Rect{61, 61, 95, 95})}).empty());
+}
+
+// corners of one net facing across such a gap, in both diagonal senses
 TEST(wiring_facing_corners) {
     Rect low_left{0, 0, 34, 34};
-    CHECK(listed(check({li(0, low_left), li(0, Rect{67, 67, 101, 101})})).find("corner") != std::string::npos);
-    CHECK(listed(check({li(0, Rect{67, 0, 101, 34}), li(0, Rect{0, 67, 34, 101})})).find("corner") != std::string::npos);
-    CHECK(check({li(0, low_left), li(0, Rect{68, 67, 102, 101})}).empty());
-    CHECK(check({li(0, low_left), li(0, Rect{67, 68, 101, 102})}).empty());
+    CHECK(listed(check({li(0, low_left), li(0, Rect{58, 58, 92, 92})})).find("corner") != std::string::npos);
+    CHECK(listed(check({li(0, Rect{58, 0, 92, 34}), li(0, Rect{0, 58, 34, 92})})).find("corner") != std::string::npos);
+    CHECK(check({li(0, low_left), li(0, Rect{59, 58, 93, 92})}).empty());
+    CHECK(check({li(0, low_left), li(0, Rect{58, 59, 92, 93})}).empty());
 
     // material of the net between the corners closes the gap
-    CHECK(check({li(0, low_left), li(0, Rect{67, 67, 101, 101}), li(0, Rect{0, 0, 101, 101})}).empty());
+    CHECK(check({li(0, low_left), li(0, Rect{58, 58, 92, 92}), li(0, Rect{0, 0, 92, 92})}).empty());
 }
 
 // a wiring shape without a net may belong to any net, so one touching net 0 counts as a short
