@@ -2,7 +2,7 @@
 CI times
 ========
 
-``make check`` prints the time of each stage, and ``.ci/run`` adds the package and build stages. The budget is 30 minutes on 8 cores and 60 minutes on 2 cores. The figures below are from two runs of ``.ci/run`` on fresh clones of commit 4bbd62e, made on 2026-12-20 with an empty HOME, the first on all 8 cores of the machine and the second under ``taskset -c 0,1``.
+``make check`` prints the time of each stage, and ``.ci/run`` adds the package and build stages. The budget is 30 minutes on 8 cores and 60 minutes on 2 cores. The figures below are from two runs of ``.ci/run`` on fresh clones of commit 4bbd62e, made on 2026-12-19 with an empty HOME, the first on all 8 cores of the machine and the second under ``taskset -c 0,1``.
 
 =================  =========  ==========  =================
 stage              8 cores    2 cores     budget (8 / 2)
