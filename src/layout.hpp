@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -9,6 +10,11 @@
 #include "stick.hpp"
 
 namespace gasc {
+
+// a slot plan that cannot be drawn; the generator tries the next one
+struct PlanError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
 
 // template of site gasc_16t, in database units
 struct Template {
@@ -24,6 +30,8 @@ struct Template {
     int end_gate = 96;        // 0.48 um from the edge
     int n_top = 387;          // n strip edge next to the gap band
     int p_bottom = 642;       // p strip edge next to the gap band
+    int n_floor = 47;         // outer edge of a second n strip: poly end cap and half poly.2 from the cell edge
+    int p_ceiling = 1041;
     int well_edge = 510;      // n-well and NSDM edge
     int psdm_bottom = 617;    // 0.11 um above a track 8 poly licon
     int well_overhang = 38;
@@ -36,8 +44,31 @@ struct Pad {
     int column = 0;   // gate position
     int track = 0;
     std::string net;
-    char side = 'b';  // 'n', 'p' or 'b' for a stripe that serves both strips
+    char side = 'b';  // 'n', 'p' or 'b' for a stripe that serves both bands
+    char slot = 'g';  // 'g' gap band, 'o' outside the strip towards the rail, 'm' between two strips of a band
+    std::vector<int> strips;  // strips whose gates in this column the pad's poly joins
 };
+
+// a diffusion run of one strip, from contact position first to last
+struct Run {
+    int strip = 0;
+    int first = 0, last = 0;
+    Rect rect;
+};
+
+// what a cell's strips fix before any slot is chosen: the cell width and every diffusion run
+struct Frame {
+    const Cell *cell = nullptr;
+    Template grid;
+    int width = 0;
+    std::vector<Run> runs;
+
+    int x_of(int position) const;
+    int strip_count(char type) const;
+};
+
+// refuses strips that break diff.space, share a run between widths, or break the same-net rule of two strips
+Frame frame_of(const Cell &cell, const Rules &rules);
 
 struct Terminal {
     int net = -1;
@@ -75,9 +106,6 @@ struct SlotPlan {
 
 // every slot plan of a cell, best first; empty when no assignment exists
 std::vector<SlotPlan> slot_plans(const Cell &cell, const Rules &rules, int limit, int *conflict_column);
-
-// tracks below an n strip of this finger width that can hold a gate pad, nearest the strip first
-std::vector<int> tracks_below_n(int n_width, const Rules &rules, const Template &grid);
 
 // least distance from a gate pad's centre to the licon of a diffusion contact beside it, in y
 int pad_reach(const Rules &rules);

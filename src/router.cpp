@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <climits>
+#include <functional>
 #include <cstdlib>
 #include <map>
 #include <queue>
@@ -627,63 +628,76 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
         return layout.nets[a] < layout.nets[b];
     });
 
+    // pin spots, those on the net's own li first, as they block nothing new
+    std::vector<std::vector<std::pair<int, int>>> spots(layout.pins.size());
+    for (size_t p = 0; p < layout.pins.size(); p++) {
+        const PinSpot &spot = layout.pins[p];
+        for (int own = 1; own >= 0; own--) {
+            for (const auto &candidate : spot.candidates) {
+                Rect li = centred(grid.x(candidate.first), grid.y(candidate.second), spacing.li_width, spacing.li_width);
+                bool on_own = false;
+                for (const Terminal &terminal : by_net[spot.net]) {
+                    for (const Rect &rect : terminal.li) on_own = on_own || overlaps(li, rect);
+                }
+                if (on_own == bool(own)) spots[p].push_back(candidate);
+            }
+        }
+    }
+
     std::vector<size_t> pin_choice(layout.pins.size(), 0);
     std::set<std::string> failed_ever;
     for (int pass = 0; pass < options.passes; pass++) {
         World world(spacing);
         for (const Shape &shape : layout.shapes) world.add(shape);
 
-        // pins
+        // pins: a depth-first search over every pin's spots, each pin starting from its spot of the last pass
+        auto li_of = [&](std::pair<int, int> at) {
+            return centred(grid.x(at.first), grid.y(at.second), spacing.li_width, spacing.li_width);
+        };
+        auto pad_of = [&](std::pair<int, int> at) {
+            return centred(grid.x(at.first), grid.y(at.second), spacing.pad_width, spacing.pad_height);
+        };
+        std::vector<size_t> at(layout.pins.size(), 0);
+        size_t deepest = 0;
+        int tries = 0;
+        std::function<bool(size_t)> place = [&](size_t p) {
+            if (p == layout.pins.size()) return true;
+            deepest = std::max(deepest, p);
+            const PinSpot &spot = layout.pins[p];
+            for (size_t i = 0; i < spots[p].size(); i++) {
+                if (++tries > options.pin_tries) return false;
+                size_t c = (pin_choice[p] + i) % spots[p].size();
+                Rect li = li_of(spots[p][c]), pad = pad_of(spots[p][c]);
+                if (!world.fits(Layer::Li, li, spot.net) || !world.fits(Layer::Metal1, pad, spot.net)) continue;
+                bool clear = true;
+                for (size_t q = 0; q < p && clear; q++) {
+                    clear = !World::too_close(li, li_of(spots[q][at[q]]), spacing.li) &&
+                            !World::too_close(pad, pad_of(spots[q][at[q]]), spacing.metal);
+                }
+                if (!clear) continue;
+                at[p] = c;
+                if (place(p + 1)) return true;
+            }
+            return false;
+        };
+        if (!place(0)) {
+            const std::string &name = layout.pins[deepest].name;
+            result.open_nets = {name};
+            result.detail = "no free pin spot for " + name;
+            break;
+        }
         std::set<Node> blocked;
         std::vector<PinPlace> pins;
         std::map<int, std::vector<Terminal>> terminals = by_net;
-        bool pins_placed = true, pins_movable = false;
         for (size_t p = 0; p < layout.pins.size(); p++) {
             const PinSpot &spot = layout.pins[p];
-            // spots on the net's own li come first, as they block nothing new
-            std::vector<std::pair<int, int>> ordered;
-            for (int own = 1; own >= 0; own--) {
-                for (const auto &candidate : spot.candidates) {
-                    Rect li = centred(grid.x(candidate.first), grid.y(candidate.second), spacing.li_width, spacing.li_width);
-                    bool on_own = false;
-                    for (const Terminal &terminal : by_net[spot.net]) {
-                        for (const Rect &rect : terminal.li) on_own = on_own || overlaps(li, rect);
-                    }
-                    if (on_own == bool(own)) ordered.push_back(candidate);
-                }
-            }
-            bool placed = false;
-            for (size_t c = pin_choice[p]; c < ordered.size(); c++) {
-                int k = ordered[c].first, j = ordered[c].second;
-                Rect li = centred(grid.x(k), grid.y(j), spacing.li_width, spacing.li_width);
-                Rect pad = centred(grid.x(k), grid.y(j), spacing.pad_width, spacing.pad_height);
-                if (!world.fits(Layer::Li, li, spot.net) || !world.fits(Layer::Metal1, pad, spot.net)) continue;
-                pin_choice[p] = c;
-                world.add({Layer::Li, li, spot.net});
-                world.add({Layer::Metal1, pad, spot.net});
-                blocked.insert(Node{MetalPlane, k, j});
-                pins.push_back({spot.name, spot.net, li});
-                terminals[spot.net].push_back(Terminal{spot.net, {li}, -1});
-                placed = true;
-                break;
-            }
-            if (!placed) {
-                pins_placed = false;
-                result.open_nets = {spot.name};
-                result.detail = "no free pin spot for " + spot.name;
-
-                // the pin placed before this one moves to its next spot, and this one starts again
-                if (p > 0) {
-                    pin_choice[p - 1]++;
-                    for (size_t later = p; later < pin_choice.size(); later++) pin_choice[later] = 0;
-                    pins_movable = true;
-                }
-                break;
-            }
-        }
-        if (!pins_placed) {
-            if (!pins_movable) break;
-            continue;
+            pin_choice[p] = at[p];
+            Rect li = li_of(spots[p][at[p]]);
+            world.add({Layer::Li, li, spot.net});
+            world.add({Layer::Metal1, pad_of(spots[p][at[p]]), spot.net});
+            blocked.insert(Node{MetalPlane, spots[p][at[p]].first, spots[p][at[p]].second});
+            pins.push_back({spot.name, spot.net, li});
+            terminals[spot.net].push_back(Terminal{spot.net, {li}, -1});
         }
 
         // a pin on its own net's li may overhang it, so its li is always drawn

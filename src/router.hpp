@@ -10,6 +10,7 @@ namespace gasc {
 
 struct RouterOptions {
     int passes = 12;
+    int pin_tries = 20000;  // spots tried by the pin search in one pass
     int costs_li = 10, costs_li_vertical = 12, costs_metal = 20, costs_metal_wrong = 26, costs_via = 50, costs_bend = 10;
 };
 

@@ -363,15 +363,27 @@ TEST(slot_plans_inverter) {
     CHECK_EQUAL(conflict, -1);
 }
 
+// crossed selects on fingers too wide for a pad outside the strips: the second column has no slot left
+const std::string wide_pair =
+    "cell gasc_wide_pair\n"
+    "port A0 in\n"
+    "port A1 in\n"
+    "port S in\n"
+    "port SB in\n"
+    "port Y out\n"
+    "strip n 0\n"
+    "col A0 SB/1.60 Y S/1.60 A1\n"
+    "strip p 0\n"
+    "col A0 S/1.99 Y SB/1.99 A1\n";
+
 TEST(slot_plans_conflict) {
-    gasc::Cell pair = parse_file("tests/cases/tgate_pair.stick");
     int conflict = 0;
-    CHECK(gasc::slot_plans(pair, rules(), 24, &conflict).empty());
+    CHECK(gasc::slot_plans(parse(wide_pair), rules(), 24, &conflict).empty());
     CHECK_EQUAL(conflict, 3);
 }
 
 TEST(slot_plans_spare_column) {
-    gasc::Cell pair = parse_file("tests/cases/tgate_pair.stick");
+    gasc::Cell pair = parse(wide_pair);
     int conflict = 0;
     gasc::slot_plans(pair, rules(), 24, &conflict);
     gasc::Cell wider = gasc::with_spare_column(pair, conflict - 1);
@@ -379,6 +391,8 @@ TEST(slot_plans_spare_column) {
     CHECK_EQUAL(wider.width_sites(), pair.width_sites() + 1);
     CHECK(!gasc::slot_plans(wider, rules(), 24, &conflict).empty());
     CHECK_EQUAL(conflict, -1);
+    CHECK_THROWS(gasc::with_spare_column(pair, -2), "spare column");
+    CHECK_THROWS(gasc::with_spare_column(pair, 1), "spare column");
 }
 
 TEST(slot_plans_pad_distance) {
