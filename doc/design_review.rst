@@ -154,3 +154,37 @@ A measurement of the generator on fourteen stick cells that it had not seen, fil
      - Convex corners of one net facing each other closer than li.3 were left to Magic. In ``tests/cases/o31a_4.stick`` a via's li1 stood 0.06 um by 0.09 um from its own net's pad, which both of signoff's decks reported (li.3, li.c2).
      - The notch fill adds a block over such corners, and the router's wiring check refuses any that remain.
      - the unit test ``wiring_facing_corners``, and o31a_4 in the router study
+
+Transmission gates and two strips
+=================================
+
+A second review of the plan, with the specification as built after the generator repairs, worked latch, mux, flip-flop, one-hot mux and adder cases through the changed parts of the template. Its findings R15 to R19 are in the plan, and R19 came from a probe of the routed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R15
+     - A latch with different-net gates in one column of two N strips has no slot plan, because the outer strip's pad must sit between the strips and neighbouring pads at one height break poly.2.
+     - A column crossing both strips of a band carries one net through both. An outer gate of another net is allowed only where the outer strip has no gate at the neighbouring gate positions, and any other stick file is refused with that reason.
+     - the unit tests ``two_strips_refused`` (the refusal, and the diff.space between strips just past and at the limit), ``two_strips_outer_gate_pad_between`` and ``two_strips_folded_devices``, and the two-strip cases of the router study
+   * - R16
+     - A gate pad above the P strip has its licon inside the full-width PSDM hint, against licon.9, and neither of signoff's decks checks it.
+     - Such a pad takes a PSDM notch, 0.125 um clear of p-diffusion, at least 0.38 um wide, with its top at the PSDM band under VPWR.
+     - the unit test ``psdm_notches`` on every plan of three study cases with pads above the P strip, and ``tests/licon9.py`` on every study case. A probe that drew the full PSDM band instead of the notch made licon.9 fail on mux2_tg and tgate_pair (the licon at 1.755, 4.505 um overlapped PSDM) and made ``psdm_notches`` fail. Six study cases carry notches
+   * - R17
+     - The transmission-gate pair in its asked three sites needs four met1 verticals across the gap band, where the 0.23 um grid holds three.
+     - Poly jogs: same-net pads of neighbouring columns on one track are strapped, also where one serves an N gate and the other a P gate.
+     - the unit test ``poly_jog_plan`` (the best plan of tests/cases/tgate_pair.stick is a jog, drawn with three licons). The pair still comes out at five sites, because no jog plan routes in three, and the miss is listed in signoff/pending
+   * - R18
+     - Landing a row cell after the first block fails signoff routed unless the block grows.
+     - Every step that adds a row cell adds it to the block.
+     - signoff routed at each such landing (steps 5 to 10)
+   * - R19
+     - LEF pins written with ``-pinonly`` leave each output's met1 as an obstruction, so the detailed router reaches no output pin.
+     - Pins written as each net's topmost metal.
+     - signoff lef on every cell and signoff routed on the first block (step 5)

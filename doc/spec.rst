@@ -54,7 +54,7 @@ Both rails run the full cell width on met1 and on li1, joined by an mcon at ever
 Bands
 -----
 
-A cell holds one n-diffusion strip in the N band and one p-diffusion strip in the P band, each against the gap band between them. The gap band carries the gate contacts and horizontal li1.
+A cell holds one or two n-diffusion strips in the N band and one or two p-diffusion strips in the P band. Strip 0 of a band lies against the gap band between them, and strip 1, where there is one, against the rail. The gap band carries most gate contacts and horizontal li1.
 
 ==========  ======================================  ========================
 band        strip edge                              finger width W
@@ -64,26 +64,53 @@ gap         gate contact slots on tracks 6, 7, 8    none
 P           bottom edge at y = 3.21                 0.36 to 1.995 um
 ==========  ======================================  ========================
 
-The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it. The narrowest P finger is the 0.36 um that areaid.standardc allows. An N finger must be 0.37 um or wider, because its contacts end at y = 1.795 um below a pad on track 6 and start 0.06 um above the strip's bottom edge (licon.5c), which leaves 0.17 um for one licon only from 0.37 um on.
+The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it. Strip 1 of the N band has its bottom edge at y = 0.235 um and strip 1 of the P band its top edge at y = 5.205 um, the edges of the widest single finger. Facing runs of the two strips of a band keep diff.space (0.27 um) between them, so their finger widths add up to 1.43 um at most in the N band and 1.725 um in the P band. The narrowest P finger is the 0.36 um that areaid.standardc allows. An N finger must be 0.37 um or wider, because its contacts end at y = 1.795 um below a pad on track 6 and start 0.06 um above the strip's bottom edge (licon.5c), which leaves 0.17 um for one licon only from 0.37 um on.
 
 Gate contacts
 -------------
 
 A gate contact is a 0.17 um licon in a poly pad of 0.27 um (x) by 0.33 um (y), covered by li1 of 0.17 by 0.33 um. The generator places each pad in a slot before routing, and the router does not move it.
 
-Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or more (R2). On the same track they leave 0.19 um of poly space and on the next track 0.01 um, both under the 0.21 um of poly.2. Same-net pads of neighbouring columns on one track are joined by a poly strap instead and share one licon. The slots of a column are tried in this order:
+The gates of one net in one column that one poly stripe can join form a group, and each group takes one pad. A stripe joins both strips of a band where both gates carry one net, and the gates of strip 0 of both bands where they carry one net, running through the gap band. A gate of strip 1 whose strip 0 gate carries another net, or is missing, forms a group of its own (R15). The slots of a group are:
 
-==========================  =====================================================
-gates of the column         slots
-==========================  =====================================================
-one net                     one pad on track 6, 7 or 8, then below the N strip
-N and P of different nets   N on 6 and P on 8, then N below the N strip with P
-                            on 7 or 8
-==========================  =====================================================
+=========  =====================================================  =====================================
+slot       place                                                  groups
+=========  =====================================================  =====================================
+gap        tracks 6, 7 and 8                                      with a gate of a strip 0
+outside    below the N strip (tracks 1 to 5) or above the P       in a band with one strip
+           strip (tracks 9 to 13)
+between    between the two strips of a band                       in a band with two strips
+=========  =====================================================  =====================================
 
-A pad on track 7 needs both neighbouring columns free of pads on tracks 6 to 8, which the two-track rule gives. A pad below the N strip sits on track 1, 2 or 3, the one nearest the strip first. Its licon keeps licon.14's 0.19 um from the n-diffusion above, its li1 keeps 0.17 um from the VGND rail's li1, and the diffusion contacts of the two contact columns beside it start 0.415 um above its centre, so that their li1 clears the pad's li1. The contacts must still hold one licon below y = 1.795 um, so track 3 serves fingers up to 0.47 um, track 2 up to 0.81 um and track 1 up to 1.15 um. With the N pad below the strip, the N gate's poly ends 0.13 um above the n-diffusion, and a P pad on track 6 would lie within poly.2 of it, so the P pad takes track 7 or 8.
+Each slot is checked against the geometry of the cell before any plan is made. A pad's li1 keeps 0.17 um from the rail's li1, its licon keeps licon.14's 0.19 um from every diffusion, and its poly and its stripe keep poly.diff_space (0.075 um) from the diffusion of every strip that the group does not hold. The contact columns beside the pad must still hold one licon after their li1 clears the pad's li1 by 0.17 um, that is with every licon 0.415 um or more from the pad's centre. A pad whose licon lies within licon.9's 0.11 um of the PSDM band needs a notch, described below. Within one column the stripes of different nets, with their pads and their 0.13 um end caps, keep poly.2's 0.21 um between them. For a column of different N and P nets this leaves N on 6 with P on 8, N below the strip with P on 7 or 8, or N on 6 or 7 with P above the strip, and a pad below the N strip with a stripe that ends 0.13 um above the n-diffusion.
 
-The slot search walks the columns from left to right and keeps the first 24 complete assignments. When no assignment exists, the generator adds a spare column just before the column where the search failed.
+Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or more (R2). On the same track they leave 0.19 um of poly space and on the next track 0.01 um, both under the 0.21 um of poly.2. Same-net pads of neighbouring columns on one track are joined by a poly strap, 0.33 um tall, and share the left pad's licon. Where one pad serves a gate of the N band and the other a gate of the P band, the strap is a poly jog: the gate's poly leaves its column in the gap band and runs along one track to the gate of the neighbouring column (R17). The crossed selects of a transmission-gate pair (S over SB in one column, SB over S in the next) take a jog on track 7 for one select, with the other select's pads below the N strip and above the P strip. Two notched pads are never placed in neighbouring columns.
+
+A pad below the N strip sits on a track whose contacts beside it still fit below y = 1.795 um, so track 3 serves fingers up to 0.47 um, track 2 up to 0.81 um and track 1 up to 1.15 um. A pad between two N strips needs strips at least 0.55 um apart (the licon and licon.14 to both), and between two P strips 0.64 um (the notch and psd.5a to both).
+
+The slot search walks the columns from left to right and stops after 1,000 complete plans. The plans with the fewest pads outside the gap band come first, and among the plans that need such pads, those with the fewest licons, so a jog is tried before separate pads. The first 48 are routed, and a cell routes at most 240 plans over all its spare columns, after which it is refused with the open nets of the attempt that left the fewest. When no plan exists, the generator adds a spare column just before the column where the search failed, and a column that has no valid option at all is refused with its position.
+
+PSDM notches
+------------
+
+A licon whose licon.9 space reaches into the PSDM band (a pad above the P strip or between two P strips) takes a notch in the PSDM hint. Magic makes PSDM from p-diffusion grown by 0.125 um and closed, then adds the hint, so a notch stays empty only where it keeps 0.125 um from every p-diffusion, measured as a grown square.
+
+===================  ============================================================
+notch dimension      rule
+===================  ============================================================
+0.11 um round the    licon.9, poly licon to PSDM
+licon (0.39 um)
+at least 0.38 um     psd.2 across the notch, and psd.1 for the PSDM beside it:
+wide and tall        a notch within 0.38 um of the cell's side opens onto it
+top at y = 5.06 um   the 0.38 um PSDM band under VPWR stays whole in every cell,
+                     gasc_tap included, so a neighbour's PSDM never faces a notch
+0.125 um from        psd.5a, enclosure of p-diffusion by PSDM
+p-diffusion
+0.265 um2 or more    psd.10b, least area of a hole, for a notch between strips,
+                     which is widened in x to reach it
+===================  ============================================================
+
+A notch above the P strip runs from 0.11 um below its licon up to y = 5.06 um, so its licon must stay 0.11 um below that band (track 13 at most), and the P finger under it must leave 0.125 um between the notch and the p-diffusion (0.32 um from the pad's centre to the diffusion). Notches closer than 0.38 um to each other merge.
 
 Spare columns
 -------------
@@ -105,11 +132,11 @@ layer                extent
 ===================  =========================================================
 n-well               y = 2.55 to 5.63, x = -0.19 to the cell width + 0.19
 MASKHINTS_NSDM       y = 0 to 2.55, full cell width
-MASKHINTS_PSDM       y = 3.085 to 5.44, full cell width
+MASKHINTS_PSDM       y = 3.085 to 5.44, full cell width, less the notches
 MASKHINTS_HVTP       over hvt devices
 ===================  =========================================================
 
-Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
+Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
 
 Devices
 -------
@@ -192,7 +219,7 @@ A stick file that is garbled or inconsistent is refused with its file, line and 
 - a finger below the band's minimum (0.37 um for N, 0.36 um for P), above its maximum, or off the 0.005 um grid
 - a gate entry on a contact position, or a contact net or ``~`` on a gate position
 - an unknown device, such as ``strip n 0 hvt`` (an hvt nfet)
-- a second strip in one band, which the template does not provide yet
+- two strips of one band closer than diff.space, or a strip 1 gate of another net than strip 0 beside another strip 1 gate (R15)
 - fingers of different widths in one diffusion run, which would need a stepped diffusion edge
 - a tap or fill cell with ports, nets, strips or pins
 - an unknown kit, such as ``--kit nokit``

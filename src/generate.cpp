@@ -37,7 +37,7 @@ struct Attempt {
 };
 
 // a widened cell that cannot be drawn is a failed attempt; the stick file's own faults are refused
-Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &options, bool widened) {
+Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &options, bool widened, int &budget) {
     Attempt out;
     out.cell = cell;
     std::vector<SlotPlan> plans = slot_plans(cell, rules, options.slot_plans, &out.conflict);
@@ -46,12 +46,20 @@ Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &opt
         return out;
     }
     for (const SlotPlan &plan : plans) {
+        if (budget <= 0) {
+            out.detail = "route budget of " + std::to_string(options.route_budget) + " plans spent";
+            break;
+        }
+        budget--;
         Layout layout;
         try {
             layout = build_logic(cell, rules, plan);
         } catch (const InputError &error) {
             if (!widened) throw;
             out.detail = error.reason;
+            continue;
+        } catch (const PlanError &error) {
+            out.detail = error.what();
             continue;
         }
         RouteResult routing = route(layout, rules, options.router);
@@ -123,9 +131,16 @@ Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOp
     }
 
     // a spare column goes beside the slot conflict, or beside the open nets of the best plan
-    Attempt current = attempt(source, rules, options, false);
+    // a refusal names the open nets of the attempt that left the fewest, over every spare column tried
+    int budget = options.route_budget;
+    Attempt current = attempt(source, rules, options, false, budget);
+    Attempt fewest = current;
+    auto better_failure = [](const Attempt &next, const Attempt &than) {
+        if (next.open.empty()) return false;
+        return than.open.empty() || next.open.size() < than.open.size();
+    };
     int spare = 0;
-    while (!current.routed && spare < options.spare_columns) {
+    while (!current.routed && spare < options.spare_columns && budget > 0) {
         if (current.conflict == 0) throw InputError(source.file, 0, "no gate contact slots can be assigned");
         std::vector<int> positions;
         if (current.conflict > 0) positions.push_back(current.conflict - 1);
@@ -135,7 +150,8 @@ Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOp
         Attempt best;
         bool have_best = false;
         for (int position : positions) {
-            Attempt next = attempt(with_spare_column(current.cell, position), rules, options, true);
+            Attempt next = attempt(with_spare_column(current.cell, position), rules, options, true, budget);
+            if (better_failure(next, fewest)) fewest = next;
             bool better = !have_best || next.routed || (next.conflict < 0 && best.conflict >= 0) ||
                           (next.conflict < 0 && next.open.size() < best.open.size());
             if (better) {
@@ -147,7 +163,10 @@ Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOp
         current = best;
         spare++;
     }
-    if (!current.routed) throw RouteError(open_message(source, current), current.open);
+    if (!current.routed) {
+        const Attempt &named = fewest.open.empty() ? current : fewest;
+        throw RouteError(open_message(source, named), named.open);
+    }
 
     out.cell = current.generated.cell;
     out.layout = current.generated.layout;

@@ -410,10 +410,14 @@ std::vector<std::vector<Pad>> column_options(const Frame &frame, int column, con
     std::stable_sort(options.begin(), options.end(), [](const auto &a, const auto &b) { return a.first < b.first; });
     std::vector<std::vector<Pad>> out;
     for (auto &option : options) out.push_back(option.second);
-    if (out.empty() && !groups.empty())
-        throw InputError(frame.cell->file, 0,
+    if (out.empty() && !groups.empty()) {
+        int line = 0;
+        for (const Group &group : groups)
+            for (int strip : group.strips) line = std::max(line, frame.cell->strips[strip].line);
+        throw InputError(frame.cell->file, line,
                          "no gate contact slot at position " + std::to_string(column) +
                              ": the strips leave no room for a pad that keeps licon.14 and poly.2");
+    }
     return out;
 }
 

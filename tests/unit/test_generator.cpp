@@ -771,3 +771,203 @@ TEST(pins_on_own_li) {
         }
     }
 }
+
+// two strips a band
+
+namespace {
+
+const std::string folded_inverter =
+    "cell gasc_inv_folded\n"
+    "port A in\n"
+    "port Y out\n"
+    "strip n 0\n"
+    "col VGND A/0.55 Y A/0.55 VGND\n"
+    "strip n 1\n"
+    "col VGND A/0.55 Y A/0.55 VGND\n"
+    "strip p 0\n"
+    "col VPWR A/0.80 Y A/0.80 VPWR\n"
+    "strip p 1\n"
+    "col VPWR A/0.80 Y A/0.80 VPWR\n";
+
+// B drives only the outer n strip, with no gate beside it in that strip
+const std::string outer_gate =
+    "cell gasc_nand_outer\n"
+    "port A in\n"
+    "port B in\n"
+    "port Y out\n"
+    "net M\n"
+    "strip n 0\n"
+    "col Y A/0.42 M . .\n"
+    "strip n 1\n"
+    "col . . M B/0.42 VGND\n"
+    "strip p 0\n"
+    "col Y A/0.84 VPWR B/0.84 Y\n";
+
+std::vector<Rect> rects_of(const std::vector<Shape> &shapes, Layer layer) {
+    std::vector<Rect> out;
+    for (const Shape &shape : shapes)
+        if (shape.layer == layer) out.push_back(shape.rect);
+    return out;
+}
+
+}  // namespace
+
+TEST(two_strips_folded_devices) {
+    gasc::Generated cell = gasc::generate_cell(parse(folded_inverter), rules());
+    CHECK_EQUAL(cdl_devices(cell.cdl).size(), 8u);
+    CHECK_EQUAL(cell.spare_columns, 0);
+
+    // each gate column's poly runs through both strips of each band
+    std::vector<Rect> poly = rects_of(cell.layout.shapes, Layer::Poly);
+    for (int x : {cell.layout.x_of(1), cell.layout.x_of(3)}) {
+        int low = 1 << 30, high = -(1 << 30);
+        for (const Rect &rect : poly) {
+            if (rect.x0 > x || rect.x1 < x) continue;
+            low = std::min(low, rect.y0);
+            high = std::max(high, rect.y1);
+        }
+        CHECK(low <= 47 - 26);
+        CHECK(high >= 1041 + 26);
+    }
+}
+
+TEST(two_strips_outer_gate_pad_between) {
+    gasc::Generated cell = gasc::generate_cell(parse(outer_gate), rules());
+    int b = cell.layout.net_index.at("B");
+    std::vector<Rect> inner, outer;
+    for (const Shape &shape : cell.layout.shapes) {
+        if (shape.layer != Layer::Ndiff) continue;
+        (shape.rect.y1 == 387 ? inner : outer).push_back(shape.rect);
+    }
+    CHECK(!inner.empty() && !outer.empty());
+    // B's n gate has its licon between the strips, its p gate one of its own
+    int between = 0, contacts = 0;
+    for (const Shape &shape : cell.layout.shapes) {
+        if (shape.layer != Layer::PolyContact || shape.net != b) continue;
+        contacts++;
+        between += shape.rect.y0 >= outer[0].y1 + 38 && shape.rect.y1 + 38 <= inner[0].y0;
+    }
+    CHECK_EQUAL(between, 1);
+    CHECK_EQUAL(contacts, 2);
+}
+
+TEST(two_strips_refused) {
+    // an outer gate of another net beside another outer gate
+    CHECK_THROWS(gasc::generate_cell(parse("cell gasc_bad\nport A in\nport B in\nport C in\nport Y out\n"
+                                           "strip n 0\ncol Y A/0.42 VGND A/0.42 Y\n"
+                                           "strip n 1\ncol Y B/0.42 VGND C/0.42 Y\n"
+                                           "strip p 0\ncol VPWR A/0.84 Y B/0.84 VPWR\n"),
+                                     rules()),
+                 "t.stick:8: gate B at position 1 of strip n 1 carries another net than strip n 0 there");
+
+    // fingers of 0.75 um in both n strips leave 0.2 um between them, under diff.space
+    std::string close = folded_inverter;
+    for (std::string::size_type at; (at = close.find("A/0.55")) != std::string::npos;) close.replace(at, 6, "A/0.75");
+    CHECK_THROWS(gasc::generate_cell(parse(close), rules()), "lies 0.2 um from strip n 0, under diff.space");
+
+    // at 0.715 um they keep exactly 0.27 um
+    std::string kept = folded_inverter;
+    for (std::string::size_type at; (at = kept.find("A/0.55")) != std::string::npos;) kept.replace(at, 6, "A/0.715");
+    CHECK(gasc::generate_cell(parse(kept), rules()).routing.routed);
+}
+
+// psdm notches: no poly licon within licon.9 of the PSDM hint, every p-diffusion inside the hint by psd.5a, the band
+// under VPWR whole, and every closed hole at least psd.10b's area
+TEST(psdm_notches) {
+    int notched = 0;
+    for (std::string name : {"tgate_pair", "mux2_tg", "tinv_tg"}) {
+        gasc::Cell cell = parse_file("tests/cases/" + name + ".stick");
+        int conflict = 0;
+        for (const gasc::SlotPlan &plan : gasc::slot_plans(cell, rules(), 24, &conflict)) {
+            gasc::Layout layout;
+            try {
+                layout = gasc::build_logic(cell, rules(), plan);
+            } catch (const gasc::PlanError &) {
+                continue;
+            }
+            const std::vector<Rect> &hints = layout.psdm_hints;
+            notched += hints.size() > 1;
+            for (const Rect &licon : rects_of(layout.shapes, Layer::PolyContact)) {
+                for (const Rect &hint : hints) {
+                    int gx = std::max(hint.x0 - licon.x1, licon.x0 - hint.x1);
+                    int gy = std::max(hint.y0 - licon.y1, licon.y0 - hint.y1);
+                    bool clear = gx >= 22 || gy >= 22 || (gx > 0 && gy > 0 && gx * gx + gy * gy >= 22 * 22);
+                    CHECK_EQUAL(name + (clear ? " clear" : " licon within 0.11 um of PSDM"), name + " clear");
+                }
+            }
+            for (const Rect &pdiff : rects_of(layout.shapes, Layer::Pdiff)) {
+                Rect grown{pdiff.x0 - 25, pdiff.y0 - 25, pdiff.x1 + 25, pdiff.y1 + 25};
+                Rect inside = gasc::intersection(grown, Rect{0, 617, layout.width, 1088});
+                CHECK(gasc::covered(inside, hints));
+            }
+            CHECK(gasc::covered(Rect{0, 1088 - 76, layout.width, 1088}, hints));
+
+            // holes, on a grid of database units
+            int width = layout.width, low = 617, high = 1088;
+            std::vector<char> open(size_t(width) * (high - low), 1);
+            for (const Rect &hint : hints)
+                for (int y = std::max(hint.y0, low); y < std::min(hint.y1, high); y++)
+                    for (int x = std::max(hint.x0, 0); x < std::min(hint.x1, width); x++) open[size_t(y - low) * width + x] = 0;
+            for (size_t start = 0; start < open.size(); start++) {
+                if (!open[start]) continue;
+                long area = 0;
+                bool at_side = false;
+                std::vector<size_t> stack{start};
+                open[start] = 0;
+                while (!stack.empty()) {
+                    size_t at = stack.back();
+                    stack.pop_back();
+                    area++;
+                    int x = int(at % width), y = int(at / width);
+                    at_side = at_side || x == 0 || x == width - 1;
+                    for (auto [dx, dy] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
+                        int nx = x + dx, ny = y + dy;
+                        if (nx < 0 || nx >= width || ny < 0 || ny >= high - low) continue;
+                        size_t next = size_t(ny) * width + nx;
+                        if (open[next]) {
+                            open[next] = 0;
+                            stack.push_back(next);
+                        }
+                    }
+                }
+                CHECK(at_side || area >= 10600);
+            }
+        }
+    }
+    CHECK(notched > 0);
+}
+
+// the crossed selects of a transmission-gate pair: one select jogs across the gap band from a p gate to the next
+// column's n gate
+TEST(poly_jog_plan) {
+    gasc::Cell pair = parse_file("tests/cases/tgate_pair.stick");
+    int conflict = 0, jogs = 0;
+    std::vector<gasc::SlotPlan> plans = gasc::slot_plans(pair, rules(), 24, &conflict);
+    CHECK(!plans.empty());
+    for (const gasc::SlotPlan &plan : plans) {
+        for (auto [left, right] : plan.straps) {
+            for (const gasc::Pad &a : plan.pads) {
+                for (const gasc::Pad &b : plan.pads) {
+                    if (a.column != left || b.column != right || a.track != b.track || a.net != b.net) continue;
+                    if (a.side == b.side) continue;
+                    jogs++;
+                    gasc::Layout layout = gasc::build_logic(pair, rules(), plan);
+                    int x0 = layout.x_of(left), x1 = layout.x_of(right), y = layout.grid.track_y(a.track);
+                    bool drawn = false;
+                    for (const Rect &poly : rects_of(layout.shapes, Layer::Poly))
+                        drawn = drawn || (poly.x0 <= x0 && poly.x1 >= x1 && poly.y0 < y && y < poly.y1);
+                    CHECK(drawn);
+                    CHECK_EQUAL(rects_of(layout.shapes, Layer::PolyContact).size(), 3u);
+                }
+            }
+        }
+    }
+    CHECK(jogs > 0);
+    CHECK(plans.front().straps.size() == 1);
+}
+
+TEST(two_strips_refused_case) {
+    CHECK_THROWS(gasc::generate("tests/cases/generator/two_strip_neighbours.stick", rules()),
+                 "two_strip_neighbours.stick:9: gate B at position 1 of strip n 1 carries another net than strip n 0 "
+                 "there, so its pad lies between the strips and strip n 1 may hold no gate at position 3");
+}
