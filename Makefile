@@ -10,10 +10,10 @@ PYTHON_EXE ?= python3
 GENERATOR := build/bin/gasc_gen
 UNIT_TESTS := build/bin/gasc_tests
 
-SOURCES := $(wildcard src/*.cpp)
+SOURCES := $(wildcard src/gen/*.cpp)
 TEST_SOURCES := $(wildcard tests/unit/*.cpp)
 GENERATOR_OBJECTS := $(SOURCES:%.cpp=build/obj/%.o)
-TEST_OBJECTS := $(TEST_SOURCES:%.cpp=build/obj/%.o) $(filter-out build/obj/src/main.o,$(GENERATOR_OBJECTS))
+TEST_OBJECTS := $(TEST_SOURCES:%.cpp=build/obj/%.o) $(filter-out build/obj/src/gen/main.o,$(GENERATOR_OBJECTS))
 
 CELL_VIEWS := $(foreach cell,$(CELLS),$(addprefix build/cells/$(cell)/$(cell),.mag .cdl .lef))
 SITE_LEF := build/tech/gasc_16t.lef
@@ -36,7 +36,7 @@ all: $(GENERATOR) $(UNIT_TESTS) $(CELL_VIEWS) $(SITE_LEF)
 # tools
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -MMD -MP -c $< -o $@
+	$(CXX) $(CXXFLAGS) -I$(<D) -Isrc/gen -MMD -MP -c $< -o $@
 
 $(GENERATOR): $(GENERATOR_OBJECTS)
 	@mkdir -p $(@D)
