@@ -39,6 +39,23 @@ inline bool joined(const Rect &a, const Rect &b) {
     return x_len >= 0 && y_len >= 0 && (x_len > 0 || y_len > 0);
 }
 
+// gap between a and b along x or y, negative where they overlap in that direction
+inline int gap_x(const Rect &a, const Rect &b) { return std::max(b.x0 - a.x1, a.x0 - b.x1); }
+inline int gap_y(const Rect &a, const Rect &b) { return std::max(b.y0 - a.y1, a.y0 - b.y1); }
+
+// closer than space, corner to corner by the straight line, as Magic and the kit's KLayout deck measure
+inline bool too_close(const Rect &a, const Rect &b, int space) {
+    int gx = gap_x(a, b), gy = gap_y(a, b);
+    if (gx >= space || gy >= space) return false;
+    if (gx <= 0 || gy <= 0) return true;
+    return long(gx) * gx + long(gy) * gy < long(space) * space;
+}
+
+// closer than space in both x and y, as a grown rectangle measures it
+inline bool within_square(const Rect &a, const Rect &b, int space) {
+    return gap_x(a, b) < space && gap_y(a, b) < space;
+}
+
 inline Rect intersection(const Rect &a, const Rect &b) {
     return Rect{std::max(a.x0, b.x0), std::max(a.y0, b.y0), std::min(a.x1, b.x1), std::min(a.y1, b.y1)};
 }

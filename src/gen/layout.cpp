@@ -39,22 +39,6 @@ std::string strip_name(const Strip &strip) {
     return std::string("strip ") + strip.type + " " + std::to_string(strip.row);
 }
 
-int gap_x(const Rect &a, const Rect &b) { return std::max(b.x0 - a.x1, a.x0 - b.x1); }
-int gap_y(const Rect &a, const Rect &b) { return std::max(b.y0 - a.y1, a.y0 - b.y1); }
-
-// closer than space, corner to corner by the straight line
-bool too_close(const Rect &a, const Rect &b, int space) {
-    int gx = gap_x(a, b), gy = gap_y(a, b);
-    if (gx >= space || gy >= space) return false;
-    if (gx <= 0 || gy <= 0) return true;
-    return long(gx) * gx + long(gy) * gy < long(space) * space;
-}
-
-// closer than space in both x and y, as a grown rectangle measures it
-bool within_square(const Rect &a, const Rect &b, int space) {
-    return gap_x(a, b) < space && gap_y(a, b) < space;
-}
-
 }  // namespace
 
 int Layout::x_of(int position) const {

@@ -86,17 +86,6 @@ public:
         return true;
     }
 
-    static int gap_x(const Rect &a, const Rect &b) { return std::max(b.x0 - a.x1, a.x0 - b.x1); }
-    static int gap_y(const Rect &a, const Rect &b) { return std::max(b.y0 - a.y1, a.y0 - b.y1); }
-
-    // closer than space, corner to corner by the straight line, as Magic and the kit's KLayout deck measure
-    static bool too_close(const Rect &a, const Rect &b, int space) {
-        int gx = gap_x(a, b), gy = gap_y(a, b);
-        if (gx >= space || gy >= space) return false;
-        if (gx <= 0 || gy <= 0) return true;
-        return long(gx) * gx + long(gy) * gy < long(space) * space;
-    }
-
     static Rect window(const Rect &a, const Rect &b) {
         Rect w;
         if (gap_x(a, b) > 0) {
@@ -535,8 +524,8 @@ std::vector<Corner> facing_corners(const std::vector<Shape> &shapes, Layer layer
         const std::vector<Rect> &rects = entry.second;
         for (size_t a = 0; a < rects.size(); a++) {
             for (size_t b = a + 1; b < rects.size(); b++) {
-                int gx = World::gap_x(rects[a], rects[b]), gy = World::gap_y(rects[a], rects[b]);
-                if (gx <= 0 || gy <= 0 || !World::too_close(rects[a], rects[b], space)) continue;
+                int gx = gap_x(rects[a], rects[b]), gy = gap_y(rects[a], rects[b]);
+                if (gx <= 0 || gy <= 0 || !too_close(rects[a], rects[b], space)) continue;
                 Rect window = World::window(rects[a], rects[b]);
                 if (covered(window, rects)) continue;
                 out.push_back({entry.first, rects[a], rects[b], window});
@@ -671,8 +660,8 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
                 if (!world.fits(Layer::Li, li, spot.net) || !world.fits(Layer::Metal1, pad, spot.net)) continue;
                 bool clear = true;
                 for (size_t q = 0; q < p && clear; q++) {
-                    clear = !World::too_close(li, li_of(spots[q][at[q]]), spacing.li) &&
-                            !World::too_close(pad, pad_of(spots[q][at[q]]), spacing.metal);
+                    clear = !too_close(li, li_of(spots[q][at[q]]), spacing.li) &&
+                            !too_close(pad, pad_of(spots[q][at[q]]), spacing.metal);
                 }
                 if (!clear) continue;
                 at[p] = c;
@@ -775,7 +764,7 @@ std::vector<std::pair<int, std::string>> wiring_problems(const std::vector<Shape
                     problems.push_back({first.net, where(layer, first.rect) + ": short"});
                     continue;
                 }
-                if (World::too_close(first.rect, second.rect, space))
+                if (too_close(first.rect, second.rect, space))
                     problems.push_back({first.net, where(layer, first.rect) + ": spacing"});
             }
         }
