@@ -9,16 +9,38 @@ PYTHON_EXE ?= python3
 
 GENERATOR := build/bin/gasc_gen
 UNIT_TESTS := build/bin/gasc_tests
+CHARACTERISER := build/bin/gasc_char
+CHARACTERISER_TESTS := build/bin/gasc_char_tests
 
 SOURCES := $(wildcard src/gen/*.cpp)
 TEST_SOURCES := $(wildcard tests/unit/*.cpp)
 GENERATOR_OBJECTS := $(SOURCES:%.cpp=build/obj/%.o)
 TEST_OBJECTS := $(TEST_SOURCES:%.cpp=build/obj/%.o) $(filter-out build/obj/src/gen/main.o,$(GENERATOR_OBJECTS))
+CHARACTERISER_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard src/char/*.cpp)) build/obj/src/gen/stick.o
+CHARACTERISER_TEST_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard tests/char/*.cpp)) build/obj/tests/unit/main.o \
+	$(filter-out build/obj/src/char/main.o,$(CHARACTERISER_OBJECTS))
+
+# characterisation: each timed cell takes the index grid of the kit cell it is compared with
+COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2
+TIMED_CELLS := $(foreach pair,$(COMPARED),$(firstword $(subst :, ,$(pair))))
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
+LIMITS := signoff/gasc.limits.toml
+MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_CELLS := sky130_fd_sc_hd__inv_2
+CHARACTERISE = $(CHARACTERISER) liberty --corners $(LIMITS) --models $(MODELS) --kit-lib '$(KIT_LIB)'
 
 CELL_VIEWS := $(foreach cell,$(CELLS),$(addprefix build/cells/$(cell)/$(cell),.mag .cdl .lef))
 SITE_LEF := build/tech/gasc_16t.lef
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
+LIBERTY_VIEWS := $(foreach cell,$(TIMED_CELLS),$(foreach corner,$(CORNERS),build/cells/$(cell)/$(cell)__$(corner).lib))
+VERILOG_VIEWS := $(foreach cell,$(TIMED_CELLS),build/cells/$(cell)/$(cell).v)
+LIBRARIES := $(CORNERS:%=build/lib/gasc__%.lib)
+KIT_LIBRARIES := $(CORNERS:%=build/kit/kit__%.lib)
 COMMITTED_VIEWS := $(patsubst build/%,%,$(CELL_VIEWS) $(SITE_LEF))
+COMMITTED_MODELS := $(patsubst build/%,%,$(LIBERTY_VIEWS) $(VERILOG_VIEWS))
 
 
 # stage NAME,COMMAND runs COMMAND and prints its wall time as minutes:seconds
@@ -27,11 +49,14 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 	printf '== %s: %d:%02d\n' '$(1)' $$((elapsed / 60)) $$((elapsed % 60)); \
 	exit $$status
 
-.PHONY: all views check clean
+.PHONY: all layout models kit-models views check clean
 .DELETE_ON_ERROR:
 .SUFFIXES:
 
-all: $(GENERATOR) $(UNIT_TESTS) $(CELL_VIEWS) $(SITE_LEF)
+all: layout models
+layout: $(GENERATOR) $(UNIT_TESTS) $(CHARACTERISER) $(CHARACTERISER_TESTS) $(CELL_VIEWS) $(SITE_LEF)
+models: $(LIBRARIES) $(VERILOG_VIEWS)
+kit-models: $(KIT_LIBRARIES)
 
 # tools
 build/obj/%.o: %.cpp
@@ -46,7 +71,17 @@ $(UNIT_TESTS): $(TEST_OBJECTS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
--include $(GENERATOR_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d)
+$(CHARACTERISER): $(CHARACTERISER_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(CHARACTERISER_TESTS): $(CHARACTERISER_TEST_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+build/obj/tests/char/%.o: CXXFLAGS += -Isrc/char -Itests/unit
+
+-include $(GENERATOR_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d) $(CHARACTERISER_TEST_OBJECTS:.o=.d) build/obj/src/char/main.d
 
 # cell views
 build/cells/%.mag build/cells/%.cdl: cells/%.stick $(GENERATOR) $(RULES)
@@ -68,16 +103,68 @@ $(SITE_LEF): $(GENERATOR) $(RULES)
 	@mkdir -p $(@D)
 	$(GENERATOR) --kit $(KIT) --rules $(RULES) --site $@
 
-# committed copies, renewed only where they differ
-views: all
+# characterisation of the netlist that signoff extracts from the committed layout
+define extract_rule
+build/extracted/$(1).spice: cells/$(1)/$(1).mag cells/$(1)/$(1).cdl
+	@mkdir -p $$(@D)
+	signoff extract signoff/gasc.toml $(1) >build/extracted/$(1).log 2>&1 || { cat build/extracted/$(1).log; exit 1; }
+endef
+$(foreach cell,$(TIMED_CELLS),$(eval $(call extract_rule,$(cell))))
+
+define liberty_rule
+$(foreach corner,$(CORNERS),build/cells/$(1)/$(1)__$(corner).lib) &: build/extracted/$(1).spice cells/$(1)/$(1).stick cells/$(1)/$(1).lef $(CHARACTERISER) $(LIMITS)
+	$(CHARACTERISE) --compare $(2) --netlist $$< --stick cells/$(1)/$(1).stick --lef cells/$(1)/$(1).lef --out build/cells/$(1)
+endef
+$(foreach pair,$(COMPARED),$(eval $(call liberty_rule,$(word 1,$(subst :, ,$(pair))),$(word 2,$(subst :, ,$(pair))))))
+
+build/cells/%.v: build/cells/%__$(TYPICAL).lib cells/%.stick $(CHARACTERISER)
+	$(CHARACTERISER) verilog --stick cells/$*.stick --lib $< --out $@
+
+build/lib/gasc__%.lib: $(foreach cell,$(TIMED_CELLS),build/cells/$(cell)/$(cell)__%.lib) $(CHARACTERISER) $(LIMITS)
+	@mkdir -p $(@D)
+	$(CHARACTERISER) library --corners $(LIMITS) --corner $* --out $@ $(filter %.lib,$^)
+
+# the characteriser on kit cells, against the kit's own tables. Each step of their grid is cut in three,
+# because signoff checks kind models halfway between points too, where the kit's coarse grid misses the bend
+define kit_rule
+build/extracted/$(1).spice: signoff/kit.toml
+	@mkdir -p $$(@D)
+	signoff extract signoff/kit.toml $(1) >build/extracted/$(1).log 2>&1 || { cat build/extracted/$(1).log; exit 1; }
+
+$(foreach corner,$(CORNERS),build/kit/$(1)__$(corner).lib) &: build/extracted/$(1).spice $(CHARACTERISER) $(LIMITS)
+	$(CHARACTERISE) --compare $(1) --netlist $$< --kit-cell --lef $(KIT_LEF) --refine 3 --out build/kit
+endef
+$(foreach cell,$(KIT_CELLS),$(eval $(call kit_rule,$(cell))))
+
+build/kit/kit__%.lib: $(foreach cell,$(KIT_CELLS),build/kit/$(cell)__%.lib) $(CHARACTERISER) $(LIMITS)
+	$(CHARACTERISER) library --corners $(LIMITS) --corner $* --name kit__$* --out $@ $(filter %.lib,$^)
+
+# signoff judges the kit cells' Liberty, and the medians of its reference check are printed, one line a corner
+KIT_REPORT := build/signoff/kit/report.json
+KIT_REFERENCE = $(MAKE) --no-print-directory kit-models && \
+	signoff run signoff/kit.toml --only liberty,arcs,reference && \
+	grep -q '"kit_median_error_' $(KIT_REPORT) && \
+	grep -o '"kit_median_error_[A-Za-z0-9_]*_pct": [0-9][0-9.]*' $(KIT_REPORT) | \
+	awk -F '"|: ' '{ name = $$2; sub(/^kit_median_error_/, "", name); sub(/_pct$$/, "", name); \
+		kind = name; sub(/.*_/, "", kind); sub(/_[a-z]*$$/, "", name); \
+		printf "kit median error at %s (%s): %.2f%%\n", name, kind, $$4 }'
+
+# committed copies, renewed only where they differ; the models follow the layout just copied
+views: layout
 	@for view in $(COMMITTED_VIEWS); do cmp -s build/$$view $$view || cp -v build/$$view $$view; done
+	@$(MAKE) --no-print-directory models
+	@for view in $(COMMITTED_MODELS); do cmp -s build/$$view $$view || cp -v build/$$view $$view; done
 
 check: $(CELL_GDS)
-check: all
+check: layout
 	@$(call stage,unit tests,$(UNIT_TESTS))
+	@$(call stage,characteriser tests,$(CHARACTERISER_TESTS))
+	@$(call stage,ratio test,$(PYTHON_EXE) -m unittest tests/test_ratio.py)
 	@$(call stage,licon9,$(PYTHON_EXE) -m unittest tests/test_licon9.py && $(PYTHON_EXE) tests/licon9.py $(CELL_GDS))
 	@$(call stage,study gate tests,$(PYTHON_EXE) -m unittest tests/test_study_report.py && PYTHON_EXE=$(PYTHON_EXE) tests/test_study.sh)
 	@$(call stage,router study,PYTHON_EXE=$(PYTHON_EXE) tests/study.sh $(STUDY_CASES))
+	@$(call stage,characterisation,$(MAKE) --no-print-directory models)
+	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending
 
