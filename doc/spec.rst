@@ -268,12 +268,13 @@ view                                    made by                              com
 ``cells/NAME/NAME.mag``                 gasc_gen, from the router            yes
 ``cells/NAME/NAME.lef``                 Magic (``magic/lef.tcl``)            yes
 ``tech/gasc_16t.lef``                   ``gasc_gen --site``                  yes
-``cells/NAME/NAME.v``                   Verilog generator (not built yet)    yes
-``cells/NAME/NAME__tt_025C_1v80.lib``   characteriser (not built yet)        yes
-``cells/NAME/NAME__ss_100C_1v60.lib``   characteriser (not built yet)        yes
+``cells/NAME/NAME.v``                   ``gasc_char verilog``                yes
+``cells/NAME/NAME__tt_025C_1v80.lib``   ``gasc_char liberty``                yes
+``cells/NAME/NAME__ss_100C_1v60.lib``   ``gasc_char liberty``                yes
 ``cells/NAME/NAME.md``                  datasheet generator (not built yet)  yes
 ``build/cells/NAME/``                   ``make``                             no
-``build/lib/gasc__CORNER.lib``          header and all cell files            no
+``build/lib/gasc__CORNER.lib``          ``gasc_char library``, header and    no
+                                        every cell file
 ``build/gds``, ``build/extracted``      Magic and ``signoff extract``        no
 ======================================  ===================================  =========
 
@@ -290,7 +291,16 @@ gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site             
 gasc_fill_1      none                         none, 1 site                        none
 ===============  ===========================  ==================================  ===============================
 
-The finger widths of gasc_inv_2 are provisional until the Wp/Wn ratio study, which also sets its size.
+The P to N width ratio was set by DC sweeps of an inverter with one finger a side (L = 0.15 um, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) at tt, 1.8 V and 25 C, in which a bisection of 20 steps finds the P width that places V(in) = V(out) at VDD/2 (``ngspice -b bench/inv_ratio.sp``). The ratio of 1.63 in FIR Filter IC Design Using Redundant Binary Number Systems, section 4.2, belongs to a 90 nm process and is not used.
+
+=========  ==================  =======
+Wn (um)    Wp at VDD/2 (um)    Wp/Wn
+=========  ==================  =======
+0.65       2.092               3.22
+0.42       1.166               2.78
+=========  ==================  =======
+
+A slow input ramp at Wn = 0.65 um and Wp = 2.092 um gives the same threshold as the sweep within 0.001% (``ngspice -b bench/inv_ramp.sp``, checked to 1% by ``tests/test_ratio.py`` in ``make check``). A P finger of 2.092 um exceeds the 1.995 um limit, so gasc_inv_2 keeps two N fingers of 0.65 um, the pull-down of sky130_fd_sc_hd__inv_2, and two P fingers of 1.99 um, a ratio of 3.06. The extracted cell switches at 0.4986 of VDD at tt_025C_1v80, inside the 0.48 to 0.52 of the row inv_switching_threshold, and at 0.5254 of VDD (0.841 V) at ss_100C_1v60, where the threshold is reported and not bound (``signoff sim signoff/gasc.toml inv_vm --corner tt_025C_1v80`` and ``--corner ss_100C_1v60``).
 
 gasc_tap places a ptap 0.17 um wide in the N band and an ntap 0.17 um wide in the P band, each with its contact column at the site centre and li1 to its rail. Its ptap needs p+ and its ntap n+ implant, so it carries implant islands instead of the logic cells' bands (R3):
 
@@ -323,20 +333,36 @@ The farthest diffusion then lies 14.805 um from a licon centre at the left end o
 Characterisation
 ================
 
-The characteriser is not built yet. It reads the netlist that ``signoff extract`` writes and the kit's models from ``libs.tech/combined``, and writes one Liberty file for each cell and corner.
+The characteriser (``gasc_char``, in ``src/char``) reads the netlist that ``signoff extract`` writes from the committed layout (``build/extracted/NAME.spice``, with the wiring capacitance), the kit's models from ``libs.tech/combined``, and the cell's ports and functions from its stick file. It writes one Liberty cell group for each corner, ``cells/NAME/NAME__CORNER.lib``, and ``make`` joins a generated library header and every cell group into ``build/lib/gasc__CORNER.lib``, which signoff reads. One ngspice process serves one cell at one corner, loads the models once and loops over every leakage state, arc, side state and grid point in ``.control``, with one thread. The processes run in a pool up to the core count, each in its own folder under ``build/char``.
 
 =========================  ====================================================
 item                       value
 =========================  ====================================================
 corners                    tt_025C_1v80 and ss_100C_1v60
 delay threshold            50%
-slew thresholds            20% and 80%
-input waveform             straight ramp
-table grid                 the kit's 7 by 7 loads and slews for the cell's drive
-combinational side state   the slowest that the ``when`` condition allows
+slew thresholds            20% and 80%, slew derate 1.0
+input waveform             straight ramp, its 20% to 80% time the index value
+table grid                 the 7 by 7 loads and slews of the kit cell compared,
+                           read from the kit's Liberty of the same corner
+combinational side state   the slowest that the arc allows, kept entry by
+                           entry, with the transition and energy of that state
+pin capacitance            charge into the pin over the swing, at the slew
+                           nearest 50 ps and the lightest load
+leakage                    supply current in every input state, from an
+                           operating point
+internal energy            supply energy of the edge less the leakage of the
+                           state reached, and less the load's CV2 where the
+                           supplies charge it
+units                      1 ns, 1 pF, 1 nW, energy tables in pJ
 setup and hold grid        3 by 3 data and clock slews
 bisection resolution       0.1 ps
 =========================  ====================================================
+
+A measure that fails, a value that is missing, repeated, garbled or not finite, an ngspice error, an output that does not settle within 1% of its rail, or a delay that falls as the load grows by more than 0.5 ps or 1% of the entry (the larger) stops the cell. The error names the cell, corner, arc, side state, grid point and edge, and no Liberty file is written for the cell.
+
+The Verilog model ``cells/NAME/NAME.v`` is generated from the stick file's functions and the tt Liberty. Each specify delay is the middle entry, index [3][3] counted from 0, of the arc's cell_rise and cell_fall tables at tt_025C_1v80 (for gasc_inv_2, a slew of 122.5 ps and a load of 12.87 fF).
+
+The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, on the kit's layout extracted by ``signoff extract``, with each step of the kit's grid cut in three because signoff checks a kind-models library halfway between grid points as well. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures.
 
 Setup and hold of gasc_dff_1 and gasc_cfglat_1 are the time between the 50% points of the data edge and of the clock edge, as defined in High Speed Digital FIR Filter Design, section 4.4.3. They are found by bisection on the data edge, coarse first. A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. A trial that captures the value at the bare limit, with a slower output, fails.
 

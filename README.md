@@ -9,24 +9,24 @@ On a fresh machine, from the repository root:
     make
     make check
 
-`make` builds the generator and its unit tests into `build/bin/`, every cell's views into `build/cells/NAME/`, and the site LEF into `build/tech/`. A second `make` does nothing unless a source, stick file or rule changed, and `make -j` is safe.
+`make` builds the generator, the characteriser and their unit tests into `build/bin/`, every cell's layout views into `build/cells/NAME/` and the site LEF into `build/tech/`. It then extracts each timed cell with `signoff extract`, characterises it at both corners of the specification and writes its Liberty files and Verilog model, and joins the Liberty files into `build/lib/gasc__CORNER.lib`. `make layout` stops before the extraction. A second `make` does nothing unless a source, stick file or rule changed, and `make -j` is safe.
 
-`make check` runs the unit tests, the licon.9 check on each cell's GDS and its tests, the tests of the study's gate, the router study, then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run.
+`make check` runs the unit tests of the generator and the characteriser, the Wp/Wn ratio test, the licon.9 check on each cell's GDS and its tests, the tests of the study's gate, the router study, the characterisation, the characteriser against the kit's inv_2 (`signoff run signoff/kit.toml --only liberty,arcs,reference`, which prints its median errors), then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run.
 
 The router study (`tests/study.sh`) generates every stick file at the top of `tests/cases/` into `build/study/`, runs the licon.9 check on each, writes `build/study/study.toml` for the cases that route and runs `signoff run --only drc,lvs` on it. `tests/study_report.py` then reads signoff's `report.json` and prints a row for each case (routed, drc, lvs, licon.9, the width that its stick file asks and the width generated), the share of clean cases and the total width generated over the total asked. A case that is not clean must have a row `brief:study:CELL` in `signoff/pending`, and a clean case must not.
 
-The views in `cells/` and `tech/` are committed, and sign-off compares each of them with its rebuilt twin in `build/`. After a change to a stick file or to the generator, `make views` copies the rebuilt `.mag`, `.cdl` and `.lef` files and the site LEF into place for committing.
+The views in `cells/` and `tech/` are committed, and sign-off compares each of them with its rebuilt twin in `build/`. After a change to a stick file, the generator or the characteriser, `make views` copies the rebuilt `.mag`, `.cdl` and `.lef` files and the site LEF into place, characterises the copied layouts and copies the rebuilt Liberty and Verilog files, for committing.
 
-CI runs `.ci/run`, which installs the Debian packages that the build uses and then runs `make` and `make check` with an empty `HOME`.
+CI runs `.ci/run`, which installs the Debian packages that the build uses and then runs `make layout` and `make check` with an empty `HOME`, so that the characterisation is timed as a stage of its own.
 
 ## Tools
 
 | tool | used for |
 | --- | --- |
-| g++ 12, GNU make | the generator, router and unit tests |
+| g++ 12, GNU make | the generator, router, characteriser and unit tests |
 | Magic | LEF abstracts, and signoff's DRC, extraction and LVS |
 | netgen | signoff's LVS |
-| ngspice | signoff's simulations and the project's benches |
+| ngspice | the characteriser, signoff's simulations and the project's benches |
 | KLayout | signoff's DRC with the kit's deck |
 | Yosys, OpenSTA | signoff's Liberty checks and the tile netlist |
 | Icarus Verilog | the tile's tests |
