@@ -1,4 +1,4 @@
-CELLS := gasc_inv_2 gasc_tap gasc_fill_1
+CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_tap gasc_fill_1
 STUDY_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.stick))))
 
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
@@ -21,7 +21,7 @@ CHARACTERISER_TEST_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard tests/ch
 	$(filter-out build/obj/src/char/main.o,$(CHARACTERISER_OBJECTS))
 
 # characterisation: each timed cell takes the index grid of the kit cell it is compared with
-COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2
+COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1
 TIMED_CELLS := $(foreach pair,$(COMPARED),$(firstword $(subst :, ,$(pair))))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
@@ -29,7 +29,7 @@ LIMITS := signoff/gasc.limits.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-KIT_CELLS := sky130_fd_sc_hd__inv_2
+KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__mux2_1
 CHARACTERISE = $(CHARACTERISER) liberty --corners $(LIMITS) --models $(MODELS) --kit-lib '$(KIT_LIB)'
 
 CELL_VIEWS := $(foreach cell,$(CELLS),$(addprefix build/cells/$(cell)/$(cell),.mag .cdl .lef))
@@ -124,7 +124,7 @@ build/lib/gasc__%.lib: $(foreach cell,$(TIMED_CELLS),build/cells/$(cell)/$(cell)
 	@mkdir -p $(@D)
 	$(CHARACTERISER) library --corners $(LIMITS) --corner $* --out $@ $(filter %.lib,$^)
 
-# the characteriser on kit cells, against the kit's own tables. Each step of their grid is cut in three,
+# the characteriser on kit cells, against the kit's own tables. Each step of their grid is cut in two,
 # because signoff checks kind models halfway between points too, where the kit's coarse grid misses the bend
 define kit_rule
 build/extracted/$(1).spice: signoff/kit.toml
@@ -132,7 +132,7 @@ build/extracted/$(1).spice: signoff/kit.toml
 	signoff extract signoff/kit.toml $(1) >build/extracted/$(1).log 2>&1 || { cat build/extracted/$(1).log; exit 1; }
 
 $(foreach corner,$(CORNERS),build/kit/$(1)__$(corner).lib) &: build/extracted/$(1).spice $(CHARACTERISER) $(LIMITS)
-	$(CHARACTERISE) --compare $(1) --netlist $$< --kit-cell --lef $(KIT_LEF) --refine 3 --out build/kit
+	$(CHARACTERISE) --compare $(1) --netlist $$< --kit-cell --lef $(KIT_LEF) --refine 2 --out build/kit
 endef
 $(foreach cell,$(KIT_CELLS),$(eval $(call kit_rule,$(cell))))
 

@@ -25,7 +25,7 @@ Plan review
      - high
      - Poly pads in neighbouring gate columns leave 0.19 um on one track and 0.01 um on the next against poly.2's 0.21 um, and gasc_tgmux2_1 needs four gate contacts in two adjacent columns.
      - The generator places gate contacts in slots, and adds a spare column where no assignment exists.
-     - tests/cases/tgate_pair.stick and tests/cases/tgate_single.stick through the generator and ``tests/study.sh``, which runs ``signoff run --only drc,lvs`` on the routed cases in ``make check``. Both were clean in the CI run of doc/ci_times.rst. gasc_tgmux2_1 follows in signoff drc (step 4)
+     - tests/cases/tgate_pair.stick and tests/cases/tgate_single.stick through the generator and ``tests/study.sh``, which runs ``signoff run --only drc,lvs`` on the routed cases in ``make check``. Both were clean in the CI run of doc/ci_times.rst. gasc_tgmux2_1, whose crossed selects take one spare column, is clean in signoff drc and lvs
    * - R3
      - high
      - Full-width NSDM over the lower half of gasc_tap also covers its ptap, and the deck reports NSDM overlapping PSDM.
@@ -40,7 +40,7 @@ Plan review
      - high
      - The planted faults named no build. With ``make`` as the build, the swapped gasc_ppm_1 stops the characteriser, which counts as no catch, and four full rebuilds take about 72 minutes.
      - Each fault's build regenerates only the patched cell's CDL and ``.mag`` (the router fault also the router and every cell), and the committed Liberty and Verilog judge the faulty netlist.
-     - signoff faults, each turning its item from pass to fail (steps 4, 6, 8 and 9)
+     - signoff faults, each turning its item from pass to fail. The swapped data inputs of gasc_tgmux2_1 rebuild that cell's CDL and ``.mag`` alone and fail signoff logic. The other faults follow in steps 6, 8 and 9
    * - R6
      - medium
      - gasc_sbmux4_4 with two high selects and opposite inputs leaves its output between the rails, which no function describes.

@@ -287,9 +287,13 @@ Cells
 cell             function                     devices                             kit cell compared
 ===============  ===========================  ==================================  ===============================
 gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
+gasc_tgmux2_1    Y = S ? A1 : A0              10 devices, 8 sites                 sky130_fd_sc_hd__mux2_1
 gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
 gasc_fill_1      none                         none, 1 site                        none
 ===============  ===========================  ==================================  ===============================
+
+gasc_inv_2
+----------
 
 The P to N width ratio was set by DC sweeps of an inverter with one finger a side (L = 0.15 um, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) at tt, 1.8 V and 25 C, in which a bisection of 20 steps finds the P width that places V(in) = V(out) at VDD/2 (``ngspice -b bench/inv_ratio.sp``). The ratio of 1.63 in FIR Filter IC Design Using Redundant Binary Number Systems, section 4.2, belongs to a 90 nm process and is not used.
 
@@ -301,6 +305,30 @@ Wn (um)    Wp at VDD/2 (um)    Wp/Wn
 =========  ==================  =======
 
 A slow input ramp at Wn = 0.65 um and Wp = 2.092 um gives the same threshold as the sweep within 0.001% (``ngspice -b bench/inv_ramp.sp``, checked to 1% by ``tests/test_ratio.py`` in ``make check``). A P finger of 2.092 um exceeds the 1.995 um limit, so gasc_inv_2 keeps two N fingers of 0.65 um, the pull-down of sky130_fd_sc_hd__inv_2, and two P fingers of 1.99 um, a ratio of 3.06. The extracted cell switches at 0.4986 of VDD at tt_025C_1v80, inside the 0.48 to 0.52 of the row inv_switching_threshold, and at 0.5254 of VDD (0.841 V) at ss_100C_1v60, where the threshold is reported and not bound (``signoff sim signoff/gasc.toml inv_vm --corner tt_025C_1v80`` and ``--corner ss_100C_1v60``).
+
+gasc_tgmux2_1
+-------------
+
+gasc_tgmux2_1 is the mux of the tile's LUT2 and of the frame register's capture path. Two transmission gates pass A0 while S is low and A1 while S is high to an inner node M, and two inverters restore M to full swing at Y, so a tree of muxes and the cell after it see rail levels and a bounded slew. The select inverter is inside the cell.
+
+===========  ===========================  ============  ============  =========================================
+devices      nets                         N (um)        P (um)        reason
+===========  ===========================  ============  ============  =========================================
+gate A0      A0 to M, N on SB, P on S     0.42          0.84          least N width of sky130_fd_pr__nfet_01v8,
+                                                                      P twice N for a level pass in both senses
+gate A1      A1 to M, N on S, P on SB     0.42          0.84          as gate A0
+select       S to SB                      0.42          0.84          drives only the four gates of the pass
+inverter                                                              devices
+buffer       M to MB, MB to Y             2 x 0.65      2 x 1.30      the output N of sky130_fd_sc_hd__mux2_1,
+                                                                      P twice N; both inverters share one run
+===========  ===========================  ============  ============  =========================================
+
+The buffer and the pass gates lie in the strips against the gap band, the buffer to the left. The select inverter lies in the strips against the rails, its N gate under the inner N gate of S and its P gate under the inner P gate of S, so each of its gates shares a poly stripe with a pass gate and its diffusion needs no break of its own. The two pass-gate columns carry crossed selects, for which no slot plan exists in neighbouring columns once each band has two strips, so the generator adds one spare column between them, and the cell is 8 sites wide where its stick file asks 7.
+
+In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. At the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80), S to Y takes 221.5 ps falling and A0 to Y 172.2 ps rising, so the path takes about 0.39 ns at tt, and about 0.68 ns at ss_100C_1v60 (378.1 ps and 303.9 ps at a slew of 223.6 ps and a load of 13.57 fF), from the committed Liberty files.
+
+gasc_tap and gasc_fill_1
+------------------------
 
 gasc_tap places a ptap 0.17 um wide in the N band and an ntap 0.17 um wide in the P band, each with its contact column at the site centre and li1 to its rail. Its ptap needs p+ and its ntap n+ implant, so it carries implant islands instead of the logic cells' bands (R3):
 
@@ -362,7 +390,7 @@ A measure that fails, a value that is missing, repeated, garbled or not finite, 
 
 The Verilog model ``cells/NAME/NAME.v`` is generated from the stick file's functions and the tt Liberty. Each specify delay is the middle entry, index [3][3] counted from 0, of the arc's cell_rise and cell_fall tables at tt_025C_1v80 (for gasc_inv_2, a slew of 122.5 ps and a load of 12.87 fF).
 
-The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, on the kit's layout extracted by ``signoff extract``, with each step of the kit's grid cut in three because signoff checks a kind-models library halfway between grid points as well. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures.
+The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, on the kit's layout extracted by ``signoff extract``, with each step of the kit's grid cut in two because signoff checks a kind-models library halfway between grid points as well. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures.
 
 Setup and hold of gasc_dff_1 and gasc_cfglat_1 are the time between the 50% points of the data edge and of the clock edge, as defined in High Speed Digital FIR Filter Design, section 4.4.3. They are found by bisection on the data edge, coarse first. A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. A trial that captures the value at the bare limit, with a slower output, fails.
 
