@@ -164,6 +164,7 @@ check: layout
 	@$(call stage,study gate tests,$(PYTHON_EXE) -m unittest tests/test_study_report.py && PYTHON_EXE=$(PYTHON_EXE) tests/test_study.sh)
 	@$(call stage,router study,PYTHON_EXE=$(PYTHON_EXE) tests/study.sh $(STUDY_CASES))
 	@$(call stage,characterisation,$(MAKE) --no-print-directory models)
+	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending

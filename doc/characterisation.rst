@@ -4,50 +4,110 @@ Characterisation
 
 Every timed cell of the library is characterised by ``gasc_char`` on the netlist that ``signoff extract`` writes from its committed layout, at the two corners of the specification, on the grid of the kit cell that it is compared with. The method is described in doc/spec.rst. This document sets each cell beside its kit cell.
 
-The gasc figures below come from the committed Liberty files of gasc_inv_2, made by ``make models`` at commit 24eaa27 on 2026-12-20. The kit columns come from the kit's own Liberty files, and from the project's characteriser run on the kit's extracted layout (``make kit-models``, same commit). Times are in ps, energies in fJ per edge, capacitance in fF and leakage in pW, all at the middle grid point of the kit cell's tables.
+Each cell has three columns. The gasc figures come from the cell's committed Liberty files, made by ``make models``. The kit columns come from the kit's own Liberty files, and from the project's characteriser run on the kit's extracted layout (``make kit-models``), whose grid cuts each step of the kit's grid in two, so the kit's middle point is index 6 of 13 there. Times are in ps, energies in fJ per edge, capacitance in fF and leakage in pW, all at the middle grid point of the kit cell's tables.
 
 gasc_inv_2
 ==========
 
+The figures were made at the commit that adds gasc_tgmux2_1, after the pin capacitance was taken over the input's own ramp.
+
 tt_025C_1v80, input slew 122.5 ps, load 12.87 fF:
 
-=========================  ============  ===================  ==========================
-figure                     gasc_inv_2    kit inv_2, Liberty   kit inv_2, gasc_char
-=========================  ============  ===================  ==========================
-cell rise / fall           68.0 / 72.3   107.5 / 68.9         117.7 / 68.7
-transition rise / fall     53.8 / 49.8   72.3 / 49.5          82.3 / 49.3
-energy rise / fall         20.65 / -7.78 32.85 / -24.94       11.67 / -2.89
-input capacitance          7.35          4.46                 4.70
-leakage, A = 1 / A = 0     1330 / 0.41   7.94 / 0.55          5.42 / 0.41
-area (um2)                 7.5072        3.7536               3.7536
-=========================  ============  ===================  ==========================
+=========================  ==============  ===================  ==========================
+figure                     gasc_inv_2      kit inv_2, Liberty   kit inv_2, gasc_char
+=========================  ==============  ===================  ==========================
+cell rise / fall           68.0 / 72.3     107.5 / 68.9         117.7 / 68.7
+transition rise / fall     53.8 / 49.8     72.3 / 49.5          82.3 / 49.3
+energy rise / fall         20.65 / -7.78   32.85 / -24.94       11.67 / -2.89
+input capacitance          7.32            4.46                 4.63
+leakage, A = 1 / A = 0     1330 / 0.41     7.94 / 0.55          5.42 / 0.41
+area (um2)                 7.5072          3.7536               3.7536
+=========================  ==============  ===================  ==========================
 
 ss_100C_1v60, input slew 223.6 ps, load 18.77 fF:
 
-=========================  ============  ===================  ==========================
-figure                     gasc_inv_2    kit inv_2, Liberty   kit inv_2, gasc_char
-=========================  ============  ===================  ==========================
-cell rise / fall           125.0 / 153.1 220.4 / 177.3        227.0 / 147.9
-transition rise / fall     96.1 / 94.5   152.3 / 99.8         154.6 / 94.1
-energy rise / fall         16.53 / -5.77 33.96 / -27.32       9.40 / -2.03
-input capacitance          7.25          4.46                 4.60
-leakage, A = 1 / A = 0     6264 / 10.4   8046 / 1103          3.15 / 10.4
-=========================  ============  ===================  ==========================
+=========================  ==============  ===================  ==========================
+figure                     gasc_inv_2      kit inv_2, Liberty   kit inv_2, gasc_char
+=========================  ==============  ===================  ==========================
+cell rise / fall           125.0 / 153.1   220.4 / 177.3        227.0 / 147.9
+transition rise / fall     96.1 / 94.5     152.3 / 99.8         154.6 / 94.1
+energy rise / fall         16.53 / -5.77   33.96 / -27.32       9.40 / -2.03
+input capacitance          7.17            4.46                 4.39
+leakage, A = 1 / A = 0     6264 / 10.4     8046 / 1103          3.15 / 10.4
+=========================  ==============  ===================  ==========================
 
-gasc_inv_2 has the kit cell's pull-down (two N fingers of 0.65 um) and twice its pull-up width, with two standard-threshold P fingers of 1.99 um where the kit cell has two hvt fingers of 1.0 um. Its rise delay is therefore 37% shorter at tt, its input capacitance 65% higher, and its leakage with A high 170 times the kit cell's. Its area is twice the kit cell's, because the site is twice as tall (5.44 um against 2.72 um) and the cell is three sites wide.
+gasc_inv_2 has the kit cell's pull-down (two N fingers of 0.65 um) and twice its pull-up width, with two standard-threshold P fingers of 1.99 um where the kit cell has two hvt fingers of 1.0 um. Its rise delay is therefore 37% shorter at tt, its input capacitance 64% higher, and its leakage with A high 170 times the kit cell's. Its area is twice the kit cell's, because the site is twice as tall (5.44 um against 2.72 um) and the cell is three sites wide.
 
 The kit's Liberty and the project's characteriser split an edge's energy between rise and fall differently, and signoff's arcs check compares only their sum, which is about 8 fJ in both. The kit's ss leakage lies far above what the combined models give for the same layout.
+
+gasc_tgmux2_1
+=============
+
+The figures were made at the commit that adds gasc_tgmux2_1. The kit cell's output is X. The kit's Liberty gives S to X two timing groups, one positive and one negative unate, and the tables below take the slower of the two, as the characteriser keeps the slowest side state.
+
+tt_025C_1v80, input slew 122.5 ps, load 9.30 fF:
+
+==================================  ==================  ===================  =====================
+figure                              gasc_tgmux2_1       kit mux2_1,          kit mux2_1,
+                                                        Liberty              gasc_char
+==================================  ==================  ===================  =====================
+A0 to Y, cell rise / fall           172.2 / 168.8       185.2 / 349.8        209.4 / 365.9
+A0 to Y, transition rise / fall     69.5 / 49.7         96.5 / 88.2          118.4 / 90.7
+A1 to Y, cell rise / fall           173.9 / 164.6       187.5 / 359.8        211.6 / 372.9
+A1 to Y, transition rise / fall     69.5 / 49.7         96.8 / 88.6          118.5 / 90.7
+S to Y, cell rise / fall            215.2 / 221.5       267.9 / 376.5        296.7 / 388.5
+S to Y, transition rise / fall      69.4 / 49.6         95.2 / 89.2          117.1 / 90.7
+A0 to Y, energy rise / fall         -3.49 / 27.48       23.63 / -3.34        7.26 / 15.56
+A1 to Y, energy rise / fall         0.47 / 23.59        24.34 / -3.93        7.42 / 15.65
+S to Y, energy rise / fall          0.81 / 39.10        24.44 / -1.71        20.80 / 25.20
+input capacitance A0 / A1 / S       6.88 / 6.50 / 4.34  1.56 / 1.88 / 3.40   1.56 / 1.84 / 3.62
+leakage, range over the 8 states    551 to 1311         0.99 to 7.17         2.84 to 12.37
+leakage, mean                       932                 4.03                 6.64
+area (um2)                          20.0192             11.2608              11.2608
+==================================  ==================  ===================  =====================
+
+ss_100C_1v60, input slew 223.6 ps, load 13.57 fF:
+
+==================================  ==================  ===================  =====================
+figure                              gasc_tgmux2_1       kit mux2_1,          kit mux2_1,
+                                                        Liberty              gasc_char
+==================================  ==================  ===================  =====================
+A0 to Y, cell rise / fall           303.9 / 303.6       408.2 / 821.7        407.2 / 679.6
+A0 to Y, transition rise / fall     123.7 / 103.4       214.9 / 212.8        227.1 / 170.6
+A1 to Y, cell rise / fall           306.1 / 297.4       413.4 / 843.7        411.1 / 692.1
+A1 to Y, transition rise / fall     123.5 / 103.3       215.6 / 214.1        227.0 / 170.7
+S to Y, cell rise / fall            378.1 / 373.9       568.3 / 889.3        555.0 / 721.3
+S to Y, transition rise / fall      123.4 / 103.3       212.3 / 214.3        224.7 / 170.6
+A0 to Y, energy rise / fall         -2.74 / 22.35       24.71 / -7.46        6.06 / 12.45
+A1 to Y, energy rise / fall         0.36 / 19.33        25.29 / -7.84        6.19 / 12.54
+S to Y, energy rise / fall          0.78 / 31.54        25.27 / -6.35        16.75 / 20.07
+input capacitance A0 / A1 / S       5.07 / 4.76 / 3.95  1.51 / 1.83 / 3.27   1.49 / 1.74 / 3.35
+leakage, range over the 8 states    2872 to 7322        2802 to 9237         7.71 to 15.10
+leakage, mean                       5097                6128                 11.58
+==================================  ==================  ===================  =====================
+
+gasc_tgmux2_1 is 1.78 times the kit cell's area. It is 8 sites wide against the kit cell's 9, but its site is twice as tall.
+
+It is faster on every arc. At tt its data inputs reach Y in 165 to 174 ps against 185 to 360 ps in the kit's Liberty, and S in 215 and 221 ps against 268 and 376 ps, and its output edges are 28% shorter rising and 44% shorter falling. The kit cell is slowest when X falls, because its inner node then rises through two hvt P devices of 0.42 um in series, where gasc_tgmux2_1 passes the data through one transmission gate to a buffer with the kit cell's output N and a P of 1.30 um. At ss the data inputs take 297 to 306 ps against 408 to 844 ps.
+
+Its data inputs load the driver far more. A0 and A1 show 6.9 and 6.5 fF at tt, 4.4 and 3.5 times the kit's figures, because through the open gate each drives the inner node M and the gates of the buffer's first inverter, where the kit cell's data inputs drive one gate each. S, which drives the select inverter and two pass-device gates, shows 4.34 fF against 3.40 fF. Behind a pass gate part of the charge reaches M only after the driving edge, so the characteriser counts the charge during the input's own ramp. In the chain of bench/tgmux2_chain.sp at ss_100C_1v60, three cells in series through A0 into a fourth, the third output takes 63.0 ps rising and 46.2 ps falling from 20% to 80%, and the tables with the A0 capacitance as load give 58.7 and 49.4 ps (``tests/test_tgmux2_chain.py`` at the commit that adds gasc_tgmux2_1). Counted over the whole swing, the A0 capacitance was 8.7 fF at ss and the estimate 86.1 and 73.0 ps.
+
+Its leakage at tt is 230 times the kit cell's mean, because its P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt. At ss the kit's Liberty gives a leakage close to gasc_tgmux2_1's, but the combined models give the kit's layout a mean of 11.6 pW, as for inv_2.
+
+The energy of an edge is again split between rise and fall differently by the two characterisations. The kit's Liberty also gives each input pin an energy table of its own, which holds part of each edge (at tt, -1.54 / 2.25 fJ for A0 and -2.60 / 11.10 fJ for S), while the characteriser puts the whole edge on the arc to Y. A rise and a fall from A0 take 24.0 fJ in gasc_tgmux2_1 at tt, 22.8 fJ in the kit cell by the characteriser and 21.0 fJ in the kit's Liberty with A0's own table.
 
 Characteriser against the kit
 =============================
 
-signoff's reference check compares every delay and slew entry of the characteriser's library of sky130_fd_sc_hd__inv_2 with the kit's own table at the same corner (1,444 entries a corner). In the ``make check`` run of commit 24eaa27 the median errors were:
+signoff's reference check compares every delay and slew entry of the characteriser's library of the kit cells with the kit's own tables at the same corner. With the kit's grid cut in two, each of the four tables of an arc holds 13 by 13 entries, which gives 2,704 entries a corner: 676 of sky130_fd_sc_hd__inv_2 (one arc) and 2,028 of sky130_fd_sc_hd__mux2_1 (three arcs). In the run of ``make kit-models`` and ``signoff run signoff/kit.toml --only liberty,arcs,reference`` at the commit that adds gasc_tgmux2_1, the median errors were:
 
-==============  =============  ====
-corner          median error   bar
-==============  =============  ====
-tt_025C_1v80    7.22%          10%
-ss_100C_1v60    6.05%          10%
-==============  =============  ====
+==============  =============  ==========  ==========  ====
+corner          median error   inv_2       mux2_1      bar
+==============  =============  ==========  ==========  ====
+tt_025C_1v80    7.68%          7.18%       7.91%       10%
+ss_100C_1v60    9.31%          5.83%       9.96%       10%
+==============  =============  ==========  ==========  ====
 
-The largest departures are in the ss fall delay, which the combined models put 15% to 20% below the kit's table (median -19.6%), and in the tt rise delay, about 15% above it.
+The medians of each cell come from ``build/signoff/kit/models/reference.CORNER.csv``. mux2_1 departs more, and at ss its median lies 0.04 points under the bar.
+
+At tt the rise transition of mux2_1 lies about 22% above the kit's table on all three arcs and its rise delay 12% to 16% above, as the rise delay of inv_2 does (median +15.6%). At ss the fall delay and fall transition of mux2_1 lie 18% to 19% below the kit's table, as the fall delay of inv_2 does (median -18.8%). At tt, 38 entries depart by more than 25%: 27 delays of inv_2 at the four slowest input slews, 7 entries of its rise transition at the three fastest, and 4 entries of the S to X rise transition of mux2_1 at the two slowest, up to 35% below the kit's table. At ss, 78 do: 66 delays of inv_2 at the seven slowest slews and 12 entries of the S to X rise transition of mux2_1 at the three slowest, up to 55% below. The largest departures (up to 460% at tt and 131% at ss) are in the fall delay of inv_2 at the slowest slews and lightest loads, where the characteriser's delay is near zero or negative.

@@ -374,8 +374,9 @@ table grid                 the 7 by 7 loads and slews of the kit cell compared,
                            read from the kit's Liberty of the same corner
 combinational side state   the slowest that the arc allows, kept entry by
                            entry, with the transition and energy of that state
-pin capacitance            charge into the pin over the swing, at the slew
-                           nearest 50 ps and the lightest load
+pin capacitance            charge into the pin during its own ramp over the
+                           swing, at the slew nearest 100 ps and the lightest
+                           load
 leakage                    supply current in every input state, from an
                            operating point
 internal energy            supply energy of the edge less the leakage of the
@@ -385,6 +386,8 @@ units                      1 ns, 1 pF, 1 nW, energy tables in pJ
 setup and hold grid        3 by 3 data and clock slews
 bisection resolution       0.1 ps
 =========================  ====================================================
+
+The pin capacitance counts the charge during the input's ramp only, because behind a transmission gate the charge goes on flowing into the inner node after the driving edge is over, and the driver does not see it. Counted over the whole swing, the A0 input of gasc_tgmux2_1 shows 8.5 fF at tt, and a chain of three muxes estimated from the tables came out 37% to 58% slower in its slews than in simulation. Counted over a ramp at the slew nearest 100 ps, about the edge of a cell of this library driving a few inputs, it shows 6.9 fF, and the estimate of the chain's third slew lies within 7% of the simulation (``tests/test_tgmux2_chain.py``, which fails beyond 25%).
 
 A measure that fails, a value that is missing, repeated, garbled or not finite, an ngspice error, an output that does not settle within 1% of its rail, or a delay that falls as the load grows by more than 0.5 ps or 1% of the entry (the larger) stops the cell. The error names the cell, corner, arc, side state, grid point and edge, and no Liberty file is written for the cell.
 

@@ -107,11 +107,12 @@ Table empty_table(const Grid &grid) {
     return table;
 }
 
-// pin capacitance is taken at the slew nearest 50 ps and the lightest load
+// pin capacitance is taken at the slew nearest 100 ps, about the edge of a cell of this library driving a few
+// inputs, and the lightest load
 std::size_t capacitance_slew(const Grid &grid) {
     std::size_t best = 0;
     for (std::size_t i = 1; i < grid.slews.size(); ++i)
-        if (std::fabs(grid.slews[i] - 0.05) < std::fabs(grid.slews[best] - 0.05))
+        if (std::fabs(grid.slews[i] - 0.1) < std::fabs(grid.slews[best] - 0.1))
             best = i;
     return best;
 }

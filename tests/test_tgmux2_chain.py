@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "tgmux2_chain.sp"
+NETLIST = ROOT / "build" / "extracted" / "gasc_tgmux2_1.spice"
+LIBERTY = ROOT / "cells" / "gasc_tgmux2_1" / "gasc_tgmux2_1__ss_100C_1v60.lib"
+CELL = "gasc_tgmux2_1"
+INPUT = "A0"
+OUTPUT = "Y"
+STAGES = 3
+
+# A factor of 2 either way is a difference of 100% or 50%, so 25% catches both with room
+# for the interpolation and for the chain's edges, which are not the ramps of the tables.
+BOUND = 0.25
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]')
+
+
+# liberty groups
+class Group:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+        self.attributes = {}
+        self.complex = {}
+        self.groups = []
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def child(self, kind, argument=None):
+        found = [group for group in self.children(kind) if argument is None or group.arguments == [argument]]
+        if len(found) != 1:
+            what = kind + (f" ({argument})" if argument else "")
+            raise ValueError(f"{self.kind} {' '.join(self.arguments)}: {len(found)} {what} groups, not one")
+        return found[0]
+
+
+def tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\\[ \t]*\n", " ", text)
+    position = 0
+    for match in TOKEN.finditer(text):
+        unread(text[position:match.start()])
+        position = match.end()
+        yield match.group(0)
+    unread(text[position:])
+
+
+def unread(gap):
+    if gap.strip():
+        raise ValueError(f"unreadable liberty text near {gap.strip()[:20]!r}")
+
+
+def unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+def parse_liberty(text):
+    stream = list(tokens(text))
+    top = Group("file", [])
+    stack = [top]
+    i = 0
+
+    def take(expected=None):
+        nonlocal i
+        if i >= len(stream):
+            raise ValueError("liberty text ends inside a statement")
+        token = stream[i]
+        if expected is not None and token != expected:
+            raise ValueError(f"expected {expected!r} in liberty text, found {token!r}")
+        i += 1
+        return token
+
+    while i < len(stream):
+        name = take()
+        if name == "}":
+            if len(stack) == 1:
+                raise ValueError("unbalanced } in liberty text")
+            stack.pop()
+            continue
+        if name in "(){}:;,":
+            raise ValueError(f"unexpected {name!r} in liberty text")
+
+        separator = take()
+        if separator == ":":
+            value = take()
+            take(";")
+            stack[-1].attributes[name] = unquote(value)
+        elif separator == "(":
+            arguments = []
+            while (token := take()) != ")":
+                if token != ",":
+                    arguments.append(unquote(token))
+            after = take()
+            if after == "{":
+                group = Group(name, arguments)
+                stack[-1].groups.append(group)
+                stack.append(group)
+            elif after == ";":
+                stack[-1].complex[name] = arguments
+            else:
+                raise ValueError(f"expected {{ or ; after {name} (...), found {after!r}")
+        else:
+            raise ValueError(f"expected : or ( after {name!r}, found {separator!r}")
+
+    if len(stack) != 1:
+        raise ValueError("liberty text ends inside a group")
+    return top
+
+
+def numbers(text, where):
+    values = []
+    for item in text.split(","):
+        try:
+            value = float(item)
+        except ValueError:
+            raise ValueError(f"{where}: {item.strip()!r} is no number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{where}: {item.strip()!r} is not finite")
+        values.append(value)
+    return values
+
+
+# one timing table over input slew and load
+class Table:
+    def __init__(self, group, where):
+        for name in ("index_1", "index_2", "values"):
+            if name not in group.complex:
+                raise ValueError(f"{where}: no {name}")
+        index_1 = group.complex["index_1"]
+        index_2 = group.complex["index_2"]
+        if len(index_1) != 1 or len(index_2) != 1:
+            raise ValueError(f"{where}: an index is not one list")
+        self.slews = numbers(index_1[0], where)
+        self.loads = numbers(index_2[0], where)
+        self.values = [numbers(row, where) for row in group.complex["values"]]
+
+        for name, index in (("index_1", self.slews), ("index_2", self.loads)):
+            if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+                raise ValueError(f"{where}: {name} does not rise over two or more points")
+        if len(self.values) != len(self.slews) or any(len(row) != len(self.loads) for row in self.values):
+            raise ValueError(f"{where}: values are not {len(self.slews)} by {len(self.loads)}")
+        if any(value <= 0 for row in self.values for value in row):
+            raise ValueError(f"{where}: a transition is not positive")
+
+    def at(self, slew, load):
+        i = span(self.slews, slew, "slew")
+        j = span(self.loads, load, "load")
+        x = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
+        y = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
+        v = self.values
+        return ((1 - x) * (1 - y) * v[i][j] + x * (1 - y) * v[i + 1][j]
+                + (1 - x) * y * v[i][j + 1] + x * y * v[i + 1][j + 1])
+
+
+def span(index, value, name):
+    if not index[0] <= value <= index[-1]:
+        raise ValueError(f"{name} {value} lies outside the table, {index[0]} to {index[-1]}")
+    for i in range(len(index) - 2, -1, -1):
+        if index[i] <= value:
+            return i
+    return 0
+
+
+# the cell as the chain uses it
+class Stage:
+    def __init__(self, text, cell=CELL, input_pin=INPUT, output_pin=OUTPUT):
+        root = parse_liberty(text)
+        cells = [group for group in [root, *root.groups] if group.kind == "cell" and group.arguments == [cell]]
+        for library in root.children("library"):
+            cells += [group for group in library.children("cell") if group.arguments == [cell]]
+        if len(cells) != 1:
+            raise ValueError(f"{len(cells)} cell groups of {cell}, not one")
+        found = cells[0]
+
+        pin = found.child("pin", input_pin)
+        self.capacitance = {}
+        for rises, name in ((True, "rise_capacitance"), (False, "fall_capacitance")):
+            text = pin.attributes.get(name, pin.attributes.get("capacitance"))
+            if text is None:
+                raise ValueError(f"pin {input_pin} has no {name}")
+            value = numbers(text, f"pin {input_pin} {name}")[0]
+            if value <= 0:
+                raise ValueError(f"pin {input_pin} {name} = {text} is not positive")
+            self.capacitance[rises] = value
+
+        arcs = [group for group in found.child("pin", output_pin).children("timing")
+                if group.attributes.get("related_pin") == input_pin]
+        if len(arcs) != 1:
+            raise ValueError(f"{len(arcs)} timing groups from {input_pin} to {output_pin}, not one")
+        arc = arcs[0]
+        self.sense = arc.attributes.get("timing_sense")
+        if self.sense not in ("positive_unate", "negative_unate"):
+            raise ValueError(f"arc {input_pin} to {output_pin} is {self.sense}, so the edge through it is unknown")
+        self.transition = {}
+        for rises, name in ((True, "rise_transition"), (False, "fall_transition")):
+            self.transition[rises] = Table(arc.child(name), f"arc {input_pin} to {output_pin} {name}")
+
+    def output_rises(self, input_rises):
+        return input_rises == (self.sense == "positive_unate")
+
+
+def estimate(stage, slew, input_rises, stages=STAGES):
+    rises = input_rises
+    for _ in range(stages):
+        rises = stage.output_rises(rises)
+        slew = stage.transition[rises].at(slew, stage.capacitance[rises])
+    return slew
+
+
+# simulation
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def figure(figures, name):
+    try:
+        value = float(figures[name])
+    except (KeyError, ValueError):
+        raise ValueError(f"ngspice printed no value of {name}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} = {figures[name]} is no transition")
+    return value
+
+
+def simulate(deck=DECK, netlist=NETLIST):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice is not on the path")
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set")
+    if not Path(netlist).is_file():
+        raise RuntimeError(f"{netlist} is missing; make models writes it")
+
+    with tempfile.TemporaryDirectory() as folder:
+        result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exit {result.returncode}\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def difference(estimated, simulated):
+    for name, value in (("estimate", estimated), ("simulated slew", simulated)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value} is no transition")
+    return abs(estimated - simulated) / simulated
+
+
+def agrees(estimated, simulated):
+    return difference(estimated, simulated) <= BOUND
+
+
+def compare(stage, figures):
+    results = {}
+    for edge, rises in (("rise", True), ("fall", False)):
+        slew = figure(figures, f"a_{edge}") * 1e9
+        simulated = figure(figures, f"y3_{edge}") * 1e9
+        estimated = estimate(stage, slew, rises)
+        results[edge] = (estimated, simulated)
+    return results
+
+
+SMALL_CELL = """
+cell ("gasc_tgmux2_1") {
+    pin ("A0") {
+        direction : input;
+        capacitance : 0.002;
+        rise_capacitance : 0.002;
+        fall_capacitance : 0.002;
+    }
+    pin ("Y") {
+        direction : output;
+        timing () {
+            related_pin : "A0";
+            timing_sense : SENSE;
+            rise_transition ("del_1_2_2") {
+                index_1 ("0.1, 0.3");
+                index_2 ("0.001, 0.003");
+                values ("0.1, 0.2", \\
+                    "0.3, 0.4");
+            }
+            fall_transition ("del_1_2_2") {
+                index_1 ("0.1, 0.3");
+                index_2 ("0.001, 0.003");
+                values ("0.05, 0.1", \\
+                    "0.15, 0.2");
+            }
+        }
+    }
+}
+"""
+
+
+def small_cell(sense="positive_unate"):
+    return SMALL_CELL.replace("SENSE", sense)
+
+
+class ComparisonTest(unittest.TestCase):
+    def test_just_under_bound_passes(self):
+        self.assertTrue(agrees(1.249, 1.0))
+        self.assertTrue(agrees(0.751, 1.0))
+
+    def test_just_past_bound_fails(self):
+        self.assertFalse(agrees(1.251, 1.0))
+        self.assertFalse(agrees(0.749, 1.0))
+
+    def test_factor_of_two_fails(self):
+        self.assertFalse(agrees(2.0, 1.0))
+        self.assertFalse(agrees(0.5, 1.0))
+
+    def test_garbled_slew_fails(self):
+        for value in (0.0, -1.0, math.nan, math.inf):
+            with self.subTest(value=value):
+                with self.assertRaises(ValueError):
+                    agrees(value, 1.0)
+                with self.assertRaises(ValueError):
+                    agrees(1.0, value)
+
+    def test_missing_figure_fails(self):
+        stage = Stage(small_cell())
+        text = "a_rise = 2.0e-10\na_fall = 2.0e-10\ny3_rise = 2.0e-10\n"
+        with self.assertRaises(ValueError):
+            compare(stage, read_figures(text))
+        with self.assertRaises(ValueError):
+            compare(stage, read_figures(text + "y3_fall = 2.0e-1O\n"))
+
+    def test_reads_ngspice_measure_lines(self):
+        text = ("Reference value :  0.00000e+00\n"
+                "y3_rise             =  6.302564e-11 targ=  1.005765e-09 trig=  9.427390e-10\n")
+        self.assertEqual(read_figures(text)["y3_rise"], "6.302564e-11")
+
+
+class LibertyTest(unittest.TestCase):
+    def test_interpolates_between_points(self):
+        stage = Stage(small_cell())
+        self.assertAlmostEqual(stage.transition[True].at(0.2, 0.002), 0.25)
+        self.assertAlmostEqual(stage.transition[False].at(0.3, 0.001), 0.15)
+
+    def test_walks_edges_by_sense(self):
+        # each stage sees the 2 fF of the next, halfway along the load index
+        positive = Stage(small_cell())
+        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=1), 0.25)
+        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=2), 0.3)
+        self.assertAlmostEqual(estimate(positive, 0.2, False, stages=1), 0.125)
+        negative = Stage(small_cell("negative_unate"))
+        self.assertAlmostEqual(estimate(negative, 0.2, True, stages=1), 0.125)
+        self.assertAlmostEqual(estimate(negative, 0.2, True, stages=2), 0.175)
+
+    def test_non_unate_arc_fails(self):
+        with self.assertRaises(ValueError):
+            Stage(small_cell("non_unate"))
+
+    def test_missing_table_fails(self):
+        for table in ("rise_transition", "fall_transition"):
+            with self.subTest(table=table):
+                with self.assertRaises(ValueError):
+                    Stage(small_cell().replace(table + " (", "cell_rise ("))
+
+    def test_missing_capacitance_fails(self):
+        text = small_cell().replace("        capacitance : 0.002;\n", "")
+        text = text.replace("rise_capacitance : 0.002;", "")
+        with self.assertRaises(ValueError):
+            Stage(text)
+
+    def test_garbled_table_fails(self):
+        for old, new in (('"0.3, 0.4"', '"0.3, O.4"'), ('"0.3, 0.4"', '"0.3, nan"'), ('"0.3, 0.4"', '"0.3"'),
+                         ('"0.1, 0.3"', '"0.3, 0.1"'), ('"0.3, 0.4"', '"0.3, -0.4"'), ("0.15, 0.2", "0.15, 0.2);")):
+            with self.subTest(new=new):
+                with self.assertRaises(ValueError):
+                    Stage(small_cell().replace(old, new, 1))
+
+    def test_truncated_text_fails(self):
+        text = small_cell()
+        for cut in ("", text[:len(text) // 2], text[:text.rindex("}")]):
+            with self.subTest(length=len(cut)):
+                with self.assertRaises(ValueError):
+                    Stage(cut)
+
+    def test_outside_table_fails(self):
+        stage = Stage(small_cell())
+        with self.assertRaises(ValueError):
+            stage.transition[True].at(0.31, 0.002)
+        with self.assertRaises(ValueError):
+            stage.transition[True].at(0.2, 0.0009)
+
+    def test_reads_committed_liberty(self):
+        stage = Stage(LIBERTY.read_text())
+        self.assertEqual(stage.sense, "positive_unate")
+        self.assertEqual(len(stage.transition[True].slews), 7)
+        self.assertGreater(stage.capacitance[True], 0)
+
+
+class ChainTest(unittest.TestCase):
+    def test_missing_ngspice_fails(self):
+        with mock.patch.dict(os.environ, {"PATH": ""}):
+            with self.assertRaises(RuntimeError):
+                simulate()
+
+    def test_missing_kit_fails(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        with mock.patch.dict(os.environ, environment, clear=True):
+            with self.assertRaises(RuntimeError):
+                simulate()
+
+    def test_failed_measure_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "step.sp"
+            deck.write_text("step into an rc that never reaches 80%\n"
+                            "va a 0 pwl(0 0 1n 1)\nr1 a y3 1k\nr2 y3 0 1k\nc1 y3 0 1p\n"
+                            ".control\ntran 10p 5n\n"
+                            "meas tran a_rise trig v(a) val=0.2 rise=1 targ v(a) val=0.8 rise=1\n"
+                            "meas tran a_fall trig v(a) val=0.8 fall=1 targ v(a) val=0.2 fall=1\n"
+                            "meas tran y3_rise trig v(y3) val=0.2 rise=1 targ v(y3) val=0.8 rise=1\n"
+                            ".endc\n.end\n")
+            figures = read_figures(simulate(deck))
+        self.assertIn("a_rise", figures)
+        with self.assertRaises(ValueError):
+            compare(Stage(small_cell()), figures)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(RuntimeError):
+            simulate(netlist=ROOT / "build" / "extracted" / "no_such_cell.spice")
+
+    def test_third_stage_slew_matches_estimate(self):
+        stage = Stage(LIBERTY.read_text())
+        results = compare(stage, read_figures(simulate()))
+        for edge, (estimated, simulated) in results.items():
+            with self.subTest(edge=edge):
+                self.assertTrue(agrees(estimated, simulated),
+                                f"third-stage {edge} estimated {estimated * 1e3:.1f} ps, "
+                                f"simulated {simulated * 1e3:.1f} ps, "
+                                f"difference {difference(estimated, simulated):.1%}, bound {BOUND:.0%}")
+
+
+if __name__ == "__main__":
+    unittest.main()
