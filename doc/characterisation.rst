@@ -9,7 +9,7 @@ Each cell has three columns. The gasc figures come from the cell's committed Lib
 gasc_inv_2
 ==========
 
-The figures were made at the commit that adds gasc_tgmux2_1, after the pin capacitance was taken over the input's own ramp.
+The figures were made at commit a57f0af, after the pin capacitance was taken over the input's own ramp.
 
 tt_025C_1v80, input slew 122.5 ps, load 12.87 fF:
 
@@ -43,7 +43,7 @@ The kit's Liberty and the project's characteriser split an edge's energy between
 gasc_tgmux2_1
 =============
 
-The figures were made at the commit that adds gasc_tgmux2_1. The kit cell's output is X. The kit's Liberty gives S to X two timing groups, one positive and one negative unate, and the tables below take the slower of the two, as the characteriser keeps the slowest side state.
+The figures were made at commit a57f0af. The kit cell's output is X. The kit's Liberty gives S to X two timing groups, one positive and one negative unate, and the tables below take the slower of the two, as the characteriser keeps the slowest side state.
 
 tt_025C_1v80, input slew 122.5 ps, load 9.30 fF:
 
@@ -90,7 +90,7 @@ gasc_tgmux2_1 is 1.78 times the kit cell's area. It is 8 sites wide against the 
 
 It is faster on every arc. At tt its data inputs reach Y in 165 to 174 ps against 185 to 360 ps in the kit's Liberty, and S in 215 and 221 ps against 268 and 376 ps, and its output edges are 28% shorter rising and 44% shorter falling. The kit cell is slowest when X falls, because its inner node then rises through two hvt P devices of 0.42 um in series, where gasc_tgmux2_1 passes the data through one transmission gate to a buffer with the kit cell's output N and a P of 1.30 um. At ss the data inputs take 297 to 306 ps against 408 to 844 ps.
 
-Its data inputs load the driver far more. A0 and A1 show 6.9 and 6.5 fF at tt, 4.4 and 3.5 times the kit's figures, because through the open gate each drives the inner node M and the gates of the buffer's first inverter, where the kit cell's data inputs drive one gate each. S, which drives the select inverter and two pass-device gates, shows 4.34 fF against 3.40 fF. Behind a pass gate part of the charge reaches M only after the driving edge, so the characteriser counts the charge during the input's own ramp. In the chain of bench/tgmux2_chain.sp at ss_100C_1v60, three cells in series through A0 into a fourth, the third output takes 63.0 ps rising and 46.2 ps falling from 20% to 80%, and the tables with the A0 capacitance as load give 58.7 and 49.4 ps (``tests/test_tgmux2_chain.py`` at the commit that adds gasc_tgmux2_1). Counted over the whole swing, the A0 capacitance was 8.7 fF at ss and the estimate 86.1 and 73.0 ps.
+Its data inputs load the driver far more. A0 and A1 show 6.9 and 6.5 fF at tt, 4.4 and 3.5 times the kit's figures, because through the open gate each drives the inner node M and the gates of the buffer's first inverter, where the kit cell's data inputs drive one gate each. S, which drives the select inverter and two pass-device gates, shows 4.34 fF against 3.40 fF. Behind a pass gate part of the charge reaches M only after the driving edge, so the characteriser counts the charge during the input's own ramp. In the chain of bench/tgmux2_chain.sp at ss_100C_1v60, three cells in series through A0 into a fourth, the third output takes 63.0 ps rising and 46.2 ps falling from 20% to 80%, and the tables with the A0 capacitance as load give 58.7 and 49.4 ps (``tests/test_tgmux2_chain.py`` at commit a57f0af). Counted over the whole swing, the A0 capacitance was 8.7 fF at ss and the estimate 86.1 and 73.0 ps.
 
 Its leakage at tt is 230 times the kit cell's mean, because its P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt. At ss the kit's Liberty gives a leakage close to gasc_tgmux2_1's, but the combined models give the kit's layout a mean of 11.6 pW, as for inv_2.
 
@@ -99,7 +99,7 @@ The energy of an edge is again split between rise and fall differently by the tw
 Characteriser against the kit
 =============================
 
-signoff's reference check compares every delay and slew entry of the characteriser's library of the kit cells with the kit's own tables at the same corner. With the kit's grid cut in two, each of the four tables of an arc holds 13 by 13 entries, which gives 2,704 entries a corner: 676 of sky130_fd_sc_hd__inv_2 (one arc) and 2,028 of sky130_fd_sc_hd__mux2_1 (three arcs). In the run of ``make kit-models`` and ``signoff run signoff/kit.toml --only liberty,arcs,reference`` at the commit that adds gasc_tgmux2_1, the median errors were:
+signoff's reference check compares every delay and slew entry of the characteriser's library of the kit cells with the kit's own tables at the same corner. With the kit's grid cut in two, each of the four tables of an arc holds 13 by 13 entries, which gives 2,704 entries a corner: 676 of sky130_fd_sc_hd__inv_2 (one arc) and 2,028 of sky130_fd_sc_hd__mux2_1 (three arcs). In the run of ``make kit-models`` and ``signoff run signoff/kit.toml --only liberty,arcs,reference`` at commit a57f0af, the median errors were:
 
 ==============  =============  ==========  ==========  ====
 corner          median error   inv_2       mux2_1      bar
