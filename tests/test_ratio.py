@@ -1,36 +1,20 @@
 #!/usr/bin/env python3
-import math
 import os
-import re
-import shutil
-import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_bench import positive_figure, read_figures, run_deck
+
 DECK = Path(__file__).resolve().parent.parent / "bench" / "inv_ramp.sp"
 TOLERANCE = 0.01
-FIGURE = re.compile(r"^\s*(vm_dc|vm_tran)\s*=\s*(\S+)\s*$")
-
-
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures
 
 
 def threshold(figures, name):
-    try:
-        value = float(figures[name])
-    except (KeyError, ValueError):
-        raise ValueError(f"ngspice printed no value of {name}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} = {figures[name]} is no threshold")
-    return value
+    return positive_figure(figures, name, "threshold")
 
 
 def difference(figures):
@@ -44,16 +28,7 @@ def agrees(figures):
 
 
 def simulate(deck=DECK):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise RuntimeError("ngspice is not on the path")
-    if not os.environ.get("PDK_ROOT"):
-        raise RuntimeError("PDK_ROOT is not set")
-
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exit {result.returncode}\n{result.stdout}{result.stderr}")
-    return result.stdout
+    return run_deck(deck)
 
 
 class ComparisonTest(unittest.TestCase):

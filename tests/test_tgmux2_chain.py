@@ -2,12 +2,14 @@
 import math
 import os
 import re
-import shutil
-import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_bench import positive_figure, read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "tgmux2_chain.sp"
@@ -22,7 +24,6 @@ STAGES = 3
 # for the interpolation and for the chain's edges, which are not the ramps of the tables.
 BOUND = 0.25
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]')
 
 
@@ -220,39 +221,12 @@ def estimate(stage, slew, input_rises, stages=STAGES):
 
 
 # simulation
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures
-
-
 def figure(figures, name):
-    try:
-        value = float(figures[name])
-    except (KeyError, ValueError):
-        raise ValueError(f"ngspice printed no value of {name}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} = {figures[name]} is no transition")
-    return value
+    return positive_figure(figures, name, "transition")
 
 
 def simulate(deck=DECK, netlist=NETLIST):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise RuntimeError("ngspice is not on the path")
-    if not os.environ.get("PDK_ROOT"):
-        raise RuntimeError("PDK_ROOT is not set")
-    if not Path(netlist).is_file():
-        raise RuntimeError(f"{netlist} is missing; make models writes it")
-
-    with tempfile.TemporaryDirectory() as folder:
-        result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exit {result.returncode}\n{result.stdout}{result.stderr}")
-    return result.stdout
+    return run_deck(deck, needs=[(netlist, "make models")])
 
 
 def difference(estimated, simulated):

@@ -1,0 +1,46 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def positive_figure(figures, name, what):
+    try:
+        value = float(figures[name])
+    except (KeyError, ValueError):
+        raise ValueError(f"ngspice printed no value of {name}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} = {figures[name]} is no {what}")
+    return value
+
+
+# each run in a folder of its own, where ngspice writes nothing that another run reads
+def run_deck(deck, needs=()):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice is not on the path")
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set")
+    for path, maker in needs:
+        if not Path(path).is_file():
+            raise RuntimeError(f"{path} is missing; {maker} writes it")
+
+    with tempfile.TemporaryDirectory() as folder:
+        result = subprocess.run([ngspice, "-b", str(Path(deck).resolve())], capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exit {result.returncode}\n{result.stdout}{result.stderr}")
+    return result.stdout
