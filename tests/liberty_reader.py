@@ -1,0 +1,110 @@
+import math
+import re
+
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]')
+
+
+# liberty groups
+class Group:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+        self.attributes = {}
+        self.complex = {}
+        self.groups = []
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def child(self, kind, argument=None):
+        found = [group for group in self.children(kind) if argument is None or group.arguments == [argument]]
+        if len(found) != 1:
+            what = kind + (f" ({argument})" if argument else "")
+            raise ValueError(f"{self.kind} {' '.join(self.arguments)}: {len(found)} {what} groups, not one")
+        return found[0]
+
+
+def tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\\[ \t]*\n", " ", text)
+    position = 0
+    for match in TOKEN.finditer(text):
+        unread(text[position:match.start()])
+        position = match.end()
+        yield match.group(0)
+    unread(text[position:])
+
+
+def unread(gap):
+    if gap.strip():
+        raise ValueError(f"unreadable liberty text near {gap.strip()[:20]!r}")
+
+
+def unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+def parse_liberty(text):
+    stream = list(tokens(text))
+    top = Group("file", [])
+    stack = [top]
+    i = 0
+
+    def take(expected=None):
+        nonlocal i
+        if i >= len(stream):
+            raise ValueError("liberty text ends inside a statement")
+        token = stream[i]
+        if expected is not None and token != expected:
+            raise ValueError(f"expected {expected!r} in liberty text, found {token!r}")
+        i += 1
+        return token
+
+    while i < len(stream):
+        name = take()
+        if name == "}":
+            if len(stack) == 1:
+                raise ValueError("unbalanced } in liberty text")
+            stack.pop()
+            continue
+        if name in "(){}:;,":
+            raise ValueError(f"unexpected {name!r} in liberty text")
+
+        separator = take()
+        if separator == ":":
+            value = take()
+            take(";")
+            stack[-1].attributes[name] = unquote(value)
+        elif separator == "(":
+            arguments = []
+            while (token := take()) != ")":
+                if token != ",":
+                    arguments.append(unquote(token))
+            after = take()
+            if after == "{":
+                group = Group(name, arguments)
+                stack[-1].groups.append(group)
+                stack.append(group)
+            elif after == ";":
+                stack[-1].complex[name] = arguments
+            else:
+                raise ValueError(f"expected {{ or ; after {name} (...), found {after!r}")
+        else:
+            raise ValueError(f"expected : or ( after {name!r}, found {separator!r}")
+
+    if len(stack) != 1:
+        raise ValueError("liberty text ends inside a group")
+    return top
+
+
+def numbers(text, where):
+    values = []
+    for item in text.split(","):
+        try:
+            value = float(item)
+        except ValueError:
+            raise ValueError(f"{where}: {item.strip()!r} is no number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{where}: {item.strip()!r} is not finite")
+        values.append(value)
+    return values
