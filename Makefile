@@ -42,6 +42,18 @@ KIT_LIBRARIES := $(CORNERS:%=build/kit/kit__%.lib)
 COMMITTED_VIEWS := $(patsubst build/%,%,$(CELL_VIEWS) $(SITE_LEF))
 COMMITTED_MODELS := $(patsubst build/%,%,$(LIBERTY_VIEWS) $(VERILOG_VIEWS))
 
+# the block: a barrel shifter placed and routed on the row cells
+BLOCK := barrel8
+BLOCK_DIR := build/block
+BLOCK_RTL := rtl/barrel8.sv
+BLOCK_THREADS ?= 4
+BLOCK_LIBERTY := build/lib/gasc__$(TYPICAL).lib
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+CELL_LEFS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+LEFDEF_MAP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
+BLOCK_ENV := BLOCK_DESIGN=$(BLOCK) BLOCK_DIR=$(BLOCK_DIR) BLOCK_THREADS=$(BLOCK_THREADS) \
+	LIBERTY=$(BLOCK_LIBERTY) NETLIST=$(BLOCK_DIR)/$(BLOCK).v
+
 
 # stage NAME,COMMAND runs COMMAND and prints its wall time as minutes:seconds
 stage = start=$$(date +%s); $(2); status=$$?; \
@@ -49,7 +61,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 	printf '== %s: %d:%02d\n' '$(1)' $$((elapsed / 60)) $$((elapsed % 60)); \
 	exit $$status
 
-.PHONY: all layout models kit-models views check clean
+.PHONY: all layout models kit-models views block check clean
 .DELETE_ON_ERROR:
 .SUFFIXES:
 
@@ -149,6 +161,27 @@ KIT_REFERENCE = $(MAKE) --no-print-directory kit-models && \
 		kind = name; sub(/.*_/, "", kind); sub(/_[a-z]*$$/, "", name); \
 		printf "kit median error at %s (%s): %.2f%%\n", name, kind, $$4 }'
 
+# block
+$(BLOCK_DIR)/$(BLOCK).v $(BLOCK_DIR)/synth.rpt &: $(BLOCK_RTL) flow/synth.tcl flow/cells.v $(BLOCK_LIBERTY)
+	@mkdir -p $(@D)
+	$(BLOCK_ENV) RTL='$(BLOCK_RTL)' CELL_MAP=flow/cells.v yosys -q -c flow/synth.tcl -l $(BLOCK_DIR)/synth.log >/dev/null \
+		|| { tail -20 $(BLOCK_DIR)/synth.log; exit 1; }
+
+$(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/route.rpt &: $(BLOCK_DIR)/$(BLOCK).v flow/block.tcl $(CELL_LEFS) tech/gasc_16t.lef
+	$(BLOCK_ENV) TECH_LEF=$(TECH_LEF) SITE_LEF=tech/gasc_16t.lef CELL_LEFS='$(CELL_LEFS)' \
+		openroad -exit -no_init flow/block.tcl >$(BLOCK_DIR)/route.log 2>&1 || { tail -20 $(BLOCK_DIR)/route.log; exit 1; }
+
+$(BLOCK_DIR)/$(BLOCK).gds $(BLOCK_DIR)/merge.rpt &: $(BLOCK_DIR)/$(BLOCK).def flow/merge_gds.py $(CELL_GDS)
+	$(PYTHON_EXE) flow/merge_gds.py --def $< --top $(BLOCK) --map $(LEFDEF_MAP) \
+		--lef $(TECH_LEF) tech/gasc_16t.lef $(CELL_LEFS) --gds $(CELL_GDS) \
+		--out $(BLOCK_DIR)/$(BLOCK).gds --report $(BLOCK_DIR)/merge.rpt
+
+$(BLOCK_DIR)/report.txt: $(BLOCK_DIR)/synth.rpt $(BLOCK_DIR)/route.rpt $(BLOCK_DIR)/merge.rpt
+	cat $^ >$@
+
+block: $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/$(BLOCK).gds
+	@cat $<
+
 # committed copies, renewed only where they differ; the models follow the layout just copied
 views: layout
 	@for view in $(COMMITTED_VIEWS); do cmp -s build/$$view $$view || cp -v build/$$view $$view; done
@@ -166,6 +199,8 @@ check: layout
 	@$(call stage,characterisation,$(MAKE) --no-print-directory models)
 	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
+	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
+	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending
 

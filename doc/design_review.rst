@@ -183,8 +183,8 @@ A second review of the plan, with the specification as built after the generator
    * - R18
      - Landing a row cell after the first block fails signoff routed unless the block grows.
      - Every step that adds a row cell adds it to the block.
-     - signoff routed at each such landing (steps 5 to 10)
+     - signoff routed on the block of gasc_inv_2 and gasc_tgmux2_1 with the tap and fill cells (step 5), and at each landing that adds a row cell (steps 6 to 10)
    * - R19
      - LEF pins written with ``-pinonly`` leave each output's met1 as an obstruction, so the detailed router reaches no output pin.
      - Pins written as each net's topmost metal.
-     - signoff lef on every cell and signoff routed on the first block (step 5)
+     - signoff lef on every cell, and signoff routed on the barrel shifter of doc/block.rst, which routed with no violation and every pin reached

@@ -1,0 +1,172 @@
+=====
+Block
+=====
+
+The block ``barrel8`` is an 8-bit barrel shifter built from the library's row cells and placed and routed by OpenROAD on ``gasc_16t`` rows. It shifts or rotates a word left or right by 0 to 7 bits and can invert the result. Its purpose is to show that the cells, as now drawn, place, route and pass sign-off in a block. ``make block`` builds it from ``rtl/barrel8.sv`` into ``build/block/``, and ``make check`` rebuilds it from scratch as its ``block`` stage, before ``signoff run signoff/gasc.toml`` judges it in the check ``routed``.
+
+Design
+======
+
+===============  =========  =====  ===============================================================
+port             direction  width  function
+===============  =========  =====  ===============================================================
+``data``         input      8      word to shift
+``amount``       input      3      shift distance in bits
+``right``        input      1      high shifts towards bit 0, low towards bit 7
+``rotate``       input      1      high returns the bits shifted out at the other end
+``fill``         input      1      value of the vacated bits while ``rotate`` is low
+``complement``   input      1      high inverts every bit of ``result``
+``result``       output     8      shifted word
+===============  =========  =====  ===============================================================
+
+A right shift is made as a left shift of the bit-reversed word, and the result is reversed back, so one left shifter of three stages (1, 2 and 4 bits) serves both directions. A logical shift takes ``fill`` low, and an arithmetic right shift takes ``fill`` from ``data[7]``. The design contains no constant, because the library has no tie cell.
+
+Synthesis
+=========
+
+Yosys reads the RTL with ``read_slang``, flattens it, and lowers it to single-bit multiplexers and inverters. ``flow/cells.v`` then maps every ``$_MUX_`` onto ``gasc_tgmux2_1`` (``S`` selects ``A1``) and every ``$_NOT_`` onto ``gasc_inv_2``. ABC is not run, because it refuses a Liberty library with only two cell classes. The cell declarations come from ``build/lib/gasc__tt_025C_1v80.lib``. Inner wires are renamed before the netlist is written, so that each net has one name and the netlist holds instances alone, with no ``assign``.
+
+=================================  =====  =================
+function                           cells  cell
+=================================  =====  =================
+direction select at the input      8      gasc_tgmux2_1
+shift stages                       24     gasc_tgmux2_1
+rotate or fill for vacated bits    7      gasc_tgmux2_1
+direction select at the output     8      gasc_tgmux2_1
+complement select                  8      gasc_tgmux2_1
+complement                         8      gasc_inv_2
+=================================  =====  =================
+
+The netlist is ``build/block/barrel8.v``. It is not committed, because CI rebuilds it.
+
+Floorplan
+=========
+
+``initialize_floorplan`` sizes a square core for 50% utilisation of the netlist's cell area, with a margin of 5.44 um (one row) at the bottom and top and 2.76 um (six sites) at the left and right, and fills it with whole rows of whole sites. The core's lower left corner is therefore at (2.76, 5.44) um, a whole number of sites and rows from the die origin, and the tracks keep their positions relative to the cells. The rest of the square is left above the top row and right of the last site, so the die extends 10.11 um above the core and 3.11 um to its right. The core has 8 rows of 104 sites, alternately unflipped and flipped, so neighbouring rows share each rail and the n-well band at each VPWR rail.
+
+``make_tracks`` takes each routing layer's pitch and offset from the kit's technology LEF. The li1 and met2 tracks then pass through the site centres, where the cells' pins are centred, and the met1 tracks through the pin centres in y. The 23 signal pins are placed on met3 at the die's left and right edges, at least four tracks apart.
+
+Taps
+====
+
+``gasc_tap`` is inserted with::
+
+   tapcell -distance 14.72 -tapcell_master gasc_tap
+
+The distance is derived in doc/spec.rst, section "Tap spacing", from LU.2 and LU.3. No endcap is placed. The block has 15 taps.
+
+Power grid
+==========
+
+The VPWR net connects every ``VPWR`` and ``VPB`` pin, and VGND every ``VGND`` and ``VNB`` pin.
+
+======  ==========  ===========  =========  ==========  ====================================
+layer   direction   width (um)   pitch      offset      use
+======  ==========  ===========  =========  ==========  ====================================
+met1    horizontal  0.48         row        rails       followpins over the cells' rails
+met4    vertical    1.6          27.14 um   13.57 um    straps, via stacks to met1
+met5    horizontal  1.6          27.2 um    13.6 um     straps and the VPWR and VGND pins
+======  ==========  ===========  =========  ==========  ====================================
+
+Offsets are measured from the core's lower left corner, and each pitch holds one strap of each net. A core narrower or lower than a pitch takes its own width or height as the pitch, with the first strap at a quarter of it, because pdngen refuses a grid with no room for a pair of straps. The block has three met4 and three met5 straps, two of VGND and one of VPWR on each layer.
+
+Placement and routing
+=====================
+
+Global placement runs at a target density of 0.6, and detailed placement follows. ``check_placement`` runs after detailed placement and after the fill. Signal nets are routed on met1 to met4. The li1 pins are reached through mcon from met1, and met5 carries only the power grid. Global routing reduces the capacity of met1 to met4 by 20%, to leave the detailed router room. Detailed routing stops after 64 iterations at most. ``filler_placement`` then fills every empty site with ``gasc_fill_1``.
+
+Every OpenROAD step runs with the same thread count, ``BLOCK_THREADS`` in the Makefile, which is 4. No step is run with a random option, so no seed is set. Runs on 8 cores and under ``taskset -c 0,1`` gave identical DEF and GDS files.
+
+The routed block is written to ``build/block/barrel8.odb`` and ``build/block/barrel8.def``. ``flow/merge_gds.py`` reads the DEF with KLayout, through the kit's LEF/DEF layer map (``$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map``), takes every cell's layout from the GDS that Magic writes (``build/gds/CELL.gds``) and none from LEF, and writes ``build/block/barrel8.gds`` without time stamps.
+
+Checks
+======
+
+The flow stops with a non-zero exit when any of the following holds.
+
+============================================================  ==========================================
+condition                                                     checked by
+============================================================  ==========================================
+a cell other than gasc_inv_2 or gasc_tgmux2_1 in the netlist  ``flow/synth.tcl``, and ``flow/block.tcl``
+                                                              after linking
+no gasc_inv_2 or no gasc_tgmux2_1 in the netlist              ``flow/synth.tcl``
+a signal net without exactly one driver                       ``flow/block.tcl`` after linking
+an illegal placement                                          ``check_placement``
+a violation left by detailed routing                          ``detailed_route_num_drvs``, listed in
+                                                              ``build/block/drt_violations.rpt``
+a pin with no access point                                    the preferred access points of every
+                                                              signal pin after routing
+a row cell missing from the placed block                      ``flow/block.tcl`` after the fill
+a placed cell with no layout in the merged GDS                ``flow/merge_gds.py``
+============================================================  ==========================================
+
+``tests/test_block_flow.py``, in the ``block tests`` stage of ``make check``, runs the flow's scripts on planted inputs, each of which must stop the flow with its message: a netlist holding gasc_tap as logic, a net with two drivers, a chain of 40 inverters (no gasc_tgmux2_1 in the placed block), an RTL mux with no inversion (no gasc_inv_2 after synthesis), a copy of ``flow/block.tcl`` whose detailed routing stops after its first iteration (12 violations left on the barrel shifter), and a merge without the layout of gasc_tgmux2_1. It also runs the flow unchanged, which must pass. The check of pins without an access point has no planted case yet.
+
+Report
+======
+
+``make block`` prints ``build/block/report.txt``, one figure a line as a name and a value. Areas are in um2, lengths in um and times in seconds. It joins ``synth.rpt`` from Yosys, ``route.rpt`` from OpenROAD and ``merge.rpt`` from the merge. The logs are ``synth.log`` and ``route.log`` beside them.
+
+Figures
+=======
+
+The figures come from the commit that adds the block, built with ``make block`` on 8 cores and 4 OpenROAD threads.
+
+==================================  ====================
+figure                              value
+==================================  ====================
+die                                 53.71 um x 59.07 um
+core                                47.84 um x 43.52 um
+core area                           2082.0 um2
+rows                                8 of 104 sites
+gasc_tgmux2_1                       55
+gasc_inv_2                          8
+gasc_tap                            15
+gasc_fill_1                         353
+cell area, logic and taps           1198.6 um2
+utilisation, logic and taps         57.6%
+signal pins                         23
+detailed-routing violations         0
+pins without an access point        0
+==================================  ====================
+
+Run time of each step, in seconds:
+
+====================  ===========  ====================
+step                  8 cores      taskset -c 0,1
+====================  ===========  ====================
+synthesis             0.04         0.03
+read                  0.01         0.01
+floorplan             0.00         0.00
+tapcell               0.00         0.00
+power grid            0.00         0.00
+global placement      0.08         0.12
+detailed placement    0.00         0.00
+global routing        0.08         0.06
+detailed routing      3.67         4.94
+fill                  0.00         0.01
+write                 0.00         0.01
+GDS merge             0.01         0.01
+``make block``        4.4          5.6
+====================  ===========  ====================
+
+Detailed routing takes nearly all of the time, which varied between 3.7 s and 6.0 s over the runs on the shared machine. The ``block`` stage of ``make check``, which removes ``build/block`` first, took 0:06 on 8 cores and 0:07 under ``taskset -c 0,1``.
+
+Timing
+======
+
+OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through the direction select at the input, the three shift stages, the direction select at the output and the complement to ``result[1]``:
+
+==============  ==================  ===============
+corner          path delay          hand sum
+==============  ==================  ===============
+tt_025C_1v80    1.218 ns            1.218 ns
+ss_100C_1v60    1.646 ns            1.646 ns
+==============  ==================  ===============
+
+``tests/test_block_sta.py`` adds up the Liberty table values along the path by hand, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt). The figures come from the commit that adds the block.
+
+Sign-off
+========
+
+``signoff/gasc.toml`` names the block in its ``[routed]`` section (``build/block/barrel8.odb`` and ``build/block/barrel8.gds``). ``signoff run signoff/gasc.toml --only routed`` found every row cell in the block as now drawn, no violation in Magic's full rules or in the kit's KLayout deck, and 582 devices matching in LVS. It does not check the block's timing, antennas or density.

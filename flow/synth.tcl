@@ -1,0 +1,31 @@
+set design $::env(BLOCK_DESIGN)
+set start [clock milliseconds]
+
+yosys read_liberty -lib $::env(LIBERTY)
+yosys read_slang {*}$::env(RTL) --top $design
+yosys hierarchy -check -top $design
+yosys proc
+yosys flatten
+yosys opt -purge
+yosys techmap
+yosys opt -purge
+
+# the library's logic cells are an inverter and a mux, so the fine-grained cells go straight onto them
+# and abc, which refuses a library of two cell classes, is left out
+yosys techmap -map $::env(CELL_MAP)
+
+# inner wires lose their names, so that each net has exactly one and the netlist holds instances alone, with no assign
+yosys rename -hide w:* x:* %d
+yosys opt_clean -purge
+yosys stat
+
+yosys select -assert-none t:* t:gasc_inv_2 t:gasc_tgmux2_1 %u %d
+yosys select -assert-min 1 t:gasc_inv_2
+yosys select -assert-min 1 t:gasc_tgmux2_1
+
+yosys write_verilog -noattr -noexpr $::env(NETLIST)
+
+set report [open $::env(BLOCK_DIR)/synth.rpt w]
+puts $report "design $design"
+puts $report [format "time.synthesis_s %.2f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+close $report
