@@ -110,7 +110,7 @@ Report
 Figures
 =======
 
-The figures come from the commit that adds the block, built with ``make block`` on 8 cores and 4 OpenROAD threads.
+The figures come from commit 68e8a60, built with ``make block`` on 8 cores and 4 OpenROAD threads.
 
 ==================================  ====================
 figure                              value
@@ -164,7 +164,7 @@ tt_025C_1v80    1.218 ns            1.218 ns
 ss_100C_1v60    1.646 ns            1.646 ns
 ==============  ==================  ===============
 
-``tests/test_block_sta.py`` adds up the Liberty table values along the path by hand, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt). The figures come from the commit that adds the block.
+``tests/test_block_sta.py`` adds up the Liberty table values along the path by hand, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt). The figures come from commit 68e8a60.
 
 Sign-off
 ========
