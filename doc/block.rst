@@ -158,13 +158,13 @@ Timing
 OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through the direction select at the input, the three shift stages, the direction select at the output and the complement to ``result[1]``:
 
 ==============  ==================  ===============
-corner          path delay          hand sum
+corner          path delay          table sum
 ==============  ==================  ===============
 tt_025C_1v80    1.218 ns            1.218 ns
 ss_100C_1v60    1.646 ns            1.646 ns
 ==============  ==================  ===============
 
-``tests/test_block_sta.py`` adds up the Liberty table values along the path by hand, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt). The figures come from commit 68e8a60.
+``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt). The figures come from commit 68e8a60.
 
 Sign-off
 ========

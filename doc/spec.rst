@@ -263,7 +263,7 @@ The views of a cell live beside its stick file in ``cells/NAME/``. Generated fil
 ======================================  ===================================  =========
 view                                    made by                              committed
 ======================================  ===================================  =========
-``cells/NAME/NAME.stick``               written by hand                      yes
+``cells/NAME/NAME.stick``               the source, not generated            yes
 ``cells/NAME/NAME.cdl``                 gasc_gen, from the stick file        yes
 ``cells/NAME/NAME.mag``                 gasc_gen, from the router            yes
 ``cells/NAME/NAME.lef``                 Magic (``magic/lef.tcl``)            yes

@@ -108,3 +108,37 @@ def numbers(text, where):
             raise ValueError(f"{where}: {item.strip()!r} is not finite")
         values.append(value)
     return values
+
+
+# one timing table over input slew and load
+class Table:
+    def __init__(self, group, where):
+        for name in ("index_1", "index_2", "values"):
+            if len(group.complex.get(name, [])) < 1:
+                raise ValueError(f"{where}: no {name}")
+        if len(group.complex["index_1"]) != 1 or len(group.complex["index_2"]) != 1:
+            raise ValueError(f"{where}: an index is not one list")
+        self.slews = numbers(group.complex["index_1"][0], where)
+        self.loads = numbers(group.complex["index_2"][0], where)
+        self.values = [numbers(row, where) for row in group.complex["values"]]
+        for name, index in (("index_1", self.slews), ("index_2", self.loads)):
+            if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+                raise ValueError(f"{where}: {name} does not rise over two or more points")
+        if len(self.values) != len(self.slews) or any(len(row) != len(self.loads) for row in self.values):
+            raise ValueError(f"{where}: values are not {len(self.slews)} by {len(self.loads)}")
+
+    # bilinear, as in STA. A point outside the grid is refused, because STA would extrapolate there.
+    def at(self, slew, load):
+        i = span(self.slews, slew, "slew")
+        j = span(self.loads, load, "load")
+        x = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
+        y = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
+        v = self.values
+        return ((1 - x) * (1 - y) * v[i][j] + x * (1 - y) * v[i + 1][j]
+                + (1 - x) * y * v[i][j + 1] + x * y * v[i + 1][j + 1])
+
+
+def span(index, value, name):
+    if not index[0] <= value <= index[-1]:
+        raise ValueError(f"{name} {value} lies outside the table, {index[0]} to {index[-1]}")
+    return min(sum(1 for point in index if point <= value) - 1, len(index) - 2)

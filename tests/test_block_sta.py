@@ -12,7 +12,7 @@ from pathlib import Path
 from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from liberty_reader import numbers, parse_liberty
+from liberty_reader import Table, numbers, parse_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "barrel8"
@@ -24,7 +24,7 @@ INPUT_SLEW = 0.05
 LOAD_CELL = "gasc_tgmux2_1"
 LOAD_PIN = "A0"
 
-# STA and the hand sum interpolate the same tables and differ only by the report's rounding to six decimals.
+# STA and the table sum interpolate the same tables and differ only by the report's rounding to six decimals.
 # 1% leaves room for that and still fails a factor of 2 by far.
 BOUND = 0.01
 
@@ -56,39 +56,6 @@ def figure(text, where):
 
 
 # liberty cells
-class Table:
-    def __init__(self, group, where):
-        for name in ("index_1", "index_2", "values"):
-            if len(group.complex.get(name, [])) < 1:
-                raise ValueError(f"{where}: no {name}")
-        if len(group.complex["index_1"]) != 1 or len(group.complex["index_2"]) != 1:
-            raise ValueError(f"{where}: an index is not one list")
-        self.slews = numbers(group.complex["index_1"][0], where)
-        self.loads = numbers(group.complex["index_2"][0], where)
-        self.values = [numbers(row, where) for row in group.complex["values"]]
-        for name, index in (("index_1", self.slews), ("index_2", self.loads)):
-            if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-                raise ValueError(f"{where}: {name} does not rise over two or more points")
-        if len(self.values) != len(self.slews) or any(len(row) != len(self.loads) for row in self.values):
-            raise ValueError(f"{where}: values are not {len(self.slews)} by {len(self.loads)}")
-
-    # bilinear, as in STA. A point outside the grid is refused, because STA would extrapolate there.
-    def at(self, slew, load):
-        i = span(self.slews, slew, "slew")
-        j = span(self.loads, load, "load")
-        x = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
-        y = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
-        v = self.values
-        return ((1 - x) * (1 - y) * v[i][j] + x * (1 - y) * v[i + 1][j]
-                + (1 - x) * y * v[i][j + 1] + x * y * v[i + 1][j + 1])
-
-
-def span(index, value, name):
-    if not index[0] <= value <= index[-1]:
-        raise ValueError(f"{name} {value} lies outside the table, {index[0]} to {index[-1]}")
-    return min(sum(1 for point in index if point <= value) - 1, len(index) - 2)
-
-
 @dataclass
 class Pin:
     direction: str
@@ -339,7 +306,7 @@ def read_report(text):
         stages.append(Stage(instance.lstrip("\\"), into.kind, input_pin, output_pin, into.rises, out.rises,
                             into.slew, out.load, out.delay))
 
-    # the hand sum has no wire delay, so the report must have none either
+    # the table sum has no wire delay, so the report must have none either
     for point in points[1::2]:
         if point.delay != 0:
             raise ValueError(f"{point.name} has a wire delay of {point.delay} ns")
@@ -347,7 +314,7 @@ def read_report(text):
     return TimingPath(startpoint, endpoint, first.rises, last.rises, stages, arrival_time - first.time)
 
 
-# hand sum
+# table sum
 def output_edge(sense, input_rises, reported_rises):
     if sense == "non_unate":
         return reported_rises
@@ -363,7 +330,7 @@ def output_edge(sense, input_rises, reported_rises):
     return expected
 
 
-def hand_sum(path, cells, netlist, output_load):
+def table_sum(path, cells, netlist, output_load):
     rises = path.start_rises
     rows = []
     for stage in path.stages:
@@ -386,15 +353,15 @@ def hand_sum(path, cells, netlist, output_load):
     return rows
 
 
-def difference(sta_delay, hand_delay):
-    for name, value in (("STA delay", sta_delay), ("hand sum", hand_delay)):
+def difference(sta_delay, table_delay):
+    for name, value in (("STA delay", sta_delay), ("table sum", table_delay)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} {value} is no delay")
-    return abs(hand_delay - sta_delay) / sta_delay
+    return abs(table_delay - sta_delay) / sta_delay
 
 
-def agrees(sta_delay, hand_delay):
-    return difference(sta_delay, hand_delay) <= BOUND
+def agrees(sta_delay, table_delay):
+    return difference(sta_delay, table_delay) <= BOUND
 
 
 # the block
@@ -431,7 +398,7 @@ def check_corner(corner, netlist_file=NETLIST):
     output_load = cells[LOAD_CELL].pins[LOAD_PIN].capacitance
 
     path = read_report(run_sta(combined_library(corner), netlist_file, output_load))
-    rows = hand_sum(path, cells, netlist, output_load)
+    rows = table_sum(path, cells, netlist, output_load)
     return path, rows, output_load
 
 
@@ -445,7 +412,7 @@ def describe(corner, path, rows, output_load):
         arc = f"{stage.input_pin}{mark(stage.input_rises)} {stage.output_pin}{mark(stage.output_rises)}"
         lines.append(f"  {stage.instance:<10} {stage.cell:<14} {arc:<10} {stage.slew:9.6f} {stage.load:9.6f} "
                      f"{load:9.6f} {stage.delay:9.6f} {delay:9.6f}")
-    lines.append(f"  total: STA {path.delay:.6f} ns, hand sum {hand:.6f} ns, ratio {hand / path.delay:.6f}")
+    lines.append(f"  total: STA {path.delay:.6f} ns, table sum {hand:.6f} ns, ratio {hand / path.delay:.6f}")
     return "\n".join(lines)
 
 
@@ -669,14 +636,14 @@ class LibertyTest(unittest.TestCase):
 class HandSumTest(unittest.TestCase):
     def test_edges_through_negative_and_positive_unate_arcs(self):
         # a rise into the inverter falls out of it, onto two A0 pins of 2 fF falling
-        rows = hand_sum(read_report(SMALL_REPORT), small_library(), Netlist(SMALL_NETLIST), 0.003)
+        rows = table_sum(read_report(SMALL_REPORT), small_library(), Netlist(SMALL_NETLIST), 0.003)
         self.assertEqual([round(load, 9) for load, _ in rows], [0.004, 0.003])
         self.assertAlmostEqual(rows[0][1], 0.0225)
         self.assertAlmostEqual(rows[1][1], 15.0)
 
         # a fall into the inverter rises out of it, onto the same pins at 4 fF rising
         rising = flip(SMALL_REPORT, ["a", "input", "u1/A", "u1/Y", "u2/A0", "u2/Y", "y"])
-        rows = hand_sum(read_report(rising), small_library(), Netlist(SMALL_NETLIST), 0.003)
+        rows = table_sum(read_report(rising), small_library(), Netlist(SMALL_NETLIST), 0.003)
         self.assertEqual([round(load, 9) for load, _ in rows], [0.008, 0.003])
         self.assertAlmostEqual(rows[0][1], 0.325)
         self.assertAlmostEqual(rows[1][1], 1.5)
@@ -689,21 +656,21 @@ class HandSumTest(unittest.TestCase):
         for text in cases:
             with self.subTest(text=text):
                 with self.assertRaises(ValueError):
-                    hand_sum(read_report(text), small_library(), Netlist(SMALL_NETLIST), 0.003)
+                    table_sum(read_report(text), small_library(), Netlist(SMALL_NETLIST), 0.003)
 
     def test_non_unate_arc_takes_reported_edge(self):
         library = small_library("non_unate")
-        rows = hand_sum(read_report(SMALL_REPORT), library, Netlist(SMALL_NETLIST), 0.003)
+        rows = table_sum(read_report(SMALL_REPORT), library, Netlist(SMALL_NETLIST), 0.003)
         self.assertAlmostEqual(rows[0][1], 0.0225)
         text = flip(SMALL_REPORT, ["u1/Y", "u2/A0", "u2/Y", "y"])
-        rows = hand_sum(read_report(text), library, Netlist(SMALL_NETLIST), 0.003)
+        rows = table_sum(read_report(text), library, Netlist(SMALL_NETLIST), 0.003)
         self.assertAlmostEqual(rows[0][1], 0.325)
         self.assertAlmostEqual(rows[1][1], 1.5)
 
     def test_cell_without_liberty_fails(self):
         netlist = SMALL_NETLIST.replace("gasc_tgmux2_1 u3", "gasc_buf_1 u3")
         with self.assertRaises(ValueError):
-            hand_sum(read_report(SMALL_REPORT), small_library(), Netlist(netlist), 0.003)
+            table_sum(read_report(SMALL_REPORT), small_library(), Netlist(netlist), 0.003)
 
     def test_garbled_netlist_fails(self):
         for old, new in (("(.A0(n[0]), .Y(y))", "(n[0], y)"), ("wire [1:0] n;", "assign n[1] = a;"),
@@ -735,14 +702,14 @@ class StaTest(unittest.TestCase):
 
 
 class BlockTest(unittest.TestCase):
-    def test_worst_path_matches_hand_sum(self):
+    def test_worst_path_matches_table_sum(self):
         for corner in CORNERS:
             with self.subTest(corner=corner):
                 path, rows, output_load = check_corner(corner)
                 print("\n" + describe(corner, path, rows, output_load), flush=True)
                 hand = sum(delay for _, delay in rows)
                 self.assertTrue(agrees(path.delay, hand),
-                                f"{corner}: STA {path.delay:.6f} ns and the hand sum {hand:.6f} ns differ by "
+                                f"{corner}: STA {path.delay:.6f} ns and the table sum {hand:.6f} ns differ by "
                                 f"{100 * difference(path.delay, hand):.2f}%, past {100 * BOUND:.0f}%")
 
 

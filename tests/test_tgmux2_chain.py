@@ -8,7 +8,7 @@ from pathlib import Path
 from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from liberty_reader import numbers, parse_liberty
+from liberty_reader import Table, numbers, parse_liberty
 from ngspice_bench import positive_figure, read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,45 +24,12 @@ STAGES = 3
 # for the interpolation and for the chain's edges, which are not the ramps of the tables.
 BOUND = 0.25
 
-# one timing table over input slew and load
-class Table:
+# a transition table, whose every value must be positive
+class TransitionTable(Table):
     def __init__(self, group, where):
-        for name in ("index_1", "index_2", "values"):
-            if name not in group.complex:
-                raise ValueError(f"{where}: no {name}")
-        index_1 = group.complex["index_1"]
-        index_2 = group.complex["index_2"]
-        if len(index_1) != 1 or len(index_2) != 1:
-            raise ValueError(f"{where}: an index is not one list")
-        self.slews = numbers(index_1[0], where)
-        self.loads = numbers(index_2[0], where)
-        self.values = [numbers(row, where) for row in group.complex["values"]]
-
-        for name, index in (("index_1", self.slews), ("index_2", self.loads)):
-            if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-                raise ValueError(f"{where}: {name} does not rise over two or more points")
-        if len(self.values) != len(self.slews) or any(len(row) != len(self.loads) for row in self.values):
-            raise ValueError(f"{where}: values are not {len(self.slews)} by {len(self.loads)}")
+        super().__init__(group, where)
         if any(value <= 0 for row in self.values for value in row):
             raise ValueError(f"{where}: a transition is not positive")
-
-    def at(self, slew, load):
-        i = span(self.slews, slew, "slew")
-        j = span(self.loads, load, "load")
-        x = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
-        y = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
-        v = self.values
-        return ((1 - x) * (1 - y) * v[i][j] + x * (1 - y) * v[i + 1][j]
-                + (1 - x) * y * v[i][j + 1] + x * y * v[i + 1][j + 1])
-
-
-def span(index, value, name):
-    if not index[0] <= value <= index[-1]:
-        raise ValueError(f"{name} {value} lies outside the table, {index[0]} to {index[-1]}")
-    for i in range(len(index) - 2, -1, -1):
-        if index[i] <= value:
-            return i
-    return 0
 
 
 # the cell as the chain uses it
@@ -97,7 +64,7 @@ class Stage:
             raise ValueError(f"arc {input_pin} to {output_pin} is {self.sense}, so the edge through it is unknown")
         self.transition = {}
         for rises, name in ((True, "rise_transition"), (False, "fall_transition")):
-            self.transition[rises] = Table(arc.child(name), f"arc {input_pin} to {output_pin} {name}")
+            self.transition[rises] = TransitionTable(arc.child(name), f"arc {input_pin} to {output_pin} {name}")
 
     def output_rises(self, input_rises):
         return input_rises == (self.sense == "positive_unate")
