@@ -403,16 +403,16 @@ def check_corner(corner, netlist_file=NETLIST):
 
 
 def describe(corner, path, rows, output_load):
-    hand = sum(delay for _, delay in rows)
+    summed = sum(delay for _, delay in rows)
     lines = [f"{corner}: worst path {path.startpoint} to {path.endpoint}, "
              f"input slew {INPUT_SLEW} ns, output load {output_load:.6f} pF, no wire parasitics",
              f"  {'instance':<10} {'cell':<14} {'arc':<10} {'slew ns':>9} {'sta pF':>9} "
-             f"{'hand pF':>9} {'sta ns':>9} {'hand ns':>9}"]
+             f"{'table pF':>9} {'sta ns':>9} {'table ns':>9}"]
     for stage, (load, delay) in zip(path.stages, rows):
         arc = f"{stage.input_pin}{mark(stage.input_rises)} {stage.output_pin}{mark(stage.output_rises)}"
         lines.append(f"  {stage.instance:<10} {stage.cell:<14} {arc:<10} {stage.slew:9.6f} {stage.load:9.6f} "
                      f"{load:9.6f} {stage.delay:9.6f} {delay:9.6f}")
-    lines.append(f"  total: STA {path.delay:.6f} ns, table sum {hand:.6f} ns, ratio {hand / path.delay:.6f}")
+    lines.append(f"  total: STA {path.delay:.6f} ns, table sum {summed:.6f} ns, ratio {summed / path.delay:.6f}")
     return "\n".join(lines)
 
 
@@ -707,10 +707,10 @@ class BlockTest(unittest.TestCase):
             with self.subTest(corner=corner):
                 path, rows, output_load = check_corner(corner)
                 print("\n" + describe(corner, path, rows, output_load), flush=True)
-                hand = sum(delay for _, delay in rows)
-                self.assertTrue(agrees(path.delay, hand),
-                                f"{corner}: STA {path.delay:.6f} ns and the table sum {hand:.6f} ns differ by "
-                                f"{100 * difference(path.delay, hand):.2f}%, past {100 * BOUND:.0f}%")
+                summed = sum(delay for _, delay in rows)
+                self.assertTrue(agrees(path.delay, summed),
+                                f"{corner}: STA {path.delay:.6f} ns and the table sum {summed:.6f} ns differ by "
+                                f"{100 * difference(path.delay, summed):.2f}%, past {100 * BOUND:.0f}%")
 
 
 if __name__ == "__main__":
