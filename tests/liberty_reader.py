@@ -97,17 +97,18 @@ def parse_liberty(text):
     return top
 
 
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: {text.strip()!r} is no number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {text.strip()!r} is not finite")
+    return value
+
+
 def numbers(text, where):
-    values = []
-    for item in text.split(","):
-        try:
-            value = float(item)
-        except ValueError:
-            raise ValueError(f"{where}: {item.strip()!r} is no number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{where}: {item.strip()!r} is not finite")
-        values.append(value)
-    return values
+    return [number(item, where) for item in text.split(",")]
 
 
 # one timing table over input slew and load

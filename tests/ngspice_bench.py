@@ -28,6 +28,14 @@ def positive_figure(figures, name, what):
     return value
 
 
+# the difference of two figures over the second, refused unless both are positive and finite
+def relative_difference(value, reference, names, what):
+    for name, figure in zip(names, (value, reference)):
+        if not (math.isfinite(figure) and figure > 0):
+            raise ValueError(f"{name} {figure} is no {what}")
+    return abs(value - reference) / reference
+
+
 # each run in a folder of its own, where ngspice writes nothing that another run reads
 def run_deck(deck, needs=()):
     ngspice = shutil.which("ngspice")

@@ -12,7 +12,8 @@ from pathlib import Path
 from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from liberty_reader import Table, numbers, parse_liberty
+from liberty_reader import Table, number, numbers, parse_liberty
+from ngspice_bench import relative_difference
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "barrel8"
@@ -46,13 +47,7 @@ def mark(rises):
 
 
 def figure(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{where}: {text!r} is no number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: {text!r} is not finite")
-    return value
+    return number(text, where)
 
 
 # liberty cells
@@ -354,10 +349,7 @@ def table_sum(path, cells, netlist, output_load):
 
 
 def difference(sta_delay, table_delay):
-    for name, value in (("STA delay", sta_delay), ("table sum", table_delay)):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} {value} is no delay")
-    return abs(table_delay - sta_delay) / sta_delay
+    return relative_difference(table_delay, sta_delay, ("table sum", "STA delay"), "delay")
 
 
 def agrees(sta_delay, table_delay):

@@ -7,7 +7,7 @@ from pathlib import Path
 from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngspice_bench import positive_figure, read_figures, run_deck
+from ngspice_bench import positive_figure, read_figures, relative_difference, run_deck
 
 DECK = Path(__file__).resolve().parent.parent / "bench" / "inv_ramp.sp"
 TOLERANCE = 0.01
@@ -18,9 +18,7 @@ def threshold(figures, name):
 
 
 def difference(figures):
-    swept = threshold(figures, "vm_dc")
-    ramped = threshold(figures, "vm_tran")
-    return abs(ramped - swept) / swept
+    return relative_difference(threshold(figures, "vm_tran"), threshold(figures, "vm_dc"), ("vm_tran", "vm_dc"), "threshold")
 
 
 def agrees(figures):

@@ -9,7 +9,7 @@ from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from liberty_reader import Table, numbers, parse_liberty
-from ngspice_bench import positive_figure, read_figures, run_deck
+from ngspice_bench import positive_figure, read_figures, relative_difference, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "tgmux2_chain.sp"
@@ -88,10 +88,7 @@ def simulate(deck=DECK, netlist=NETLIST):
 
 
 def difference(estimated, simulated):
-    for name, value in (("estimate", estimated), ("simulated slew", simulated)):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} {value} is no transition")
-    return abs(estimated - simulated) / simulated
+    return relative_difference(estimated, simulated, ("estimate", "simulated slew"), "transition")
 
 
 def agrees(estimated, simulated):
