@@ -60,7 +60,7 @@ Plan review
      - medium
      - One finger a side cannot put gasc_inv_2's threshold at VDD/2 with the kit cell's drive (Wp/Wn of 3.1 to 4.2 at tt), and at ss_100C_1v60 the same sizes give 0.841 V.
      - Fingers sized for the kit cell's drive. The threshold row binds at tt only, and the slow corner is reported.
-     - the locked row inv_switching_threshold (step 3)
+     - the locked row inv_switching_threshold, which the bench inv_vm meets at 0.4986 of VDD on the extracted cell at tt_025C_1v80 (0.5254 reported at ss_100C_1v60), and ``tests/test_ratio.py`` for the ratio study
    * - R10
      - medium
      - A full-swing 28-transistor PPM needs 22.52 um2, above __fa_1's 20.02 um2.
@@ -188,3 +188,26 @@ A second review of the plan, with the specification as built after the generator
      - LEF pins written with ``-pinonly`` leave each output's met1 as an obstruction, so the detailed router reaches no output pin.
      - Pins written as each net's topmost metal.
      - signoff lef on every cell, and signoff routed on the barrel shifter of doc/block.rst, which routed with no violation and every pin reached
+
+Characterisation and the first block
+====================================
+
+Two more findings came from the runs of steps 3 and 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - A data input of gasc_tgmux2_1 drives the inner node through a transmission gate, which goes on drawing charge after the driving edge. With the pin capacitance taken as the whole charge over the swing (8.7 fF at ss), the tables overstated the third slew of a chain of three muxes by 37% rising and 58% falling.
+     - The pin capacitance is the charge during the input's own ramp, at the slew nearest 100 ps. That slew was chosen after this run, so the chain test is not independent of it.
+     - ``tests/test_tgmux2_chain.py`` in ``make check``, which fails beyond 25%: the estimate now lies within 7% of the simulation at ss_100C_1v60
+   * - C2
+     - On the kit's own 7 by 7 grid, signoff's check of a kind-models library halfway between grid points failed by up to 21% for the characteriser's library of the kit's inv_2.
+     - The kit cells are characterised on the kit's grid with each step cut in two.
+     - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
+
