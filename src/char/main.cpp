@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -6,6 +7,7 @@
 
 #include "common.hpp"
 #include "deck.hpp"
+#include "measure.hpp"
 #include "pool.hpp"
 #include "tables.hpp"
 #include "verilog.hpp"
@@ -59,9 +61,21 @@ bool parse_options(int argc, char **argv, Options &options) {
     return true;
 }
 
-std::string last_line(const std::string &text) {
-    std::vector<std::string> lines = split(text, "\n");
-    return lines.empty() ? "no output" : trim(lines.back());
+// a whole count of one or more
+int count_option(const Options &options, const std::string &key, int otherwise) {
+    if (!options.values.count(key))
+        return otherwise;
+    std::string text = options.need(key);
+    std::size_t used = 0;
+    long value = 0;
+    try {
+        value = std::stol(text, &used);
+    } catch (const std::exception &) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || value < 1 || value > 1000000)
+        throw Error("--" + key + " takes a count of 1 or more, not '" + text + "'");
+    return static_cast<int>(value);
 }
 
 std::string replaced(std::string pattern, const std::string &corner) {
@@ -72,6 +86,8 @@ std::string replaced(std::string pattern, const std::string &corner) {
 }
 
 int liberty(const Options &options) {
+    int jobs = count_option(options, "jobs", std::max(1u, std::thread::hardware_concurrency()));
+    int parts = count_option(options, "refine", 1);
     std::vector<Corner> corners = read_corners(options.need("corners"));
     if (options.values.count("corner")) {
         std::vector<Corner> chosen;
@@ -96,9 +112,6 @@ int liberty(const Options &options) {
     std::string name = options.kit_cell ? compare : described.name;
     std::vector<std::string> ports = netlist_ports(read_file(netlist), name, netlist);
     double area = lef_area(read_file(options.need("lef")), name, options.need("lef"));
-    int parts = 1;
-    if (options.values.count("refine") && !(std::istringstream(options.need("refine")) >> parts))
-        throw Error("--refine takes a count");
 
     // one deck and one run folder for each corner
     std::vector<Setup> setups;
@@ -133,9 +146,6 @@ int liberty(const Options &options) {
         plans.push_back(std::move(plan));
     }
 
-    unsigned jobs = std::thread::hardware_concurrency();
-    if (options.values.count("jobs") && !(std::istringstream(options.need("jobs")) >> jobs))
-        throw Error("--jobs takes a count");
     std::vector<int> status = run_all(tasks, jobs);
 
     std::vector<std::pair<std::string, std::string>> written;
@@ -146,7 +156,7 @@ int liberty(const Options &options) {
         try {
             std::string text = read_file(log);
             if (status[c] != 0)
-                throw Error("ngspice failed with status " + std::to_string(status[c]) + ": " + last_line(text));
+                throw Error("ngspice failed with status " + std::to_string(status[c]) + ": " + first_error(text));
             std::vector<double> values = read_measures(text, plans[c].expected);
             Characterised result = assemble(setup, plans[c], values);
             std::string origin = netlist + " and " + (options.kit_cell ? "the kit's Liberty" : options.need("stick")) +

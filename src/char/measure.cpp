@@ -23,6 +23,25 @@ std::string described(const std::vector<Expected> &expected, const std::string &
 
 }  // namespace
 
+std::string first_error(const std::string &log) {
+    static const std::regex netlist_line(R"(Netlist line no\.\s*\d+:?)");
+    static const std::regex error_line(R"(.*\b(error|fatal)\b.*)", std::regex::icase);
+    static const std::regex location_line(R"(in line no\..*)");
+
+    std::vector<std::string> lines;
+    for (const std::string &raw : split(log, "\n"))
+        if (!trim(raw).empty())
+            lines.push_back(trim(raw));
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        std::string next = i + 1 < lines.size() ? lines[i + 1] : "";
+        if (std::regex_match(lines[i], netlist_line))
+            return lines[i] + " " + next;
+        if (std::regex_match(lines[i], error_line))
+            return std::regex_match(next, location_line) ? lines[i] + " " + next : lines[i];
+    }
+    return "no error line in the log";
+}
+
 std::vector<double> read_measures(const std::string &log, const std::vector<Expected> &expected) {
     static const std::regex value_line(R"(gasc(\d+)\s*=\s*(\S+))");
     static const std::regex failed_line(R"(.*\bmeas(?:ure)?\s+\w+\s+m(\d+)\b.*failed!.*)", std::regex::icase);
