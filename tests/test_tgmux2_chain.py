@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "tgmux2_chain.sp"
 NETLIST = ROOT / "build" / "extracted" / "gasc_tgmux2_1.spice"
 LIBERTY = ROOT / "cells" / "gasc_tgmux2_1" / "gasc_tgmux2_1__ss_100C_1v60.lib"
+PENDING = ROOT / "signoff" / "pending"
 CELL = "gasc_tgmux2_1"
 INPUT = "A0"
 OUTPUT = "Y"
@@ -23,6 +24,11 @@ STAGES = 3
 # A factor of 2 either way is a difference of 100% or 50%, so 25% catches both with room
 # for the interpolation and for the chain's edges, which are not the ramps of the tables.
 BOUND = 0.25
+
+# chain a is driven by the grid's middle slew and chain b by its slowest; a miss must be listed in
+# signoff/pending under its key, and a case that agrees must not be
+CHAINS = (("a", "y3", "middle"), ("b", "z3", "slowest"))
+FIGURES = ("slew", "delay")
 
 # a transition table, whose every value must be positive
 class TransitionTable(Table):
@@ -63,24 +69,31 @@ class Stage:
         if self.sense not in ("positive_unate", "negative_unate"):
             raise ValueError(f"arc {input_pin} to {output_pin} is {self.sense}, so the edge through it is unknown")
         self.transition = {}
+        self.delay = {}
         for rises, name in ((True, "rise_transition"), (False, "fall_transition")):
             self.transition[rises] = TransitionTable(arc.child(name), f"arc {input_pin} to {output_pin} {name}")
+        for rises, name in ((True, "cell_rise"), (False, "cell_fall")):
+            self.delay[rises] = TransitionTable(arc.child(name), f"arc {input_pin} to {output_pin} {name}")
 
     def output_rises(self, input_rises):
         return input_rises == (self.sense == "positive_unate")
 
 
+# the last stage's slew and the chain's delay, each stage loaded by the next one's capacitance
 def estimate(stage, slew, input_rises, stages=STAGES):
     rises = input_rises
+    delay = 0
     for _ in range(stages):
         rises = stage.output_rises(rises)
-        slew = stage.transition[rises].at(slew, stage.capacitance[rises])
-    return slew
+        load = stage.capacitance[rises]
+        delay += stage.delay[rises].at(slew, load)
+        slew = stage.transition[rises].at(slew, load)
+    return {"slew": slew, "delay": delay}
 
 
 # simulation
 def figure(figures, name):
-    return positive_figure(figures, name, "transition")
+    return positive_figure(figures, name, "time")
 
 
 def simulate(deck=DECK, netlist=NETLIST):
@@ -88,21 +101,51 @@ def simulate(deck=DECK, netlist=NETLIST):
 
 
 def difference(estimated, simulated):
-    return relative_difference(estimated, simulated, ("estimate", "simulated slew"), "transition")
+    return relative_difference(estimated, simulated, ("estimate", "simulated figure"), "time")
 
 
 def agrees(estimated, simulated):
     return difference(estimated, simulated) <= BOUND
 
 
+def case_key(chain, figure_name, edge):
+    return f"brief:chain:tgmux2:{chain}-slew:{figure_name}:{edge}"
+
+
+# each case as (key, estimated, simulated), in ns
 def compare(stage, figures):
-    results = {}
-    for edge, rises in (("rise", True), ("fall", False)):
-        slew = figure(figures, f"a_{edge}") * 1e9
-        simulated = figure(figures, f"y3_{edge}") * 1e9
-        estimated = estimate(stage, slew, rises)
-        results[edge] = (estimated, simulated)
+    results = []
+    for source, output, chain in CHAINS:
+        for edge, rises in (("rise", True), ("fall", False)):
+            estimated = estimate(stage, figure(figures, f"{source}_{edge}") * 1e9, rises)
+            simulated = {"slew": figure(figures, f"{output}_{edge}") * 1e9,
+                         "delay": figure(figures, f"{source}_{output}_{edge}") * 1e9}
+            for name in FIGURES:
+                results.append((case_key(chain, name, edge), estimated[name], simulated[name]))
     return results
+
+
+def read_pending(path=PENDING):
+    return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()}
+
+
+# a line for each case, and the problems: a miss not listed, or a listed case that agrees
+def judge(results, listed):
+    lines, problems = [], []
+    for key, estimated, simulated in results:
+        share = difference(estimated, simulated)
+        if share <= BOUND:
+            verdict = "agrees"
+            if key in listed:
+                problems.append(f"{key} agrees, so its row must leave signoff/pending")
+        elif key in listed:
+            verdict = "listed miss"
+        else:
+            verdict = "miss"
+            problems.append(f"{key} misses its bound and signoff/pending does not list it")
+        lines.append(f"{key}  estimated {estimated * 1e3:.1f} ps  simulated {simulated * 1e3:.1f} ps  "
+                     f"difference {share:.1%}  bound {BOUND:.0%}  {verdict}")
+    return lines, problems
 
 
 SMALL_CELL = """
@@ -137,7 +180,13 @@ cell ("gasc_tgmux2_1") {
 
 
 def small_cell(sense="positive_unate"):
-    return SMALL_CELL.replace("SENSE", sense)
+    delays = SMALL_CELL.replace("rise_transition (", "cell_rise (").replace("fall_transition (", "cell_fall (")
+    arc = delays[delays.index("            cell_rise ("):delays.index("        }\n    }\n}")]
+    return SMALL_CELL.replace("SENSE", sense).replace("            rise_transition (", arc + "            rise_transition (")
+
+
+FULL_FIGURES = ("a_rise", "a_fall", "y3_rise", "y3_fall", "a_y3_rise", "a_y3_fall",
+                "b_rise", "b_fall", "z3_rise", "z3_fall", "b_z3_rise", "b_z3_fall")
 
 
 class ComparisonTest(unittest.TestCase):
@@ -162,12 +211,36 @@ class ComparisonTest(unittest.TestCase):
                     agrees(1.0, value)
 
     def test_missing_figure_fails(self):
+        # falling edges start slower, so that each stage's slew stays inside the small tables
         stage = Stage(small_cell())
-        text = "a_rise = 2.0e-10\na_fall = 2.0e-10\ny3_rise = 2.0e-10\n"
-        with self.assertRaises(ValueError):
-            compare(stage, read_figures(text))
-        with self.assertRaises(ValueError):
-            compare(stage, read_figures(text + "y3_fall = 2.0e-1O\n"))
+        values = {name: "2.9e-10" if name in ("a_fall", "b_fall") else "1.9e-10" for name in FULL_FIGURES}
+        text = "".join(f"{name} = {value}\n" for name, value in values.items())
+        self.assertEqual(len(compare(stage, read_figures(text))), 8)
+        for name, value in values.items():
+            with self.subTest(name=name):
+                with self.assertRaises(ValueError):
+                    compare(stage, read_figures(text.replace(f"{name} = {value}\n", "")))
+                with self.assertRaises(ValueError):
+                    compare(stage, read_figures(text.replace(f"{name} = {value}", f"{name} = {value[:-1]}O")))
+
+    def test_misses_must_be_listed(self):
+        results = [("brief:chain:one", 1.0, 1.0), ("brief:chain:two", 2.0, 1.0)]
+        lines, problems = judge(results, {"brief:chain:two"})
+        self.assertEqual(problems, [])
+        self.assertIn("listed miss", lines[1])
+        self.assertIn("difference 100.0%", lines[1])
+        _, problems = judge(results, set())
+        self.assertEqual(len(problems), 1)
+        self.assertIn("brief:chain:two misses", problems[0])
+        _, problems = judge(results, {"brief:chain:one", "brief:chain:two"})
+        self.assertEqual(len(problems), 1)
+        self.assertIn("brief:chain:one agrees", problems[0])
+
+    def test_reads_pending_keys(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pending"
+            path.write_text("brief:chain:one    a reason\n\nbrief:chain:two  another\n")
+            self.assertEqual(read_pending(path), {"brief:chain:one", "brief:chain:two"})
 
     def test_reads_ngspice_measure_lines(self):
         text = ("Reference value :  0.00000e+00\n"
@@ -184,22 +257,29 @@ class LibertyTest(unittest.TestCase):
     def test_walks_edges_by_sense(self):
         # each stage sees the 2 fF of the next, halfway along the load index
         positive = Stage(small_cell())
-        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=1), 0.25)
-        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=2), 0.3)
-        self.assertAlmostEqual(estimate(positive, 0.2, False, stages=1), 0.125)
+        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=1)["slew"], 0.25)
+        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=2)["slew"], 0.3)
+        self.assertAlmostEqual(estimate(positive, 0.2, False, stages=1)["slew"], 0.125)
         negative = Stage(small_cell("negative_unate"))
-        self.assertAlmostEqual(estimate(negative, 0.2, True, stages=1), 0.125)
-        self.assertAlmostEqual(estimate(negative, 0.2, True, stages=2), 0.175)
+        self.assertAlmostEqual(estimate(negative, 0.2, True, stages=1)["slew"], 0.125)
+        self.assertAlmostEqual(estimate(negative, 0.2, True, stages=2)["slew"], 0.175)
+
+    def test_sums_delays_along_the_chain(self):
+        # the delay tables equal the transition tables, so each stage adds the slew it gives
+        positive = Stage(small_cell())
+        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=2)["delay"], 0.25 + 0.3)
+        negative = Stage(small_cell("negative_unate"))
+        self.assertAlmostEqual(estimate(negative, 0.2, True, stages=2)["delay"], 0.125 + 0.175)
 
     def test_non_unate_arc_fails(self):
         with self.assertRaises(ValueError):
             Stage(small_cell("non_unate"))
 
     def test_missing_table_fails(self):
-        for table in ("rise_transition", "fall_transition"):
+        for table in ("rise_transition", "fall_transition", "cell_rise", "cell_fall"):
             with self.subTest(table=table):
                 with self.assertRaises(ValueError):
-                    Stage(small_cell().replace(table + " (", "cell_rise ("))
+                    Stage(small_cell().replace(table + " (", "power ("))
 
     def test_missing_capacitance_fails(self):
         text = small_cell().replace("        capacitance : 0.002;\n", "")
@@ -266,15 +346,11 @@ class ChainTest(unittest.TestCase):
         with self.assertRaises(RuntimeError):
             simulate(netlist=ROOT / "build" / "extracted" / "no_such_cell.spice")
 
-    def test_third_stage_slew_matches_estimate(self):
+    def test_chains_match_estimate(self):
         stage = Stage(LIBERTY.read_text())
-        results = compare(stage, read_figures(simulate()))
-        for edge, (estimated, simulated) in results.items():
-            with self.subTest(edge=edge):
-                self.assertTrue(agrees(estimated, simulated),
-                                f"third-stage {edge} estimated {estimated * 1e3:.1f} ps, "
-                                f"simulated {simulated * 1e3:.1f} ps, "
-                                f"difference {difference(estimated, simulated):.1%}, bound {BOUND:.0%}")
+        lines, problems = judge(compare(stage, read_figures(simulate())), read_pending())
+        print("\n" + "\n".join(lines))
+        self.assertEqual(problems, [])
 
 
 if __name__ == "__main__":

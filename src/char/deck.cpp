@@ -119,7 +119,7 @@ public:
             bool rises = arc.follows[s] == (e == 0);
             run.edges[e].where = where + arc.input + (e == 0 ? " rising, " : " falling, ") + arc.output +
                                  (rises ? " rise" : " fall");
-            edge_measures(run.edges[e], arc, rises, run.starts[e], run.starts[e] + run.ramp, run.starts[e] + run.window);
+            edge_measures(run.edges[e], arc, rises, run.starts[e], run.starts[e] + run.window);
         }
         print(first);
         plan.runs.push_back(run);
@@ -163,9 +163,9 @@ private:
         deck << "meas tran " << measure_name(index) << " " << text << "\n";
     }
 
-    // the pin's charge is taken over the input's own ramp, because a pass gate behind the pin goes on drawing
-    // charge long after it, when the driving cell's edge is over
-    void edge_measures(EdgeMeasures &measures, const Arc &arc, bool rises, double start, double ramp_end, double end) {
+    // the pin's charge is taken over the whole window, because behind a pass gate the inner node goes on
+    // drawing charge from the driver after the input's own ramp has ended
+    void edge_measures(EdgeMeasures &measures, const Arc &arc, bool rises, double start, double end) {
         std::string edge = measures.where + ", ";
         std::string output = "v(" + node(arc.output) + ")";
         std::string way = rises ? " rise=1" : " fall=1";
@@ -181,7 +181,7 @@ private:
         measures.level = expect(edge + "level at the end of the window");
         measure(measures.level, "find " + output + " at=" + spice(end));
         measures.input_charge = expect(edge + "charge of " + arc.input);
-        measure(measures.input_charge, "integ i(" + source(arc.input) + ") from=" + spice(start) + " to=" + spice(ramp_end));
+        measure(measures.input_charge, "integ i(" + source(arc.input) + ")" + span);
         for (const std::string &supply : plan.supplies) {
             if (plan.volts.at(supply) == 0)
                 continue;

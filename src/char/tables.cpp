@@ -107,16 +107,6 @@ Table empty_table(const Grid &grid) {
     return table;
 }
 
-// pin capacitance is taken at the slew nearest 100 ps, about the edge of a cell of this library driving a few
-// inputs, and the lightest load
-std::size_t capacitance_slew(const Grid &grid) {
-    std::size_t best = 0;
-    for (std::size_t i = 1; i < grid.slews.size(); ++i)
-        if (std::fabs(grid.slews[i] - 0.1) < std::fabs(grid.slews[best] - 0.1))
-            best = i;
-    return best;
-}
-
 }  // namespace
 
 Characterised assemble(const Setup &setup, const Plan &plan, const std::vector<double> &values) {
@@ -140,8 +130,9 @@ Characterised assemble(const Setup &setup, const Plan &plan, const std::vector<d
                            edge_figures(setup, plan, functions, standing, run, 1, values)});
         rows[{run.arc, run.state, run.slew}].push_back(r);
 
+        // pin capacitance: the largest charge over the swing, over side states and slews, at the lightest load
         const Arc &arc = plan.arcs[run.arc];
-        if (run.slew == capacitance_slew(setup.grids.at(arc.output)) && run.load == 0) {
+        if (run.load == 0) {
             Capacitance &pin = result.capacitance[arc.input];
             pin.rise = std::max(pin.rise, figures.back()[0].input_charge / vdd * 1e12);
             pin.fall = std::max(pin.fall, figures.back()[1].input_charge / vdd * 1e12);

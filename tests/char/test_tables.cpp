@@ -1,9 +1,12 @@
 #include "harness.hpp"
 
 #include "deck.hpp"
+#include "measure.hpp"
 #include "tables.hpp"
 
 #include <cmath>
+#include <cstdio>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -145,4 +148,153 @@ TEST(rising_just_past_limit_refused) {
     table = rising_table();
     table.values[5] = 0.150 - 0.00151;
     CHECK_THROWS(check_rising(table, "arc A to Y cell_fall"), "load grows from 0.01 to 0.1 pF, at slew 0.1 ns");
+}
+
+// energy, leakage and pin capacitance
+
+namespace {
+
+constexpr double femto = 1e-15;
+
+// edges of equal delay in every state; the caller gives each edge's charges and each state's currents
+struct Charges {
+    std::function<double(const Run &, int)> supply;  // C from VPWR, negative where it delivers
+    std::function<double(const Run &, int)> input;   // C through the switching input's source
+    std::function<double(const Levels &, const std::string &)> current;  // A through each source, held
+};
+
+std::vector<double> charge_values(const Plan &plan, const Charges &charges) {
+    std::vector<double> values(plan.expected.size(), 0);
+    for (const Run &run : plan.runs)
+        for (int e = 0; e < 2; ++e) {
+            const EdgeMeasures &edge = run.edges[e];
+            bool rises = e == 1;
+            double middle = run.starts[e] + run.ramp / 2 + 10e-12;
+            values[edge.middle] = middle;
+            values[edge.lower] = rises ? middle - 10e-12 : middle + 10e-12;
+            values[edge.upper] = rises ? middle + 10e-12 : middle - 10e-12;
+            values[edge.level] = rises ? 1.8 : 0;
+            values[edge.input_charge] = charges.input(run, e);
+            CHECK_EQUAL(edge.supply_charges.size(), 2u);
+            values[edge.supply_charges[1]] = charges.supply(run, e);
+        }
+    for (const LeakageRun &run : plan.leakage)
+        for (std::size_t k = 0; k < plan.sources.size(); ++k)
+            values[run.currents[k]] = charges.current(run.inputs, plan.sources[k]);
+    return values;
+}
+
+// VPWR leaks 3 uA with A high and 1 uA with A low, and A high takes 0.5 uA into its source
+double held_current(const Levels &inputs, const std::string &source) {
+    if (source == "VPWR")
+        return inputs.at("A") ? -3e-6 : -1e-6;
+    if (source == "A")
+        return inputs.at("A") ? 0.5e-6 : 0;
+    return 0;
+}
+
+bool near(double value, double wanted) { return std::abs(value - wanted) < 1e-9 * std::max(1.0, std::abs(wanted)); }
+
+}  // namespace
+
+TEST(assemble_energy_split_with_leakage) {
+    Setup setup = three_states();
+    Plan plan = plan_runs(setup);
+    const double load_charge[2] = {0.001e-12 * 1.8, 0.01e-12 * 1.8};
+
+    // A rising makes Y fall and takes 2 fC; A falling makes Y rise and takes 5 fC and the load's charge
+    Charges charges;
+    charges.supply = [&](const Run &run, int e) { return e == 0 ? -2 * femto : -5 * femto - load_charge[run.load]; };
+    charges.input = [](const Run &, int) { return 1 * femto; };
+    charges.current = held_current;
+    Characterised result = assemble(setup, plan, charge_values(plan, charges));
+
+    const ArcTables &arc = result.arcs[0];
+    for (std::size_t i = 0; i < 2; ++i) {
+        double window = 0;
+        for (const Run &run : plan.runs)
+            if (run.slew == i)
+                window = run.window;
+        for (std::size_t j = 0; j < 2; ++j) {
+            // in pJ: 1.8 V times the charge, less the standing power of the state reached over the window
+            CHECK(near(arc.fall_power.at(i, j), (1.8 * 2 * femto - 1.8 * 3e-6 * window) * 1e12));
+            CHECK(near(arc.rise_power.at(i, j), (1.8 * 5 * femto - 1.8 * 1e-6 * window) * 1e12));
+        }
+    }
+
+    // in nW: 5.4 uW from VPWR less 0.9 uW into A with A high, 1.8 uW with A low
+    CHECK_EQUAL(result.leakage.size(), 8u);
+    for (const LeakageState &state : result.leakage)
+        CHECK(near(state.power, state.inputs.at("A") ? 4500 : 1800));
+}
+
+TEST(assemble_load_energy_half_limit) {
+    Setup setup = three_states();
+    Plan plan = plan_runs(setup);
+    const double loads[2] = {0.001e-12, 0.01e-12};
+    const double growth = (loads[1] - loads[0]) * 1.8 * 1.8;
+
+    // the supplies' energy grows by a share of the load's CV2 from the lightest load to the heaviest
+    for (double share : {0.49, 0.51}) {
+        Charges charges;
+        charges.supply = [&](const Run &run, int e) {
+            return e == 0 ? -2 * femto : -5 * femto - share * (loads[run.load] - loads[0]) * 1.8;
+        };
+        charges.input = [](const Run &, int) { return 1 * femto; };
+        charges.current = [](const Levels &, const std::string &) { return 0.0; };
+        Characterised result = assemble(setup, plan, charge_values(plan, charges));
+
+        const ArcTables &arc = result.arcs[0];
+        for (std::size_t i = 0; i < 2; ++i) {
+            double heavy = 1.8 * 5 * femto + share * growth;
+            if (share > 0.5)
+                CHECK(near(arc.rise_power.at(i, 1), (heavy - loads[1] * 1.8 * 1.8) * 1e12));
+            else
+                CHECK(near(arc.rise_power.at(i, 1), heavy * 1e12));
+            CHECK(near(arc.fall_power.at(i, 1), 1.8 * 2 * femto * 1e12));
+        }
+    }
+}
+
+TEST(assemble_capacitance_largest_over_states_and_slews) {
+    Setup setup = three_states();
+    Plan plan = plan_runs(setup);
+
+    // fC at the lightest load by side state and slew; the heavy load's larger charge is not the pin's
+    const std::vector<std::vector<double>> rising{{3.0, 4.5}, {5.4, 3.6}, {4.0, 2.0}};
+    const std::vector<std::vector<double>> falling{{2.7, 1.8}, {1.0, 1.2}, {0.9, 3.6}};
+    for (bool reversed : {false, true}) {
+        Charges charges;
+        charges.supply = [](const Run &, int) { return -1 * femto; };
+        charges.input = [&](const Run &run, int e) {
+            if (run.arc != 0)
+                return (e == 0 ? 0.9 : -0.9) * femto;
+            if (run.load == 1)
+                return (e == 0 ? 18.0 : -18.0) * femto;
+            std::size_t state = reversed ? 2 - run.state : run.state;
+            std::size_t slew = reversed ? 1 - run.slew : run.slew;
+            return e == 0 ? rising[state][slew] * femto : -falling[state][slew] * femto;
+        };
+        charges.current = [](const Levels &, const std::string &) { return 0.0; };
+        Characterised result = assemble(setup, plan, charge_values(plan, charges));
+
+        CHECK(near(result.capacitance.at("A").rise, 5.4e-3 / 1.8));
+        CHECK(near(result.capacitance.at("A").fall, 3.6e-3 / 1.8));
+        CHECK(near(result.capacitance.at("B").rise, 0.5e-3));
+        CHECK(near(result.capacitance.at("B").fall, 0.5e-3));
+    }
+}
+
+TEST(deck_input_charge_over_whole_window) {
+    Setup setup = three_states();
+    Plan plan = plan_runs(setup);
+    for (const Run &run : {plan.runs.front(), plan.runs.back()})
+        for (int e = 0; e < 2; ++e) {
+            std::string line = "meas tran " + measure_name(run.edges[e].input_charge) + " integ i(vinput_a) from=";
+            if (run.arc != 0)
+                line = "meas tran " + measure_name(run.edges[e].input_charge) + " integ i(vinput_c) from=";
+            char span[80];
+            std::snprintf(span, sizeof span, "%.9g to=%.9g\n", run.starts[e], run.starts[e] + run.window);
+            CHECK(plan.deck.find(line + span) != std::string::npos);
+        }
 }
