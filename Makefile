@@ -198,6 +198,7 @@ check: layout
 	@$(call stage,router study,PYTHON_EXE=$(PYTHON_EXE) tests/study.sh $(STUDY_CASES))
 	@$(call stage,characterisation,$(MAKE) --no-print-directory models)
 	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
+	@$(call stage,inv_2 energy test,$(PYTHON_EXE) -m unittest tests/test_inv_energy.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
 	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py)
