@@ -32,11 +32,15 @@ meas tran y3_rise trig v(y3) val=0.32 rise=1 targ v(y3) val=1.28 rise=1
 meas tran y3_fall trig v(y3) val=1.28 fall=1 targ v(y3) val=0.32 fall=1
 meas tran a_y3_rise trig v(a) val=0.8 rise=1 targ v(y3) val=0.8 rise=1
 meas tran a_y3_fall trig v(a) val=0.8 fall=1 targ v(y3) val=0.8 fall=1
+meas tran y2_y3_rise trig v(y2) val=0.8 rise=1 targ v(y3) val=0.8 rise=1
+meas tran y2_y3_fall trig v(y2) val=0.8 fall=1 targ v(y3) val=0.8 fall=1
 meas tran b_rise trig v(b) val=0.32 rise=1 targ v(b) val=1.28 rise=1
 meas tran b_fall trig v(b) val=1.28 fall=1 targ v(b) val=0.32 fall=1
 meas tran z3_rise trig v(z3) val=0.32 rise=1 targ v(z3) val=1.28 rise=1
 meas tran z3_fall trig v(z3) val=1.28 fall=1 targ v(z3) val=0.32 fall=1
 meas tran b_z3_rise trig v(b) val=0.8 rise=1 targ v(z3) val=0.8 rise=1
 meas tran b_z3_fall trig v(b) val=0.8 fall=1 targ v(z3) val=0.8 fall=1
+meas tran z2_z3_rise trig v(z2) val=0.8 rise=1 targ v(z3) val=0.8 rise=1
+meas tran z2_z3_fall trig v(z2) val=0.8 fall=1 targ v(z3) val=0.8 fall=1
 .endc
 .end

@@ -27,8 +27,8 @@ BOUND = 0.25
 
 # chain a is driven by the grid's middle slew and chain b by its slowest; a miss must be listed in
 # signoff/pending under its key, and a case that agrees must not be
-CHAINS = (("a", "y3", "middle"), ("b", "z3", "slowest"))
-FIGURES = ("slew", "delay")
+CHAINS = (("a", "y2", "y3", "middle"), ("b", "z2", "z3", "slowest"))
+FIGURES = ("slew", "delay", "stage-delay")
 
 # a transition table, whose every value must be positive
 class TransitionTable(Table):
@@ -79,16 +79,16 @@ class Stage:
         return input_rises == (self.sense == "positive_unate")
 
 
-# the last stage's slew and the chain's delay, each stage loaded by the next one's capacitance
+# the last stage's slew and delay and the chain's delay, each stage loaded by the next one's capacitance
 def estimate(stage, slew, input_rises, stages=STAGES):
     rises = input_rises
-    delay = 0
+    delays = []
     for _ in range(stages):
         rises = stage.output_rises(rises)
         load = stage.capacitance[rises]
-        delay += stage.delay[rises].at(slew, load)
+        delays.append(stage.delay[rises].at(slew, load))
         slew = stage.transition[rises].at(slew, load)
-    return {"slew": slew, "delay": delay}
+    return {"slew": slew, "delay": sum(delays), "stage-delay": delays[-1]}
 
 
 # simulation
@@ -115,11 +115,12 @@ def case_key(chain, figure_name, edge):
 # each case as (key, estimated, simulated), in ns
 def compare(stage, figures):
     results = []
-    for source, output, chain in CHAINS:
+    for source, before, output, chain in CHAINS:
         for edge, rises in (("rise", True), ("fall", False)):
             estimated = estimate(stage, figure(figures, f"{source}_{edge}") * 1e9, rises)
             simulated = {"slew": figure(figures, f"{output}_{edge}") * 1e9,
-                         "delay": figure(figures, f"{source}_{output}_{edge}") * 1e9}
+                         "delay": figure(figures, f"{source}_{output}_{edge}") * 1e9,
+                         "stage-delay": figure(figures, f"{before}_{output}_{edge}") * 1e9}
             for name in FIGURES:
                 results.append((case_key(chain, name, edge), estimated[name], simulated[name]))
     return results
@@ -185,8 +186,8 @@ def small_cell(sense="positive_unate"):
     return SMALL_CELL.replace("SENSE", sense).replace("            rise_transition (", arc + "            rise_transition (")
 
 
-FULL_FIGURES = ("a_rise", "a_fall", "y3_rise", "y3_fall", "a_y3_rise", "a_y3_fall",
-                "b_rise", "b_fall", "z3_rise", "z3_fall", "b_z3_rise", "b_z3_fall")
+FULL_FIGURES = ("a_rise", "a_fall", "y3_rise", "y3_fall", "a_y3_rise", "a_y3_fall", "y2_y3_rise", "y2_y3_fall",
+                "b_rise", "b_fall", "z3_rise", "z3_fall", "b_z3_rise", "b_z3_fall", "z2_z3_rise", "z2_z3_fall")
 
 
 class ComparisonTest(unittest.TestCase):
@@ -215,7 +216,7 @@ class ComparisonTest(unittest.TestCase):
         stage = Stage(small_cell())
         values = {name: "2.9e-10" if name in ("a_fall", "b_fall") else "1.9e-10" for name in FULL_FIGURES}
         text = "".join(f"{name} = {value}\n" for name, value in values.items())
-        self.assertEqual(len(compare(stage, read_figures(text))), 8)
+        self.assertEqual(len(compare(stage, read_figures(text))), 12)
         for name, value in values.items():
             with self.subTest(name=name):
                 with self.assertRaises(ValueError):
@@ -268,6 +269,7 @@ class LibertyTest(unittest.TestCase):
         # the delay tables equal the transition tables, so each stage adds the slew it gives
         positive = Stage(small_cell())
         self.assertAlmostEqual(estimate(positive, 0.2, True, stages=2)["delay"], 0.25 + 0.3)
+        self.assertAlmostEqual(estimate(positive, 0.2, True, stages=2)["stage-delay"], 0.3)
         negative = Stage(small_cell("negative_unate"))
         self.assertAlmostEqual(estimate(negative, 0.2, True, stages=2)["delay"], 0.125 + 0.175)
 
