@@ -9,7 +9,7 @@ Each cell has three columns. The gasc figures come from the cell's committed Lib
 gasc_inv_2
 ==========
 
-The figures were made at commit a57f0af, after the pin capacitance was taken over the input's own ramp.
+The figures were made at commit bd22199, with the pin capacitance taken over the whole input swing. Only the capacitance changed from the run before.
 
 tt_025C_1v80, input slew 122.5 ps, load 12.87 fF:
 
@@ -19,7 +19,7 @@ figure                     gasc_inv_2      kit inv_2, Liberty   kit inv_2, gasc_
 cell rise / fall           68.0 / 72.3     107.5 / 68.9         117.7 / 68.7
 transition rise / fall     53.8 / 49.8     72.3 / 49.5          82.3 / 49.3
 energy rise / fall         20.65 / -7.78   32.85 / -24.94       11.67 / -2.89
-input capacitance          7.32            4.46                 4.63
+input capacitance          7.35            4.46                 4.70
 leakage, A = 1 / A = 0     1330 / 0.41     7.94 / 0.55          5.42 / 0.41
 area (um2)                 7.5072          3.7536               3.7536
 =========================  ==============  ===================  ==========================
@@ -32,18 +32,18 @@ figure                     gasc_inv_2      kit inv_2, Liberty   kit inv_2, gasc_
 cell rise / fall           125.0 / 153.1   220.4 / 177.3        227.0 / 147.9
 transition rise / fall     96.1 / 94.5     152.3 / 99.8         154.6 / 94.1
 energy rise / fall         16.53 / -5.77   33.96 / -27.32       9.40 / -2.03
-input capacitance          7.17            4.46                 4.39
+input capacitance          7.25            4.46                 4.60
 leakage, A = 1 / A = 0     6264 / 10.4     8046 / 1103          3.15 / 10.4
 =========================  ==============  ===================  ==========================
 
-gasc_inv_2 has the kit cell's pull-down (two N fingers of 0.65 um) and twice its pull-up width, with two standard-threshold P fingers of 1.99 um where the kit cell has two hvt fingers of 1.0 um. Its rise delay is therefore 37% shorter at tt, its input capacitance 64% higher, and its leakage with A high 170 times the kit cell's. Its area is twice the kit cell's, because the site is twice as tall (5.44 um against 2.72 um) and the cell is three sites wide.
+gasc_inv_2 has the kit cell's pull-down (two N fingers of 0.65 um) and twice its pull-up width, with two standard-threshold P fingers of 1.99 um where the kit cell has two hvt fingers of 1.0 um. Its rise delay is therefore 37% shorter at tt, its input capacitance 65% higher, and its leakage with A high 170 times the kit cell's. Its area is twice the kit cell's, because the site is twice as tall (5.44 um against 2.72 um) and the cell is three sites wide.
 
-The kit's Liberty and the project's characteriser split an edge's energy between rise and fall differently, and signoff's arcs check compares only their sum, which is about 8 fJ in both. The kit's ss leakage lies far above what the combined models give for the same layout.
+The kit's Liberty and the project's characteriser split an edge's energy between rise and fall differently, and signoff's arcs check compares only their sum, which is about 8 fJ in both. The kit's ss leakage lies far above what the combined models give for the same layout. The split itself is compared by ``tests/test_inv_energy.py`` with ``bench/inv_energy.sp``, a deck of its own that integrates the VPWR rail current of gasc_inv_2, with VPB on the rail, over each edge at the middle grid point at tt. At commit bd22199 the Liberty gives 20.649 fJ for the output rising and -7.780 fJ falling, and the deck 20.636 and -7.771 fJ. The bound is 3% or 0.3 fJ, so a swapped edge or a factor of 2 fails.
 
 gasc_tgmux2_1
 =============
 
-The figures were made at commit a57f0af. The kit cell's output is X. The kit's Liberty gives S to X two timing groups, one positive and one negative unate, and the tables below take the slower of the two, as the characteriser keeps the slowest side state.
+The figures were made at commit bd22199. The kit cell's output is X. The kit's Liberty gives S to X two timing groups, one positive and one negative unate, and the tables below take the slower of the two, as the characteriser keeps the slowest side state.
 
 tt_025C_1v80, input slew 122.5 ps, load 9.30 fF:
 
@@ -60,7 +60,7 @@ S to Y, transition rise / fall      69.4 / 49.6         95.2 / 89.2          117
 A0 to Y, energy rise / fall         -3.49 / 27.48       23.63 / -3.34        7.26 / 15.56
 A1 to Y, energy rise / fall         0.47 / 23.59        24.34 / -3.93        7.42 / 15.65
 S to Y, energy rise / fall          0.81 / 39.10        24.44 / -1.71        20.80 / 25.20
-input capacitance A0 / A1 / S       6.88 / 6.50 / 4.34  1.56 / 1.88 / 3.40   1.56 / 1.84 / 3.62
+input capacitance A0 / A1 / S       8.53 / 7.99 / 4.46  1.56 / 1.88 / 3.40   1.80 / 2.19 / 4.11
 leakage, range over the 8 states    551 to 1311         0.99 to 7.17         2.84 to 12.37
 leakage, mean                       932                 4.03                 6.64
 area (um2)                          20.0192             11.2608              11.2608
@@ -81,7 +81,7 @@ S to Y, transition rise / fall      123.4 / 103.3       212.3 / 214.3        224
 A0 to Y, energy rise / fall         -2.74 / 22.35       24.71 / -7.46        6.06 / 12.45
 A1 to Y, energy rise / fall         0.36 / 19.33        25.29 / -7.84        6.19 / 12.54
 S to Y, energy rise / fall          0.78 / 31.54        25.27 / -6.35        16.75 / 20.07
-input capacitance A0 / A1 / S       5.07 / 4.76 / 3.95  1.51 / 1.83 / 3.27   1.49 / 1.74 / 3.35
+input capacitance A0 / A1 / S       8.73 / 8.19 / 4.40  1.51 / 1.83 / 3.27   1.76 / 2.14 / 4.02
 leakage, range over the 8 states    2872 to 7322        2802 to 9237         7.71 to 15.10
 leakage, mean                       5097                6128                 11.58
 ==================================  ==================  ===================  =====================
@@ -90,11 +90,42 @@ gasc_tgmux2_1 is 1.78 times the kit cell's area. It is 8 sites wide against the 
 
 It is faster on every arc. At tt its data inputs reach Y in 165 to 174 ps against 185 to 360 ps in the kit's Liberty, and S in 215 and 221 ps against 268 and 376 ps, and its output edges are 28% shorter rising and 44% shorter falling. The kit cell is slowest when X falls, because its inner node then rises through two hvt P devices of 0.42 um in series, where gasc_tgmux2_1 passes the data through one transmission gate to a buffer with the kit cell's output N and a P of 1.30 um. At ss the data inputs take 297 to 306 ps against 408 to 844 ps.
 
-Its data inputs load the driver far more. A0 and A1 show 6.9 and 6.5 fF at tt, 4.4 and 3.5 times the kit's figures, because through the open gate each drives the inner node M and the gates of the buffer's first inverter, where the kit cell's data inputs drive one gate each. S, which drives the select inverter and two pass-device gates, shows 4.34 fF against 3.40 fF. Behind a pass gate part of the charge reaches M only after the driving edge, so the characteriser counts the charge during the input's own ramp. In the chain of bench/tgmux2_chain.sp at ss_100C_1v60, three cells in series through A0 into a fourth, the third output takes 63.0 ps rising and 46.2 ps falling from 20% to 80%, and the tables with the A0 capacitance as load give 58.7 and 49.4 ps (``tests/test_tgmux2_chain.py`` at commit a57f0af). Counted over the whole swing, the A0 capacitance was 8.7 fF at ss and the estimate 86.1 and 73.0 ps.
+Its data inputs load the driver far more. A0 and A1 show 8.5 and 8.0 fF at tt, 5.5 and 4.3 times the kit's figures, because through the open gate each drives the inner node M and the gates of the buffer's first inverter, where the kit cell's data inputs drive one gate each. S, which drives the select inverter and two pass-device gates, shows 4.46 fF against 3.40 fF.
+
+Behind the pass gate part of the charge reaches M only after the input's own ramp has ended. It is still load to the driver, so the characteriser counts the charge over the whole swing, the largest over side states and slews. The earlier window over the ramp at the slew nearest 100 ps gave A0 5.07 fF at ss, because that slew is 79.4 ps on the ss grid, and that figure was optimistic for a slow driver. ``tests/test_tgmux2_chain.py`` runs two chains of bench/tgmux2_chain.sp at ss_100C_1v60, three cells in series through A0 into a fourth, one driven by the grid's middle slew (223.6 ps) and one by its slowest (5 ns, less 0.2%). It compares the third output's slew, the third stage's delay and the chain's delay with the tables, each stage loaded by the A0 capacitance, at commit bd22199:
+
+=============================  =================  =================  ===============
+case (ps, rise / fall)         tables             ngspice            difference
+=============================  =================  =================  ===============
+third slew, middle slew        86.1 / 73.0        63.0 / 46.2        36.6% / 57.8%
+third stage delay, middle      215.5 / 216.1      215.0 / 206.7      0.2% / 4.6%
+chain delay, middle            708.5 / 710.9      680.2 / 664.7      4.1% / 7.0%
+third slew, slowest slew       86.1 / 73.0        63.0 / 46.2        36.6% / 57.9%
+third stage delay, slowest     215.6 / 216.2      214.9 / 206.7      0.3% / 4.6%
+chain delay, slowest           1469.8 / 1309.8    1419.2 / 1240.2    3.6% / 5.6%
+=============================  =================  =================  ===============
+
+The bound of each case is 25%. A pass-gate input is a distributed load, and the lumped capacitance that gets the delay right overstates the slew that the driver gives it, so the four slew cases are listed misses in signoff/pending. With the 5.07 fF of the earlier window the third stage's delay came out 13.7% rising and 8.3% falling short of ngspice, within the bound but on the optimistic side.
 
 Its leakage at tt is 230 times the kit cell's mean, because its P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt. At ss the kit's Liberty gives a leakage close to gasc_tgmux2_1's, but the combined models give the kit's layout a mean of 11.6 pW, as for inv_2.
 
 The energy of an edge is again split between rise and fall differently by the two characterisations. The kit's Liberty also gives each input pin an energy table of its own, which holds part of each edge (at tt, -1.54 / 2.25 fJ for A0 and -2.60 / 11.10 fJ for S), while the characteriser puts the whole edge on the arc to Y. A rise and a fall from A0 take 24.0 fJ in gasc_tgmux2_1 at tt, 22.8 fJ in the kit cell by the characteriser and 21.0 fJ in the kit's Liberty with A0's own table.
+
+gasc_tgmux2_1 in a chain
+========================
+
+A user chooses a mux by what it does in a path. ``bench/mux_chain.py`` runs the same chain of three cells through A0 into a fourth, with S and A1 low, for gasc_tgmux2_1 and for the kit's sky130_fd_sc_hd__mux2_1, on the netlists that ``signoff extract`` writes, at both corners. The input ramp has the middle slew of the corner's grid. The delay is the chain's 50% delay over three, and the energy is what the three measured cells' rail (VPWR and VPB) delivers over one input edge, less the standing current, over three, so each stage's energy includes charging the next cell's input. The figures were made at commit bd22199.
+
+======================  ====================  ====================  ====================  ====================
+figure                  gasc_tgmux2_1, tt     kit mux2_1, tt        gasc_tgmux2_1, ss     kit mux2_1, ss
+======================  ====================  ====================  ====================  ====================
+delay a stage (ps)      143.6 / 135.0         128.9 / 255.1         226.7 / 221.5         227.4 / 455.7
+delay, mean (ps)        139.3                 192.0                 224.1                 341.6
+energy a stage (fJ)     24.09 / 27.21         13.62 / 14.22         19.57 / 21.94         10.94 / 11.27
+energy, mean (fJ)       25.65                 13.92                 20.76                 11.11
+======================  ====================  ====================  ====================  ====================
+
+Each pair is for the input rising and falling. gasc_tgmux2_1 takes 0.73 times the kit cell's delay a stage at tt and 0.66 times at ss, but 1.84 and 1.87 times its energy a transition, so its energy-delay product is 1.34 times the kit cell's at tt and 1.23 times at ss. The energy follows from the data input's load, 5.5 times the kit cell's at tt, which the driving stage charges on every edge.
 
 Characteriser against the kit
 =============================

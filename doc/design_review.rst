@@ -204,10 +204,35 @@ Two more findings came from the runs of steps 3 and 4.
      - covered by
    * - C1
      - A data input of gasc_tgmux2_1 drives the inner node through a transmission gate, which goes on drawing charge after the driving edge. With the pin capacitance taken as the whole charge over the swing (8.7 fF at ss), the tables overstated the third slew of a chain of three muxes by 37% rising and 58% falling.
-     - The pin capacitance is the charge during the input's own ramp, at the slew nearest 100 ps. That slew was chosen after this run, so the chain test is not independent of it.
-     - ``tests/test_tgmux2_chain.py`` in ``make check``, which fails beyond 25%: the estimate now lies within 7% of the simulation at ss_100C_1v60
+     - First, the charge during the input's own ramp at the slew nearest 100 ps. That window was optimistic (C3) and was replaced in issue 13, item 1, by the charge over the whole swing, the largest over side states and slews, because the charge after the ramp is still load to the driver. The slew overstatement is a property of a distributed load behind a pass gate, and it stays as four listed misses in signoff/pending (R22 of the plan).
+     - ``tests/test_tgmux2_chain.py`` in ``make check``, which bounds each case at 25% and passes only where every miss is listed and no listed case agrees. At commit c8ad441 the third slew misses by 36.6% rising and 57.8% falling, and the third stage's delay agrees within 0.2% and 4.6%
    * - C2
      - On the kit's own 7 by 7 grid, signoff's check of a kind-models library halfway between grid points failed by up to 21% for the characteriser's library of the kit's inv_2.
      - The kit cells are characterised on the kit's grid with each step cut in two.
      - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
 
+Third review
+============
+
+The review of issue 13 ran the landed figures again and probed them with planted changes. The rows below belong to its items 1, 2 and 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C3
+     - Issue 13, item 1. The slew nearest 100 ps is 122.5 ps on the tt grid but 79.4 ps on the ss grid, so A0 of gasc_tgmux2_1 showed 5.07 fF at ss against 8.73 fF over the whole swing, and the third stage of a mux chain came out 13.7% and 8.3% faster from the tables than in ngspice. Liberty was optimistic for a slow driver.
+     - Pin capacitance is the charge from the start of the edge to the end of the window, over the swing, the largest over side states and slews at the lightest load, at each corner. The Liberty of gasc_inv_2 and gasc_tgmux2_1 was regenerated (the Verilog did not change). The chain test gained a chain whose first stage is driven by the grid's slowest slew, and delay cases beside the slew cases.
+     - the unit tests ``assemble_capacitance_largest_over_states_and_slews`` (unequal values in both orders) and ``deck_input_charge_over_whole_window``, which fail with the ramp window or a single slew planted back; ``tests/test_tgmux2_chain.py``, whose stage delays agree within 4.6% at commit c8ad441 and would have missed by 13.7% with the old figure
+   * - C4
+     - Issue 13, item 2. With rise_power and fall_power swapped in the characteriser every unit test passed, as did the signs of the leakage subtraction and of leakage power, rise capacitance taken from the falling edge and doubled, and the 0.5 load-energy limit moved to 0.9. signoff compares only the sum of the two energies.
+     - Unit cases with unequal rise and fall supply charge and a standing current that differs by state, unequal capacitance over side states and slews in both orders, and the supply energy growing by 0.49 and 0.51 of the load's CV2. A deck of its own, ``bench/inv_energy.sp``, integrates the VPWR rail current of gasc_inv_2 over each edge at the middle grid point at tt, with VPB on the rail.
+     - ``build/bin/gasc_char_tests`` and ``tests/test_inv_energy.py``, a timed stage of ``make check`` that holds each edge within 3% or 0.3 fJ. At commit c8ad441 the Liberty gives 20.649 fJ rising and -7.780 fJ falling, the deck 20.636 and -7.771 fJ. Each of the five changes above, planted as a patch in a copy (``tests/faults/char/run.sh``), fails a unit test, and the swapped and the doubled energies also fail the deck test
+   * - C5
+     - Issue 13, item 8. ``gasc_char --jobs 0`` ran and wrote both Liberty files, and a garbled netlist was reported with the log's last line, which is no error (``Note: Compatibility modes selected: hs a`` in the review's run).
+     - A job or refinement count must be a whole number of 1 or more, checked before anything is written. A failed run reports the first error line of its log, with the netlist line that ngspice names.
+     - the unit tests ``main_jobs_below_one_refused`` (0, -1, -0, 2x, 1.5 and an empty count, with no output or run folder left) and ``main_garbled_netlist_names_first_error`` (``tests/cases/char/gasc_inv_2_garbled.spice``), each of which fails with its fix planted out

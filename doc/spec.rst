@@ -374,9 +374,9 @@ table grid                 the 7 by 7 loads and slews of the kit cell compared,
                            read from the kit's Liberty of the same corner
 combinational side state   the slowest that the arc allows, kept entry by
                            entry, with the transition and energy of that state
-pin capacitance            charge into the pin during its own ramp over the
-                           swing, at the slew nearest 100 ps and the lightest
-                           load
+pin capacitance            charge into the pin from the start of its edge to
+                           the end of the window, over the swing, the largest
+                           over side states and slews, at the lightest load
 leakage                    supply current in every input state, from an
                            operating point
 internal energy            supply energy of the edge less the leakage of the
@@ -387,9 +387,9 @@ setup and hold grid        3 by 3 data and clock slews
 bisection resolution       0.1 ps
 =========================  ====================================================
 
-The pin capacitance counts the charge during the input's ramp only, because behind a transmission gate the charge goes on flowing into the inner node after the driving edge is over, and the driver does not see it. Counted over the whole swing, the A0 input of gasc_tgmux2_1 shows 8.5 fF at tt, and a chain of three muxes estimated from the tables came out 37% to 58% slower in its slews than in simulation. Counted over a ramp at the slew nearest 100 ps, about the edge of a cell of this library driving a few inputs, it shows 6.9 fF, and the estimate of the chain's third slew lies within 7% of the simulation (``tests/test_tgmux2_chain.py``, which fails beyond 25%).
+The pin capacitance counts the charge over the whole input swing, until the output has settled, because behind a transmission gate the inner node goes on drawing charge from the driver after the input's own ramp has ended, and that charge is load to the driver. A window over the ramp alone made the capacitance depend on the slew. With the slew nearest 100 ps, 79.4 ps on the ss grid, the A0 input of gasc_tgmux2_1 showed 5.07 fF at ss_100C_1v60 against 8.73 fF over the whole swing, and the third stage of a chain of muxes came out 13.7% (rising) and 8.3% (falling) faster from the tables than in ngspice. The largest value over side states and slews is kept, so the Liberty load is never below what a slow driver sees. A pass-gate input is a distributed load, however, so the lumped capacitance that puts the chain's delay within 5% overstates the driver's output slew, by 37% rising and 58% falling in that chain. doc/characterisation.rst gives the figures.
 
-A measure that fails, a value that is missing, repeated, garbled or not finite, an ngspice error, an output that does not settle within 1% of its rail, or a delay that falls as the load grows by more than 0.5 ps or 1% of the entry (the larger) stops the cell. The error names the cell, corner, arc, side state, grid point and edge, and no Liberty file is written for the cell.
+A measure that fails, a value that is missing, repeated, garbled or not finite, an ngspice error, an output that does not settle within 1% of its rail, or a delay that falls as the load grows by more than 0.5 ps or 1% of the entry (the larger) stops the cell. The error names the cell, corner, arc, side state, grid point and edge, and no Liberty file is written for the cell. An ngspice run that exits with an error is reported with the first error line of its log and the netlist line that it names. A job or refinement count below 1 is refused before any file is written.
 
 The Verilog model ``cells/NAME/NAME.v`` is generated from the stick file's functions and the tt Liberty. Each specify delay is the middle entry, index [3][3] counted from 0, of the arc's cell_rise and cell_fall tables at tt_025C_1v80 (for gasc_inv_2, a slew of 122.5 ps and a load of 12.87 fF).
 
