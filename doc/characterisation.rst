@@ -139,6 +139,6 @@ tt_025C_1v80    7.68%          7.18%       7.91%       10%
 ss_100C_1v60    9.31%          5.83%       9.96%       10%
 ==============  =============  ==========  ==========  ====
 
-The medians of each cell come from ``build/signoff/kit/models/reference.CORNER.csv``. mux2_1 departs more, and at ss its median lies 0.04 points under the bar.
+The run at commit bd22199, after the change of pin capacitance, gave the same medians. The medians of each cell come from ``build/signoff/kit/models/reference.CORNER.csv``. mux2_1 departs more, and at ss its median lies 0.04 points under the bar.
 
 At tt the rise transition of mux2_1 lies about 22% above the kit's table on all three arcs and its rise delay 12% to 16% above, as the rise delay of inv_2 does (median +15.6%). At ss the fall delay and fall transition of mux2_1 lie 18% to 19% below the kit's table, as the fall delay of inv_2 does (median -18.8%). At tt, 38 entries depart by more than 25%: 27 delays of inv_2 at the four slowest input slews, 7 entries of its rise transition at the three fastest, and 4 entries of the S to X rise transition of mux2_1 at the two slowest, up to 35% below the kit's table. At ss, 78 do: 66 delays of inv_2 at the seven slowest slews and 12 entries of the S to X rise transition of mux2_1 at the three slowest, up to 55% below. The largest departures (up to 460% at tt and 131% at ss) are in the fall delay of inv_2 at the slowest slews and lightest loads, where the characteriser's delay is near zero or negative.
