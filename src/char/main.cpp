@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <iostream>
+#include <limits>
 #include <map>
 #include <sstream>
 #include <thread>
@@ -73,7 +74,7 @@ int count_option(const Options &options, const std::string &key, int otherwise) 
     } catch (const std::exception &) {
         used = 0;
     }
-    if (used == 0 || used != text.size() || value < 1 || value > 1000000)
+    if (used == 0 || used != text.size() || value < 1 || value > std::numeric_limits<int>::max())
         throw Error("--" + key + " takes a count of 1 or more, not '" + text + "'");
     return static_cast<int>(value);
 }

@@ -84,13 +84,17 @@ TEST(main_first_error_of_log) {
 }
 
 TEST(main_jobs_below_one_refused) {
-    for (const char *jobs : {"0", "-1", "-0", "2x", "1.5", "''"}) {
+    for (const char *jobs : {"0", "-1", "-0", "2x", "1.5", "99999999999", "''"}) {
         Outcome outcome = characterise("build/extracted/no_such_cell.spice", std::string("--jobs ") + jobs);
         CHECK(outcome.status == 1);
         CHECK(contains(outcome.message, "--jobs takes a count of 1 or more"));
         CHECK(!std::filesystem::exists(root() + scratch + "/out"));
         CHECK(!std::filesystem::exists(root() + scratch + "/work"));
     }
+    Outcome outcome = characterise("build/extracted/no_such_cell.spice", "--jobs 2 --refine 0");
+    CHECK(outcome.status == 1);
+    CHECK(contains(outcome.message, "--refine takes a count of 1 or more, not '0'"));
+    CHECK(!std::filesystem::exists(root() + scratch + "/work"));
 }
 
 TEST(main_garbled_netlist_names_first_error) {
