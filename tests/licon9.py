@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+NWELL = (64, 20)
+DIFF = (65, 20)
 POLY = (66, 20)
 LICON = (66, 44)
 PSDM = (94, 20)
@@ -41,8 +43,23 @@ def check(path):
 
     # a licon that overlaps poly is a poly licon, even where diffusion lies under it too
     licon = layer_region(layout, top, LICON)
-    poly_licons = licon.overlapping(layer_region(layout, top, POLY))
+    poly = layer_region(layout, top, POLY)
+    poly_licons = licon.overlapping(poly)
     psdm = layer_region(layout, top, PSDM)
+
+    # a missing layer reads as an empty region, so a cell whose devices lack one cannot be judged
+    diffusion = layer_region(layout, top, DIFF)
+    gates = poly & diffusion
+    p_diffusion = diffusion & layer_region(layout, top, NWELL)
+    blind = []
+    if not p_diffusion.is_empty() and p_diffusion.overlapping(psdm).is_empty():
+        blind.append("p-diffusion without PSDM")
+    if not diffusion.is_empty() and poly.is_empty():
+        blind.append("diffusion without poly")
+    if not gates.is_empty() and poly_licons.is_empty():
+        blind.append(f"{gates.count()} gates without a poly licon")
+    if blind:
+        return False, [f"licon9 {name}: cannot be judged: {', '.join(blind)}"]
 
     # euclidean metric, so a licon corner is measured diagonally to a PSDM corner
     # touching or overlapping PSDM gives no edge pair, so interacting catches it

@@ -8,8 +8,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-CHECK = Path(__file__).resolve().parent / "licon9.py"
+ROOT = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "tests" / "licon9.py"
+CELL_GDS = ROOT / "build" / "gds" / "gasc_inv_2.gds"
 
+NWELL = (64, 20)
 POLY = (66, 20)
 DIFF = (65, 20)
 LICON = (66, 44)
@@ -34,6 +37,31 @@ def poly_contact(psdm_bottom):
         LICON: [(0.165, 0.165, 0.335, 0.335)],
         PSDM: [(0.0, psdm_bottom, 0.5, 1.0)],
     }
+
+
+# a p device: diffusion in n-well under PSDM, its gate contacted on a pad 0.225 um above the PSDM
+def p_gate():
+    return {
+        NWELL: [(0.0, 0.0, 2.0, 2.0)],
+        DIFF: [(0.3, 0.3, 1.7, 1.0)],
+        POLY: [(0.9, 0.1, 1.05, 1.6), (0.85, 1.27, 1.18, 1.6)],
+        LICON: [(0.93, 1.35, 1.1, 1.52)],
+        PSDM: [(0.175, 0.175, 1.825, 1.125)],
+    }
+
+
+def without(shapes, layer):
+    return {key: boxes for key, boxes in shapes.items() if key != layer}
+
+
+def strip_layer(source, target, layer):
+    layout = kdb.Layout()
+    layout.read(str(source))
+    index = layout.find_layer(*layer)
+    if index is None:
+        raise RuntimeError(f"{source} has no layer {layer}")
+    layout.delete_layer(index)
+    layout.write(str(target))
 
 
 class Licon9Test(unittest.TestCase):
@@ -82,14 +110,66 @@ class Licon9Test(unittest.TestCase):
                 self.assertEqual(result.returncode, status, result.stdout)
 
     def test_diffusion_licon_beside_psdm_passes(self):
-        shapes = {
-            DIFF: [(0.0, 0.0, 0.5, 0.5)],
-            LICON: [(0.165, 0.165, 0.335, 0.335)],
-            PSDM: [(0.0, 0.335 + 0.05, 0.5, 1.0)],
-        }
+        shapes = p_gate()
+        shapes[DIFF] = shapes[DIFF] + [(3.0, 0.0, 3.5, 0.5)]
+        shapes[LICON] = shapes[LICON] + [(3.165, 0.165, 3.335, 0.335)]
+        shapes[PSDM] = shapes[PSDM] + [(3.0, 0.335 + 0.05, 3.5, 1.0)]
         result = self.check_cell(shapes)
         self.assertEqual(result.returncode, 0, result.stdout)
-        self.assertIn("0 poly licons, 0 within 0.11 um of PSDM", result.stdout)
+        self.assertIn("1 poly licons, 0 within 0.11 um of PSDM", result.stdout)
+
+    def test_contacted_p_gate_passes(self):
+        result = self.check_cell(p_gate())
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn("licon9 cell: 1 poly licons, 0 within 0.11 um of PSDM", result.stdout)
+
+    def test_p_diffusion_without_psdm_fails(self):
+        result = self.check_cell(without(p_gate(), PSDM))
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("cannot be judged: p-diffusion without PSDM", result.stdout)
+
+    def test_psdm_beside_p_diffusion_only_fails(self):
+        shapes = p_gate()
+        shapes[PSDM] = [(1.7, 0.3, 2.0, 1.0)]
+        result = self.check_cell(shapes)
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("p-diffusion without PSDM", result.stdout)
+
+    def test_n_diffusion_without_psdm_passes(self):
+        result = self.check_cell(without(without(p_gate(), PSDM), NWELL))
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn("1 poly licons, 0 within", result.stdout)
+
+    def test_gates_without_poly_licon_fail(self):
+        result = self.check_cell(without(p_gate(), LICON))
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("cannot be judged: 1 gates without a poly licon", result.stdout)
+
+    def test_gates_with_diffusion_licon_only_fail(self):
+        shapes = p_gate()
+        shapes[LICON] = [(0.4, 0.5, 0.57, 0.67)]
+        result = self.check_cell(shapes)
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("1 gates without a poly licon", result.stdout)
+
+    def test_diffusion_without_poly_fails(self):
+        result = self.check_cell(without(p_gate(), POLY))
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("cannot be judged: diffusion without poly", result.stdout)
+
+    def test_built_cell_without_a_layer_fails(self):
+        if not CELL_GDS.is_file():
+            self.fail(f"{CELL_GDS} is missing (run make {CELL_GDS.relative_to(ROOT)})")
+        result = self.run_check(CELL_GDS)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        for layer, message in ((PSDM, "p-diffusion without PSDM"), (LICON, "gates without a poly licon"),
+                               (POLY, "diffusion without poly")):
+            with self.subTest(layer=layer):
+                path = Path(self.folder.name) / "gasc_inv_2.gds"
+                strip_layer(CELL_GDS, path, layer)
+                result = self.run_check(path)
+                self.assertEqual(result.returncode, 1, result.stdout)
+                self.assertIn(message, result.stdout)
 
     def test_licon_on_poly_and_diffusion_is_counted(self):
         shapes = poly_contact(0.335 + 0.105)
