@@ -200,7 +200,7 @@ check: layout
 	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
-	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py)
+	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_path.py tests/test_block_flow.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending
 

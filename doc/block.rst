@@ -155,16 +155,35 @@ Detailed routing takes nearly all of the time, which varied between 3.7 s and 6.
 Timing
 ======
 
-OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through the direction select at the input, the three shift stages, the direction select at the output and the complement to ``result[1]``:
+OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through seven muxes and one inverter to ``result[1]``. A rising ``right`` selects the reversed word, and the rise of bit 7 of the source is shifted through every stage:
 
-==============  ==================  ===============
-corner          path delay          table sum
-==============  ==================  ===============
-tt_025C_1v80    1.218 ns            1.218 ns
-ss_100C_1v60    1.646 ns            1.646 ns
-==============  ==================  ===============
+==========  =============  =================================  ==========
+instance    cell           function                           arc
+==========  =============  =================================  ==========
+``_40_``    gasc_tgmux2_1  direction select at the input      S^ Y^
+``_41_``    gasc_tgmux2_1  rotate or fill of the vacated bit  A1^ Y^
+``_42_``    gasc_tgmux2_1  shift stage of 1 bit               A1^ Y^
+``_54_``    gasc_tgmux2_1  shift stage of 2 bits              A1^ Y^
+``_15_``    gasc_tgmux2_1  shift stage of 4 bits              A1^ Y^
+``_18_``    gasc_tgmux2_1  direction select at the output     A1^ Y^
+``_62_``    gasc_inv_2     complement                         A^ Yv
+``_26_``    gasc_tgmux2_1  complement select                  A1v Yv
+==========  =============  =================================  ==========
 
-``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt). The figures come from commit 68e8a60.
+The instance names are those that Yosys gave at the run below.
+
+==============  ==========  ==========  ==========  ================
+corner          STA         table sum   ngspice     STA over ngspice
+==============  ==========  ==========  ==========  ================
+tt_025C_1v80    1.218 ns    1.218 ns    1.231 ns    0.989
+ss_100C_1v60    1.646 ns    1.646 ns    1.792 ns    0.918
+==============  ==========  ==========  ==========  ================
+
+``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%. It tests how the path is read: the edge through each arc, the pins on each net and their loads. It cannot test the tables themselves, because both sides interpolate the same ones, and a library whose delays are all doubled passes it.
+
+``tests/test_block_path.py`` compares STA with a simulation of the same path at tt_025C_1v80. The deck chains the extracted netlists of the path's cells (``build/extracted/CELL.spice``, from ``signoff extract signoff/gasc.toml CELL``) as the block connects them. A straight ramp drives ``right`` with STA's input slew of 0.05 ns from 20% to 80%. Each cell's other inputs are held at the levels that pass the edge, and a data input that may take either level holds the level that the edge leaves. The A0 input of the complement select lies on the path's net after ``_18_`` and is connected there. Each net carries the load that STA used: the inputs of the path's own cells as extracted, and a capacitor for the rest at their Liberty value (6.6 fF on the outputs of ``_40_``, ``_42_``, ``_54_`` and ``_15_``, and the output load on ``result[1]``). The test fails when STA's path delay and the simulated one differ by more than 10% of the simulated delay. It also doubles every ``cell_rise`` and ``cell_fall`` value in a copy of the library and runs STA on it. The doubled library gives 2.437 ns on the same path and must fail the comparison, which it does (98% above the simulation). A library with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns, 2.6% from the simulation, and passes, because the mux's rise and fall delays differ little. The edges of the Liberty tables are judged by signoff's ``arcs`` check.
+
+The ss_100C_1v60 row comes from the same deck at that corner, run once outside the test. STA lies 8.2% below the simulation there, within the test's bound but on the optimistic side. The figures come from commit COMMIT_BLOCK.
 
 Sign-off
 ========

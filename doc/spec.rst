@@ -325,7 +325,18 @@ buffer       M to MB, MB to Y             2 x 0.65      2 x 1.30      the output
 
 The buffer and the pass gates lie in the strips against the gap band, the buffer to the left. The select inverter lies in the strips against the rails, its N gate under the inner N gate of S and its P gate under the inner P gate of S, so each of its gates shares a poly stripe with a pass gate and its diffusion needs no break of its own. The two pass-gate columns carry crossed selects, for which no slot plan exists in neighbouring columns once each band has two strips, so the generator adds one spare column between them, and the cell is 8 sites wide where its stick file asks 7.
 
-In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. At the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80), S to Y takes 221.5 ps falling and A0 to Y 172.2 ps rising, so the path takes about 0.39 ns at tt, and about 0.68 ns at ss_100C_1v60 (378.1 ps and 303.9 ps at a slew of 223.6 ps and a load of 13.57 fF), from the committed Liberty files.
+In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. A0 and A1 are positive unate, so the edge that leaves the first mux is the edge that leaves the second. The table below adds the two arcs with one edge through both, at the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80, 223.6 ps and 13.57 fF at ss_100C_1v60).
+
+=============  ======  =========  ==========  ==========  ========
+corner         edge    S to Y     A0 to Y     A1 to Y     path
+=============  ======  =========  ==========  ==========  ========
+tt_025C_1v80   rise    215.2 ps   172.2 ps    173.9 ps    389.1 ps
+tt_025C_1v80   fall    221.5 ps   168.8 ps    164.6 ps    390.2 ps
+ss_100C_1v60   rise    378.1 ps   303.9 ps    306.1 ps    684.2 ps
+ss_100C_1v60   fall    373.9 ps   303.6 ps    297.4 ps    677.4 ps
+=============  ======  =========  ==========  ==========  ========
+
+The path column takes the slower data input. The slowest path therefore falls through A0 at tt (0.39 ns) and rises through A1 at ss (0.68 ns). The figures are read from the Liberty files of commit a57f0af, which a characterisation run at commit be2a409 reproduced byte for byte.
 
 gasc_tap and gasc_fill_1
 ------------------------

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -9,8 +11,19 @@ from unittest import mock
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngspice_bench import positive_figure, read_figures, relative_difference, run_deck
 
-DECK = Path(__file__).resolve().parent.parent / "bench" / "inv_ramp.sp"
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+DECK = BENCH / "inv_ramp.sp"
+STUDY = BENCH / "inv_ratio.sp"
 TOLERANCE = 0.01
+
+# the threshold at the study's Wp, as a share of VDD
+TARGET = 0.5
+THRESHOLD_TOLERANCE = 0.005
+
+# the bench quotes the study's Wp to three decimals
+WIDTH_TOLERANCE = 0.0005
+STUDY_LINE = re.compile(r"^wn = (\S+) wp = (\S+) ratio = (\S+) vm_frac = (\S+)\s*$")
+PARAM = re.compile(r"^\.param\b(.*)$", re.M)
 
 
 def threshold(figures, name):
@@ -27,6 +40,70 @@ def agrees(figures):
 
 def simulate(deck=DECK):
     return run_deck(deck)
+
+
+# the study prints one line a Wn with the Wp that its bisection ends on
+def read_study(text):
+    widths = {}
+    for line in text.splitlines():
+        match = STUDY_LINE.match(line.strip())
+        if match is None:
+            continue
+        try:
+            wn, wp = float(match[1]), float(match[2])
+        except ValueError:
+            raise ValueError(f"study line not read: {line.strip()!r}") from None
+        if not all(math.isfinite(width) and width > 0 for width in (wn, wp)):
+            raise ValueError(f"study line has no width: {line.strip()!r}")
+        if wn in widths:
+            raise ValueError(f"the study gives Wn = {wn:g} twice")
+        widths[wn] = wp
+    if not widths:
+        raise ValueError("the study printed no width")
+    return widths
+
+
+def deck_widths(text):
+    values = {}
+    for match in PARAM.finditer(text):
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", match[1]):
+            values[name] = value
+    try:
+        return float(values["wn"]), float(values["wp"])
+    except (KeyError, ValueError):
+        raise ValueError("the deck has no readable .param wn and wp") from None
+
+
+def bench_agrees(widths, bench_text):
+    wn, wp = deck_widths(bench_text)
+    if wn not in widths:
+        raise ValueError(f"the study has no Wn = {wn:g}")
+    return abs(wp - widths[wn]) <= WIDTH_TOLERANCE
+
+
+def threshold_error(figures):
+    return abs(threshold(figures, "vm_dc") - TARGET) / TARGET
+
+
+def at_half_supply(figures):
+    return threshold_error(figures) <= THRESHOLD_TOLERANCE
+
+
+# the bench's sweep alone, at the widths given
+def sweep_deck(bench_text, wn, wp):
+    text = PARAM.sub(lambda match: re.sub(r"\bwp\s*=\s*\S+", f"wp={wp}",
+                                           re.sub(r"\bwn\s*=\s*\S+", f"wn={wn}", match[0])), bench_text)
+    control = text.index(".control")
+    ending = text.index(".endc")
+    body = "set num_threads=1\ndc vfrac 0 1 0.0005\nmeas dc vm_dc find v(frac) when v(out)=v(in)\n"
+    return text[:control] + ".control\n" + body + text[ending:]
+
+
+def sweep(bench_text, wn, wp):
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "sweep.sp"
+        deck.write_text(sweep_deck(bench_text, wn, wp))
+        return read_figures(simulate(deck))
 
 
 class ComparisonTest(unittest.TestCase):
@@ -62,6 +139,62 @@ class ComparisonTest(unittest.TestCase):
         self.assertEqual(read_figures(text), {"vm_dc": "5.000031e-01", "vm_tran": "5.000052e-01"})
 
 
+class StudyTest(unittest.TestCase):
+    STUDY_TEXT = ("vm_frac             =  5.000001e-01\n"
+                  "wn = 0.65 wp = 2.09201 ratio = 3.21848 vm_frac = 0.5\n"
+                  "wn = 0.42 wp = 1.16609 ratio = 2.7764 vm_frac = 0.5\n")
+
+    def test_reads_study_lines(self):
+        self.assertEqual(read_study(self.STUDY_TEXT), {0.65: 2.09201, 0.42: 1.16609})
+
+    def test_no_study_line_fails(self):
+        for text in ("", "vm_frac = 5e-01\n", self.STUDY_TEXT.replace("2.09201", "2.O9201"),
+                     self.STUDY_TEXT.replace("1.16609", "-1.16609"), self.STUDY_TEXT + self.STUDY_TEXT):
+            with self.subTest(text=text):
+                with self.assertRaises(ValueError):
+                    read_study(text)
+
+    def test_bench_width_just_inside_passes(self):
+        widths = read_study(self.STUDY_TEXT)
+        self.assertTrue(bench_agrees(widths, ".param vdd=1.8 wn=0.65 wp=2.092\n"))
+        self.assertTrue(bench_agrees(widths, ".param vdd=1.8 wn=0.65 wp=2.0925\n"))
+        self.assertTrue(bench_agrees(widths, ".param vdd=1.8 wn=0.42 wp=1.1656\n"))
+
+    def test_bench_width_just_past_fails(self):
+        widths = read_study(self.STUDY_TEXT)
+        self.assertFalse(bench_agrees(widths, ".param vdd=1.8 wn=0.65 wp=2.0926\n"))
+        self.assertFalse(bench_agrees(widths, ".param vdd=1.8 wn=0.65 wp=2.0914\n"))
+        self.assertFalse(bench_agrees(widths, ".param vdd=1.8 wn=0.65 wp=0.5\n"))
+
+    def test_bench_without_widths_fails(self):
+        widths = read_study(self.STUDY_TEXT)
+        for text in ("", ".param vdd=1.8 wn=0.65\n", ".param vdd=1.8 wn=0.5 wp=2.092\n", ".param wn=0.65 wp=x\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(ValueError):
+                    bench_agrees(widths, text)
+
+    def test_threshold_just_inside_passes(self):
+        for value in ("5.024e-01", "4.976e-01"):
+            with self.subTest(value=value):
+                self.assertTrue(at_half_supply(read_figures(f"vm_dc = {value}\n")))
+
+    def test_threshold_just_past_fails(self):
+        for value in ("5.026e-01", "4.974e-01", "4.54e-01"):
+            with self.subTest(value=value):
+                self.assertFalse(at_half_supply(read_figures(f"vm_dc = {value}\n")))
+
+    def test_threshold_missing_fails(self):
+        for text in ("", "vm_tran = 5e-01\n", "vm_dc = nan\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(ValueError):
+                    at_half_supply(read_figures(text))
+
+    def test_sweep_deck_takes_widths(self):
+        text = sweep_deck(DECK.read_text(), 0.42, 1.166)
+        self.assertIn(".param vdd=1.8 wn=0.42 wp=1.166", text)
+        self.assertNotIn("tran", text.split(".control")[1])
+
+
 class SimulationTest(unittest.TestCase):
     def test_missing_ngspice_fails(self):
         with mock.patch.dict(os.environ, {"PATH": ""}):
@@ -85,6 +218,28 @@ class SimulationTest(unittest.TestCase):
     def test_ramp_agrees_with_sweep(self):
         figures = read_figures(simulate())
         self.assertTrue(agrees(figures), f"vm_dc = {figures.get('vm_dc')}, vm_tran = {figures.get('vm_tran')}")
+        self.assertTrue(at_half_supply(figures), f"the bench's threshold is {figures.get('vm_dc')} of VDD")
+
+
+class RatioStudyTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.widths = read_study(simulate(STUDY))
+        print("\n" + "\n".join(f"study: wn = {wn:g} um, wp = {wp:g} um" for wn, wp in sorted(cls.widths.items())),
+              flush=True)
+
+    def test_threshold_at_study_width(self):
+        for wn, wp in sorted(self.widths.items()):
+            with self.subTest(wn=wn):
+                figures = sweep(DECK.read_text(), wn, wp)
+                print(f"\nsweep at wn = {wn:g} um, wp = {wp:g} um: threshold {figures.get('vm_dc')} of VDD", flush=True)
+                self.assertTrue(at_half_supply(figures),
+                                f"at wn = {wn:g} um and wp = {wp:g} um the threshold is {figures.get('vm_dc')} of VDD")
+
+    def test_bench_takes_study_width(self):
+        text = DECK.read_text()
+        self.assertTrue(bench_agrees(self.widths, text),
+                        f"{DECK.name} has wn, wp = {deck_widths(text)}, the study {self.widths}")
 
 
 if __name__ == "__main__":
