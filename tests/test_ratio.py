@@ -5,6 +5,7 @@ import re
 import sys
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from unittest import mock
 
@@ -42,7 +43,7 @@ def simulate(deck=DECK):
     return run_deck(deck)
 
 
-# the study prints one line a Wn with the Wp that its bisection ends on
+# the study prints one line a Wn, with the Wp that its bisection ends on and the threshold there
 def read_study(text):
     widths = {}
     for line in text.splitlines():
@@ -50,14 +51,14 @@ def read_study(text):
         if match is None:
             continue
         try:
-            wn, wp = float(match[1]), float(match[2])
+            wn, wp, vm = float(match[1]), float(match[2]), float(match[4])
         except ValueError:
             raise ValueError(f"study line not read: {line.strip()!r}") from None
-        if not all(math.isfinite(width) and width > 0 for width in (wn, wp)):
-            raise ValueError(f"study line has no width: {line.strip()!r}")
+        if not all(math.isfinite(value) and value > 0 for value in (wn, wp, vm)):
+            raise ValueError(f"study line has no width or threshold: {line.strip()!r}")
         if wn in widths:
             raise ValueError(f"the study gives Wn = {wn:g} twice")
-        widths[wn] = wp
+        widths[wn] = (wp, vm)
     if not widths:
         raise ValueError("the study printed no width")
     return widths
@@ -78,32 +79,19 @@ def bench_agrees(widths, bench_text):
     wn, wp = deck_widths(bench_text)
     if wn not in widths:
         raise ValueError(f"the study has no Wn = {wn:g}")
-    return abs(wp - widths[wn]) <= WIDTH_TOLERANCE
+    return abs(wp - widths[wn][0]) <= WIDTH_TOLERANCE
 
 
-def threshold_error(figures):
-    return abs(threshold(figures, "vm_dc") - TARGET) / TARGET
+def at_half_supply(value):
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{value} is no threshold")
+    return abs(value - TARGET) / TARGET <= THRESHOLD_TOLERANCE
 
 
-def at_half_supply(figures):
-    return threshold_error(figures) <= THRESHOLD_TOLERANCE
-
-
-# the bench's sweep alone, at the widths given
-def sweep_deck(bench_text, wn, wp):
-    text = PARAM.sub(lambda match: re.sub(r"\bwp\s*=\s*\S+", f"wp={wp}",
-                                           re.sub(r"\bwn\s*=\s*\S+", f"wn={wn}", match[0])), bench_text)
-    control = text.index(".control")
-    ending = text.index(".endc")
-    body = "set num_threads=1\ndc vfrac 0 1 0.0005\nmeas dc vm_dc find v(frac) when v(out)=v(in)\n"
-    return text[:control] + ".control\n" + body + text[ending:]
-
-
-def sweep(bench_text, wn, wp):
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "sweep.sp"
-        deck.write_text(sweep_deck(bench_text, wn, wp))
-        return read_figures(simulate(deck))
+# the study and the bench at once, each in an ngspice process of its own
+def simulate_all(decks):
+    with ThreadPoolExecutor(len(decks)) as pool:
+        return list(pool.map(simulate, decks))
 
 
 class ComparisonTest(unittest.TestCase):
@@ -145,11 +133,12 @@ class StudyTest(unittest.TestCase):
                   "wn = 0.42 wp = 1.16609 ratio = 2.7764 vm_frac = 0.5\n")
 
     def test_reads_study_lines(self):
-        self.assertEqual(read_study(self.STUDY_TEXT), {0.65: 2.09201, 0.42: 1.16609})
+        self.assertEqual(read_study(self.STUDY_TEXT), {0.65: (2.09201, 0.5), 0.42: (1.16609, 0.5)})
 
     def test_no_study_line_fails(self):
         for text in ("", "vm_frac = 5e-01\n", self.STUDY_TEXT.replace("2.09201", "2.O9201"),
-                     self.STUDY_TEXT.replace("1.16609", "-1.16609"), self.STUDY_TEXT + self.STUDY_TEXT):
+                     self.STUDY_TEXT.replace("1.16609", "-1.16609"), self.STUDY_TEXT.replace("= 0.5\n", "= nan\n"),
+                     self.STUDY_TEXT + self.STUDY_TEXT):
             with self.subTest(text=text):
                 with self.assertRaises(ValueError):
                     read_study(text)
@@ -174,25 +163,22 @@ class StudyTest(unittest.TestCase):
                     bench_agrees(widths, text)
 
     def test_threshold_just_inside_passes(self):
-        for value in ("5.024e-01", "4.976e-01"):
+        for value in (0.5024, 0.4976):
             with self.subTest(value=value):
-                self.assertTrue(at_half_supply(read_figures(f"vm_dc = {value}\n")))
+                self.assertTrue(at_half_supply(value))
 
     def test_threshold_just_past_fails(self):
-        for value in ("5.026e-01", "4.974e-01", "4.54e-01"):
+        for value in (0.5026, 0.4974, 0.454):
             with self.subTest(value=value):
-                self.assertFalse(at_half_supply(read_figures(f"vm_dc = {value}\n")))
+                self.assertFalse(at_half_supply(value))
 
-    def test_threshold_missing_fails(self):
-        for text in ("", "vm_tran = 5e-01\n", "vm_dc = nan\n"):
-            with self.subTest(text=text):
+    def test_no_threshold_fails(self):
+        for value in (0.0, -0.5, math.nan, math.inf):
+            with self.subTest(value=value):
                 with self.assertRaises(ValueError):
-                    at_half_supply(read_figures(text))
-
-    def test_sweep_deck_takes_widths(self):
-        text = sweep_deck(DECK.read_text(), 0.42, 1.166)
-        self.assertIn(".param vdd=1.8 wn=0.42 wp=1.166", text)
-        self.assertNotIn("tran", text.split(".control")[1])
+                    at_half_supply(value)
+        with self.assertRaises(ValueError):
+            threshold(read_figures("vm_tran = 5e-01\n"), "vm_dc")
 
 
 class SimulationTest(unittest.TestCase):
@@ -215,31 +201,36 @@ class SimulationTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             agrees(figures)
 
-    def test_ramp_agrees_with_sweep(self):
-        figures = read_figures(simulate())
-        self.assertTrue(agrees(figures), f"vm_dc = {figures.get('vm_dc')}, vm_tran = {figures.get('vm_tran')}")
-        self.assertTrue(at_half_supply(figures), f"the bench's threshold is {figures.get('vm_dc')} of VDD")
 
 
 class RatioStudyTest(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.widths = read_study(simulate(STUDY))
-        print("\n" + "\n".join(f"study: wn = {wn:g} um, wp = {wp:g} um" for wn, wp in sorted(cls.widths.items())),
-              flush=True)
+        study, bench = simulate_all([STUDY, DECK])
+        cls.widths = read_study(study)
+        cls.bench = read_figures(bench)
+        for wn, (wp, vm) in sorted(cls.widths.items()):
+            print(f"\nstudy: wn = {wn:g} um, wp = {wp:g} um, threshold {vm:g} of VDD", end="")
+        print(f"\nbench: wn, wp = {deck_widths(DECK.read_text())} um, threshold {cls.bench.get('vm_dc')} of VDD "
+              f"swept, {cls.bench.get('vm_tran')} ramped", flush=True)
 
     def test_threshold_at_study_width(self):
-        for wn, wp in sorted(self.widths.items()):
+        for wn, (wp, vm) in sorted(self.widths.items()):
             with self.subTest(wn=wn):
-                figures = sweep(DECK.read_text(), wn, wp)
-                print(f"\nsweep at wn = {wn:g} um, wp = {wp:g} um: threshold {figures.get('vm_dc')} of VDD", flush=True)
-                self.assertTrue(at_half_supply(figures),
-                                f"at wn = {wn:g} um and wp = {wp:g} um the threshold is {figures.get('vm_dc')} of VDD")
+                self.assertTrue(at_half_supply(vm), f"at wn = {wn:g} um and wp = {wp:g} um the threshold is {vm:g} of VDD")
 
     def test_bench_takes_study_width(self):
         text = DECK.read_text()
         self.assertTrue(bench_agrees(self.widths, text),
                         f"{DECK.name} has wn, wp = {deck_widths(text)}, the study {self.widths}")
+
+    def test_bench_threshold_at_half_supply(self):
+        value = threshold(self.bench, "vm_dc")
+        self.assertTrue(at_half_supply(value), f"the bench's threshold is {value:g} of VDD")
+
+    def test_ramp_agrees_with_sweep(self):
+        self.assertTrue(agrees(self.bench),
+                        f"vm_dc = {self.bench.get('vm_dc')}, vm_tran = {self.bench.get('vm_tran')}")
 
 
 if __name__ == "__main__":
