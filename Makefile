@@ -65,7 +65,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 .DELETE_ON_ERROR:
 .SUFFIXES:
 
-all: layout models
+all: layout models $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/$(BLOCK).gds
 layout: $(GENERATOR) $(UNIT_TESTS) $(CHARACTERISER) $(CHARACTERISER_TESTS) $(CELL_VIEWS) $(SITE_LEF)
 models: $(LIBRARIES) $(VERILOG_VIEWS)
 kit-models: $(KIT_LIBRARIES)

@@ -2,7 +2,7 @@
 Block
 =====
 
-The block ``barrel8`` is an 8-bit barrel shifter built from the library's row cells and placed and routed by OpenROAD on ``gasc_16t`` rows. It shifts or rotates a word left or right by 0 to 7 bits and can invert the result. Its purpose is to show that the cells, as now drawn, place, route and pass sign-off in a block. ``make block`` builds it from ``rtl/barrel8.sv`` into ``build/block/``, and ``make check`` rebuilds it from scratch as its ``block`` stage, before ``signoff run signoff/gasc.toml`` judges it in the check ``routed``.
+The block ``barrel8`` is an 8-bit barrel shifter built from the library's row cells and placed and routed by OpenROAD on ``gasc_16t`` rows. It shifts or rotates a word left or right by 0 to 7 bits and can invert the result. Its purpose is to show that the cells, as now drawn, place, route and pass sign-off in a block. ``make`` and ``make block`` build it from ``rtl/barrel8.sv`` into ``build/block/``, and ``make check`` rebuilds it from scratch as its ``block`` stage, before ``signoff run signoff/gasc.toml`` judges it in the check ``routed``.
 
 Design
 ======

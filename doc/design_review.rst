@@ -60,7 +60,7 @@ Plan review
      - medium
      - One finger a side cannot put gasc_inv_2's threshold at VDD/2 with the kit cell's drive (Wp/Wn of 3.1 to 4.2 at tt), and at ss_100C_1v60 the same sizes give 0.841 V.
      - Fingers sized for the kit cell's drive. The threshold row binds at tt only, and the slow corner is reported.
-     - the locked row inv_switching_threshold, which the bench inv_vm meets at 0.4986 of VDD on the extracted cell at tt_025C_1v80 (0.5254 reported at ss_100C_1v60), and ``tests/test_ratio.py`` for the ratio study
+     - the locked row inv_switching_threshold, which the bench inv_vm meets at 0.4986 of VDD on the extracted cell at tt_025C_1v80 (0.5254 reported at ss_100C_1v60), and ``tests/test_ratio.py`` for the ratio study. Up to commit be2a409 that test compared a ramp with a sweep of the same circuit, and it passed with Wp set to 0.5 um (a threshold of 0.454 of VDD). It now runs ``bench/inv_ratio.sp`` and holds the threshold at the Wp found for each Wn to VDD/2 within 0.5%, and the Wp of ``bench/inv_ramp.sp`` to the study's within 0.0005 um (item 3 of C3)
    * - R10
      - medium
      - A full-swing 28-transistor PPM needs 22.52 um2, above __fa_1's 20.02 um2.
@@ -211,3 +211,59 @@ Two more findings came from the runs of steps 3 and 4.
      - The kit cells are characterised on the kit's grid with each step cut in two.
      - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
 
+
+Third review of the plan
+========================
+
+The plan's third review, of negotiated routing, pin capacitance and the order of work, found R20 to R24. R20, R21 and R23 belong to the router and are covered in its steps. The two below concern the figures and CI of the landed work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R22
+     - Pin capacitance over the whole swing makes a pass-gate input's lumped load right for delay but 37% to 58% high for the driver's slew, so the chain test's 25% bound fails on slew. signoff's ``arcs`` check already holds pin capacitance to its own charge over swing within 1.35 times.
+     - Capacitance leaves the list of figures that only the project checks. The chain and block comparisons keep their bounds, and a miss that the distributed load causes stays in as a listed miss with its figure.
+     - ``tests/test_tgmux2_chain.py`` for the chain, and ``tests/test_block_path.py`` for the block's worst path, in which the path's own mux inputs are the extracted cells and only the other loads on each net are lumped. At commit f15a947 STA lay 1.1% below ngspice at tt_025C_1v80, inside the test's 10%, so that test lists no miss. The pin capacitance of that commit is still taken over the input's ramp. The comparison must be run again on the Liberty with capacitance over the whole swing
+   * - R24
+     - The CI budget left out the kit reference stage (3:03 on 8 cores) and the small tests (about a minute), which already ran, so with every stage at its share CI took about 32 minutes on 8 cores and 60:25 on 2.
+     - Rows for both, paid from signoff's share, a cap on iterations over all spare columns of a cell, and every stage timed again at step 7.
+     - the stage times that ``make check`` prints and doc/ci_times.rst at each landing. The small tests of this step (the ratio study, the licon.9 layer checks and the block path against ngspice) were timed at commit 7COMMIT in ``make check``. The cap on spare-column iterations belongs to step 7
+
+Repairs from the third review
+=============================
+
+A review of the landed work, filed as issue 13, ran every test and figure again at commit be2a409 and probed them with planted changes. The rows below cover its items 3 to 7. Each planted case was applied to a copy and run against the test named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C3
+     - Item 3. ``tests/test_ratio.py`` compared a 10 us ramp with a DC sweep of the same circuit, which agree to about 1e-5 whatever Wp is. With Wp set to 0.5 um the threshold is 0.454 of VDD and the test passed. The study ``bench/inv_ratio.sp`` ran in no test, and the Wp of ``bench/inv_ramp.sp`` was copied from its output.
+     - The test runs the study and the bench, each in its own ngspice process. It holds the threshold at the Wp found for each Wn to VDD/2 within 0.5%, the bench's Wp to the study's within 0.0005 um, and the bench's swept threshold to VDD/2 within 0.5%.
+     - ``tests/test_ratio.py`` in ``make check`` (R9). With Wp set to 0.5 um in a copy of the bench, the width and bench-threshold cases failed (0.454 of VDD). With the bisection's comparison reversed in a copy of the study, it ended at 5 um for both Wn, with thresholds of 0.522 and 0.537 of VDD, and the threshold and width cases failed
+   * - C4
+     - Item 4. ``tests/test_block_sta.py`` sums the tables that OpenSTA reads, with STA's own slews. With every ``cell_rise`` and ``cell_fall`` doubled, both gave 3.292 ns and the test passed, and doc/block.rst claimed that a doubled library failed it.
+     - The table sum stays as a test of how the path is read, and the claim is withdrawn. ``tests/test_block_path.py`` simulates the worst path on the extracted cells at tt_025C_1v80, with STA's input slew and loads, and fails beyond 10% of the simulated delay.
+     - ``tests/test_block_path.py`` in the ``block tests`` stage of ``make check``: STA 1.218 ns against ngspice 1.231 ns at commit f15a947. The test doubles every ``cell_rise`` and ``cell_fall`` in a copy of the library, and STA's 2.437 ns on it must fail the comparison, which it does. A copy with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns and passes, because the mux's two edges differ by little. The table edges are judged by signoff ``arcs``
+   * - C5
+     - Item 5. ``tests/licon9.py`` read a missing POLY, LICON or PSDM layer as an empty region, so a logic cell with no poly licon passed.
+     - A cell whose p-diffusion (diffusion in n-well) touches no PSDM, whose diffusion has no poly, or whose gates have no poly licon cannot be judged and fails.
+     - ``tests/test_licon9.py``: a p device without PSDM, with PSDM beside its diffusion only, without LICON, with a diffusion licon only, and without POLY each fail, an n device without PSDM passes, and a copy of gasc_inv_2's GDS without PSDM, LICON or POLY fails
+   * - C6
+     - Item 6. doc/block.rst left the rotate and fill mux out of the worst path, which OpenSTA reports with seven muxes and one inverter. doc/spec.rst's LUT path added S to Y falling to A0 to Y rising, though A0 is positive unate.
+     - doc/block.rst lists the eight cells of the path with their arcs, from a fresh run, and doc/spec.rst gives the LUT path with one edge through both muxes, for each edge and data input.
+     - the path that ``tests/test_block_sta.py`` and ``tests/test_block_path.py`` print at commit f15a947, and the LUT table read from the Liberty of commit a57f0af, which the characterisation at be2a409 reproduces byte for byte
+   * - C7
+     - Item 7. On a fresh clone, ``make`` and then ``signoff run signoff/gasc.toml`` ended SIGNOFF FAIL, because only ``make block`` and ``make check`` built the block that ``routed`` judges.
+     - ``make`` builds the block as well.
+     - a fresh clone of commit 7COMMIT, on which ``make -j4`` and then ``signoff run signoff/gasc.toml`` ended SIGNOFF OPEN

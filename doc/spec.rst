@@ -304,7 +304,7 @@ Wn (um)    Wp at VDD/2 (um)    Wp/Wn
 0.42       1.166               2.78
 =========  ==================  =======
 
-A slow input ramp at Wn = 0.65 um and Wp = 2.092 um gives the same threshold as the sweep within 0.001% (``ngspice -b bench/inv_ramp.sp``, checked to 1% by ``tests/test_ratio.py`` in ``make check``). A P finger of 2.092 um exceeds the 1.995 um limit, so gasc_inv_2 keeps two N fingers of 0.65 um, the pull-down of sky130_fd_sc_hd__inv_2, and two P fingers of 1.99 um, a ratio of 3.06. The extracted cell switches at 0.4986 of VDD at tt_025C_1v80, inside the 0.48 to 0.52 of the row inv_switching_threshold, and at 0.5254 of VDD (0.841 V) at ss_100C_1v60, where the threshold is reported and not bound (``signoff sim signoff/gasc.toml inv_vm --corner tt_025C_1v80`` and ``--corner ss_100C_1v60``).
+A slow input ramp at Wn = 0.65 um and Wp = 2.092 um gives the same threshold as the sweep within 0.001% (``ngspice -b bench/inv_ramp.sp``). ``tests/test_ratio.py`` in ``make check`` runs the study and that bench. It fails when the threshold at the Wp that the study finds for either Wn lies more than 0.5% from VDD/2, when the bench's Wp differs from the study's by more than 0.0005 um, when the bench's swept threshold lies more than 0.5% from VDD/2, or when its ramp and sweep differ by more than 1%. At commit 05b62f6 the study found 2.09178 um and 1.16609 um, each with its threshold at 0.500000 of VDD, and the bench swept 0.500003 of VDD. A P finger of 2.092 um exceeds the 1.995 um limit, so gasc_inv_2 keeps two N fingers of 0.65 um, the pull-down of sky130_fd_sc_hd__inv_2, and two P fingers of 1.99 um, a ratio of 3.06. The extracted cell switches at 0.4986 of VDD at tt_025C_1v80, inside the 0.48 to 0.52 of the row inv_switching_threshold, and at 0.5254 of VDD (0.841 V) at ss_100C_1v60, where the threshold is reported and not bound (``signoff sim signoff/gasc.toml inv_vm --corner tt_025C_1v80`` and ``--corner ss_100C_1v60``).
 
 gasc_tgmux2_1
 -------------
