@@ -121,20 +121,22 @@ class PathDeck:
         process, self.vdd, temperature = corner_settings(corner, limits)
         self.loads = []
         nodes = {path.startpoint: "n0"}
+        previous = path.startpoint
         for number, stage in enumerate(path.stages, 1):
             cell_name, pins = netlist.instance(stage.instance)
             if cell_name != stage.cell:
                 raise ValueError(f"{stage.instance} is a {cell_name} in the netlist and a {stage.cell} in the report")
-            previous = path.startpoint if number == 1 else netlist.instance(path.stages[number - 2].instance)[1].get(
-                path.stages[number - 2].output_pin)
             if pins.get(stage.input_pin) != previous:
                 raise ValueError(f"{stage.instance}/{stage.input_pin} is not on the net {previous} of the path")
             if stage.output_pin not in pins:
                 raise ValueError(f"{stage.instance}/{stage.output_pin} is not connected")
-            nodes[pins[stage.output_pin]] = f"n{number}"
+            previous = pins[stage.output_pin]
+            nodes[previous] = f"n{number}"
         if path.endpoint not in nodes:
             raise ValueError(f"the path does not end on {path.endpoint}")
 
+        if not os.environ.get("PDK_ROOT"):
+            raise RuntimeError("PDK_ROOT is not set")
         subcircuits = {}
         includes = []
         for cell_name in sorted({stage.cell for stage in path.stages}):
@@ -207,7 +209,6 @@ class PathDeck:
         ramp = INPUT_SLEW / SLEW_SHARE * 1e-9
         low, high = (0.0, self.vdd) if rises else (self.vdd, 0.0)
         return f"vstart n0 0 pwl(0 {low:g} {START * 1e-9:.4e} {low:g} {START * 1e-9 + ramp:.6e} {high:g})"
-
 
 
 def simulate(deck):
