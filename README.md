@@ -37,4 +37,4 @@ The sky130A kit must be installed under `$PDK_ROOT`.
 
 ## Sign-off
 
-The library is signed off only when the last line printed by `signoff run signoff/gasc.toml` is `SIGNOFF PASS`. After `make`, the run ends with `SIGNOFF OPEN` while every check that fails has its row in `signoff/pending`. `signoff/pending` lists what is open, with one row for each item not met and for each planned cell or check that is not built yet.
+The library is signed off only when the last line printed by `signoff run signoff/gasc.toml` is `SIGNOFF PASS`. After `make`, the run ends with `SIGNOFF OPEN` as long as every check that fails has its row in `signoff/pending`. `signoff/pending` lists what is open, with one row for each item not met and for each planned cell or check that is not built yet.
