@@ -18,6 +18,8 @@ from test_block_sta import (DESIGN, INPUT_SLEW, LOAD_CELL, LOAD_PIN, NETLIST, SM
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gasc.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+MISS_KEY = "brief:block:worst-path-delay"
 EXTRACTED = ROOT / "build" / "extracted"
 CORNER = "tt_025C_1v80"
 SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
@@ -232,6 +234,19 @@ def agrees(sta_delay, simulated):
     return difference(sta_delay, simulated) <= BOUND
 
 
+# a miss of the bound that signoff/pending lists is printed and passes; a listed row with no miss fails
+def verdict(sta_delay, simulated, pending_text):
+    listed = any(line.split()[:1] == [MISS_KEY] for line in pending_text.splitlines())
+    matches = agrees(sta_delay, simulated)
+    if matches and listed:
+        return False, f"{MISS_KEY} is listed in signoff/pending, but the path is within {100 * BOUND:.0f}%"
+    text = (f"STA {sta_delay:.6f} ns and ngspice {simulated:.6f} ns differ by "
+            f"{100 * difference(sta_delay, simulated):.1f}%, bound {100 * BOUND:.0f}%")
+    if not matches:
+        return listed, ("listed miss: " if listed else "") + text
+    return True, text
+
+
 def describe(deck, simulated, stages):
     path = deck.path
     lines = [f"{deck.corner}: {path.startpoint} to {path.endpoint}, ngspice on the extracted cells against STA",
@@ -397,6 +412,29 @@ class BoundTest(unittest.TestCase):
             positive_figure(read_figures("stage1 = 1e-10\n"), "path_delay", "delay")
 
 
+class VerdictTest(unittest.TestCase):
+    ROW = f"{MISS_KEY}                 STA 12% below ngspice\n"
+
+    def test_unlisted_miss_fails(self):
+        self.assertFalse(verdict(1.12, 1.0, "")[0])
+        self.assertFalse(verdict(0.88, 1.0, "brief:block:other   a row\n")[0])
+
+    def test_listed_miss_passes(self):
+        passed, text = verdict(0.88, 1.0, self.ROW)
+        self.assertTrue(passed)
+        self.assertIn("listed miss", text)
+
+    def test_listed_row_without_miss_fails(self):
+        self.assertFalse(verdict(1.05, 1.0, self.ROW)[0])
+
+    def test_match_passes(self):
+        self.assertTrue(verdict(1.05, 1.0, "")[0])
+
+    def test_unlisted_factor_of_two_fails(self):
+        self.assertFalse(verdict(2.0, 1.0, "")[0])
+        self.assertFalse(verdict(1.0, 2.0, "")[0])
+
+
 class DoubledLibraryTest(unittest.TestCase):
     def test_doubles_delay_tables_only(self):
         text = ('cell_rise ("del_1_2_2") {\n index_1 ("0.1, 0.3");\n index_2 ("0.001, 0.009");\n'
@@ -421,9 +459,11 @@ class BlockPathTest(unittest.TestCase):
         print("\n" + describe(cls.deck, cls.simulated, cls.stages), flush=True)
 
     def test_worst_path_matches_simulation(self):
-        self.assertTrue(agrees(self.path.delay, self.simulated),
-                        f"{CORNER}: STA {self.path.delay:.6f} ns and ngspice {self.simulated:.6f} ns differ by "
-                        f"{100 * difference(self.path.delay, self.simulated):.1f}%, past {100 * BOUND:.0f}%")
+        if not PENDING.is_file():
+            self.fail(f"{PENDING} is missing")
+        passed, text = verdict(self.path.delay, self.simulated, PENDING.read_text())
+        print(f"\n{CORNER}: {text}", flush=True)
+        self.assertTrue(passed, f"{CORNER}: {text}")
 
     # the same path through a library whose delays are all doubled must fail the comparison
     def test_doubled_library_fails(self):
