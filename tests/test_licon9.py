@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
+import contextlib
+import io
 import random
 import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as kdb
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import licon9
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "tests" / "licon9.py"
@@ -69,9 +75,21 @@ class Licon9Test(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
 
+    # the check's own entry point in this process, which spares a start of KLayout a case
     def run_check(self, path):
-        return subprocess.run([sys.executable, str(CHECK), str(path)],
-                              capture_output=True, text=True, timeout=60)
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            status = licon9.main([str(path)])
+        return SimpleNamespace(returncode=status, stdout=output.getvalue())
+
+    def test_command_line_exit_status(self):
+        for shapes, status in ((p_gate(), 0), (without(p_gate(), PSDM), 1), (poly_contact(0.3), 1)):
+            with self.subTest(status=status):
+                path = Path(self.folder.name) / "cell.gds"
+                write_gds(path, {"cell": shapes})
+                result = subprocess.run([sys.executable, str(CHECK), str(path)],
+                                        capture_output=True, text=True, timeout=60)
+                self.assertEqual(result.returncode, status, result.stdout)
 
     def check_cell(self, shapes):
         path = Path(self.folder.name) / "cell.gds"
