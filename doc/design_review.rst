@@ -232,7 +232,7 @@ The plan's third review, of negotiated routing, pin capacitance and the order of
    * - R24
      - The CI budget left out the kit reference stage (3:03 on 8 cores) and the small tests (about a minute), which already ran, so with every stage at its share CI took about 32 minutes on 8 cores and 60:25 on 2.
      - Rows for both, paid from signoff's share, a cap on iterations over all spare columns of a cell, and every stage timed again at step 7.
-     - the stage times that ``make check`` prints and doc/ci_times.rst at each landing. The small tests of this step (the ratio study, the licon.9 layer checks and the block path against ngspice) were timed at commit 7COMMIT in ``make check``. The cap on spare-column iterations belongs to step 7
+     - the stage times that ``make check`` prints, kept in doc/ci_times.rst at each landing (steps 6 and 7). The small tests that this step adds (the ratio study, the licon.9 layer cases and the block path against ngspice) were timed in ``make check`` at commit 2013fc7, and doc/ci_times.rst takes the times of the landing run. The cap on spare-column iterations belongs to step 7
 
 Repairs from the third review
 =============================
@@ -266,4 +266,4 @@ A review of the landed work, filed as issue 13, ran every test and figure again 
    * - C7
      - Item 7. On a fresh clone, ``make`` and then ``signoff run signoff/gasc.toml`` ended SIGNOFF FAIL, because only ``make block`` and ``make check`` built the block that ``routed`` judges.
      - ``make`` builds the block as well.
-     - a fresh clone of commit 7COMMIT, on which ``make -j4`` and then ``signoff run signoff/gasc.toml`` ended SIGNOFF OPEN
+     - a fresh clone of commit e862010, on which ``make -j4`` (2:07) and then ``signoff run signoff/gasc.toml`` ended SIGNOFF OPEN, with ``routed`` passing and only the rows of ``signoff/pending`` open
