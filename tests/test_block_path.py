@@ -26,8 +26,8 @@ SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
 
 # the library's slews run from 20% to 80% of the swing
 SLEW_SHARE = 0.6
-START = 0.1
-STEP = 1e-12
+RAMP_START_NS = 0.1
+TIME_STEP = 1e-12
 
 # Eight stages of interpolated tables, lumped off-path loads and edges that are not the tables' straight ramps
 # fit in 10%, and a doubled library lies 100% above the simulation.
@@ -196,8 +196,8 @@ class PathDeck:
 
         half = self.vdd / 2
         last = len(path.stages)
-        stop = (START + 4 * path.delay + 1) * 1e-9
-        lines += ["", ".control", "set num_threads=1", f"tran {STEP:g} {stop:.3e} 0 {STEP:g}",
+        stop = (RAMP_START_NS + 4 * path.delay + 1) * 1e-9
+        lines += ["", ".control", "set num_threads=1", f"tran {TIME_STEP:g} {stop:.3e} 0 {TIME_STEP:g}",
                   f"meas tran path_delay trig v(n0) val={half:g} {edge(path.start_rises)}=1 "
                   f"targ v(n{last}) val={half:g} {edge(path.end_rises)}=1"]
         for number, stage in enumerate(path.stages, 1):
@@ -210,7 +210,7 @@ class PathDeck:
     def source(self, rises):
         ramp = INPUT_SLEW / SLEW_SHARE * 1e-9
         low, high = (0.0, self.vdd) if rises else (self.vdd, 0.0)
-        return f"vstart n0 0 pwl(0 {low:g} {START * 1e-9:.4e} {low:g} {START * 1e-9 + ramp:.6e} {high:g})"
+        return f"vstart n0 0 pwl(0 {low:g} {RAMP_START_NS * 1e-9:.4e} {low:g} {RAMP_START_NS * 1e-9 + ramp:.6e} {high:g})"
 
 
 def simulate(deck):
