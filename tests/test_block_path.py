@@ -210,7 +210,8 @@ class PathDeck:
     def source(self, rises):
         ramp = INPUT_SLEW / SLEW_SHARE * 1e-9
         low, high = (0.0, self.vdd) if rises else (self.vdd, 0.0)
-        return f"vstart n0 0 pwl(0 {low:g} {RAMP_START_NS * 1e-9:.4e} {low:g} {RAMP_START_NS * 1e-9 + ramp:.6e} {high:g})"
+        start = RAMP_START_NS * 1e-9
+        return f"vstart n0 0 pwl(0 {low:g} {start:.4e} {low:g} {start + ramp:.6e} {high:g})"
 
 
 def simulate(deck):
@@ -222,7 +223,8 @@ def simulate(deck):
 
 def delays(deck, figures):
     total = positive_figure(figures, "path_delay", "delay") * 1e9
-    stages = [positive_figure(figures, f"stage{number}", "delay") * 1e9 for number in range(1, len(deck.path.stages) + 1)]
+    stages = [positive_figure(figures, f"stage{number}", "delay") * 1e9
+              for number in range(1, len(deck.path.stages) + 1)]
     return total, stages
 
 

@@ -217,7 +217,8 @@ class RatioStudyTest(unittest.TestCase):
     def test_threshold_at_study_width(self):
         for wn, (wp, vm) in sorted(self.widths.items()):
             with self.subTest(wn=wn):
-                self.assertTrue(at_half_supply(vm), f"at wn = {wn:g} um and wp = {wp:g} um the threshold is {vm:g} of VDD")
+                self.assertTrue(at_half_supply(vm),
+                                f"at wn = {wn:g} um and wp = {wp:g} um the threshold is {vm:g} of VDD")
 
     def test_bench_takes_study_width(self):
         text = DECK.read_text()
