@@ -155,7 +155,7 @@ Detailed routing takes nearly all of the time, which varied between 3.7 s and 6.
 Timing
 ======
 
-OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through seven muxes and one inverter to ``result[1]``. A rising ``right`` selects the reversed word, and the rise of bit 7 of the source is shifted through every stage:
+OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through seven muxes and one inverter to ``result[1]``. A rising ``right`` selects the reversed word, whose bit 7 rotates into bit 0 in the 1-bit stage and moves to bit 6 through the 2-bit and 4-bit stages. The direction select at the output returns it as bit 1, and the complement select passes its inverse:
 
 ==========  =============  =================================  ==========
 instance    cell           function                           arc
