@@ -181,7 +181,11 @@ ss_100C_1v60    1.646 ns    1.646 ns    1.792 ns    0.918
 
 ``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%. It tests how the path is read: the edge through each arc, the pins on each net and their loads. It cannot test the tables themselves, because both sides interpolate the same ones, and a library whose delays are all doubled passes it.
 
-``tests/test_block_path.py`` compares STA with a simulation of the same path at tt_025C_1v80. The deck chains the extracted netlists of the path's cells (``build/extracted/CELL.spice``, from ``signoff extract signoff/gasc.toml CELL``) as the block connects them. A straight ramp drives ``right`` with STA's input slew of 0.05 ns from 20% to 80%. Each cell's other inputs are held at the levels that pass the edge, and a data input that may take either level holds the level that the edge leaves. The A0 input of the complement select lies on the path's net after ``_18_`` and is connected there. Each net carries the load that STA used: the inputs of the path's own cells as extracted, and a capacitor for the rest at their Liberty value (6.6 fF on the outputs of ``_40_``, ``_42_``, ``_54_`` and ``_15_``, and the output load on ``result[1]``). The test fails when STA's path delay and the simulated one differ by more than 10% of the simulated delay. A miss passes as a listed miss only while ``signoff/pending`` holds the row ``brief:block:worst-path-delay`` with its figure, and that row fails the test once the path is back within the bound. No such row is needed at present. It also doubles every ``cell_rise`` and ``cell_fall`` value in a copy of the library and runs STA on it. The doubled library gives 2.437 ns on the same path and must fail the comparison, which it does (98% above the simulation). A library with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns, 2.6% from the simulation, and passes, because the mux's rise and fall delays differ little. The edges of the Liberty tables are judged by signoff's ``arcs`` check.
+``tests/test_block_path.py`` compares STA with a simulation of the same path at tt_025C_1v80. The deck chains the extracted netlists of the path's cells (``build/extracted/CELL.spice``, from ``signoff extract signoff/gasc.toml CELL``) as the block connects them. A straight ramp drives ``right`` with STA's input slew of 0.05 ns from 20% to 80%. Each cell's other inputs are held at the levels that pass the edge, and a data input that may take either level holds the level that the edge leaves. The A0 input of the complement select lies on the path's net after ``_18_`` and is connected there. Each net carries the load that STA used: the inputs of the path's own cells as extracted, and a capacitor for the rest at their Liberty value (6.6 fF on the outputs of ``_40_``, ``_42_``, ``_54_`` and ``_15_``, and the output load on ``result[1]``). The test fails when STA's path delay and the simulated one differ by more than 10% of the simulated delay.
+
+The test also doubles every ``cell_rise`` and ``cell_fall`` value in a copy of the library and runs STA on it. The doubled library gives 2.437 ns on the same path and must fail the comparison, which it does (98% above the simulation). A library with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns, 2.6% from the simulation, and passes, because the mux's rise and fall delays differ little. The edges of the Liberty tables are judged by signoff's ``arcs`` check.
+
+A miss of the bound passes as a listed miss only while ``signoff/pending`` holds the row ``brief:block:worst-path-delay`` with its figure, and that row fails the test once the path is back within the bound. No such row is needed at present.
 
 The ss_100C_1v60 row comes from the same deck at that corner, run once outside the test. STA lies 8.2% below the simulation there, within the test's bound but on the optimistic side. The figures come from commit f15a947.
 
