@@ -257,8 +257,8 @@ A review of the landed work, filed as issue 13, ran every test and figure again 
      - ``tests/test_block_path.py`` in the ``block tests`` stage of ``make check``: STA 1.218 ns against ngspice 1.231 ns at commit f15a947. The test doubles every ``cell_rise`` and ``cell_fall`` in a copy of the library, and STA's 2.437 ns on it must fail the comparison, which it does. A copy with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns and passes, because the mux's two edges differ by little. The table edges are judged by signoff ``arcs``
    * - C5
      - Item 5. ``tests/licon9.py`` read a missing POLY, LICON or PSDM layer as an empty region, so a logic cell with no poly licon passed.
-     - A cell whose p-diffusion (diffusion in n-well) touches no PSDM, whose diffusion has no poly, or whose gates have no poly licon cannot be judged and fails.
-     - ``tests/test_licon9.py``: a p device without PSDM, with PSDM beside its diffusion only, without LICON, with a diffusion licon only, and without POLY each fail, an n device without PSDM passes, and a copy of gasc_inv_2's GDS without PSDM, LICON or POLY fails
+     - A cell whose diffusion has no n-well or no poly, whose p-diffusion (diffusion in n-well) touches no PSDM, or whose gates have no poly licon cannot be judged and fails.
+     - ``tests/test_licon9.py``: a p device without PSDM, with PSDM beside its diffusion only, without LICON, with a diffusion licon only, without POLY and without n-well each fail, an n device without PSDM passes, and a copy of gasc_inv_2's GDS without PSDM, LICON, POLY or n-well fails. Every cell and the 25 study cases that route still pass
    * - C6
      - Item 6. doc/block.rst left the rotate and fill mux out of the worst path, which OpenSTA reports with seven muxes and one inverter. doc/spec.rst's LUT path added S to Y falling to A0 to Y rising, though A0 is positive unate.
      - doc/block.rst lists the eight cells of the path with their arcs, from a fresh run, and doc/spec.rst gives the LUT path with one edge through both muxes, for each edge and data input.

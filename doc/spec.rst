@@ -136,7 +136,7 @@ MASKHINTS_PSDM       y = 3.085 to 5.44, full cell width, less the notches
 MASKHINTS_HVTP       over hvt devices
 ===================  =========================================================
 
-Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. It reads the poly, licon, diffusion, n-well and PSDM layers of the GDS. A layer that is missing reads as empty, so a cell whose p-diffusion (diffusion in n-well) touches no PSDM, whose diffusion has no poly, or whose gates have no poly licon cannot be judged and fails the check. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
+Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. It reads the poly, licon, diffusion, n-well and PSDM layers of the GDS. A layer that is missing reads as empty, so a cell whose diffusion has no n-well or no poly, whose p-diffusion (diffusion in n-well) touches no PSDM, or whose gates have no poly licon cannot be judged and fails the check. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
 
 Devices
 -------

@@ -50,8 +50,11 @@ def check(path):
     # a missing layer reads as an empty region, so a cell whose devices lack one cannot be judged
     diffusion = layer_region(layout, top, DIFF)
     gates = poly & diffusion
-    p_diffusion = diffusion & layer_region(layout, top, NWELL)
+    nwell = layer_region(layout, top, NWELL)
+    p_diffusion = diffusion & nwell
     blind = []
+    if not diffusion.is_empty() and nwell.is_empty():
+        blind.append("diffusion without n-well")
     if not p_diffusion.is_empty() and p_diffusion.overlapping(psdm).is_empty():
         blind.append("p-diffusion without PSDM")
     if not diffusion.is_empty() and poly.is_empty():

@@ -154,9 +154,16 @@ class Licon9Test(unittest.TestCase):
         self.assertIn("p-diffusion without PSDM", result.stdout)
 
     def test_n_diffusion_without_psdm_passes(self):
-        result = self.check_cell(without(without(p_gate(), PSDM), NWELL))
+        shapes = without(p_gate(), PSDM)
+        shapes[NWELL] = [(0.0, 1.7, 2.0, 2.0)]
+        result = self.check_cell(shapes)
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertIn("1 poly licons, 0 within", result.stdout)
+
+    def test_diffusion_without_nwell_fails(self):
+        result = self.check_cell(without(p_gate(), NWELL))
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("cannot be judged: diffusion without n-well", result.stdout)
 
     def test_gates_without_poly_licon_fail(self):
         result = self.check_cell(without(p_gate(), LICON))
@@ -181,7 +188,7 @@ class Licon9Test(unittest.TestCase):
         result = self.run_check(CELL_GDS)
         self.assertEqual(result.returncode, 0, result.stdout)
         for layer, message in ((PSDM, "p-diffusion without PSDM"), (LICON, "gates without a poly licon"),
-                               (POLY, "diffusion without poly")):
+                               (POLY, "diffusion without poly"), (NWELL, "diffusion without n-well")):
             with self.subTest(layer=layer):
                 path = Path(self.folder.name) / "gasc_inv_2.gds"
                 strip_layer(CELL_GDS, path, layer)
@@ -192,6 +199,7 @@ class Licon9Test(unittest.TestCase):
     def test_licon_on_poly_and_diffusion_is_counted(self):
         shapes = poly_contact(0.335 + 0.105)
         shapes[DIFF] = [(0.0, 0.0, 0.5, 0.2)]
+        shapes[NWELL] = [(0.0, 0.6, 0.5, 1.0)]
         result = self.check_cell(shapes)
         self.assertEqual(result.returncode, 1, result.stdout)
         self.assertIn("1 poly licons, 1 within 0.11 um of PSDM", result.stdout)
