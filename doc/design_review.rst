@@ -252,7 +252,7 @@ A review of the landed work, filed as issue 13, ran every test and figure again 
      - The test runs the study and the bench, each in its own ngspice process. It holds the threshold at the Wp found for each Wn to VDD/2 within 0.5%, the bench's Wp to the study's within 0.0005 um, and the bench's swept threshold to VDD/2 within 0.5%.
      - ``tests/test_ratio.py`` in ``make check`` (R9). With Wp set to 0.5 um in a copy of the bench, the width and bench-threshold cases failed (0.454 of VDD). With the bisection's comparison reversed in a copy of the study, it ended at 5 um for both Wn, with thresholds of 0.522 and 0.537 of VDD, and the threshold and width cases failed
    * - C4
-     - Item 4. ``tests/test_block_sta.py`` sums the tables that OpenSTA reads, with STA's own slews. With every ``cell_rise`` and ``cell_fall`` doubled, both gave 3.292 ns and the test passed, and doc/block.rst claimed that a doubled library failed it.
+     - Item 4. ``tests/test_block_sta.py`` sums the tables that OpenSTA reads, with STA's own slews. With every ``cell_rise`` and ``cell_fall`` doubled, both gave 3.292 ns at ss_100C_1v60 and the test passed, and doc/block.rst claimed that a doubled library failed it.
      - The table sum stays as a test of how the path is read, and the claim is withdrawn. ``tests/test_block_path.py`` simulates the worst path on the extracted cells at tt_025C_1v80, with STA's input slew and loads, and fails beyond 10% of the simulated delay.
      - ``tests/test_block_path.py`` in the ``block tests`` stage of ``make check``: STA 1.218 ns against ngspice 1.231 ns at commit f15a947. The test doubles every ``cell_rise`` and ``cell_fall`` in a copy of the library, and STA's 2.437 ns on it must fail the comparison, which it does. A copy with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns and passes, because the mux's two edges differ by little. The table edges are judged by signoff ``arcs``
    * - C5
