@@ -65,7 +65,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 .DELETE_ON_ERROR:
 .SUFFIXES:
 
-all: layout models
+all: layout models $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/$(BLOCK).gds
 layout: $(GENERATOR) $(UNIT_TESTS) $(CHARACTERISER) $(CHARACTERISER_TESTS) $(CELL_VIEWS) $(SITE_LEF)
 models: $(LIBRARIES) $(VERILOG_VIEWS)
 kit-models: $(KIT_LIBRARIES)
@@ -201,7 +201,7 @@ check: layout
 	@$(call stage,inv_2 energy test,$(PYTHON_EXE) -m unittest tests/test_inv_energy.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
-	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py)
+	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_path.py tests/test_block_flow.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending
 

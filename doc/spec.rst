@@ -136,7 +136,7 @@ MASKHINTS_PSDM       y = 3.085 to 5.44, full cell width, less the notches
 MASKHINTS_HVTP       over hvt devices
 ===================  =========================================================
 
-Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
+Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. It reads the poly, licon, diffusion, n-well and PSDM layers of the GDS. A layer that is missing reads as empty, so a cell whose diffusion has no n-well or no poly, whose p-diffusion (diffusion in n-well) touches no PSDM, or whose gates have no poly licon cannot be judged and fails the check. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
 
 Devices
 -------
@@ -304,7 +304,7 @@ Wn (um)    Wp at VDD/2 (um)    Wp/Wn
 0.42       1.166               2.78
 =========  ==================  =======
 
-A slow input ramp at Wn = 0.65 um and Wp = 2.092 um gives the same threshold as the sweep within 0.001% (``ngspice -b bench/inv_ramp.sp``, checked to 1% by ``tests/test_ratio.py`` in ``make check``). A P finger of 2.092 um exceeds the 1.995 um limit, so gasc_inv_2 keeps two N fingers of 0.65 um, the pull-down of sky130_fd_sc_hd__inv_2, and two P fingers of 1.99 um, a ratio of 3.06. The extracted cell switches at 0.4986 of VDD at tt_025C_1v80, inside the 0.48 to 0.52 of the row inv_switching_threshold, and at 0.5254 of VDD (0.841 V) at ss_100C_1v60, where the threshold is reported and not bound (``signoff sim signoff/gasc.toml inv_vm --corner tt_025C_1v80`` and ``--corner ss_100C_1v60``).
+A slow input ramp at Wn = 0.65 um and Wp = 2.092 um gives the same threshold as the sweep within 0.001% (``ngspice -b bench/inv_ramp.sp``). ``tests/test_ratio.py`` in ``make check`` runs the study and that bench. It fails when the threshold at the Wp that the study finds for either Wn lies more than 0.5% from VDD/2, when the bench's Wp differs from the study's by more than 0.0005 um, when the bench's swept threshold lies more than 0.5% from VDD/2, or when its ramp and sweep differ by more than 1%. At commit 05b62f6 the study found 2.09178 um and 1.16609 um, each with its threshold at 0.500000 of VDD, and the bench swept 0.500003 of VDD. A P finger of 2.092 um exceeds the 1.995 um limit, so gasc_inv_2 keeps two N fingers of 0.65 um, the pull-down of sky130_fd_sc_hd__inv_2, and two P fingers of 1.99 um, a ratio of 3.06. The extracted cell switches at 0.4986 of VDD at tt_025C_1v80, inside the 0.48 to 0.52 of the row inv_switching_threshold, and at 0.5254 of VDD (0.841 V) at ss_100C_1v60, where the threshold is reported and not bound (``signoff sim signoff/gasc.toml inv_vm --corner tt_025C_1v80`` and ``--corner ss_100C_1v60``).
 
 gasc_tgmux2_1
 -------------
@@ -325,7 +325,18 @@ buffer       M to MB, MB to Y             2 x 0.65      2 x 1.30      the output
 
 The buffer and the pass gates lie in the strips against the gap band, the buffer to the left. The select inverter lies in the strips against the rails, its N gate under the inner N gate of S and its P gate under the inner P gate of S, so each of its gates shares a poly stripe with a pass gate and its diffusion needs no break of its own. The two pass-gate columns carry crossed selects, for which no slot plan exists in neighbouring columns once each band has two strips, so the generator adds one spare column between them, and the cell is 8 sites wide where its stick file asks 7.
 
-In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. At the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80), S to Y takes 221.5 ps falling and A0 to Y 172.2 ps rising, so the path takes about 0.39 ns at tt, and about 0.68 ns at ss_100C_1v60 (378.1 ps and 303.9 ps at a slew of 223.6 ps and a load of 13.57 fF), from the committed Liberty files.
+In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. A0 and A1 are positive unate, so the edge that leaves the first mux is the edge that leaves the second. The table below adds the two arcs with one edge through both, at the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80, 223.6 ps and 13.57 fF at ss_100C_1v60).
+
+=============  ======  =========  ==========  ==========  ========
+corner         edge    S to Y     A0 to Y     A1 to Y     path
+=============  ======  =========  ==========  ==========  ========
+tt_025C_1v80   rise    215.2 ps   172.2 ps    173.9 ps    389.1 ps
+tt_025C_1v80   fall    221.5 ps   168.8 ps    164.6 ps    390.2 ps
+ss_100C_1v60   rise    378.1 ps   303.9 ps    306.1 ps    684.2 ps
+ss_100C_1v60   fall    373.9 ps   303.6 ps    297.4 ps    677.4 ps
+=============  ======  =========  ==========  ==========  ========
+
+The path column takes the slower data input. The slowest path therefore falls through A0 at tt (0.39 ns) and rises through A1 at ss (0.68 ns). The figures are read from the Liberty files of commit a57f0af, which a characterisation run at commit be2a409 reproduced byte for byte.
 
 gasc_tap and gasc_fill_1
 ------------------------
