@@ -26,18 +26,29 @@ Limits limits_from(const Rules &rules) {
 
 namespace {
 
+// what is left to spend on one cell
+struct Budget {
+    int plans = 0;
+    int iterations = 0;
+    GenerateStats stats;
+};
+
 // the slot plans of one cell, tried until one routes
 struct Attempt {
     Cell cell;
     bool routed = false;
     Generated generated;
     std::vector<std::string> open;  // of the plan that left the fewest open
+    std::vector<int> clash_x;       // where that plan's open nets clash
+    Layout failed;                  // that plan's layout
     std::string detail;
     int conflict = -1;  // a gate position that no slot plan serves
 };
 
+bool spent(const Budget &budget) { return budget.plans <= 0 || budget.iterations <= 0; }
+
 // a widened cell that cannot be drawn is a failed attempt; the stick file's own faults are refused
-Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &options, bool widened, int &budget) {
+Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &options, bool widened, Budget &budget) {
     Attempt out;
     out.cell = cell;
     std::vector<SlotPlan> plans = slot_plans(cell, rules, options.slot_plans, &out.conflict);
@@ -46,11 +57,11 @@ Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &opt
         return out;
     }
     for (const SlotPlan &plan : plans) {
-        if (budget <= 0) {
-            out.detail = "route budget of " + std::to_string(options.route_budget) + " plans spent";
+        if (spent(budget)) {
+            out.detail = budget.plans <= 0 ? "route budget of " + std::to_string(options.route_budget) + " plans spent"
+                                           : "budget of " + std::to_string(options.iteration_budget) + " iterations spent";
             break;
         }
-        budget--;
         Layout layout;
         try {
             layout = build_logic(cell, rules, plan);
@@ -62,7 +73,13 @@ Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &opt
             out.detail = error.what();
             continue;
         }
-        RouteResult routing = route(layout, rules, options.router);
+        budget.plans--;
+        budget.stats.plans++;
+        RouterOptions router = options.router;
+        router.iteration_budget = budget.iterations;
+        RouteResult routing = route(layout, rules, router);
+        budget.iterations -= routing.iterations;
+        budget.stats.iterations += routing.iterations;
         if (routing.routed) {
             out.routed = true;
             out.generated.cell = cell;
@@ -72,27 +89,49 @@ Attempt attempt(const Cell &cell, const Rules &rules, const GenerateOptions &opt
         }
         if (out.open.empty() || routing.open_nets.size() < out.open.size()) {
             out.open = routing.open_nets;
+            out.clash_x = routing.clash_x;
+            out.failed = layout;
             out.detail = routing.detail;
         }
     }
     return out;
 }
 
-// contact positions to put a spare column after, beside the terminals of the open nets, nearest their middle first
-std::vector<int> spare_positions(const Cell &cell, const std::vector<std::string> &open, int limit) {
+// contact positions to put a spare column after: where most of the open nets clash, else beside their terminals,
+// nearest their middle first
+std::vector<int> spare_positions(const Attempt &failed, int limit) {
+    const Cell &cell = failed.cell;
+    std::vector<int> out;
+    if (!failed.clash_x.empty() && failed.failed.width > 0) {
+        // a spare after contact c takes positions c + 1 and c + 2; a clash within a site of c + 1 counts for it
+        std::vector<std::pair<int, int>> scored;  // clashes, position
+        std::vector<int> places = failed.clash_x;
+        std::sort(places.begin(), places.end());
+        int middle = places[places.size() / 2];
+        for (int c = 0; c + 2 < cell.positions(); c += 2) {
+            int x = failed.failed.x_of(c + 1), count = 0;
+            for (int place : places) count += std::abs(place - x) <= failed.failed.grid.site_width;
+            if (count > 0) scored.push_back({count, c});
+        }
+        std::stable_sort(scored.begin(), scored.end(), [&](const auto &a, const auto &b) {
+            if (a.first != b.first) return a.first > b.first;
+            return std::abs(failed.failed.x_of(a.second + 1) - middle) < std::abs(failed.failed.x_of(b.second + 1) - middle);
+        });
+        for (const auto &entry : scored) out.push_back(entry.second);
+        if (int(out.size()) > limit) out.resize(limit);
+        if (!out.empty()) return out;
+    }
+
     std::vector<int> terminals;
     for (const Strip &strip : cell.strips) {
         for (int i = 0; i < int(strip.tokens.size()); i++) {
             const Token &token = strip.tokens[i];
-            if (std::find(open.begin(), open.end(), token.net) != open.end()) terminals.push_back(i);
+            if (std::find(failed.open.begin(), failed.open.end(), token.net) != failed.open.end()) terminals.push_back(i);
         }
     }
     if (terminals.empty()) return {};
     long sum = 0;
     for (int position : terminals) sum += position;
-
-    // a spare after contact c takes positions c + 1 and c + 2
-    std::vector<int> out;
     for (int c = 0; c + 2 < cell.positions(); c += 2) {
         bool beside = false;
         for (int position : terminals) beside = beside || std::abs(position - (c + 1)) <= 2;
@@ -117,7 +156,7 @@ std::string open_message(const Cell &source, const Attempt &failed) {
 
 }  // namespace
 
-Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOptions &options) {
+Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOptions &options, GenerateStats *stats) {
     Generated out;
     out.cdl = cdl_text(source, source.file);
 
@@ -125,14 +164,22 @@ Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOp
         out.cell = source;
         out.layout = source.kind == CellKind::Tap ? build_tap(source, rules) : build_fill(source, rules);
         out.routing = route(out.layout, rules, options.router);
+        if (stats) stats->iterations = out.routing.iterations;
         if (!out.routing.routed) throw RouteError(source.file + ": does not route", out.routing.open_nets);
         out.mag = mag_text(out.layout, out.routing, rules.magic_tech(), source.file);
         return out;
     }
 
-    // a spare column goes beside the slot conflict, or beside the open nets of the best plan
+    // a spare column goes beside the slot conflict, or where the open nets of the best plan clash
     // a refusal names the open nets of the attempt that left the fewest, over every spare column tried
-    int budget = options.route_budget;
+    Budget budget;
+    budget.plans = options.route_budget;
+    budget.iterations = options.iteration_budget;
+    auto report = [&](int spare) {
+        if (!stats) return;
+        *stats = budget.stats;
+        stats->spare_columns = spare;
+    };
     Attempt current = attempt(source, rules, options, false, budget);
     Attempt fewest = current;
     auto better_failure = [](const Attempt &next, const Attempt &than) {
@@ -140,11 +187,14 @@ Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOp
         return than.open.empty() || next.open.size() < than.open.size();
     };
     int spare = 0;
-    while (!current.routed && spare < options.spare_columns && budget > 0) {
-        if (current.conflict == 0) throw InputError(source.file, 0, "no gate contact slots can be assigned");
+    while (!current.routed && spare < options.spare_columns && !spent(budget)) {
+        if (current.conflict == 0) {
+            report(spare);
+            throw InputError(source.file, 0, "no gate contact slots can be assigned");
+        }
         std::vector<int> positions;
         if (current.conflict > 0) positions.push_back(current.conflict - 1);
-        else positions = spare_positions(current.cell, current.open, options.spare_candidates);
+        else positions = spare_positions(current, options.spare_candidates);
         if (positions.empty()) break;
 
         Attempt best;
@@ -163,6 +213,7 @@ Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOp
         current = best;
         spare++;
     }
+    report(spare);
     if (!current.routed) {
         const Attempt &named = fewest.open.empty() ? current : fewest;
         throw RouteError(open_message(source, named), named.open);
@@ -176,9 +227,10 @@ Generated generate_cell(const Cell &source, const Rules &rules, const GenerateOp
     return out;
 }
 
-Generated generate(const std::string &stick_path, const Rules &rules, const GenerateOptions &options) {
+Generated generate(const std::string &stick_path, const Rules &rules, const GenerateOptions &options,
+                   GenerateStats *stats) {
     Cell cell = parse_stick(stick_path, limits_from(rules));
-    return generate_cell(cell, rules, options);
+    return generate_cell(cell, rules, options, stats);
 }
 
 void write_file(const std::string &path, const std::string &text) {

@@ -28,16 +28,26 @@ struct Generated {
     int spare_columns = 0;
 };
 
+// what generating a cell cost, kept whether it routed or not
+struct GenerateStats {
+    int iterations = 0;     // negotiation iterations over every plan and spare column
+    int plans = 0;          // slot plans routed
+    int spare_columns = 0;
+};
+
 struct GenerateOptions {
     int slot_plans = 48;
     int spare_columns = 4;
     int spare_candidates = 4;  // positions tried for each spare column
     int route_budget = 240;    // slot plans routed for one cell, over every spare column tried
+    int iteration_budget = 1600;  // negotiation iterations for one cell, over every plan and spare column
     RouterOptions router;
 };
 
-Generated generate(const std::string &stick_path, const Rules &rules, const GenerateOptions &options = {});
-Generated generate_cell(const Cell &cell, const Rules &rules, const GenerateOptions &options = {});
+Generated generate(const std::string &stick_path, const Rules &rules, const GenerateOptions &options = {},
+                   GenerateStats *stats = nullptr);
+Generated generate_cell(const Cell &cell, const Rules &rules, const GenerateOptions &options = {},
+                        GenerateStats *stats = nullptr);
 
 Limits limits_from(const Rules &rules);
 

@@ -1,5 +1,6 @@
 #include "geom.hpp"
 
+#include <climits>
 #include <cstdio>
 #include <set>
 
@@ -27,6 +28,34 @@ bool covered(const Rect &area, const std::vector<Rect> &pieces) {
         if (left.empty()) return true;
     }
     return left.empty();
+}
+
+long union_area(const std::vector<Rect> &rects) {
+    std::vector<int> xs;
+    for (const Rect &rect : rects) {
+        if (rect.empty()) continue;
+        xs.push_back(rect.x0);
+        xs.push_back(rect.x1);
+    }
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    long area = 0;
+    for (size_t i = 0; i + 1 < xs.size(); i++) {
+        std::vector<std::pair<int, int>> spans;
+        for (const Rect &rect : rects) {
+            if (!rect.empty() && rect.x0 <= xs[i] && rect.x1 >= xs[i + 1]) spans.push_back({rect.y0, rect.y1});
+        }
+        std::sort(spans.begin(), spans.end());
+        long covered_y = 0;
+        int top = INT_MIN;
+        for (auto [low, high] : spans) {
+            low = std::max(low, top);
+            if (high > low) covered_y += high - low;
+            top = std::max(top, high);
+        }
+        area += covered_y * (xs[i + 1] - xs[i]);
+    }
+    return area;
 }
 
 const char *magic_name(Layer layer) {

@@ -70,6 +70,9 @@ std::vector<Rect> subtract(const Rect &a, const Rect &b);
 // true when the union of pieces covers area
 bool covered(const Rect &area, const std::vector<Rect> &pieces);
 
+// area of the union of rects, in square database units
+long union_area(const std::vector<Rect> &rects);
+
 // Magic layers, in the order they are written
 enum class Layer {
     Nwell, Pwell,

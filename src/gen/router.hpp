@@ -1,5 +1,6 @@
 #pragma once
 
+#include <climits>
 #include <string>
 #include <vector>
 
@@ -8,9 +9,16 @@
 
 namespace gasc {
 
+// every limit is a count, so a cell routes the same on any machine
 struct RouterOptions {
-    int passes = 12;
-    int pin_tries = 20000;  // spots tried by the pin search in one pass
+    int pin_rounds = 3;           // pin placements tried, the pins of open nets moving on each time
+    int pin_tries = 20000;        // spots tried by the pin search in one placement
+    int iterations = 40;          // negotiation iterations for one pin placement
+    int stall = 6;                // iterations without fewer clashes that end negotiation
+    int iteration_budget = INT_MAX;  // iterations left to the cell, over every plan and spare column
+    int expansions = 200000;      // states one search may expand
+    int sharing_first = 50, sharing_growth = 160, sharing_cap = 20000;  // percent
+    int history_step = 8;
     int costs_li = 10, costs_li_vertical = 12, costs_metal = 20, costs_metal_wrong = 26, costs_via = 50, costs_bend = 10;
 };
 
@@ -26,6 +34,8 @@ struct RouteResult {
     std::vector<Shape> wires;     // li, mcon and metal1 added by the router
     std::vector<PinPlace> pins;
     std::string detail;
+    int iterations = 0;           // negotiation iterations spent
+    std::vector<int> clash_x;     // where the open nets clash, in database units
 };
 
 RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions &options);

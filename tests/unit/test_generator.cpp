@@ -711,32 +711,44 @@ TEST(spare_beside_shared_diffusion) {
     CHECK_EQUAL(cell.cdl, gasc::cdl_text(parse_file("tests/cases/cinv_cross.stick"), "tests/cases/cinv_cross.stick"));
 }
 
-// the spare that routing needs goes beside the pinned input that found no room, not to the middle
+// a cell that does not route at its width is refused with the nets of its clashes named, and the spare that
+// routing then needs goes beside them
 TEST(spare_beside_open_nets) {
-    gasc::Cell source = parse_file("tests/cases/o31a_4.stick");
-    gasc::GenerateOptions none;
-    none.spare_columns = 0;
-    std::vector<std::string> open;
-    try {
-        gasc::generate_cell(source, rules(), none);
-    } catch (const gasc::RouteError &error) {
-        open = error.open_nets;
-    }
-    CHECK(!open.empty());
-
-    gasc::Generated cell = gasc::generate_cell(source, rules());
-    CHECK_EQUAL(cell.spare_columns, 1);
-    std::vector<int> spares = spare_gates(cell.cell);
-    CHECK_EQUAL(spares.size(), 1u);
-    bool beside = false;
-    for (const gasc::Strip &strip : source.strips) {
-        for (int position = 0; position < int(strip.tokens.size()); position++) {
-            if (std::find(open.begin(), open.end(), strip.tokens[position].net) == open.end()) continue;
-            beside = beside || std::abs(spares[0] - position) <= 2;
+    for (std::string name : {"tinv_tg", "aoi22_folded"}) {
+        gasc::Cell source = parse_file("tests/cases/" + name + ".stick");
+        gasc::GenerateOptions none;
+        none.spare_columns = 0;
+        std::vector<std::string> open;
+        std::string message;
+        try {
+            gasc::generate_cell(source, rules(), none);
+        } catch (const gasc::RouteError &error) {
+            open = error.open_nets;
+            message = error.what();
         }
+        CHECK_EQUAL(name + (open.empty() ? " routed" : " refused"), name + " refused");
+        for (const std::string &net : open) {
+            CHECK(has_word(message, net));
+            bool known = false;
+            for (const gasc::Strip &strip : source.strips)
+                for (const gasc::Token &token : strip.tokens) known = known || token.net == net;
+            for (const gasc::Port &port : source.ports) known = known || port.name == net;
+            CHECK_EQUAL(name + " " + net + (known ? " known" : " unknown"), name + " " + net + " known");
+        }
+
+        gasc::Generated cell = gasc::generate_cell(source, rules());
+        CHECK_EQUAL(cell.spare_columns, 1);
+        std::vector<int> spares = spare_gates(cell.cell);
+        CHECK_EQUAL(spares.size(), 1u);
+        bool beside = false;
+        for (const gasc::Strip &strip : source.strips) {
+            for (int position = 0; position < int(strip.tokens.size()); position++) {
+                if (std::find(open.begin(), open.end(), strip.tokens[position].net) == open.end()) continue;
+                beside = beside || (!spares.empty() && std::abs(spares[0] - position) <= 2);
+            }
+        }
+        CHECK_EQUAL(name + (beside ? " beside" : " away"), name + " beside");
     }
-    CHECK(beside);
-    CHECK(std::abs(spares[0] - source.positions() / 2) > 2);
 }
 
 // a column of different n and p nets beside a column of one net needs no spare
