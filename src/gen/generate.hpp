@@ -36,7 +36,7 @@ struct GenerateStats {
 };
 
 struct GenerateOptions {
-    int slot_plans = 48;
+    int slot_plans = 12;
     int spare_columns = 4;
     int spare_candidates = 4;  // positions tried for each spare column
     int route_budget = 240;    // slot plans routed for one cell, over every spare column tried

@@ -162,10 +162,8 @@ RouteResult route(const Layout &layout, const Rules &rules, const RouterOptions 
         // next round: the pins of the open nets move on
         for (size_t p = 0; p < layout.pins.size(); p++) {
             const std::string &name = layout.pins[p].name;
-            if (std::find(result.open_nets.begin(), result.open_nets.end(), name) != result.open_nets.end())
-                pin_choice[p] = at[p] + 1;
-            else
-                pin_choice[p] = at[p];
+            bool open = std::find(result.open_nets.begin(), result.open_nets.end(), name) != result.open_nets.end();
+            pin_choice[p] = open ? at[p] + 1 : at[p];
         }
     }
     return result;

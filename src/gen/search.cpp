@@ -8,29 +8,50 @@
 
 namespace gasc {
 
+namespace {
+
+int layer_slot(Layer layer) { return layer == Layer::Li ? 0 : layer == Layer::Mcon ? 1 : 2; }
+
+}  // namespace
+
+void Occupancy::file(const Shape &shape, int net) {
+    auto &list = buckets_[layer_slot(shape.layer)];
+    int first = std::max(0, shape.rect.x0 / bucket), last = std::max(0, (shape.rect.x1 - 1) / bucket);
+    if (int(list.size()) <= last) list.resize(last + 1);
+    for (int b = first; b <= last; b++) list[b].push_back({shape.layer, shape.rect, net});
+}
+
 void Occupancy::add(int net, const std::vector<Wire> &wires) {
     std::vector<Wire> &list = by_net_[net];
     list.insert(list.end(), wires.begin(), wires.end());
+    if (stale_) return;
+    for (const Wire &wire : wires) file(wire.shape, net);
 }
 
-void Occupancy::remove(int net) { by_net_.erase(net); }
+// a removal files every wire again when the next query comes
+void Occupancy::remove(int net) {
+    if (by_net_.erase(net)) stale_ = true;
+}
 
 bool Occupancy::clashes(Layer layer, const Rect &rect, int net, std::vector<int> &nets) const {
+    if (stale_) {
+        auto *self = const_cast<Occupancy *>(this);
+        for (auto &list : self->buckets_) list.clear();
+        self->stale_ = false;
+        for (const auto &[owner, wires] : by_net_) {
+            for (const Wire &wire : wires) self->file(wire.shape, owner);
+        }
+    }
     int space = layer == Layer::Li ? spacing_.li : layer == Layer::Metal1 ? spacing_.metal : spacing_.mcon;
-    for (const auto &[owner, wires] : by_net_) {
-        bool counted = false;
-        for (const Wire &wire : wires) {
-            if (wire.shape.layer != layer) continue;
-            if (owner == net) {
-                if (layer == Layer::Mcon && !(wire.shape.rect == rect) && too_close(rect, wire.shape.rect, space))
-                    return false;
+    const auto &list = buckets_[layer_slot(layer)];
+    int first = std::max(0, (rect.x0 - space) / bucket), last = (rect.x1 + space) / bucket;
+    for (int b = first; b <= last && b < int(list.size()); b++) {
+        for (const Shape &other : list[b]) {
+            if (other.net == net) {
+                if (layer == Layer::Mcon && !(other.rect == rect) && too_close(rect, other.rect, space)) return false;
                 continue;
             }
-            if (counted) continue;
-            if (joined(rect, wire.shape.rect) || too_close(rect, wire.shape.rect, space)) {
-                nets.push_back(owner);
-                counted = true;
-            }
+            if (joined(rect, other.rect) || too_close(rect, other.rect, space)) nets.push_back(other.net);
         }
     }
     return true;
@@ -80,7 +101,8 @@ int NetSearch::edge_clashes(const Node &node, int direction, const Node &next, i
     Rect rect = edge_rect(node, next);
     std::vector<int> nets;
     if (!fixed_.fits(layer, rect, net, nullptr, true) || !occupancy_.clashes(layer, rect, net, nets)) return known = -1;
-    return known = int(nets.size());
+    std::sort(nets.begin(), nets.end());
+    return known = int(std::unique(nets.begin(), nets.end()) - nets.begin());
 }
 
 int NetSearch::via_clashes(int k, int j, int net) {

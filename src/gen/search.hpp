@@ -60,8 +60,14 @@ public:
     bool clashes(Layer layer, const Rect &rect, int net, std::vector<int> &nets) const;
 
 private:
+    // wires filed by layer and by a band of x one bucket wide, so a query reads only its neighbourhood
+    static constexpr int bucket = 92;
+    void file(const Shape &shape, int net);
+
     Spacing spacing_;
     std::map<int, std::vector<Wire>> by_net_;
+    std::vector<std::vector<Shape>> buckets_[3];  // li, mcon, metal1
+    bool stale_ = false;
 };
 
 // the price of a step: (base + history) times (1 + sharing times the nets it clashes with), sharing in percent
