@@ -67,9 +67,16 @@ run_case() {
         echo "study: $name: $1" >>"$base.fault"
         [ $# -gt 1 ] && sed 's/^/    /' "$2" >>"$base.fault"
     }
+    # the generator's own figures, '-' where it wrote none
+    stat() {
+        local value
+        value=$(awk -v key="$1" '$1 == key { print $2; exit }' "$base.stats" 2>/dev/null)
+        printf '%s' "${value:--}"
+    }
     row() {
-        printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "${cell:--}" "$routed" "$asked" "$generated" \
-            "$licon9" "$(printf '%s' "$reason" | tr '\t' ' ')" >"$base.row"
+        printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "${cell:--}" "$routed" "$asked" "$generated" \
+            "$licon9" "$(stat iterations)" "$(stat spare_columns)" "$(stat cpu_s)" "$(stat metal1_um2)" \
+            "$(printf '%s' "$reason" | tr '\t' ' ')" >"$base.row"
     }
 
     if [ ! -r "$stick" ]; then
@@ -85,7 +92,7 @@ run_case() {
     fi
 
     "$generator" --kit sky130 --rules tech/sky130.rules "$stick" \
-        --mag "$out/$cell.mag" --cdl "$out/$cell.cdl" 2>"$base.err"
+        --mag "$out/$cell.mag" --cdl "$out/$cell.cdl" --stats "$base.stats" 2>"$base.err"
     local status=$?
     if [ $status -ne 0 ]; then
         reason=$(head -n 1 "$base.err")
@@ -145,7 +152,7 @@ wait
 
 # table and faults in case order, whatever order the jobs ended in
 faulted=0
-printf 'case\tcell\trouted\tasked\tgenerated\tlicon9\treason\n' >"$table"
+printf 'case\tcell\trouted\tasked\tgenerated\tlicon9\titerations\tspares\tcpu_s\tmetal1_um2\treason\n' >"$table"
 routed=()
 for name in "${names[@]}"; do
     if [ -s "$out/$name.fault" ]; then

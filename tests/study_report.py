@@ -5,9 +5,15 @@ import re
 import sys
 from dataclasses import dataclass
 
-COLUMNS = ["case", "cell", "routed", "asked", "generated", "licon9", "reason"]
+COLUMNS = ["case", "cell", "routed", "asked", "generated", "licon9", "iterations", "spares", "cpu_s", "metal1_um2",
+           "reason"]
 CELL = re.compile(r"gasc_[a-z0-9_]+")
 SITES = re.compile(r"[1-9][0-9]*")
+COUNT = re.compile(r"0|[1-9][0-9]*")
+DECIMAL = re.compile(r"[0-9]+(\.[0-9]+)?")
+
+# the share of all cases that must be clean, in percent
+CLEAN_SHARE = 90
 
 
 class Refused(Exception):
@@ -22,6 +28,10 @@ class Case:
     asked: int
     generated: int
     licon9: str
+    iterations: object
+    spares: object
+    cpu_s: object
+    metal1_um2: object
     reason: str
     drc: str = "-"
     lvs: str = "-"
@@ -53,6 +63,14 @@ def sites(text, where):
     return int(text)
 
 
+def figure(text, pattern, kind, where, column):
+    if text == "-":
+        return None
+    if not pattern.fullmatch(text):
+        raise Refused(f"{where}: {column} '{text}' is not {kind}")
+    return int(text) if pattern is COUNT else float(text)
+
+
 def read_table(path):
     try:
         with open(path, encoding="utf-8") as table:
@@ -69,7 +87,7 @@ def read_table(path):
         fields = line.split("\t")
         if len(fields) != len(COLUMNS):
             raise Refused(f"{where}: {len(fields)} columns, expected {len(COLUMNS)}")
-        name, cell, routed, asked, generated, licon9, reason = fields
+        name, cell, routed, asked, generated, licon9, iterations, spares, cpu_s, metal1_um2, reason = fields
         if not name or any(character.isspace() for character in name):
             raise Refused(f"{where}: bad case name '{name}'")
         if cell != "-" and not CELL.fullmatch(cell):
@@ -78,11 +96,17 @@ def read_table(path):
             raise Refused(f"{where}: routed is '{routed}', not yes or no")
         if not reason:
             raise Refused(f"{where}: empty reason, '-' stands for none")
-        case = Case(name, cell, routed == "yes", sites(asked, where), sites(generated, where), licon9, reason)
+        case = Case(name, cell, routed == "yes", sites(asked, where), sites(generated, where), licon9,
+                    figure(iterations, COUNT, "a count", where, "iterations"),
+                    figure(spares, COUNT, "a count", where, "spares"),
+                    figure(cpu_s, DECIMAL, "a time", where, "cpu_s"),
+                    figure(metal1_um2, DECIMAL, "an area", where, "metal1_um2"), reason)
 
         if case.routed:
             if cell == "-" or case.asked is None or case.generated is None:
                 raise Refused(f"{where}: a routed case needs its cell, asked and generated sites")
+            if None in (case.iterations, case.spares, case.cpu_s, case.metal1_um2):
+                raise Refused(f"{where}: a routed case needs its iterations, spares, CPU time and met1 area")
             if licon9 not in ("pass", "fail"):
                 raise Refused(f"{where}: licon9 is '{licon9}', not pass or fail")
         else:
@@ -152,7 +176,11 @@ def gate(table_path, report_path, pending_path):
                     if getattr(case, check) == "absent":
                         problems.append(f"{case.name}: {report_path} has no {check} item {case.cell}")
 
-    rows = [["case", "routed", "drc", "lvs", "licon9", "asked", "generated", "result"]]
+    def shown(value, form="{}"):
+        return "-" if value is None else form.format(value)
+
+    rows = [["case", "routed", "drc", "lvs", "licon9", "asked", "generated", "iterations", "spares", "cpu_s",
+             "metal1_um2", "result"]]
     for case in cases:
         key = f"brief:study:{case.cell}"
         if case.clean:
@@ -167,10 +195,9 @@ def gate(table_path, report_path, pending_path):
                 problems.append(f"{case.name}: a miss with no cell, which no row of {pending_path} can list")
             else:
                 problems.append(f"{case.name}: {case.cell} is a miss that {pending_path} does not list as {key}")
-        asked = "-" if case.asked is None else str(case.asked)
-        generated = "-" if case.generated is None else str(case.generated)
         rows.append([case.name, "yes" if case.routed else "no", case.drc, case.lvs, case.licon9,
-                     asked, generated, result])
+                     shown(case.asked), shown(case.generated), shown(case.iterations), shown(case.spares),
+                     shown(case.cpu_s, "{:.2f}"), shown(case.metal1_um2, "{:.3f}"), result])
 
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]) - 1)]
     for row in rows:
@@ -178,6 +205,8 @@ def gate(table_path, report_path, pending_path):
 
     clean = sum(case.clean for case in cases)
     print(f"clean: {clean} of {len(cases)} cases ({percent(clean, len(cases))})")
+    if clean * 100 < CLEAN_SHARE * len(cases):
+        problems.append(f"{clean} of {len(cases)} cases clean, under the {CLEAN_SHARE}% that the study needs")
 
     routed = [case for case in cases if case.routed]
     asked = sum(case.asked for case in routed)
@@ -187,6 +216,10 @@ def gate(table_path, report_path, pending_path):
               f"(ratio {generated / asked:.2f})")
     else:
         print("width: no case routed")
+    print(f"router: {sum(case.iterations or 0 for case in cases)} iterations, "
+          f"{sum(case.spares or 0 for case in cases)} spare columns, "
+          f"{sum(case.cpu_s or 0 for case in cases):.2f} s of CPU over {len(cases)} cases; "
+          f"met1 {sum(case.metal1_um2 for case in routed):.3f} um2 over {len(routed)} routed cases")
 
     return problems
 

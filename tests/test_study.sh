@@ -34,11 +34,16 @@ printf 'brief:study:gasc_blocked_pin  does not route by design\n' >"$scratch/lis
 printf 'brief:other  a row of something else\n' >"$scratch/unlisted"
 printf 'brief:study:gasc_blocked_pin  does not route by design\nbrief:study:gasc_inv_2  routes\n' >"$scratch/stale"
 
-# the only signoff run, whose table and report the stale row is then judged on
-expect listed_miss pass study both listed blocked_pin gasc_inv_2
+# the only signoff run, whose table and report the stale row is then judged on; one clean case of two is under
+# the share, which is then the only problem
+expect listed_miss fail study both listed blocked_pin gasc_inv_2
+expect share_only pass awk '
+    /^study: / && !/1 of 2 cases clean, under the 90%/ && !/gate failed/ { other = 1 }
+    /1 of 2 cases clean, under the 90%/ { share = 1 }
+    END { exit other || !share }' "$scratch/listed_miss.out"
 expect table pass awk -F '\t' '
-    $1 == "blocked_pin" && $2 == "gasc_blocked_pin" && $3 == "no" && $4 ~ /^[1-9][0-9]*$/ && $5 == "-" && $7 ~ /does not route/ { miss = 1 }
-    $0 == "gasc_inv_2\tgasc_inv_2\tyes\t3\t3\tpass\t-" { clean = 1 }
+    $1 == "blocked_pin" && $2 == "gasc_blocked_pin" && $3 == "no" && $4 ~ /^[1-9][0-9]*$/ && $5 == "-" && $11 ~ /does not route/ { miss = 1 }
+    $1 == "gasc_inv_2" && $3 == "yes" && $4 == 3 && $5 == 3 && $6 == "pass" && $7 ~ /^[1-9][0-9]*$/ && $8 == 0 && $9 ~ /^[0-9]+\.[0-9][0-9]$/ && $10 ~ /^[0-9]+\.[0-9]+$/ && $11 == "-" { clean = 1 }
     END { exit !(miss && clean) }' "$scratch/both/cases.tsv"
 expect stale_row fail "$python" tests/study_report.py "$scratch/both/cases.tsv" build/signoff/study/report.json "$scratch/stale"
 

@@ -10,20 +10,31 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import study_report
 
-HEADER = "case\tcell\trouted\tasked\tgenerated\tlicon9\treason"
+HEADER = "case\tcell\trouted\tasked\tgenerated\tlicon9\titerations\tspares\tcpu_s\tmetal1_um2\treason"
+FILLERS = [f"fill{number}" for number in range(9)]
 
 
-def routed(name, asked=3, generated=4, licon9="pass", reason="-"):
-    return f"{name}\tgasc_{name}\tyes\t{asked}\t{generated}\t{licon9}\t{reason}"
+def routed(name, asked=3, generated=4, licon9="pass", reason="-", iterations="12", spares="1", cpu="0.50",
+           metal="1.2500"):
+    return f"{name}\tgasc_{name}\tyes\t{asked}\t{generated}\t{licon9}\t{iterations}\t{spares}\t{cpu}\t{metal}\t{reason}"
 
 
 def unrouted(name, reason="does not route; open nets: Y"):
-    return f"{name}\tgasc_{name}\tno\t5\t-\t-\t{reason}"
+    return f"{name}\tgasc_{name}\tno\t5\t-\t-\t40\t2\t1.25\t-\t{reason}"
 
 
 def items(*cells, failing=()):
     return [{"name": name, "status": "fail" if name in failing else "pass", "text": "seen"}
             for name in cells]
+
+
+# clean cases beside the one under test, so that one miss keeps the share at 90%
+def with_fillers(rows, checks, count=9):
+    names = FILLERS[:count]
+    checks = dict(checks)
+    for check in ("drc", "lvs"):
+        checks[check] = checks.get(check, []) + items(*[f"gasc_{name}" for name in names])
+    return rows + [routed(name) for name in names], checks
 
 
 class StudyReportTest(unittest.TestCase):
@@ -74,12 +85,14 @@ class StudyReportTest(unittest.TestCase):
         }
         for label, (rows, checks) in misses.items():
             with self.subTest(label):
+                rows, checks = with_fillers(rows, checks)
                 status, output = self.run_gate(rows, pending=["brief:study:gasc_inv"], **checks)
                 self.assertEqual(status, 0, output)
                 self.assertIn("listed miss", output)
 
     def test_unlisted_miss_fails(self):
-        status, output = self.run_gate([unrouted("inv")], pending=["brief:study:gasc_nand"])
+        rows, checks = with_fillers([unrouted("inv")], {})
+        status, output = self.run_gate(rows, pending=["brief:study:gasc_nand"], **checks)
         self.assertEqual(status, 1)
         self.assertIn("gasc_inv is a miss", output)
 
@@ -94,10 +107,15 @@ class StudyReportTest(unittest.TestCase):
         self.assertEqual(status, 0, output)
 
     def test_missing_report_fails_once_a_case_routed(self):
-        status, _ = self.run_gate([routed("inv")])
+        status, output = self.run_gate([routed("inv")])
         self.assertEqual(status, 1)
+        self.assertIn("cannot read", output)
+
+        # with nothing routed no report is read, and the share fails the gate instead
         status, output = self.run_gate([unrouted("inv")], pending=["brief:study:gasc_inv"])
-        self.assertEqual(status, 0, output)
+        self.assertEqual(status, 1)
+        self.assertNotIn("cannot read", output)
+        self.assertIn("0 of 1 cases clean, under the 90%", output)
 
     def test_report_without_lvs_fails(self):
         status, output = self.run_gate([routed("inv")], drc=items("gasc_inv"))
@@ -118,6 +136,11 @@ class StudyReportTest(unittest.TestCase):
             "routed value": [routed("inv").replace("\tyes\t", "\tmaybe\t")],
             "sites": [routed("inv", asked="3.5")],
             "licon9 value": [routed("inv", licon9="ok")],
+            "iterations": [routed("inv", iterations="1.5")],
+            "spares": [routed("inv", spares="-1")],
+            "cpu time": [routed("inv", cpu="0,5")],
+            "met1 area": [routed("inv", metal="big")],
+            "routed without figures": [routed("inv", iterations="-")],
             "no case": [],
         }
         for label, rows in garbled.items():
@@ -133,15 +156,26 @@ class StudyReportTest(unittest.TestCase):
         self.assertIn("cannot read", output)
 
     def test_share_and_ratio(self):
-        rows = [routed("inv", asked=3, generated=4), routed("nand", asked=5, generated=7, licon9="fail", reason="near"),
+        rows = [routed("inv", asked=3, generated=4, cpu="0.25"),
+                routed("nand", asked=5, generated=7, licon9="fail", reason="near", iterations="30", spares="2"),
                 unrouted("nor")]
         drc = items("gasc_inv", "gasc_nand")
         lvs = items("gasc_inv", "gasc_nand")
         status, output = self.run_gate(rows, drc=drc, lvs=lvs, pending=["brief:study:gasc_nand", "brief:study:gasc_nor"])
-        self.assertEqual(status, 0, output)
+        self.assertEqual(status, 1, output)
         self.assertIn("clean: 1 of 3 cases (33.3%)", output)
         self.assertIn("width: 11 sites generated for 8 asked over 2 routed cases (ratio 1.38)", output)
+        self.assertIn("router: 82 iterations, 5 spare columns, 2.00 s of CPU over 3 cases; "
+                      "met1 2.500 um2 over 2 routed cases", output)
 
+    # 9 of 10 clean is exactly the share, 8 of 9 just below it
+    def test_share_at_and_below_the_gate(self):
+        for count, expected in ((9, 0), (8, 1)):
+            with self.subTest(clean=count):
+                rows, checks = with_fillers([unrouted("nor")], {}, count)
+                status, output = self.run_gate(rows, pending=["brief:study:gasc_nor"], **checks)
+                self.assertEqual(status, expected, output)
+                self.assertEqual("under the 90%" in output, bool(expected), output)
 
 if __name__ == "__main__":
     unittest.main()
