@@ -180,17 +180,16 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 17 276 48
-rect 115 209 161 221
-rect 115 221 121 224
-rect 155 221 161 255
+rect 109 215 167 221
+rect 109 221 121 224
+rect 155 221 167 255
 rect 78 224 121 255
-rect 78 255 161 267
-rect 78 267 143 320
-rect 78 320 106 549
-rect 69 549 115 561
-rect 69 561 75 595
-rect 109 561 115 595
-rect 69 595 115 607
+rect 78 255 167 261
+rect 78 261 106 555
+rect 63 555 121 561
+rect 63 561 75 595
+rect 109 561 121 595
+rect 63 595 121 601
 rect 0 1040 276 1071
 rect 0 1071 29 1105
 rect 63 1071 121 1105

@@ -128,34 +128,34 @@ rect 169 231 199 257
 rect 613 255 667 271
 rect 625 271 655 303
 rect 445 277 475 303
-rect 81 387 111 545
-rect 169 387 199 409
+rect 81 387 111 409
+rect 169 387 199 545
 rect 445 387 475 409
 rect 625 387 655 413
-rect 157 409 211 425
+rect 69 409 123 425
 rect 433 409 487 425
-rect 157 425 167 459
-rect 201 425 211 459
+rect 69 425 79 459
+rect 113 425 123 459
 rect 433 425 443 459
 rect 477 425 487 459
-rect 157 459 211 475
+rect 69 459 123 475
 rect 433 459 487 475
-rect 169 475 199 642
-rect 69 545 123 561
+rect 81 475 111 642
+rect 613 477 667 493
+rect 613 493 623 527
+rect 657 493 667 527
+rect 613 527 667 543
+rect 625 543 655 642
+rect 157 545 211 561
 rect 433 545 487 561
-rect 613 545 667 561
-rect 69 561 79 595
-rect 113 561 123 595
+rect 157 561 167 595
+rect 201 561 211 595
 rect 433 561 443 595
 rect 477 561 487 595
-rect 613 561 623 595
-rect 657 561 667 595
-rect 69 595 123 611
+rect 157 595 211 611
 rect 433 595 487 611
-rect 613 595 667 611
-rect 81 611 111 642
+rect 169 611 199 642
 rect 445 611 475 642
-rect 625 611 655 642
 rect 445 810 475 873
 rect 625 810 655 836
 rect 81 902 111 928
@@ -192,11 +192,11 @@ rect 397 970 431 1004
 rect 489 970 523 1004
 << polycont >>
 rect 623 221 657 255
-rect 167 425 201 459
+rect 79 425 113 459
 rect 443 425 477 459
-rect 79 561 113 595
+rect 623 493 657 527
+rect 167 561 201 595
 rect 443 561 477 595
-rect 623 561 657 595
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -212,15 +212,19 @@ rect 673 17 707 60
 rect 489 60 523 76
 rect 665 60 707 76
 rect 699 76 707 110
-rect 489 110 523 153
+rect 305 85 489 110
+rect 305 110 523 119
 rect 665 110 707 126
+rect 305 119 339 425
+rect 489 119 523 126
 rect 623 205 661 221
-rect 305 221 623 255
+rect 569 221 623 255
 rect 657 221 661 255
-rect 305 255 339 561
+rect 29 255 63 281
+rect 397 255 431 320
 rect 623 255 661 271
 rect 29 281 71 297
-rect 213 281 247 289
+rect 213 281 247 297
 rect 489 289 569 320
 rect 29 297 37 331
 rect 665 307 707 323
@@ -228,59 +232,53 @@ rect 523 320 569 354
 rect 699 323 707 357
 rect 29 331 71 347
 rect 121 331 155 347
-rect 213 331 247 347
-rect 29 347 63 425
+rect 213 331 247 357
 rect 397 354 431 370
 rect 489 354 569 357
-rect 489 357 581 370
-rect 665 357 707 373
-rect 535 370 581 391
-rect 673 373 707 425
-rect 167 409 201 425
+rect 489 357 535 370
+rect 661 357 707 391
+rect 213 391 247 425
+rect 75 409 113 425
 rect 443 409 477 425
-rect 155 425 167 459
-rect 477 425 489 459
-rect 523 425 615 459
-rect 167 459 201 475
+rect 75 425 79 459
+rect 113 425 247 459
+rect 305 425 443 459
+rect 477 425 661 459
+rect 75 459 113 475
 rect 443 459 477 475
-rect 581 459 615 493
-rect 581 493 657 545
-rect 75 545 113 561
+rect 581 459 661 493
+rect 305 493 351 527
+rect 581 493 623 527
+rect 657 493 661 527
+rect 351 527 385 561
+rect 581 527 661 543
+rect 581 543 657 595
+rect 167 545 201 561
 rect 443 545 477 561
-rect 581 545 661 561
-rect 75 561 79 595
-rect 113 561 213 595
-rect 305 561 443 595
-rect 581 561 623 595
-rect 657 561 661 595
-rect 75 595 113 611
-rect 213 595 247 690
+rect 155 561 167 595
+rect 351 561 443 595
+rect 167 595 201 611
 rect 443 595 477 611
-rect 623 595 661 611
-rect 385 662 431 663
+rect 581 595 615 901
+rect 397 662 431 678
 rect 489 662 523 678
-rect 665 662 707 678
-rect 351 663 431 678
+rect 665 662 673 663
+rect 29 663 63 674
+rect 665 663 707 678
 rect 29 674 71 690
 rect 121 674 155 690
-rect 351 678 397 712
-rect 699 678 707 697
-rect 29 690 37 697
-rect 523 697 581 712
-rect 351 712 431 731
-rect 489 712 581 731
-rect 665 712 673 731
-rect 63 724 71 731
+rect 213 674 247 690
+rect 699 678 707 712
+rect 29 690 37 724
+rect 489 712 523 746
+rect 665 712 707 746
+rect 29 724 71 758
 rect 121 724 155 758
-rect 213 724 247 758
-rect 29 731 71 758
+rect 213 731 247 758
 rect 397 731 431 746
-rect 489 731 523 746
-rect 665 731 707 746
 rect 699 746 707 780
 rect 29 758 37 792
 rect 397 780 431 796
-rect 489 780 523 796
 rect 665 780 707 796
 rect 29 792 71 826
 rect 121 792 155 826
@@ -289,7 +287,7 @@ rect 29 826 37 860
 rect 29 860 71 876
 rect 121 860 155 1071
 rect 213 860 247 876
-rect 397 867 431 902
+rect 397 886 431 901
 rect 489 886 523 902
 rect 397 936 431 970
 rect 489 936 523 970
@@ -313,26 +311,25 @@ rect 397 -17 431 17
 rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
-rect 489 153 523 187
-rect 213 289 247 297
-rect 213 289 247 323
-rect 397 289 431 323
-rect 397 289 431 320
-rect 581 357 615 391
-rect 29 425 63 459
-rect 121 425 155 459
-rect 489 425 523 459
-rect 673 425 707 459
-rect 213 561 247 595
-rect 351 629 385 663
-rect 29 697 37 724
-rect 29 697 63 731
-rect 581 697 615 731
-rect 673 697 707 731
-rect 699 697 707 712
-rect 673 712 707 731
-rect 29 724 63 731
-rect 397 833 431 867
+rect 29 221 63 255
+rect 397 221 431 255
+rect 535 221 569 255
+rect 213 357 247 391
+rect 535 357 569 391
+rect 627 357 661 391
+rect 351 493 385 527
+rect 121 561 155 595
+rect 29 629 63 663
+rect 673 629 707 663
+rect 213 697 247 731
+rect 397 697 431 731
+rect 397 712 431 731
+rect 213 724 247 731
+rect 489 765 523 799
+rect 489 780 523 799
+rect 397 901 431 935
+rect 397 901 431 902
+rect 581 901 615 935
 rect 29 1071 63 1105
 rect 121 1071 155 1105
 rect 213 1071 247 1105
@@ -353,76 +350,89 @@ rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 736 17
 rect 0 17 736 48
-rect 483 141 529 153
-rect 483 153 489 187
-rect 523 153 529 187
-rect 483 187 529 199
-rect 492 199 520 413
-rect 207 277 253 289
-rect 391 277 437 289
-rect 207 289 213 323
-rect 247 289 253 323
-rect 391 289 397 323
-rect 431 289 437 323
-rect 207 323 253 335
-rect 391 323 437 335
-rect 216 335 244 549
-rect 400 335 428 564
-rect 575 345 621 357
-rect 575 357 581 391
-rect 615 357 621 391
-rect 575 391 621 403
-rect 584 403 612 685
-rect 23 413 69 425
-rect 115 413 161 425
-rect 483 413 529 425
-rect 667 413 713 425
-rect 23 425 29 459
-rect 63 425 69 459
-rect 115 425 121 459
-rect 155 425 161 459
-rect 483 425 489 459
-rect 523 425 529 459
-rect 667 425 673 459
-rect 707 425 713 459
-rect 23 459 69 471
-rect 115 459 161 471
-rect 483 459 529 471
-rect 667 459 713 471
-rect 32 471 60 685
-rect 124 471 152 972
-rect 492 471 520 836
-rect 676 471 704 685
-rect 207 549 253 561
-rect 207 561 213 595
-rect 247 561 253 595
-rect 363 564 428 617
-rect 207 595 253 607
-rect 345 617 428 629
-rect 345 629 351 663
-rect 385 629 428 660
-rect 385 660 391 663
-rect 345 663 391 675
-rect 23 685 69 697
-rect 575 685 621 697
-rect 667 685 713 697
-rect 23 697 29 731
-rect 63 697 69 731
-rect 575 697 581 731
-rect 615 697 621 731
-rect 667 697 673 731
-rect 707 697 713 731
-rect 23 731 69 743
-rect 575 731 621 743
-rect 667 731 713 743
-rect 584 743 612 972
-rect 391 821 437 833
-rect 391 833 397 867
-rect 431 833 437 836
-rect 431 836 520 864
-rect 431 864 437 867
-rect 391 867 437 879
-rect 124 972 612 1000
+rect 308 156 566 184
+rect 308 184 336 428
+rect 538 184 566 215
+rect 17 215 75 221
+rect 385 215 443 221
+rect 523 215 581 221
+rect 17 221 29 255
+rect 63 221 75 224
+rect 385 221 397 255
+rect 431 221 443 224
+rect 523 221 535 255
+rect 569 221 581 255
+rect 63 224 106 255
+rect 431 224 474 255
+rect 17 255 106 261
+rect 385 255 474 261
+rect 523 255 581 261
+rect 78 261 106 428
+rect 446 261 474 691
+rect 201 351 259 357
+rect 523 351 581 357
+rect 615 351 673 357
+rect 201 357 213 391
+rect 247 357 259 391
+rect 523 357 535 391
+rect 569 357 581 391
+rect 615 357 627 391
+rect 661 357 673 391
+rect 201 391 259 397
+rect 523 391 581 397
+rect 615 391 673 397
+rect 216 397 244 691
+rect 538 397 566 759
+rect 630 397 658 623
+rect 32 428 106 456
+rect 308 428 382 456
+rect 32 456 60 623
+rect 354 456 382 487
+rect 339 487 397 493
+rect 339 493 351 527
+rect 385 493 397 527
+rect 339 527 397 533
+rect 109 555 167 561
+rect 109 561 121 595
+rect 155 561 167 595
+rect 109 595 167 601
+rect 124 601 152 768
+rect 17 623 75 629
+rect 630 623 719 629
+rect 17 629 29 663
+rect 63 629 75 663
+rect 630 629 673 660
+rect 707 629 719 663
+rect 661 660 673 663
+rect 17 663 75 669
+rect 661 663 719 669
+rect 201 691 259 697
+rect 385 691 474 697
+rect 201 697 213 731
+rect 247 697 259 731
+rect 385 697 397 731
+rect 431 697 474 728
+rect 431 728 443 731
+rect 201 731 259 737
+rect 385 731 443 737
+rect 477 759 566 765
+rect 477 765 489 768
+rect 523 765 566 796
+rect 124 768 489 796
+rect 477 796 489 799
+rect 523 796 535 799
+rect 477 799 535 805
+rect 385 895 443 901
+rect 569 895 627 901
+rect 385 901 397 935
+rect 431 901 443 904
+rect 569 901 581 904
+rect 615 901 627 935
+rect 431 904 581 932
+rect 431 932 443 935
+rect 569 932 581 935
+rect 385 935 443 941
+rect 569 935 627 941
 rect 0 1040 736 1071
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -435,7 +445,7 @@ rect 615 1071 673 1105
 rect 707 1071 736 1105
 rect 0 1105 736 1136
 << labels >>
-flabel locali s 397 697 431 731 0 FreeSans 200 0 0 0 A0
+flabel locali s 397 289 431 323 0 FreeSans 200 0 0 0 A0
 port 1 nsew signal input
 flabel locali s 673 357 707 391 0 FreeSans 200 0 0 0 A1
 port 2 nsew signal input

@@ -27,9 +27,9 @@ module gasc_tgmux2_1 (
     assign Y = (A0&~S)|(A1&S);
 
     specify
-        (A0 +=> Y) = (0.172, 0.169);
-        (A1 +=> Y) = (0.174, 0.165);
-        (S => Y) = (0.215, 0.221);
+        (A0 +=> Y) = (0.170, 0.165);
+        (A1 +=> Y) = (0.173, 0.163);
+        (S => Y) = (0.212, 0.219);
     endspecify
 endmodule
 `endcelldefine
