@@ -211,3 +211,33 @@ Two more findings came from the runs of steps 3 and 4.
      - The kit cells are characterised on the kit's grid with each step cut in two.
      - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
 
+
+Third review: negotiated routing
+================================
+
+A third review worked the negotiated router, the router fault and the CI budget against the rest of the plan. The findings on the router are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R20
+     - high
+     - A patch that drops a fixed shape of another net from the router's obstacles lets the search run li1 across it, but the router's own final check still sees the shape and refuses every plan, so the fault's build fails and signoff counts no catch.
+     - The patch hides the li1 over M's gate contact in gasc_tgmux2_1 from the search, as an obstacle and as a terminal, and from the final check alike, while the .mag writer still draws it.
+     - the fault ``router_ignores_blockage`` in signoff faults (``tests/faults/router_ignores_blockage.patch``, ``fails = "lvs"``): the patched router rebuilds every cell, and a wire of another net crosses that li1
+   * - R23
+     - medium
+     - Negotiation that ends with clashes has no open net, so no spare is placed and the refusal names nothing, and a clash-free state that fails the final check gets no history cost and nothing to reroute.
+     - The kept state's clashing nets, the final check's nets and the nets with no path are the open nets, named in the refusal; a spare goes where most of them clash; a final-check fault adds history cost, marks its nodes for its net and counts as a clash.
+     - the unit test ``spare_beside_open_nets`` (a refusal of tinv_tg and aoi22_folded at their asked width names nets of the cell, and the spare then lies beside them), and gasc_tgate_pair and gasc_fa_mirror in the router study, the first clean at 5 sites and the second a listed miss that names NY
+   * - R24
+     - medium
+     - The CI budget left out the kit reference stage and the small tests, which already run.
+     - Rows for both in doc/ci_times.rst, paid from signoff's share, and a cap of 1,600 negotiation iterations over all spare columns of a cell.
+     - the router study stage timed on 8 cores and under ``taskset -c 0,1`` (doc/ci_times.rst)

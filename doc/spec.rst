@@ -88,7 +88,7 @@ Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or m
 
 A pad below the N strip sits on a track whose contacts beside it still fit below y = 1.795 um, so track 3 serves fingers up to 0.47 um, track 2 up to 0.81 um and track 1 up to 1.15 um. A pad between two N strips needs strips at least 0.55 um apart (the licon and licon.14 to both), and between two P strips 0.64 um (the notch and psd.5a to both).
 
-The slot search walks the columns from left to right and stops after 1,000 complete plans. The plans with the fewest pads outside the gap band come first, and among the plans that need such pads, those with the fewest licons, so a jog is tried before separate pads. The first 48 are routed, and a cell routes at most 240 plans over all its spare columns, after which it is refused with the open nets of the attempt that left the fewest. When no plan exists, the generator adds a spare column just before the column where the search failed, and a column that has no valid option at all is refused with its position.
+The slot search walks the columns from left to right and stops after 1,000 complete plans. The plans with the fewest pads outside the gap band come first, and among the plans that need such pads, those with the fewest licons, so a jog is tried before separate pads. The first 12 are routed at each width, and a cell routes at most 240 plans and 1,600 negotiation iterations over all its spare columns, after which it is refused with the open nets of the attempt that left the fewest. When no plan exists, the generator adds a spare column just before the column where the search failed, and a column that has no valid option at all is refused with its position.
 
 PSDM notches
 ------------
@@ -117,7 +117,7 @@ Spare columns
 
 A spare column is an empty gate position and a copy of the contact position before it. A contacted diffusion is repeated without a contact, and a shared diffusion (``~``) is repeated as shared diffusion, so a series stack runs on through the spare and the netlist does not change. Each spare widens the cell by one site, and the cell's area shows it.
 
-When every slot plan of a cell fails to route, the generator adds a spare column beside the terminals of the nets that the best plan left open (the plan with the fewest). It tries up to four contact positions whose spare lies within two positions of a contact or gate of an open net, nearest the middle of those terminals first, and keeps the first that routes, or else the one that leaves the fewest nets open. A cell takes at most four spare columns. A cell that still does not route is refused with the nets left open by its best plan.
+When every slot plan of a cell fails to route, the generator adds a spare column where the open nets of the best plan (the plan with the fewest) clash. Each clash of the kept negotiation state and each fault of the final check marks its x, and a net with no path at all marks the x of each of its terminals. The generator tries up to four contact positions, those whose spare lies within one site of the most marks first and, among equals, nearest the middle mark, and keeps the first that routes, or else the one that leaves the fewest nets open. A failure with no mark (a pin with no free spot) puts the spare within two positions of a contact or gate of an open net, nearest the middle of those terminals. A cell takes at most four spare columns. A cell that still does not route is refused with the nets left open by its best plan.
 
 Diffusion contacts
 ------------------
@@ -229,7 +229,28 @@ Generator and router
 
 The generator reads the stick file and the rule table (``tech/sky130.rules``, the kit's rules that the generator and router use, in um), assigns the gate contact slots, draws diffusion, poly, contacts and the rails, and hands the terminals to the router.
 
-The router is a Lee/A* maze router on a grid of li1 and met1 nodes at x = 0.23 k and y = 0.17 + 0.34 j, with mcon as the only via. Terminals are the li1 over diffusion and poly contacts, the rails and the pins. Each candidate step is checked geometrically against the kit's li1, mcon and met1 width, spacing and enclosure rules for the shapes of other nets already placed, so the grid alone never decides spacing. Nets are ordered by a fixed rule (the rails first, then by span and name), multi-terminal nets grow as trees, and a failed pass is repeated with the failed nets first, for at most 12 passes. Two vias of one wire lie at least two straight steps or three steps apart, which keeps mcon.2. A search expands at most 200,000 states.
+The router is a Lee/A* maze router on a grid of li1 and met1 nodes at x = 0.23 k and y = 0.17 + 0.34 j, with mcon as the only via. Terminals are the li1 over diffusion and poly contacts, the rails and the pins. Each candidate step is checked geometrically against the kit's li1, mcon and met1 width, spacing and enclosure rules, so the grid alone never decides spacing. Nets are ordered by a fixed rule (the rails first, then by span and name), and multi-terminal nets grow as trees. Two vias of one wire lie at least two straight steps or three steps apart, which keeps mcon.2. The router is kept in four files of ``src/gen``: the A* search (``search.cpp``), the negotiation loop (``negotiate.cpp``), the final wiring check with the notch fill (``wiring.cpp``) and the pin placement around them (``router.cpp``).
+
+Nets negotiate for the grid as in PathFinder (McMurchie and Ebeling). A step that meets a fixed shape of another net (a diffusion or poly contact's li1, a rail, a placed pin with the met1 kept free above it) is refused. A step whose wire would short or come closer than the spacing to another net's wire is allowed and priced as sharing: it costs (base + history) times (1 + sharing factor times the number of nets it clashes with). The first iteration routes every net with the sharing factor at 0. After each iteration every node of two clashing wires adds the history step to its history cost, only the nets in a clash are ripped up and routed again, and the sharing factor is set to 0.5 and then grows by a factor of 1.6 each iteration. A state with no clash goes to the final check of the whole wiring. Each fault that the check finds counts as a clash, adds the history step at every node within the spacing of it, and marks those nodes for the faulting net, so that a step into them is priced as one more clash. The nets of the fault and every net with a wire within twice the spacing of it are routed again. A net that finds no path in the first iteration, while sharing is free, has none, and negotiation ends there. The state with the fewest clashes is kept, a net with no path counting before any clash. When negotiation ends without a clean state, the nets of the kept state's clashes and faults and the nets with no path are the open nets, and the pins of the open nets move to their next spot for the next of three pin placements. Every limit is a count.
+
+==================================================  ==========
+limit                                               value
+==================================================  ==========
+iterations of one negotiation                       40
+iterations without fewer clashes that end it        6
+pin placements tried for one slot plan              3
+spots tried by the pin search in one placement      20,000
+states expanded by one search                       200,000
+history step                                        8
+sharing factor in the second iteration              0.5
+growth of the sharing factor an iteration           1.6 times
+sharing factor, at most                             200
+slot plans routed at one width                      12
+slot plans routed for one cell                      240
+iterations for one cell, over every spare column    1,600
+spare columns                                       4
+positions tried for each spare column               4
+==================================================  ==========
 
 ========================  ====
 step                      cost
@@ -244,16 +265,34 @@ bend, added to the step   10
 
 The bend cost keeps wires straight. Without it, paths of equal length tie and the search returns staircases of one-track jogs.
 
+An mcon's met1 pad is 0.29 um along x and 0.23 um along y, its 0.06 um enclosure of m1.5 on the left and right and 0.03 um above and below. Turned this way, a pad centred on a track leaves 0.155 um to a met1 wire on the next track, above m1.2's 0.14 um, so the horizontal met1 tracks above and below it stay open to the block router and to the cell's own wires. Along x the wider pad blocks nothing more, because a met1 wire in the next column is under the spacing with either pad.
+
 Spacing between corners is the straight-line distance from corner to corner, which is how Magic and the kit's KLayout deck measure it (Magic reports li1 corners 0.12 um apart in x and in y, and passes them at 0.13 um). After the last net, gaps narrower than the spacing between two parts of one net are filled where other nets leave room. This covers gaps along a row or a column and convex corners of one net that face each other closer than the spacing, which both decks report as li.3 or m1.2 faults although the net is one. Such a corner pair gets a block that reaches one wire width into both shapes, because a smaller block that met a shape only at its corner would leave a neck under li.1. The whole wiring is then checked once more for shorts, spacing, notches and facing corners before the cell is accepted.
 
-Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the spots on the net's own li1 first, then the sites nearest the net's contacts, on the gap tracks before the others. A pin's li1 square is always drawn, because a spot on its own net's li1 may overhang that li1, and a label off li1 leaves the port floating. A pin that finds no free spot moves the pin placed before it to its next spot. The met1 above each pin is kept free of other nets, so the block router can reach it.
+Pins are li1, centred on a site centre and on a signal track, and not under a rail. Without a ``pin`` statement the router tries the spots on the net's own li1 first, then the sites nearest the net's contacts, on the gap tracks before the others. A pin's li1 square is always drawn, because a spot on its own net's li1 may overhang that li1, and a label off li1 leaves the port floating. A pin that finds no free spot moves the pin placed before it to its next spot. The met1 above each pin, 0.23 um along x and 0.29 um along y, is kept free of other nets, so the block router can reach it.
 
-A cell that does not route with four spare columns is a failure. The generator names the nets left open, exits non-zero and writes no file, so a partly routed cell never reaches the views. Output is deterministic. The same stick file and rule table give the same ``.mag`` and CDL byte for byte, and the ``.mag`` carries the fixed timestamp 1.
+A cell that does not route with four spare columns, or within its budget of plans and iterations, is a failure. The generator names the nets left open, exits non-zero and writes no file, so a partly routed cell never reaches the views. Output is deterministic. The same stick file and rule table give the same ``.mag`` and CDL byte for byte, and the ``.mag`` carries the fixed timestamp 1.
 
 Router study
 ------------
 
-The router study runs the generator on every stick file at the top of ``tests/cases`` (``tests/study.sh``, in ``make check``). These cells are written for the study and are not library cells. For each case it records whether the cell routed, the width that the stick file asks and the width generated, and the project's licon.9 check on its GDS. ``signoff run --only drc,lvs`` then judges every routed case, and ``tests/study_report.py`` reads signoff's report and prints one row a case, the share of clean cases and the total width generated over the total asked. A case is clean when it routed and passes drc, every lvs item and licon.9. A case that is not clean must have a row ``brief:study:CELL`` in ``signoff/pending``, and a clean case must not.
+The router study runs the generator on every stick file at the top of ``tests/cases`` (``tests/study.sh``, in ``make check``). These cells are written for the study and are not library cells. For each case it records whether the cell routed, the width that the stick file asks and the width generated, and the project's licon.9 check on its GDS. ``signoff run --only drc,lvs`` then judges every routed case, and ``tests/study_report.py`` reads signoff's report and prints one row a case, the share of clean cases and the total width generated over the total asked. A case is clean when it routed and passes drc, every lvs item and licon.9. A case that is not clean must have a row ``brief:study:CELL`` in ``signoff/pending``, and a clean case must not. The study fails when fewer than 90% of all its cases are clean, when a miss has no row, or when signoff's report is missing. The generator writes its effort to a small file (``--stats``), and each row also shows the negotiation iterations, the spare columns, the generator's CPU time and the met1 area of the router's wires, with their totals. The CPU time is a measurement only, since every limit of the router is a count.
+
+The study holds 40 cases. Besides static gates, folded devices and transmission-gate cells, they cover one-hot 3:1 and 4:1 pass-gate muxes with their select inverters, transmission-gate latches and a master-slave flip-flop whose input and feedback gates are crossed clock pairs around the storage node, a clocked-inverter keeper, a latch of two clocked inverters, and and-or-invert gates of 12, 18 and 24 devices. In the run of commit 48e896c on this machine (8 cores, shared with other work), 36 of the 40 cases were clean (90.0%). The 36 routed cases took 224 sites for 209 asked (1.07 times), with 9,827 iterations, 22 spare columns and 151.3 s of generator CPU time over all 40. The misses are gasc_and2_outer (no slot plan), gasc_fa_mirror, gasc_aoi3333 and gasc_mux4_onehot, each with a net that finds no path at all, and each is listed with its reason in ``signoff/pending``.
+
+The 27 cases that the study held before negotiation were generated once more with the generator of commit be2a409, four cases at a time, on the same machine, and the figures below compare that run with the study run of commit 48e896c.
+
+==================================  ===========  ===========
+27 earlier cases                    be2a409      48e896c
+==================================  ===========  ===========
+routed                              25           25
+sites generated (25 routed)         126          126
+sites asked (25 routed)             116          116
+routed at the asked width           17           17
+generator CPU time, all 27          48.5 s       40.0 s
+==================================  ===========  ===========
+
+Two cases changed width: gasc_o31a_4 came down from 10 sites to its asked 9, and gasc_carry_mirror went from 6 to 7 because only 12 slot plans are now routed at a width before a spare is tried. gasc_tgate_pair still takes 5 sites for 3, and gasc_fa_mirror still does not route. Of the new cases, gasc_mux3_onehot, gasc_aoi333 and gasc_dff_ms did not route with the generator of be2a409 and route now.
 
 Views
 =====

@@ -82,17 +82,117 @@ struct Score {
     }
 };
 
+// the state that negotiation carries from one iteration to the next
+class Negotiation {
+public:
+    Negotiation(const Problem &problem, const RouterOptions &options)
+        : problem_(problem), options_(options), occupancy_(problem.spacing), history_(problem.grid.nodes(), 0) {
+        pricing_.history = &history_;
+    }
+
+    // routes the nets given again, in the fixed order; the nets with no path are left in unrouted_
+    void route(const std::set<int> &nets) {
+        for (int net : problem_.order) {
+            if (!nets.count(net)) continue;
+            auto marked = faulted_.find(net);
+            pricing_.faulted = marked == faulted_.end() ? nullptr : &marked->second;
+            NetSearch search(problem_.grid, problem_.spacing, options_, *problem_.fixed, *problem_.blocked, occupancy_,
+                             pricing_);
+            std::vector<Wire> wires;
+            if (search.route_net(net, problem_.terminals.at(net), wires)) unrouted_.erase(net);
+            else unrouted_.insert(net);
+        }
+    }
+
+    // the whole wiring with its notches filled, and the final check's faults on it
+    std::vector<WiringProblem> check(std::vector<Shape> &wires) const {
+        wires = problem_.pin_wires;
+        for (const auto &[net, list] : occupancy_.by_net()) {
+            for (const Wire &wire : list) wires.push_back(wire.shape);
+        }
+        fill_notches(problem_.fixed_shapes, wires, problem_.spacing);
+        std::vector<Shape> all = problem_.fixed_shapes;
+        all.insert(all.end(), wires.begin(), wires.end());
+        return check_wiring(all, problem_.spacing);
+    }
+
+    // the nets of the clashes and faults, of the wires near a fault and with no path, and where they lie
+    std::set<int> involved(const std::vector<Clash> &clashes, const std::vector<WiringProblem> &faults,
+                           std::vector<int> &places) const {
+        std::set<int> nets = unrouted_;
+        for (const Clash &clash : clashes) {
+            nets.insert(clash.first_net);
+            nets.insert(clash.second_net);
+            places.push_back((centre_x(clash.first->shape.rect) + centre_x(clash.second->shape.rect)) / 2);
+        }
+        for (const WiringProblem &fault : faults) {
+            if (fault.net >= 0) nets.insert(fault.net);
+            if (fault.other >= 0) nets.insert(fault.other);
+            for (int net : nets_near(occupancy_, problem_.spacing, fault)) nets.insert(net);
+            places.push_back(centre_x(fault.rect));
+        }
+        for (int net : unrouted_) {
+            for (const Terminal &terminal : problem_.terminals.at(net)) {
+                for (const Rect &rect : terminal.li) places.push_back(centre_x(rect));
+            }
+        }
+        return nets;
+    }
+
+    std::string describe(const std::vector<Clash> &clashes, const std::vector<WiringProblem> &faults) const {
+        const Layout &layout = *problem_.layout;
+        if (!unrouted_.empty()) return "no path for " + layout.nets[*unrouted_.begin()];
+        if (!clashes.empty()) {
+            const Clash &clash = clashes.front();
+            const Rect &rect = clash.first->shape.rect;
+            return layout.nets[clash.first_net] + " and " + layout.nets[clash.second_net] + " clash on " +
+                   magic_name(clash.first->shape.layer) + " at " + format_um(rect.x0) + "," + format_um(rect.y0);
+        }
+        return "wiring check: " + faults.front().text;
+    }
+
+    // history where nets shared or the final check found a fault, and a higher price for sharing
+    void learn(const std::vector<Clash> &clashes, const std::vector<WiringProblem> &faults) {
+        std::set<int> shared;
+        for (const Clash &clash : clashes) {
+            for (int node : {clash.first->from, clash.first->to, clash.second->from, clash.second->to})
+                if (node >= 0) shared.insert(node);
+        }
+        for (const WiringProblem &fault : faults) {
+            for (int node : nodes_near(problem_.grid, problem_.spacing, fault)) {
+                shared.insert(node);
+                for (int net : {fault.net, fault.other}) {
+                    if (net < 0) continue;
+                    std::vector<char> &marks = faulted_[net];
+                    marks.resize(problem_.grid.nodes(), 0);
+                    marks[node] = 1;
+                }
+            }
+        }
+        for (int node : shared) history_[node] += options_.history_step;
+
+        if (pricing_.sharing == 0) pricing_.sharing = options_.sharing_first;
+        else pricing_.sharing = std::min(options_.sharing_cap, pricing_.sharing * options_.sharing_growth / 100);
+    }
+
+    const Occupancy &occupancy() const { return occupancy_; }
+    const std::set<int> &unrouted() const { return unrouted_; }
+
+private:
+    const Problem &problem_;
+    const RouterOptions &options_;
+    Occupancy occupancy_;
+    std::vector<int> history_;
+    std::map<int, std::vector<char>> faulted_;  // nodes near a fault of the net, by net
+    Pricing pricing_;
+    std::set<int> unrouted_;
+};
+
 }  // namespace
 
 Negotiated negotiate(const Problem &problem, const RouterOptions &options, int iteration_limit) {
-    const Layout &layout = *problem.layout;
-    const Grid &grid = problem.grid;
-    Occupancy occupancy(problem.spacing);
-    std::vector<int> history(grid.nodes(), 0);
-    Pricing pricing{&history, 0};
-
-    std::map<int, std::vector<char>> faulted;  // by net
-    std::set<int> reroute, unrouted;
+    Negotiation state(problem, options);
+    std::set<int> reroute;
     for (int net : problem.order) {
         if (problem.terminals.at(net).size() >= 2) reroute.insert(net);
     }
@@ -102,113 +202,42 @@ Negotiated negotiate(const Problem &problem, const RouterOptions &options, int i
     int stall = 0;
     for (int iteration = 0; iteration < iteration_limit; iteration++) {
         out.iterations++;
-        for (int net : problem.order) {
-            if (!reroute.count(net)) continue;
-            auto marked = faulted.find(net);
-            pricing.faulted = marked == faulted.end() ? nullptr : &marked->second;
-            NetSearch search(grid, problem.spacing, options, *problem.fixed, *problem.blocked, occupancy, pricing);
-            std::vector<Wire> wires;
-            if (search.route_net(net, problem.terminals.at(net), wires)) unrouted.erase(net);
-            else unrouted.insert(net);
-        }
+        state.route(reroute);
 
         // a net that finds no path while sharing is free has none at all
-        if (iteration == 0 && !unrouted.empty()) {
-            out.open_nets.assign(unrouted.begin(), unrouted.end());
-            out.clash_x.clear();
-            for (int net : unrouted) {
-                for (const Terminal &terminal : problem.terminals.at(net)) {
-                    for (const Rect &rect : terminal.li) out.clash_x.push_back(centre_x(rect));
-                }
-            }
-            out.detail = "no path for " + layout.nets[*unrouted.begin()];
-            return out;
-        }
+        std::vector<Clash> clashes;
+        if (iteration > 0 || state.unrouted().empty()) clashes = find_clashes(state.occupancy(), problem.spacing);
 
         // a state with no clash goes to the final check, whose faults count as clashes
-        std::vector<Clash> clashes = find_clashes(occupancy, problem.spacing);
         std::vector<WiringProblem> faults;
-        if (clashes.empty() && unrouted.empty()) {
-            std::vector<Shape> wires = problem.pin_wires;
-            for (const auto &[net, list] : occupancy.by_net()) {
-                for (const Wire &wire : list) wires.push_back(wire.shape);
-            }
-            fill_notches(problem.fixed_shapes, wires, problem.spacing);
-            std::vector<Shape> all = problem.fixed_shapes;
-            all.insert(all.end(), wires.begin(), wires.end());
-            faults = check_wiring(all, problem.spacing);
+        if (clashes.empty() && state.unrouted().empty()) {
+            faults = state.check(out.wires);
             if (faults.empty()) {
                 out.routed = true;
-                out.wires = wires;
                 out.open_nets.clear();
                 out.clash_x.clear();
                 out.detail.clear();
                 return out;
             }
+            out.wires.clear();
         }
 
-        // the nets to route again, and the kept state
-        std::set<int> involved = unrouted;
         std::vector<int> places;
-        for (const Clash &clash : clashes) {
-            involved.insert(clash.first_net);
-            involved.insert(clash.second_net);
-            places.push_back((centre_x(clash.first->shape.rect) + centre_x(clash.second->shape.rect)) / 2);
-        }
-        for (const WiringProblem &fault : faults) {
-            if (fault.net >= 0) involved.insert(fault.net);
-            if (fault.other >= 0) involved.insert(fault.other);
-            for (int net : nets_near(occupancy, problem.spacing, fault)) involved.insert(net);
-            places.push_back(centre_x(fault.rect));
-        }
-        for (int net : unrouted) {
-            for (const Terminal &terminal : problem.terminals.at(net)) {
-                for (const Rect &rect : terminal.li) places.push_back(centre_x(rect));
-            }
-        }
-        Score score{int(unrouted.size()), int(clashes.size() + faults.size())};
+        std::set<int> involved = state.involved(clashes, faults, places);
+        Score score{int(state.unrouted().size()), int(clashes.size() + faults.size())};
         if (score < best) {
             best = score;
             stall = 0;
             out.open_nets.assign(involved.begin(), involved.end());
             out.clash_x = places;
-            if (!unrouted.empty()) {
-                out.detail = "no path for " + layout.nets[*unrouted.begin()];
-            } else if (!clashes.empty()) {
-                const Clash &clash = clashes.front();
-                const Rect &rect = clash.first->shape.rect;
-                out.detail = layout.nets[clash.first_net] + " and " + layout.nets[clash.second_net] + " clash on " +
-                             magic_name(clash.first->shape.layer) + " at " + format_um(rect.x0) + "," +
-                             format_um(rect.y0);
-            } else {
-                out.detail = "wiring check: " + faults.front().text;
-            }
+            out.detail = state.describe(clashes, faults);
         } else if (++stall >= options.stall) {
             break;
         }
+        if (iteration == 0 && !state.unrouted().empty()) break;
 
-        // history where nets shared or the final check found a fault
-        std::set<int> shared;
-        for (const Clash &clash : clashes) {
-            for (int node : {clash.first->from, clash.first->to, clash.second->from, clash.second->to})
-                if (node >= 0) shared.insert(node);
-        }
-        for (const WiringProblem &fault : faults) {
-            for (int node : nodes_near(grid, problem.spacing, fault)) {
-                shared.insert(node);
-                for (int net : {fault.net, fault.other}) {
-                    if (net < 0) continue;
-                    std::vector<char> &marks = faulted[net];
-                    marks.resize(grid.nodes(), 0);
-                    marks[node] = 1;
-                }
-            }
-        }
-        for (int node : shared) history[node] += options.history_step;
-
+        state.learn(clashes, faults);
         reroute = involved;
-        if (pricing.sharing == 0) pricing.sharing = options.sharing_first;
-        else pricing.sharing = std::min(options.sharing_cap, pricing.sharing * options.sharing_growth / 100);
     }
     return out;
 }
