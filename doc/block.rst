@@ -100,7 +100,7 @@ a row cell missing from the placed block                      ``flow/block.tcl``
 a placed cell with no layout in the merged GDS                ``flow/merge_gds.py``
 ============================================================  ==========================================
 
-``tests/test_block_flow.py``, in the ``block tests`` stage of ``make check``, runs the flow's scripts on planted inputs, each of which must stop the flow with its message: a netlist holding gasc_tap as logic, a net with two drivers, a chain of 40 inverters (no gasc_tgmux2_1 in the placed block), an RTL mux with no inversion (no gasc_inv_2 after synthesis), a copy of ``flow/block.tcl`` whose detailed routing stops after its first iteration (12 violations left on the barrel shifter), and a merge without the layout of gasc_tgmux2_1. It also runs the flow unchanged, which must pass. The check of pins without an access point has no planted case yet.
+``tests/test_block_flow.py``, in the ``block tests`` stage of ``make check``, runs the flow's scripts on planted inputs, each of which must stop the flow with its message: a netlist holding gasc_tap as logic, a net with two drivers, a chain of 40 inverters (no gasc_tgmux2_1 in the placed block), an RTL mux with no inversion (no gasc_inv_2 after synthesis), a copy of ``flow/block.tcl`` whose detailed routing stops after its first iteration (4 violations left on the barrel shifter with the turned met1 pads of commit 7094b8e, 12 before them), and a merge without the layout of gasc_tgmux2_1. It also runs the flow unchanged, which must pass. The check of pins without an access point has no planted case yet.
 
 Report
 ======
@@ -151,6 +151,18 @@ GDS merge             0.01         0.01
 ====================  ===========  ====================
 
 Detailed routing takes nearly all of the time, which varied between 3.7 s and 6.0 s over the runs on the shared machine. The ``block`` stage of ``make check``, which removes ``build/block`` first, took 0:06 on 8 cores and 0:07 under ``taskset -c 0,1``.
+
+Met1 pads inside the cells
+--------------------------
+
+An mcon's met1 pad inside a cell is drawn with its longer enclosure along x (doc/spec.rst), so it no longer reaches within m1.2 of a horizontal met1 track above or below it. The detailed router's first iteration (``Number of violations`` after its 0th optimization iteration in ``build/block/route.log``) shows the effect on the barrel shifter, routed with the same netlist and flow from the cell LEF views of each commit, and both runs ended with no violation.
+
+==================================  ==========================  ==========================
+                                    pads along y (be2a409)      pads along x (7094b8e)
+==================================  ==========================  ==========================
+violations after the 0th iteration  46                          14
+violations after the 1st iteration  12                          4
+==================================  ==========================  ==========================
 
 Timing
 ======
