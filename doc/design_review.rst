@@ -239,5 +239,5 @@ A third review worked the negotiated router, the router fault and the CI budget 
    * - R24
      - medium
      - The CI budget left out the kit reference stage and the small tests, which already run.
-     - Rows for both in doc/ci_times.rst, paid from signoff's share, and a cap of 1,600 negotiation iterations over all spare columns of a cell.
+     - Rows for both in doc/ci_times.rst, paid from signoff's share, and a cap of 1,000 negotiation iterations over all spare columns of a cell.
      - the router study stage timed on 8 cores and under ``taskset -c 0,1`` (doc/ci_times.rst)

@@ -88,7 +88,7 @@ Pads in neighbouring gate columns (0.46 um apart) must lie two tracks apart or m
 
 A pad below the N strip sits on a track whose contacts beside it still fit below y = 1.795 um, so track 3 serves fingers up to 0.47 um, track 2 up to 0.81 um and track 1 up to 1.15 um. A pad between two N strips needs strips at least 0.55 um apart (the licon and licon.14 to both), and between two P strips 0.64 um (the notch and psd.5a to both).
 
-The slot search walks the columns from left to right and stops after 1,000 complete plans. The plans with the fewest pads outside the gap band come first, and among the plans that need such pads, those with the fewest licons, so a jog is tried before separate pads. The first 12 are routed at each width, and a cell routes at most 240 plans and 1,600 negotiation iterations over all its spare columns, after which it is refused with the open nets of the attempt that left the fewest. When no plan exists, the generator adds a spare column just before the column where the search failed, and a column that has no valid option at all is refused with its position.
+The slot search walks the columns from left to right and stops after 1,000 complete plans. The plans with the fewest pads outside the gap band come first, and among the plans that need such pads, those with the fewest licons, so a jog is tried before separate pads. The first 12 are routed at each width, and a cell routes at most 240 plans and 1,000 negotiation iterations over all its spare columns, after which it is refused with the open nets of the attempt that left the fewest. When no plan exists, the generator adds a spare column just before the column where the search failed, and a column that has no valid option at all is refused with its position.
 
 PSDM notches
 ------------
@@ -247,7 +247,7 @@ growth of the sharing factor an iteration           1.6 times
 sharing factor, at most                             200
 slot plans routed at one width                      12
 slot plans routed for one cell                      240
-iterations for one cell, over every spare column    1,600
+iterations for one cell, over every spare column    1,000
 spare columns                                       4
 positions tried for each spare column               4
 ==================================================  ==========

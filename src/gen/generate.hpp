@@ -40,7 +40,7 @@ struct GenerateOptions {
     int spare_columns = 4;
     int spare_candidates = 4;  // positions tried for each spare column
     int route_budget = 240;    // slot plans routed for one cell, over every spare column tried
-    int iteration_budget = 1600;  // negotiation iterations for one cell, over every plan and spare column
+    int iteration_budget = 1000;  // negotiation iterations for one cell, over every plan and spare column
     RouterOptions router;
 };
 
