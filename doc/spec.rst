@@ -278,18 +278,18 @@ Router study
 
 The router study runs the generator on every stick file at the top of ``tests/cases`` (``tests/study.sh``, in ``make check``). These cells are written for the study and are not library cells. For each case it records whether the cell routed, the width that the stick file asks and the width generated, and the project's licon.9 check on its GDS. ``signoff run --only drc,lvs`` then judges every routed case, and ``tests/study_report.py`` reads signoff's report and prints one row a case, the share of clean cases and the total width generated over the total asked. A case is clean when it routed and passes drc, every lvs item and licon.9. A case that is not clean must have a row ``brief:study:CELL`` in ``signoff/pending``, and a clean case must not. The study fails when fewer than 90% of all its cases are clean, when a miss has no row, or when signoff's report is missing. The generator writes its effort to a small file (``--stats``), and each row also shows the negotiation iterations, the spare columns, the generator's CPU time and the met1 area of the router's wires, with their totals. The CPU time is a measurement only, since every limit of the router is a count.
 
-The study holds 40 cases. Besides static gates, folded devices and transmission-gate cells, they cover one-hot 3:1 and 4:1 pass-gate muxes with their select inverters, transmission-gate latches and a master-slave flip-flop whose input and feedback gates are crossed clock pairs around the storage node, a clocked-inverter keeper, a latch of two clocked inverters, and and-or-invert gates of 12, 18 and 24 devices. In the run of commit 48e896c on this machine (8 cores, shared with other work), 36 of the 40 cases were clean (90.0%). The 36 routed cases took 224 sites for 209 asked (1.07 times), with 9,827 iterations, 22 spare columns and 151.3 s of generator CPU time over all 40. The misses are gasc_and2_outer (no slot plan), gasc_fa_mirror, gasc_aoi3333 and gasc_mux4_onehot, each with a net that finds no path at all, and each is listed with its reason in ``signoff/pending``.
+The study holds 40 cases. Besides static gates, folded devices and transmission-gate cells, they cover one-hot 3:1 and 4:1 pass-gate muxes with their select inverters, transmission-gate latches and a master-slave flip-flop whose input and feedback gates are crossed clock pairs around the storage node, a clocked-inverter keeper, a latch of two clocked inverters, and and-or-invert gates of 12, 18 and 24 devices. In the run of commit f08463f on this machine (8 cores, shared with other work), 36 of the 40 cases were clean (90.0%). The 36 routed cases took 224 sites for 209 asked (1.07 times), with 8,027 iterations, 19 spare columns and 101.8 s of generator CPU time over all 40. The misses are gasc_and2_outer (no slot plan), gasc_fa_mirror, gasc_aoi3333 and gasc_mux4_onehot, each with a net that finds no path at all, and each is listed with its reason in ``signoff/pending``.
 
-The 27 cases that the study held before negotiation were generated once more with the generator of commit be2a409, four cases at a time, on the same machine, and the figures below compare that run with the study run of commit 48e896c.
+The 27 cases that the study held before negotiation were generated once more with the generator of commit be2a409, four cases at a time, on the same machine, and the figures below compare that run with the study run of commit f08463f.
 
 ==================================  ===========  ===========
-27 earlier cases                    be2a409      48e896c
+27 earlier cases                    be2a409      f08463f
 ==================================  ===========  ===========
 routed                              25           25
 sites generated (25 routed)         126          126
 sites asked (25 routed)             116          116
 routed at the asked width           17           17
-generator CPU time, all 27          48.5 s       40.0 s
+generator CPU time, all 27          48.5 s       30.2 s
 ==================================  ===========  ===========
 
 Two cases changed width: gasc_o31a_4 came down from 10 sites to its asked 9, and gasc_carry_mirror went from 6 to 7 because only 12 slot plans are now routed at a width before a spare is tried. gasc_tgate_pair still takes 5 sites for 3, and gasc_fa_mirror still does not route. Of the new cases, gasc_mux3_onehot, gasc_aoi333 and gasc_dff_ms did not route with the generator of be2a409 and route now.
