@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 
 `make check` runs the unit tests of the generator and the characteriser, the Wp/Wn ratio test, the licon.9 check on each cell's GDS and its tests, the tests of the study's gate, the router study, the characterisation, the three-stage mux chain test, the characteriser against the kit's inv_2 and mux2_1 (`signoff run signoff/kit.toml --only liberty,arcs,reference`, which prints its median errors), the block and its timing and flow tests, then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run.
 
-The router study (`tests/study.sh`) generates every stick file at the top of `tests/cases/` into `build/study/`, runs the licon.9 check on each, writes `build/study/study.toml` for the cases that route and runs `signoff run --only drc,lvs` on it. `tests/study_report.py` then reads signoff's `report.json` and prints a row for each case (routed, drc, lvs, licon.9, the width that its stick file asks and the width generated), the share of clean cases and the total width generated over the total asked. A case that is not clean must have a row `brief:study:CELL` in `signoff/pending`, and a clean case must not.
+The router study (`tests/study.sh`) generates every stick file at the top of `tests/cases/` into `build/study/`, runs the licon.9 check on each, writes `build/study/study.toml` for the cases that route and runs `signoff run --only drc,lvs` on it. `tests/study_report.py` then reads signoff's `report.json` and prints a row for each case (routed, drc, lvs, licon.9, the width that its stick file asks and the width generated, the router's negotiation iterations, spare columns, CPU time and met1 area), the share of clean cases, the total width generated over the total asked and the router's totals. The study fails when fewer than 90% of its cases are clean. A case that is not clean must have a row `brief:study:CELL` in `signoff/pending`, and a clean case must not.
 
 The views in `cells/` and `tech/` are committed, and sign-off compares each of them with its rebuilt twin in `build/`. After a change to a stick file, the generator or the characteriser, `make views` copies the rebuilt `.mag`, `.cdl` and `.lef` files and the site LEF into place, characterises the copied layouts and copies the rebuilt Liberty and Verilog files, for committing.
 
