@@ -158,7 +158,7 @@ Met1 pads inside the cells
 An mcon's met1 pad inside a cell is drawn with its longer enclosure along x (doc/spec.rst), so it no longer reaches within m1.2 of a horizontal met1 track above or below it. The detailed router's first iteration (``Number of violations`` after its 0th optimization iteration in ``build/block/route.log``) shows the effect on the barrel shifter, routed with the same netlist and flow from the cell LEF views of each commit, and both runs ended with no violation.
 
 ==================================  ==========================  ==========================
-                                    pads along y (be2a409)      pads along x (7094b8e)
+figure                              pads along y (be2a409)      pads along x (7094b8e)
 ==================================  ==========================  ==========================
 violations after the 0th iteration  46                          14
 violations after the 1st iteration  12                          4
