@@ -97,7 +97,7 @@ public:
             auto marked = faulted_.find(net);
             pricing_.faulted = marked == faulted_.end() ? nullptr : &marked->second;
             NetSearch search(problem_.grid, problem_.spacing, options_, *problem_.fixed, *problem_.blocked, occupancy_,
-                             pricing_);
+                             pricing_, answers_[net]);
             std::vector<Wire> wires;
             if (search.route_net(net, problem_.terminals.at(net), wires)) unrouted_.erase(net);
             else unrouted_.insert(net);
@@ -184,6 +184,7 @@ private:
     Occupancy occupancy_;
     std::vector<int> history_;
     std::map<int, std::vector<char>> faulted_;  // nodes near a fault of the net, by net
+    std::map<int, FixedAnswers> answers_;       // by net
     Pricing pricing_;
     std::set<int> unrouted_;
 };

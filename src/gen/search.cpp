@@ -58,9 +58,17 @@ bool Occupancy::clashes(Layer layer, const Rect &rect, int net, std::vector<int>
 }
 
 NetSearch::NetSearch(const Grid &grid, const Spacing &spacing, const RouterOptions &options, const World &fixed,
-                     const std::set<Node> &blocked, Occupancy &occupancy, const Pricing &pricing)
+                     const std::set<Node> &blocked, Occupancy &occupancy, const Pricing &pricing,
+                     FixedAnswers &answers)
     : grid_(grid), spacing_(spacing), options_(options), fixed_(fixed), blocked_(blocked), occupancy_(occupancy),
-      pricing_(pricing) {}
+      pricing_(pricing), fixed_answers_(answers) {
+    int nodes = grid.nodes();
+    if (answers.node.empty()) {
+        answers.node.assign(nodes, -1);
+        answers.edge.assign(size_t(nodes) * 4, -1);
+        answers.via.assign(nodes, -1);
+    }
+}
 
 Rect NetSearch::node_rect(const Node &node) const {
     int size = node.plane == LiPlane ? spacing_.li_width : spacing_.metal_width;
@@ -77,17 +85,16 @@ Rect NetSearch::mcon_rect(int k, int j) const {
     return centred(grid_.x(k), grid_.y(j), spacing_.mcon_size, spacing_.mcon_size);
 }
 
-// the occupancy changed, so every cached answer goes
+// the net's own wires changed, which only its vias see through mcon.2; steps see fixed shapes and other nets alone
 void NetSearch::forget() {
     int nodes = grid_.nodes();
-    node_cache_.assign(nodes, -1);
-    edge_cache_.assign(size_t(nodes) * 4, -2);
+    if (edge_cache_.empty()) edge_cache_.assign(size_t(nodes) * 4, -2);
     via_cache_.assign(nodes, -2);
 }
 
 bool NetSearch::node_ok(const Node &node, int net) {
     if (!inside(node.k, node.j)) return false;
-    signed char &known = node_cache_[grid_.index_of(node)];
+    signed char &known = fixed_answers_.node[grid_.index_of(node)];
     if (known < 0)
         known = !blocked_.count(node) &&
                 fixed_.fits(node.plane == LiPlane ? Layer::Li : Layer::Metal1, node_rect(node), net, nullptr, true);
@@ -95,12 +102,15 @@ bool NetSearch::node_ok(const Node &node, int net) {
 }
 
 int NetSearch::edge_clashes(const Node &node, int direction, const Node &next, int net) {
-    int &known = edge_cache_[size_t(grid_.index_of(node)) * 4 + direction];
+    size_t slot = size_t(grid_.index_of(node)) * 4 + direction;
+    int &known = edge_cache_[slot];
     if (known != -2) return known;
     Layer layer = node.plane == LiPlane ? Layer::Li : Layer::Metal1;
     Rect rect = edge_rect(node, next);
+    signed char &allowed = fixed_answers_.edge[slot];
+    if (allowed < 0) allowed = fixed_.fits(layer, rect, net, nullptr, true);
     std::vector<int> nets;
-    if (!fixed_.fits(layer, rect, net, nullptr, true) || !occupancy_.clashes(layer, rect, net, nets)) return known = -1;
+    if (!allowed || !occupancy_.clashes(layer, rect, net, nets)) return known = -1;
     std::sort(nets.begin(), nets.end());
     return known = int(std::unique(nets.begin(), nets.end()) - nets.begin());
 }
@@ -109,9 +119,12 @@ int NetSearch::via_clashes(int k, int j, int net) {
     int &known = via_cache_[grid_.index_of(Node{LiPlane, k, j})];
     if (known != -2) return known;
     known = -1;
-    if (blocked_.count(Node{MetalPlane, k, j})) return known;
     Rect mcon = mcon_rect(k, j), pad = pad_rect(k, j), li = node_rect(Node{LiPlane, k, j});
-    if (!fixed_.fits(Layer::Mcon, mcon, net) || !fixed_.fits(Layer::Metal1, pad, net, nullptr, true)) return known;
+    signed char &allowed = fixed_answers_.via[grid_.index_of(Node{LiPlane, k, j})];
+    if (allowed < 0)
+        allowed = !blocked_.count(Node{MetalPlane, k, j}) && fixed_.fits(Layer::Mcon, mcon, net) &&
+                  fixed_.fits(Layer::Metal1, pad, net, nullptr, true);
+    if (!allowed) return known;
     std::vector<int> nets;
     if (!occupancy_.clashes(Layer::Mcon, mcon, net, nets) || !occupancy_.clashes(Layer::Metal1, pad, net, nets) ||
         !occupancy_.clashes(Layer::Li, li, net, nets))

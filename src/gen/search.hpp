@@ -78,11 +78,16 @@ struct Pricing {
     int sharing = 0;
 };
 
+// what the fixed shapes allow one net, unchanged for a whole negotiation: -1 not asked yet, else 0 or 1
+struct FixedAnswers {
+    std::vector<signed char> node, edge, via;
+};
+
 // A* search for one net at a time, over the fixed shapes and the wires of the other nets
 class NetSearch {
 public:
     NetSearch(const Grid &grid, const Spacing &spacing, const RouterOptions &options, const World &fixed,
-              const std::set<Node> &blocked, Occupancy &occupancy, const Pricing &pricing);
+              const std::set<Node> &blocked, Occupancy &occupancy, const Pricing &pricing, FixedAnswers &answers);
 
     // connects every terminal of a net and puts its wires in the occupancy; false leaves the net unrouted
     bool route_net(int net, const std::vector<Terminal> &terminals, std::vector<Wire> &wires);
@@ -112,7 +117,7 @@ private:
     const std::set<Node> &blocked_;
     Occupancy &occupancy_;
     Pricing pricing_;
-    std::vector<signed char> node_cache_;
+    FixedAnswers &fixed_answers_;
     std::vector<int> edge_cache_, via_cache_;  // -2 unknown, -1 refused, else the nets clashed with
 };
 
