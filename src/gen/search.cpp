@@ -17,8 +17,12 @@ int layer_slot(Layer layer) { return layer == Layer::Li ? 0 : layer == Layer::Mc
 void Occupancy::file(const Shape &shape, int net) {
     auto &list = buckets_[layer_slot(shape.layer)];
     int first = std::max(0, shape.rect.x0 / bucket), last = std::max(0, (shape.rect.x1 - 1) / bucket);
-    if (int(list.size()) <= last) list.resize(last + 1);
-    for (int b = first; b <= last; b++) list[b].push_back({shape.layer, shape.rect, net});
+    int low = std::clamp(shape.rect.y0 / bucket, 0, bucket_rows - 1);
+    int high = std::clamp((shape.rect.y1 - 1) / bucket, 0, bucket_rows - 1);
+    if (int(list.size()) <= (last + 1) * bucket_rows) list.resize((last + 1) * bucket_rows);
+    for (int b = first; b <= last; b++) {
+        for (int row = low; row <= high; row++) list[b * bucket_rows + row].push_back({shape.layer, shape.rect, net});
+    }
 }
 
 void Occupancy::add(int net, const std::vector<Wire> &wires) {
@@ -45,13 +49,17 @@ bool Occupancy::clashes(Layer layer, const Rect &rect, int net, std::vector<int>
     int space = layer == Layer::Li ? spacing_.li : layer == Layer::Metal1 ? spacing_.metal : spacing_.mcon;
     const auto &list = buckets_[layer_slot(layer)];
     int first = std::max(0, (rect.x0 - space) / bucket), last = (rect.x1 + space) / bucket;
-    for (int b = first; b <= last && b < int(list.size()); b++) {
-        for (const Shape &other : list[b]) {
-            if (other.net == net) {
-                if (layer == Layer::Mcon && !(other.rect == rect) && too_close(rect, other.rect, space)) return false;
-                continue;
+    int low = std::clamp((rect.y0 - space) / bucket, 0, bucket_rows - 1);
+    int high = std::clamp((rect.y1 + space) / bucket, 0, bucket_rows - 1);
+    for (int b = first; b <= last && (b + 1) * bucket_rows <= int(list.size()); b++) {
+        for (int row = low; row <= high; row++) {
+            for (const Shape &other : list[b * bucket_rows + row]) {
+                if (other.net == net) {
+                    if (layer == Layer::Mcon && !(other.rect == rect) && too_close(rect, other.rect, space)) return false;
+                    continue;
+                }
+                if (joined(rect, other.rect) || too_close(rect, other.rect, space)) nets.push_back(other.net);
             }
-            if (joined(rect, other.rect) || too_close(rect, other.rect, space)) nets.push_back(other.net);
         }
     }
     return true;
@@ -224,13 +232,25 @@ bool NetSearch::search(int net, const std::set<Node> &tree, const std::set<Node>
     auto state_of = [&](int node, int since, int heading, int last) {
         return node * per_node + (since * 6 + heading + 1) * 5 + last + 1;
     };
-    std::vector<long> cost(size_t(nodes) * per_node, LONG_MAX);
-    std::vector<int> parent(size_t(nodes) * per_node, -1);
+    // the state arrays are kept between searches, and only the states a search reached are cleared after it
+    static std::vector<long> cost;
+    static std::vector<int> parent, reached;
+    size_t states = size_t(nodes) * per_node;
+    if (cost.size() < states) {
+        cost.assign(states, LONG_MAX);
+        parent.assign(states, -1);
+    }
+    for (int state : reached) {
+        cost[state] = LONG_MAX;
+        parent[state] = -1;
+    }
+    reached.clear();
     using Entry = std::tuple<long, long, int>;  // f, g, state
     std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> open;
     for (const Node &node : tree) {
         int state = state_of(grid_.index_of(node), 3, 4, -1);
         cost[state] = 0;
+        reached.push_back(state);
         open.push({heuristic[grid_.index_of(node)], 0, state});
     }
 
@@ -258,6 +278,7 @@ bool NetSearch::search(int net, const std::set<Node> &tree, const std::set<Node>
         auto relax = [&](int next, long step_cost) {
             long total = g + step_cost;
             if (cost[next] <= total) return;
+            if (cost[next] == LONG_MAX) reached.push_back(next);
             cost[next] = total;
             parent[next] = state;
             open.push({total + heuristic[next / per_node], total, next});

@@ -60,8 +60,8 @@ public:
     bool clashes(Layer layer, const Rect &rect, int net, std::vector<int> &nets) const;
 
 private:
-    // wires filed by layer and by a band of x one bucket wide, so a query reads only its neighbourhood
-    static constexpr int bucket = 92;
+    // wires filed by layer and by a square of the cell, so a query reads only its neighbourhood
+    static constexpr int bucket = 92, bucket_rows = 12;
     void file(const Shape &shape, int net);
 
     Spacing spacing_;
