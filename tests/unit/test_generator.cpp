@@ -1,6 +1,7 @@
 #include "harness.hpp"
 
 #include "generate.hpp"
+#include "search.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -982,4 +983,77 @@ TEST(two_strips_refused_case) {
     CHECK_THROWS(gasc::generate("tests/cases/generator/two_strip_neighbours.stick", rules()),
                  "two_strip_neighbours.stick:9: gate B at position 1 of strip n 1 carries another net than strip n 0 "
                  "there, so its pad lies between the strips and strip n 1 may hold no gate at position 3");
+}
+
+// negotiation
+
+// another net's wire is priced by the nets it meets, each once; the net's own li1 is free, its own mcon too close is
+// refused
+TEST(occupancy_clashes) {
+    gasc::Spacing spacing = gasc::spacing_from(rules());
+    gasc::Occupancy occupancy(spacing);
+    Rect wire = centred(230, 442, 34, 34);
+    occupancy.add(1, {{{Layer::Li, wire, 1}}, {{Layer::Li, centred(250, 442, 34, 34), 1}}});
+    occupancy.add(2, {{{Layer::Li, centred(230, 442 - 34 - 33, 34, 34), 2}}});
+    occupancy.add(3, {{{Layer::Mcon, centred(460, 442, 34, 34), 3}}});
+
+    // the nets met, each once
+    std::vector<int> nets;
+    auto met = [&]() {
+        std::sort(nets.begin(), nets.end());
+        size_t count = std::unique(nets.begin(), nets.end()) - nets.begin();
+        nets.clear();
+        return count;
+    };
+    CHECK(occupancy.clashes(Layer::Li, wire, 4, nets));
+    CHECK_EQUAL(met(), 2u);
+
+    // li1 exactly the spacing above net 1 is no clash, one unit closer is, and net 1's own li1 never is
+    CHECK(occupancy.clashes(Layer::Li, centred(230, 442 + 34 + 34, 34, 34), 5, nets));
+    CHECK_EQUAL(met(), 0u);
+    CHECK(occupancy.clashes(Layer::Li, centred(230, 442 + 34 + 33, 34, 34), 5, nets));
+    CHECK_EQUAL(met(), 1u);
+    CHECK(occupancy.clashes(Layer::Li, centred(230, 442 + 34 + 33, 34, 34), 1, nets));
+    CHECK_EQUAL(met(), 0u);
+
+    // mcon.2 against the net's own mcon refuses, against another net's it is a clash
+    CHECK(!occupancy.clashes(Layer::Mcon, centred(460 + 34 + 37, 442, 34, 34), 3, nets));
+    nets.clear();
+    CHECK(occupancy.clashes(Layer::Mcon, centred(460 + 34 + 37, 442, 34, 34), 5, nets));
+    CHECK_EQUAL(met(), 1u);
+    CHECK(occupancy.clashes(Layer::Mcon, centred(460 + 34 + 38, 442, 34, 34), 3, nets));
+    CHECK_EQUAL(met(), 0u);
+
+    // a removed net clashes no more
+    occupancy.remove(2);
+    CHECK(occupancy.clashes(Layer::Li, wire, 4, nets));
+    CHECK_EQUAL(met(), 1u);
+}
+
+// the cell's budget of iterations holds over every plan and spare column: at the count that a cell routes with it
+// gives the same layout, and one iteration refuses it naming its nets
+TEST(negotiation_budget) {
+    gasc::Cell source = parse_file("tests/cases/aoi21.stick");
+    gasc::GenerateStats stats;
+    gasc::Generated routed = gasc::generate_cell(source, rules(), {}, &stats);
+    CHECK(stats.iterations > 1);
+
+    gasc::GenerateOptions exact;
+    exact.iteration_budget = stats.iterations;
+    gasc::GenerateStats again;
+    CHECK_EQUAL(gasc::generate_cell(source, rules(), exact, &again).mag, routed.mag);
+    CHECK_EQUAL(again.iterations, stats.iterations);
+
+    gasc::GenerateOptions one;
+    one.iteration_budget = 1;
+    gasc::GenerateStats refused;
+    std::string message;
+    try {
+        gasc::generate_cell(source, rules(), one, &refused);
+    } catch (const gasc::RouteError &error) {
+        message = error.what();
+        CHECK(!error.open_nets.empty());
+    }
+    CHECK(message.find("budget of 1 iterations spent") != std::string::npos);
+    CHECK_EQUAL(refused.iterations, 1);
 }
