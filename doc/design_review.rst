@@ -240,4 +240,4 @@ A third review worked the negotiated router, the router fault and the CI budget 
      - medium
      - The CI budget left out the kit reference stage and the small tests, which already run.
      - Rows for both in doc/ci_times.rst, paid from signoff's share, and a cap of 1,000 negotiation iterations over all spare columns of a cell.
-     - the router study stage timed on 8 cores and under ``taskset -c 0,1`` (doc/ci_times.rst)
+     - the unit test ``negotiation_budget`` (a cell refused after one iteration, and routed the same at the count it needs), and every stage of ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1`` (doc/ci_times.rst)
