@@ -212,30 +212,40 @@ Two more findings came from the runs of steps 3 and 4.
      - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
 
 
-The review of issue 13 ran the landed figures again and probed them with planted changes. The rows below belong to its items 1, 2 and 8.
-=======
-
 Third review of the plan
 ========================
 
-The plan's third review, of negotiated routing, pin capacitance and the order of work, found R20 to R24. R20, R21 and R23 belong to the router and are covered in its steps. The two below concern the figures and CI of the landed work.
+The plan's third review, of negotiated routing, pin capacitance and the order of work, found R20 to R24. R21 is covered with the adders, because the generator's refusal of mixed widths was already in place.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 30 35
+   :widths: 5 8 35 30 30
 
    * - id
+     - severity
      - failing case
      - fix
      - covered by
+   * - R20
+     - high
+     - A patch that drops a fixed shape of another net from the router's obstacles lets the search run li1 across it, but the router's own final check still sees the shape and refuses every plan, so the fault's build fails and signoff counts no catch.
+     - The patch hides the li1 over M's gate contact in gasc_tgmux2_1 from the search, as an obstacle and as a terminal, and from the final check alike, while the .mag writer still draws it.
+     - the fault ``router_ignores_blockage`` in signoff faults (``tests/faults/router_ignores_blockage.patch``, ``fails = "lvs"``): the patched router rebuilds every cell, and a wire of another net crosses that li1
    * - R22
+     - medium
      - Pin capacitance over the whole swing makes a pass-gate input's lumped load right for delay but 37% to 58% high for the driver's slew, so the chain test's 25% bound fails on slew. signoff's ``arcs`` check already holds pin capacitance to its own charge over swing within 1.35 times.
      - Capacitance leaves the list of figures that only the project checks. The chain and block comparisons keep their bounds, and a miss that the distributed load causes stays in as a listed miss with its figure.
      - ``tests/test_tgmux2_chain.py`` for the chain, and ``tests/test_block_path.py`` for the block's worst path, in which the path's own mux inputs are the extracted cells and only the other loads on each net are lumped. At commit f15a947 STA lay 1.1% below ngspice at tt_025C_1v80, inside the test's 10%, so that test lists no miss. The pin capacitance of that commit is still taken over the input's ramp. The comparison must be run again on the Liberty with capacitance over the whole swing
+   * - R23
+     - medium
+     - Negotiation that ends with clashes has no open net, so no spare is placed and the refusal names nothing, and a clash-free state that fails the final check gets no history cost and nothing to reroute.
+     - The kept state's clashing nets, the final check's nets and the nets with no path are the open nets, named in the refusal; a spare goes where most of them clash; a final-check fault adds history cost, marks its nodes for its net and counts as a clash.
+     - the unit test ``spare_beside_open_nets`` (a refusal of tinv_tg and aoi22_folded at their asked width names nets of the cell, and the spare then lies beside them), and gasc_tgate_pair and gasc_fa_mirror in the router study, the first clean at 5 sites and the second a listed miss that names NY
    * - R24
-     - The CI budget left out the kit reference stage (3:03 on 8 cores) and the small tests (about a minute), which already ran, so with every stage at its share CI took about 32 minutes on 8 cores and 60:25 on 2.
-     - Rows for both, paid from signoff's share, a cap on iterations over all spare columns of a cell, and every stage timed again at step 7.
-     - the stage times that ``make check`` prints, kept in doc/ci_times.rst at each landing (steps 6 and 7). The small tests that this step adds (the ratio study, the licon.9 layer cases and the block path against ngspice) were timed in ``make check`` at commit 2013fc7, and doc/ci_times.rst takes the times of the landing run. The cap on spare-column iterations belongs to step 7
+     - medium
+     - The CI budget left out the kit reference stage and the small tests, which already run.
+     - Rows for both in doc/ci_times.rst, paid from signoff's share, and a cap of 1,000 negotiation iterations over all spare columns of a cell.
+     - the unit test ``negotiation_budget`` (a cell refused after one iteration, and routed the same at the count it needs), and every stage of ``.ci/run`` timed on 8 cores and under ``taskset -c 0,1`` (doc/ci_times.rst). The stage times that ``make check`` prints, kept in doc/ci_times.rst at each landing (steps 6 and 7). The small tests that this step adds (the ratio study, the licon.9 layer cases and the block path against ngspice) were timed in ``make check`` at commit 2013fc7, and doc/ci_times.rst takes the times of the landing run. The cap on spare-column iterations belongs to step 7
 
 Repairs from the third review
 =============================
@@ -282,3 +292,4 @@ A review of the landed work, filed as issue 13, ran every test and figure again 
      - Item 8. ``gasc_char --jobs 0`` ran and wrote both Liberty files, and a garbled netlist was reported with the log's last line, which is no error (``Note: Compatibility modes selected: hs a`` in the review's run).
      - A job or refinement count must be a whole number of 1 or more, checked before anything is written. A failed run reports the first error line of its log, with the netlist line that ngspice names.
      - the unit tests ``main_jobs_below_one_refused`` (0, -1, -0, 2x, 1.5 and an empty count, with no output or run folder left) and ``main_garbled_netlist_names_first_error`` (``tests/cases/char/gasc_inv_2_garbled.spice``), each of which fails with its fix planted out
+

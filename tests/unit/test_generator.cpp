@@ -1,6 +1,7 @@
 #include "harness.hpp"
 
 #include "generate.hpp"
+#include "search.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -711,32 +712,44 @@ TEST(spare_beside_shared_diffusion) {
     CHECK_EQUAL(cell.cdl, gasc::cdl_text(parse_file("tests/cases/cinv_cross.stick"), "tests/cases/cinv_cross.stick"));
 }
 
-// the spare that routing needs goes beside the pinned input that found no room, not to the middle
+// a cell that does not route at its width is refused with the nets of its clashes named, and the spare that
+// routing then needs goes beside them
 TEST(spare_beside_open_nets) {
-    gasc::Cell source = parse_file("tests/cases/o31a_4.stick");
-    gasc::GenerateOptions none;
-    none.spare_columns = 0;
-    std::vector<std::string> open;
-    try {
-        gasc::generate_cell(source, rules(), none);
-    } catch (const gasc::RouteError &error) {
-        open = error.open_nets;
-    }
-    CHECK(!open.empty());
-
-    gasc::Generated cell = gasc::generate_cell(source, rules());
-    CHECK_EQUAL(cell.spare_columns, 1);
-    std::vector<int> spares = spare_gates(cell.cell);
-    CHECK_EQUAL(spares.size(), 1u);
-    bool beside = false;
-    for (const gasc::Strip &strip : source.strips) {
-        for (int position = 0; position < int(strip.tokens.size()); position++) {
-            if (std::find(open.begin(), open.end(), strip.tokens[position].net) == open.end()) continue;
-            beside = beside || std::abs(spares[0] - position) <= 2;
+    for (std::string name : {"tinv_tg", "aoi22_folded"}) {
+        gasc::Cell source = parse_file("tests/cases/" + name + ".stick");
+        gasc::GenerateOptions none;
+        none.spare_columns = 0;
+        std::vector<std::string> open;
+        std::string message;
+        try {
+            gasc::generate_cell(source, rules(), none);
+        } catch (const gasc::RouteError &error) {
+            open = error.open_nets;
+            message = error.what();
         }
+        CHECK_EQUAL(name + (open.empty() ? " routed" : " refused"), name + " refused");
+        for (const std::string &net : open) {
+            CHECK(has_word(message, net));
+            bool known = false;
+            for (const gasc::Strip &strip : source.strips)
+                for (const gasc::Token &token : strip.tokens) known = known || token.net == net;
+            for (const gasc::Port &port : source.ports) known = known || port.name == net;
+            CHECK_EQUAL(name + " " + net + (known ? " known" : " unknown"), name + " " + net + " known");
+        }
+
+        gasc::Generated cell = gasc::generate_cell(source, rules());
+        CHECK_EQUAL(cell.spare_columns, 1);
+        std::vector<int> spares = spare_gates(cell.cell);
+        CHECK_EQUAL(spares.size(), 1u);
+        bool beside = false;
+        for (const gasc::Strip &strip : source.strips) {
+            for (int position = 0; position < int(strip.tokens.size()); position++) {
+                if (std::find(open.begin(), open.end(), strip.tokens[position].net) == open.end()) continue;
+                beside = beside || (!spares.empty() && std::abs(spares[0] - position) <= 2);
+            }
+        }
+        CHECK_EQUAL(name + (beside ? " beside" : " away"), name + " beside");
     }
-    CHECK(beside);
-    CHECK(std::abs(spares[0] - source.positions() / 2) > 2);
 }
 
 // a column of different n and p nets beside a column of one net needs no spare
@@ -970,4 +983,77 @@ TEST(two_strips_refused_case) {
     CHECK_THROWS(gasc::generate("tests/cases/generator/two_strip_neighbours.stick", rules()),
                  "two_strip_neighbours.stick:9: gate B at position 1 of strip n 1 carries another net than strip n 0 "
                  "there, so its pad lies between the strips and strip n 1 may hold no gate at position 3");
+}
+
+// negotiation
+
+// another net's wire is priced by the nets it meets, each once; the net's own li1 is free, its own mcon too close is
+// refused
+TEST(occupancy_clashes) {
+    gasc::Spacing spacing = gasc::spacing_from(rules());
+    gasc::Occupancy occupancy(spacing);
+    Rect wire = centred(230, 442, 34, 34);
+    occupancy.add(1, {{{Layer::Li, wire, 1}}, {{Layer::Li, centred(250, 442, 34, 34), 1}}});
+    occupancy.add(2, {{{Layer::Li, centred(230, 442 - 34 - 33, 34, 34), 2}}});
+    occupancy.add(3, {{{Layer::Mcon, centred(460, 442, 34, 34), 3}}});
+
+    // the nets met, each once
+    std::vector<int> nets;
+    auto met = [&]() {
+        std::sort(nets.begin(), nets.end());
+        size_t count = std::unique(nets.begin(), nets.end()) - nets.begin();
+        nets.clear();
+        return count;
+    };
+    CHECK(occupancy.clashes(Layer::Li, wire, 4, nets));
+    CHECK_EQUAL(met(), 2u);
+
+    // li1 exactly the spacing above net 1 is no clash, one unit closer is, and net 1's own li1 never is
+    CHECK(occupancy.clashes(Layer::Li, centred(230, 442 + 34 + 34, 34, 34), 5, nets));
+    CHECK_EQUAL(met(), 0u);
+    CHECK(occupancy.clashes(Layer::Li, centred(230, 442 + 34 + 33, 34, 34), 5, nets));
+    CHECK_EQUAL(met(), 1u);
+    CHECK(occupancy.clashes(Layer::Li, centred(230, 442 + 34 + 33, 34, 34), 1, nets));
+    CHECK_EQUAL(met(), 0u);
+
+    // mcon.2 against the net's own mcon refuses, against another net's it is a clash
+    CHECK(!occupancy.clashes(Layer::Mcon, centred(460 + 34 + 37, 442, 34, 34), 3, nets));
+    nets.clear();
+    CHECK(occupancy.clashes(Layer::Mcon, centred(460 + 34 + 37, 442, 34, 34), 5, nets));
+    CHECK_EQUAL(met(), 1u);
+    CHECK(occupancy.clashes(Layer::Mcon, centred(460 + 34 + 38, 442, 34, 34), 3, nets));
+    CHECK_EQUAL(met(), 0u);
+
+    // a removed net clashes no more
+    occupancy.remove(2);
+    CHECK(occupancy.clashes(Layer::Li, wire, 4, nets));
+    CHECK_EQUAL(met(), 1u);
+}
+
+// the cell's budget of iterations holds over every plan and spare column: at the count that a cell routes with it
+// gives the same layout, and one iteration refuses it naming its nets
+TEST(negotiation_budget) {
+    gasc::Cell source = parse_file("tests/cases/aoi21.stick");
+    gasc::GenerateStats stats;
+    gasc::Generated routed = gasc::generate_cell(source, rules(), {}, &stats);
+    CHECK(stats.iterations > 1);
+
+    gasc::GenerateOptions exact;
+    exact.iteration_budget = stats.iterations;
+    gasc::GenerateStats again;
+    CHECK_EQUAL(gasc::generate_cell(source, rules(), exact, &again).mag, routed.mag);
+    CHECK_EQUAL(again.iterations, stats.iterations);
+
+    gasc::GenerateOptions one;
+    one.iteration_budget = 1;
+    gasc::GenerateStats refused;
+    std::string message;
+    try {
+        gasc::generate_cell(source, rules(), one, &refused);
+    } catch (const gasc::RouteError &error) {
+        message = error.what();
+        CHECK(!error.open_nets.empty());
+    }
+    CHECK(message.find("budget of 1 iterations spent") != std::string::npos);
+    CHECK_EQUAL(refused.iterations, 1);
 }
