@@ -24,12 +24,23 @@ std::vector<std::string> names_in(const Expression &expression);
 std::string liberty_text(const Expression &expression);
 std::string verilog_text(const Expression &expression);
 
+// the state of a flip-flop or latch, which drives the outputs named here
+struct Storage {
+    enum class Kind { None, Flop, Latch };
+    Kind kind = Kind::None;
+    std::string clock;        // a flip-flop's clock, a latch's enable
+    bool active_high = true;  // captures on the rising edge, or is transparent while high
+    std::string data;
+    std::map<std::string, bool> outputs;  // each output pin, and whether it carries the inverted state
+};
+
 struct Description {
     std::string name;
     std::vector<std::string> pins;  // as declared
     std::vector<std::string> inputs;
     std::vector<std::string> outputs;
-    std::map<std::string, std::string> functions;  // output to expression
+    std::map<std::string, std::string> functions;  // output to expression, for outputs without state
+    Storage storage;
 };
 
 enum class Sense { Positive, Negative, Non };

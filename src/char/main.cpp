@@ -7,6 +7,7 @@
 #include "common.hpp"
 #include "deck.hpp"
 #include "pool.hpp"
+#include "sequential.hpp"
 #include "tables.hpp"
 #include "verilog.hpp"
 #include "views.hpp"
@@ -71,6 +72,45 @@ std::string replaced(std::string pattern, const std::string &corner) {
     return pattern.replace(at, 8, corner);
 }
 
+// each corner in its own folder, with a share of the jobs, and Liberty only where every corner succeeds
+int sequential_cell(const std::vector<SequentialSetup> &setups, const std::string &folder, const std::string &out,
+                    double area, const std::string &netlist, const std::string &described, const std::string &compare,
+                    unsigned jobs) {
+    std::vector<std::string> texts(setups.size());
+    std::vector<std::string> errors(setups.size());
+    std::vector<std::thread> corners;
+    unsigned share = std::max(1u, jobs / static_cast<unsigned>(setups.size()));
+    for (std::size_t c = 0; c < setups.size(); ++c)
+        corners.emplace_back([&, c]() {
+            const SequentialSetup &setup = setups[c];
+            try {
+                Sequential result = characterise_sequential(setup, folder + "/" + setup.base.corner.name, share);
+                std::string origin = netlist + " and " + described + " at " + setup.base.corner.name +
+                                     ", on the grid of " + compare + ", in " + std::to_string(result.trials) +
+                                     " transients";
+                texts[c] = sequential_liberty(setup, result, area, origin);
+            } catch (const std::exception &error) {
+                errors[c] = error.what();
+            }
+        });
+    for (std::thread &corner : corners)
+        corner.join();
+    bool failed = false;
+    for (std::size_t c = 0; c < setups.size(); ++c)
+        if (!errors[c].empty()) {
+            std::cerr << "gasc_char: " << setups[c].base.cell.name << " at " << setups[c].base.corner.name << ": "
+                      << errors[c] << "\n";
+            failed = true;
+        }
+    for (const SequentialSetup &setup : setups)
+        std::filesystem::remove(out + "/" + setup.base.cell.name + "__" + setup.base.corner.name + ".lib");
+    if (failed)
+        return 1;
+    for (std::size_t c = 0; c < setups.size(); ++c)
+        write_file(out + "/" + setups[c].base.cell.name + "__" + setups[c].base.corner.name + ".lib", texts[c]);
+    return 0;
+}
+
 int liberty(const Options &options) {
     std::vector<Corner> corners = read_corners(options.need("corners"));
     if (options.values.count("corner")) {
@@ -101,6 +141,7 @@ int liberty(const Options &options) {
         throw Error("--refine takes a count");
 
     // one deck and one run folder for each corner
+    std::vector<SequentialSetup> sequential;
     std::vector<Setup> setups;
     std::vector<Plan> plans;
     std::vector<Task> tasks;
@@ -117,6 +158,10 @@ int liberty(const Options &options) {
         setup.models = models;
         for (const std::string &output : setup.cell.outputs)
             setup.grids[output] = refined(kit_grid(library, compare, output, kit), parts);
+        if (setup.cell.storage.kind != Storage::Kind::None) {
+            sequential.push_back({setup, constraint_grid(library, compare, kit), SearchLimits{}});
+            continue;
+        }
 
         Plan plan;
         try {
@@ -136,6 +181,9 @@ int liberty(const Options &options) {
     unsigned jobs = std::thread::hardware_concurrency();
     if (options.values.count("jobs") && !(std::istringstream(options.need("jobs")) >> jobs))
         throw Error("--jobs takes a count");
+    if (!sequential.empty())
+        return sequential_cell(sequential, work + "/" + name, out, area, netlist, options.kit_cell ? "the kit's Liberty"
+                               : options.need("stick"), compare, jobs);
     std::vector<int> status = run_all(tasks, jobs);
 
     std::vector<std::pair<std::string, std::string>> written;

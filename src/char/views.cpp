@@ -3,6 +3,7 @@
 #include <regex>
 
 #include "common.hpp"
+#include "state.hpp"
 #include "stick.hpp"
 
 namespace gasc::characteriser {
@@ -68,6 +69,7 @@ Description stick_description(const std::string &path) {
     }
     for (const gasc::Function &function : stick.functions)
         cell.functions[function.pin] = function.expression;
+    take_storage_forms(cell, path);
     return cell;
 }
 
@@ -91,6 +93,7 @@ Description liberty_description(const Group &library, const std::string &cell, c
             throw Error(file + ": " + cell + " pin " + name + " is " + direction + ", which is not characterised");
         }
     }
+    take_liberty_storage(description, group, file);
     return description;
 }
 

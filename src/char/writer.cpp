@@ -132,12 +132,18 @@ std::string cell_liberty(const Setup &setup, const Characterised &result, double
 
 std::string library_liberty(const Corner &corner, const std::string &name, const std::vector<std::string> &cells,
                             const std::string &origin) {
-    static const std::regex used(R"re(\("(del_1|power_outputs)_(\d+)_(\d+)"\))re");
-    std::set<std::string> delays, energies;
-    for (const std::string &cell : cells)
+    static const std::regex used(R"re(\("(del_1|power_outputs|vio)_(\d+)_(\d+)"\))re");
+    static const std::regex single(R"re(\("(power_inputs|constraint)_(\d+)"\))re");
+    std::set<std::string> delays, energies, constraints, input_energies, pulses;
+    for (const std::string &cell : cells) {
         for (auto match = std::sregex_iterator(cell.begin(), cell.end(), used); match != std::sregex_iterator();
              ++match)
-            ((*match)[1] == "del_1" ? delays : energies).insert(std::string((*match)[2]) + "_" + std::string((*match)[3]));
+            ((*match)[1] == "del_1" ? delays : (*match)[1] == "vio" ? constraints : energies)
+                .insert(std::string((*match)[2]) + "_" + std::string((*match)[3]));
+        for (auto match = std::sregex_iterator(cell.begin(), cell.end(), single); match != std::sregex_iterator();
+             ++match)
+            ((*match)[1] == "constraint" ? pulses : input_energies).insert((*match)[2]);
+    }
 
     auto counting = [](const std::string &count) {
         std::string text;
@@ -201,6 +207,25 @@ std::string library_liberty(const Corner &corner, const std::string &name, const
         template_group(out, "lu_table_template", "del_1_", size, "input_net_transition");
     for (const std::string &size : energies)
         template_group(out, "power_lut_template", "power_outputs_", size, "input_transition_time");
+    for (const std::string &size : constraints) {
+        std::size_t split = size.find('_');
+        out << "    lu_table_template (\"vio_" << size << "\") {\n"
+            << "        variable_1 : related_pin_transition;\n"
+            << "        variable_2 : constrained_pin_transition;\n"
+            << "        index_1 (" << counting(size.substr(0, split)) << ");\n"
+            << "        index_2 (" << counting(size.substr(split + 1)) << ");\n"
+            << "    }\n";
+    }
+    auto single_group = [&](const char *kind, const std::string &stem, const std::string &size, const char *axis) {
+        out << "    " << kind << " (\"" << stem << size << "\") {\n"
+            << "        variable_1 : " << axis << ";\n"
+            << "        index_1 (" << counting(size) << ");\n"
+            << "    }\n";
+    };
+    for (const std::string &size : pulses)
+        single_group("lu_table_template", "constraint_", size, "related_pin_transition");
+    for (const std::string &size : input_energies)
+        single_group("power_lut_template", "power_inputs_", size, "input_transition_time");
     for (const std::string &cell : cells)
         out << "\n" << cell;
     out << "}\n";

@@ -417,6 +417,36 @@ private:
             for (const Port &port : cell.ports)
                 if (port.name == pin && port.direction == "in")
                     refuse(function.line, "function on input port " + pin);
+            check_storage_form(function);
+        }
+    }
+
+    // ff(CLOCK, DATA) and latch(ENABLE, DATA), with ! allowed before the form and the clock, name input ports
+    void check_storage_form(const Function &function) const {
+        std::string text = function.expression;
+        text.erase(std::remove_if(text.begin(), text.end(), [](char c) { return c == ' ' || c == '\t'; }), text.end());
+        std::size_t start = text.compare(0, 1, "!") == 0 ? 1 : 0;
+        std::string kind;
+        for (const char *form : {"ff(", "latch("})
+            if (text.compare(start, std::string(form).size(), form) == 0)
+                kind = form;
+        if (kind.empty())
+            return;
+        std::string inside = text.substr(start + kind.size());
+        std::size_t comma = inside.find(',');
+        if (inside.empty() || inside.back() != ')' || comma == std::string::npos)
+            refuse(function.line, "expected " + kind + "CLOCK, DATA) for " + function.pin);
+        std::string clock = inside.substr(0, comma);
+        std::string data = inside.substr(comma + 1, inside.size() - comma - 2);
+        if (clock.compare(0, 1, "!") == 0)
+            clock.erase(0, 1);
+        for (const std::string &pin : {clock, data}) {
+            bool input = false;
+            for (const Port &port : cell.ports)
+                input = input || (port.name == pin && port.direction == "in");
+            if (!input)
+                refuse(function.line, "the " + kind.substr(0, kind.size() - 1) + " of " + function.pin + " reads '" +
+                                          pin + "', which is no input port");
         }
     }
 

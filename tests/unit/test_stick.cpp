@@ -484,3 +484,28 @@ TEST(stick_tap_and_fill_refusals) {
     CHECK_THROWS(parse("cell gasc_tap\ntap 2\nfunction Y = 1\n"),
                  "t.stick:3: tap cell gasc_tap cannot have a function");
 }
+
+TEST(stick_storage_forms) {
+    // a pass-gate stand-in: the strips only have to name every net
+    const std::string flop =
+        "cell gasc_dff_test\n"
+        "port CLK in\n"
+        "port D in\n"
+        "port Q out\n"
+        "function Q = FORM\n"
+        "strip n 0\n"
+        "col VGND CLK/0.42 Q D/0.42 VGND\n"
+        "strip p 0\n"
+        "col VPWR CLK/1.40 Q D/1.40 VPWR\n";
+    auto with = [&](const std::string &form) {
+        std::string text = flop;
+        text.replace(text.find("FORM"), 4, form);
+        return text;
+    };
+    CHECK_EQUAL(parse(with("ff(CLK, D)")).functions[0].expression, "ff(CLK, D)");
+    CHECK_EQUAL(parse(with("!latch(!CLK,D)")).functions[0].expression, "!latch(!CLK,D)");
+    CHECK_THROWS(parse(with("ff(CLK, Q)")), "t.stick:5: the ff of Q reads 'Q', which is no input port");
+    CHECK_THROWS(parse(with("latch(EN, D)")), "t.stick:5: the latch of Q reads 'EN', which is no input port");
+    CHECK_THROWS(parse(with("ff(CLK D)")), "t.stick:5: expected ff(CLOCK, DATA) for Q");
+    CHECK_THROWS(parse(with("ff(CLK, D")), "t.stick:5: expected ff(CLOCK, DATA) for Q");
+}

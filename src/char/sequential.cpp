@@ -1,0 +1,765 @@
+#include "sequential.hpp"
+
+#include <algorithm>
+#include <atomic>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <functional>
+#include <memory>
+#include <mutex>
+#include <sstream>
+#include <thread>
+
+#include "common.hpp"
+#include "session.hpp"
+
+namespace gasc::characteriser {
+
+ConstraintGrid constraint_grid(const Group &library, const std::string &cell, const std::string &file) {
+    const Group &group = cell_group(library, cell, file);
+    ConstraintGrid grid;
+    for (const Group *pin : group.children("pin"))
+        for (const Group *timing : pin->children("timing")) {
+            std::string type = timing->value("timing_type");
+            const Group *table = timing->child("rise_constraint");
+            if (!table)
+                table = timing->child("fall_constraint");
+            if (!table)
+                continue;
+            std::string where = file + ": " + cell + " pin " + pin->names.at(0) + " " + type;
+            if (type.rfind("setup_", 0) == 0 && grid.clock_slews.empty()) {
+                Table read = read_table(*table, where);
+                grid.clock_slews = read.index_1;
+                grid.data_slews = read.index_2;
+            } else if (type == "min_pulse_width" && grid.pulse_slews.empty()) {
+                const Attribute *index = table->attribute("index_1");
+                if (!index || !index->complex)
+                    throw Error(where + " has no index_1");
+                for (const std::string &text : index->values)
+                    for (const std::string &word : split(text, ", ")) {
+                        double value = 0;
+                        if (!parse_number(word, value))
+                            throw Error(where + " index_1 holds '" + word + "'");
+                        grid.pulse_slews.push_back(value);
+                    }
+            }
+        }
+    if (grid.clock_slews.empty())
+        throw Error(file + ": " + cell + " has no setup table to take the constraint grid from");
+    if (grid.pulse_slews.empty())
+        grid.pulse_slews = grid.clock_slews;
+    return grid;
+}
+
+namespace {
+
+// the input ramp's 20 to 80% share of the swing, which the slew index measures
+constexpr double slew_span = 0.6;
+constexpr double lead = 20e-12;
+
+std::string spice(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+std::string node(const std::string &port) { return "n_" + lower(port); }
+
+struct Edge {
+    double middle = 0;  // s, the 50% point
+    double ramp = 0;    // s, rail to rail
+    bool level = false;
+};
+
+struct Wave {
+    bool start = false;
+    std::vector<Edge> edges;
+
+    Wave &to(bool level, double middle, double ramp) {
+        edges.push_back({middle, ramp, level});
+        return *this;
+    }
+};
+
+struct Measure {
+    std::string name;
+    std::string text;
+    bool may_fail = false;
+};
+
+// the stored value and the output's delay in one trial, and whether it passes next to the trial with early data
+struct Outcome {
+    bool right = false;
+    bool glitch = false;
+    double delay = 0;  // s, NaN where the output never moved
+};
+
+class Bench {
+public:
+    Bench(const SequentialSetup &setup, const std::string &folder)
+        : setup(setup), cell(setup.base.cell), vdd(setup.base.corner.vdd), session(prepare(folder)) {
+        std::string output = session.run("source deck.sp");
+        for (const std::string &line : split(output, "\n"))
+            if (line.find("Error") != std::string::npos || line.find("rror:") != std::string::npos)
+                throw Error(cell.name + " at " + setup.base.corner.name + ": ngspice: " + trim(line));
+        for (const std::string &port : setup.base.ports) {
+            double volts = 0;
+            if (supply_volts(port, vdd, volts)) {
+                supplies.push_back(port);
+                supply_level[port] = volts;
+            }
+        }
+    }
+
+    // a trial only passes or fails, so it runs at ngspice's own truncation tolerance and step, which moved the
+    // clock-to-Q delay of dfxtp_1 by 0.1 ps at tt and cut a trial's time by four
+    void for_trials(bool trials) {
+        trial_mode = trials;
+        set(trials ? "option trtol=7" : "option trtol=0.15");
+    }
+
+    const SequentialSetup &setup;
+    const Description &cell;
+    const double vdd;
+    std::vector<std::string> supplies;
+    std::map<std::string, double> supply_level;
+    int trials = 0;
+
+    std::string source(const std::string &port) const {
+        return (supply_level.count(port) ? "vsupply_" : "vinput_") + lower(port);
+    }
+
+    // sets every input's wave and the load, runs a transient to stop and returns the measures
+    std::vector<double> run(const std::map<std::string, Wave> &waves, double load, double stop,
+                            const std::vector<Measure> &measures, const std::string &where, double longest_step = 0) {
+        std::ostringstream commands;
+        double finest = stop;
+        for (const std::string &pin : cell.inputs) {
+            auto found = waves.find(pin);
+            if (found == waves.end())
+                throw Error(where + ": no wave for " + pin);
+            commands << "alter @" << source(pin) << "[pwl] = [ " << pwl(found->second, pin, where) << " ]\n";
+            for (const Edge &edge : found->second.edges)
+                finest = std::min(finest, edge.ramp);
+        }
+        for (const auto &[output, inverted] : cell.storage.outputs)
+            commands << "alter cload_" << lower(output) << " = " << spice(load) << "\n";
+        double step = longest_step > 0 ? longest_step
+                      : trial_mode   ? stop / 50
+                                     : std::min(stop / 200, std::max(finest / 4, 5e-12));
+        // a little past stop, so that a measure at stop itself lies inside the run
+        commands << "tran " << spice(stop / 2000) << " " << spice(stop * 1.001 + 1e-12) << " 0 " << spice(step) << "\n";
+        std::vector<std::string> names;
+        std::vector<bool> may_fail;
+        for (const Measure &measure : measures) {
+            commands << "meas tran " << measure.name << " " << measure.text << "\n";
+            names.push_back(measure.name);
+            may_fail.push_back(measure.may_fail);
+        }
+        commands << "destroy all\n";
+        ++trials;
+        return printed_values(session.run(commands.str()), names, may_fail,
+                              cell.name + " at " + setup.base.corner.name + ", " + where + " (see " +
+                                  session.log_path() + ")");
+    }
+
+    // a command whose reply holds no error
+    void set(const std::string &command) {
+        std::string reply = session.run(command);
+        if (reply.find("rror") != std::string::npos)
+            throw Error(cell.name + ": ngspice refused '" + command + "' (see " + session.log_path() + ")");
+    }
+
+private:
+    Session session;
+    bool trial_mode = false;
+
+    std::string prepare(const std::string &folder) {
+        std::filesystem::remove_all(folder);
+        std::filesystem::create_directories(folder);
+        const Setup &base = setup.base;
+        std::ostringstream deck;
+        deck << "* gasc_char: " << base.cell.name << " at " << base.corner.name << "\n"
+             << ".lib \"" << base.models << "\" " << base.corner.process << "\n"
+             << ".include \"" << base.netlist << "\"\n"
+             << ".temp " << spice(base.corner.temperature) << "\n"
+             << ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12\n"
+             << "xcell";
+        for (const std::string &port : base.ports)
+            deck << " " << node(port);
+        deck << " " << base.cell.name << "\n";
+        for (const std::string &port : base.ports) {
+            double volts = 0;
+            if (supply_volts(port, base.corner.vdd, volts))
+                deck << "vsupply_" << lower(port) << " " << node(port) << " 0 " << spice(volts) << "\n";
+        }
+        for (const std::string &pin : base.cell.inputs)
+            deck << "vinput_" << lower(pin) << " " << node(pin) << " 0 pwl(0 0 1 0)\n";
+        for (const std::string &pin : base.cell.outputs)
+            deck << "cload_" << lower(pin) << " " << node(pin) << " 0 1f\n";
+        deck << ".end\n";
+        write_file(folder + "/deck.sp", deck.str());
+        write_file(folder + "/.spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n");
+        return folder;
+    }
+
+    std::string pwl(const Wave &wave, const std::string &pin, const std::string &where) const {
+        double level = wave.start ? vdd : 0;
+        std::string text = "0 " + spice(level);
+        double last = 0;
+        for (const Edge &edge : wave.edges) {
+            double begin = edge.middle - edge.ramp / 2;
+            if (!(begin > last))
+                throw Error(where + ": edges of " + pin + " overlap at " + spice(begin) + " s");
+            double next = edge.level ? vdd : 0;
+            text += " " + spice(begin) + " " + spice(level) + " " + spice(begin + edge.ramp) + " " + spice(next);
+            level = next;
+            last = begin + edge.ramp;
+        }
+        return text;
+    }
+};
+
+// the first output that carries the state, and whether it is inverted
+std::pair<std::string, bool> state_output(const Description &cell) {
+    if (cell.storage.outputs.empty())
+        throw Error(cell.name + " has no output that carries its state");
+    return *cell.storage.outputs.begin();
+}
+
+std::size_t nearest(const std::vector<double> &values, double wanted) {
+    std::size_t best = 0;
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (std::fabs(values[i] - wanted) < std::fabs(values[best] - wanted))
+            best = i;
+    return best;
+}
+
+// s: the time an edge needs to reach the output and settle, at the lightest load and the nearest slew
+double settle_time(const SequentialSetup &setup, double slew_ns) {
+    const Grid &grid = setup.base.grids.at(state_output(setup.base.cell).first);
+    std::size_t i = nearest(grid.slews, slew_ns);
+    return grid.settle[i * grid.loads.size()] * 1e-9;
+}
+
+// one trial of the stored value: the data moves to value and back, and the clock or enable does as the kind asks
+class Trials {
+public:
+    explicit Trials(Bench &bench) : bench(bench), cell(bench.cell), storage(bench.cell.storage) {
+        load = bench.setup.base.grids.at(state_output(cell).first).loads.front() * 1e-12;
+    }
+
+    double window(double clock_ramp, double data_ramp) const {
+        return clock_ramp + 4 * data_ramp + 2 * settle_time(bench.setup, clock_ramp * slew_span * 1e9) + 50e-12;
+    }
+
+    // setup and hold: the data reaches value setup before the capturing edge and leaves it hold after it
+    Outcome capture(bool value, double clock_ramp, double data_ramp, double setup, double hold,
+                    const std::string &where) {
+        double span = window(clock_ramp, data_ramp);
+        double first = lead + std::max(clock_ramp, data_ramp) / 2;
+        double capture = first + 2 * span;
+        std::map<std::string, Wave> waves = quiet();
+        Wave &clock = waves[storage.clock];
+        Wave &data = waves[storage.data];
+        data.start = !value;
+        double from = 0;
+        double reference = 0;
+        if (storage.kind == Storage::Kind::Flop) {
+            clock.start = !storage.active_high;
+            clock.to(storage.active_high, first, clock_ramp)
+                .to(!storage.active_high, first + span, clock_ramp)
+                .to(storage.active_high, capture, clock_ramp);
+            from = capture - clock_ramp / 2;
+            reference = capture;
+        } else {
+            clock.start = storage.active_high;
+            clock.to(!storage.active_high, capture, clock_ramp);
+            from = capture - setup - data_ramp / 2;
+            reference = capture - setup;
+        }
+        data.to(value, capture - setup, data_ramp).to(!value, capture + hold, data_ramp);
+        return judge(waves, value, capture + span, from, reference, where);
+    }
+
+    // a pulse of the clock or enable at its active level, or for a flip-flop at its inactive level, of width
+    Outcome pulse(bool value, bool active, double clock_ramp, double data_ramp, double width,
+                  const std::string &where) {
+        double span = window(clock_ramp, data_ramp);
+        double first = lead + std::max(clock_ramp, data_ramp) / 2;
+        std::map<std::string, Wave> waves = quiet();
+        Wave &clock = waves[storage.clock];
+        Wave &data = waves[storage.data];
+        data.start = !value;
+        bool high = storage.active_high;
+        double capture = 0;
+        double stop = 0;
+        if (storage.kind == Storage::Kind::Flop && active) {
+            capture = first + 2 * span;
+            clock.start = !high;
+            clock.to(high, first, clock_ramp).to(!high, first + span, clock_ramp).to(high, capture, clock_ramp)
+                .to(!high, capture + width, clock_ramp);
+            data.to(value, first + 1.5 * span, data_ramp);
+            stop = capture + width + span;
+        } else if (storage.kind == Storage::Kind::Flop) {
+            capture = first + span + width;
+            clock.start = !high;
+            clock.to(high, first, clock_ramp).to(!high, first + span, clock_ramp).to(high, capture, clock_ramp);
+            data.to(value, first + 0.5 * span, data_ramp);
+            stop = capture + span;
+        } else {
+            capture = first + span;
+            clock.start = high;
+            clock.to(!high, first, clock_ramp).to(high, capture, clock_ramp).to(!high, capture + width, clock_ramp);
+            data.to(value, first + 0.5 * span, data_ramp);
+            stop = capture + width + span;
+        }
+        return judge(waves, value, stop, capture - clock_ramp / 2, capture, where);
+    }
+
+private:
+    Bench &bench;
+    const Description &cell;
+    const Storage &storage;
+    double load = 0;
+
+    std::map<std::string, Wave> quiet() const {
+        std::map<std::string, Wave> waves;
+        for (const std::string &pin : cell.inputs)
+            waves[pin] = Wave{};
+        return waves;
+    }
+
+    Outcome judge(const std::map<std::string, Wave> &waves, bool value, double stop, double from, double reference,
+                  const std::string &where) {
+        auto [output, inverted] = state_output(cell);
+        bool high = value != inverted;
+        std::string wire = "v(" + node(output) + ")";
+        std::string half = spice(bench.vdd / 2);
+        std::vector<double> found = bench.run(
+            waves, load, stop,
+            {{"level", "find " + wire + " at=" + spice(stop), false},
+             {"toward", "when " + wire + "=" + half + (high ? " rise=1" : " fall=1") + " td=" + spice(from), true},
+             {"back", "when " + wire + "=" + half + " cross=2 td=" + spice(from), true}},
+            where);
+        Outcome outcome;
+        outcome.right = std::fabs(found[0] - (high ? bench.vdd : 0)) < 0.1 * bench.vdd;
+        outcome.glitch = !std::isnan(found[2]);
+        outcome.delay = found[1] - reference;
+        return outcome;
+    }
+};
+
+bool passes(const Outcome &trial, const Outcome &early) {
+    return trial.right && !trial.glitch && !std::isnan(trial.delay) && within_push(trial.delay, early.delay);
+}
+
+Outcome early_outcome(const Outcome &early, const std::string &where) {
+    if (!early.right || early.glitch || std::isnan(early.delay) || early.delay == 0)
+        throw Error(where + ": the cell does not store the value even with early data");
+    return early;
+}
+
+// setup or hold over the grid of clock and data slews, for the data edge that ends at value
+Table constraint_table(Bench &bench, bool hold, bool value) {
+    const ConstraintGrid &grid = bench.setup.constraints;
+    Trials trials(bench);
+    Table table;
+    table.index_1 = grid.clock_slews;
+    table.index_2 = grid.data_slews;
+    SearchLimits limits = bench.setup.limits;
+    std::size_t columns = grid.data_slews.size();
+    for (std::size_t i = 0; i < grid.clock_slews.size(); ++i)
+        for (std::size_t k = 0; k < columns; ++k) {
+            // the search starts where the neighbours of the point lead, coarse steps from the corner
+            auto at = [&](std::size_t row, std::size_t column) { return table.values[row * columns + column] * 1e-9; };
+            double start = 0;
+            if (i > 0 && k > 0)
+                start = at(i, k - 1) + at(i - 1, k) - at(i - 1, k - 1);
+            else if (k > 0)
+                start = at(i, k - 1);
+            else if (i > 0)
+                start = at(i - 1, k);
+            double clock_ramp = grid.clock_slews[i] * 1e-9 / slew_span;
+            double data_ramp = grid.data_slews[k] * 1e-9 / slew_span;
+            double span = trials.window(clock_ramp, data_ramp);
+            double far = 0.75 * span;
+            limits.first_step = i == 0 && k == 0 ? bench.setup.limits.first_step : bench.setup.limits.first_step / 2;
+            std::string where = std::string(hold ? "hold" : "setup") + " of " + bench.cell.storage.data +
+                                (value ? " storing 1" : " storing 0") + ", clock slew " +
+                                number_text(grid.clock_slews[i]) + " ns, data slew " + number_text(grid.data_slews[k]) +
+                                " ns";
+            Outcome early = early_outcome(trials.capture(value, clock_ramp, data_ramp, far, far, where + ", early data"),
+                                          where);
+            SearchLimits here = limits;
+            double lowest = -(far - 2 * data_ramp - 0.1 * span);
+            auto trial = [&](double offset) {
+                Outcome outcome = hold ? trials.capture(value, clock_ramp, data_ramp, far, offset, where)
+                                       : trials.capture(value, clock_ramp, data_ramp, offset, far, where);
+                return passes(outcome, early);
+            };
+            start = std::max(0.5 * lowest, std::min(-0.5 * lowest, start));
+            here.reach = start - lowest;
+            SearchResult result = least_passing(trial, start, here, where);
+            table.values.push_back(result.value * 1e9);
+        }
+    return table;
+}
+
+struct PulseResult {
+    std::vector<double> active, inactive;
+};
+
+PulseResult pulse_tables(Bench &bench) {
+    const ConstraintGrid &grid = bench.setup.constraints;
+    Trials trials(bench);
+    PulseResult result;
+    double data_ramp = grid.data_slews.front() * 1e-9 / slew_span;
+    bool flop = bench.cell.storage.kind == Storage::Kind::Flop;
+    for (bool active : {true, false}) {
+        if (!active && !flop)
+            continue;
+        for (double slew : grid.pulse_slews) {
+            double clock_ramp = slew * 1e-9 / slew_span;
+            double span = trials.window(clock_ramp, data_ramp);
+            std::vector<double> widths;
+            for (bool value : {false, true}) {
+                std::string where = std::string("pulse width of ") + bench.cell.storage.clock +
+                                    (active ? " active" : " inactive") + (value ? ", storing 1" : ", storing 0") +
+                                    ", slew " + number_text(slew) + " ns";
+                Outcome early = early_outcome(trials.pulse(value, active, clock_ramp, data_ramp, span, where), where);
+                SearchLimits limits = bench.setup.limits;
+                limits.reach = span;
+                auto trial = [&](double width) {
+                    return passes(trials.pulse(value, active, clock_ramp, data_ramp, width, where), early);
+                };
+                // a pulse is never shorter than its own ramp, which keeps both edges whole
+                double floor = clock_ramp + limits.resolution;
+                widths.push_back(least_passing_above(trial, floor, floor, limits, where).value);
+            }
+            (active ? result.active : result.inactive).push_back(greatest(widths, "pulse width") * 1e9);
+        }
+    }
+    return result;
+}
+
+// the tables of delay, slew and energy, and leakage and capacitance
+class TableRuns {
+public:
+    TableRuns(Bench &bench, Sequential &result) : bench(bench), cell(bench.cell), result(result) {}
+
+    void leakage() {
+        const Storage &storage = cell.storage;
+        auto [output, inverted] = state_output(cell);
+        std::vector<std::string> sources = bench.supplies;
+        for (const std::string &pin : cell.inputs)
+            sources.push_back(pin);
+        // gmin far below the devices' own leakage
+        bench.set("option gmin=1e-15");
+        for (bool clock : {false, true})
+            for (bool data : {false, true})
+                for (bool stored : {false, true}) {
+                    if (storage.kind == Storage::Kind::Latch && clock == storage.active_high && stored != data)
+                        continue;
+                    double span = 1e-9;
+                    double first = lead + 10e-12;
+                    std::map<std::string, Wave> waves;
+                    for (const std::string &pin : cell.inputs)
+                        waves[pin] = Wave{};
+                    Wave &clock_wave = waves[storage.clock];
+                    Wave &data_wave = waves[storage.data];
+                    data_wave.start = stored;
+                    bool high = storage.active_high;
+                    if (storage.kind == Storage::Kind::Flop) {
+                        clock_wave.start = !high;
+                        clock_wave.to(high, first, 20e-12);
+                        if (clock != high)
+                            clock_wave.to(clock, first + span, 20e-12);
+                    } else {
+                        clock_wave.start = high;
+                        clock_wave.to(!high, first, 20e-12);
+                        if (clock == high)
+                            clock_wave.to(clock, first + 2 * span, 20e-12);
+                    }
+                    if (data != stored)
+                        data_wave.to(data, first + 1.5 * span, 20e-12);
+                    // inner nodes of the stacks settle through leakage alone, over microseconds
+                    double stop = 1e-3;
+                    std::vector<Measure> measures;
+                    for (std::size_t k = 0; k < sources.size(); ++k)
+                        measures.push_back(
+                            {"c" + std::to_string(k), "find i(" + bench.source(sources[k]) + ") at=" + spice(stop), false});
+                    measures.push_back({"stored", "find v(" + node(output) + ") at=" + spice(stop), false});
+                    Levels levels{{storage.clock, clock}, {storage.data, data}, {output, stored != inverted}};
+                    for (const std::string &pin : cell.inputs)
+                        if (!levels.count(pin))
+                            throw Error(cell.name + ": input " + pin + " is neither clock nor data");
+                    std::string where = "leakage at " + state_text(order(), levels);
+                    std::vector<double> currents = bench.run(waves, 1e-15, stop, measures, where, stop / 10);
+                    if (std::fabs(currents.back() - (levels.at(output) ? bench.vdd : 0)) > 0.1 * bench.vdd)
+                        throw Error(cell.name + ", " + where + ": " + output + " is at " + number_text(currents.back()) +
+                                    " V");
+                    double watts = 0;
+                    for (std::size_t k = 0; k < sources.size(); ++k) {
+                        double volts = k < bench.supplies.size() ? bench.supply_level.at(sources[k])
+                                                                 : (levels.at(sources[k]) ? bench.vdd : 0);
+                        watts += -volts * currents[k];
+                    }
+                    result.leakage.push_back({levels, watts * 1e9});
+                    standing[levels] = watts;
+                }
+        bench.set("option gmin=1e-12");
+    }
+
+    // at every grid point a sequence of edges, each in a window of its own, as the kind asks
+    void tables() {
+        auto [output, inverted] = state_output(cell);
+        const Grid &grid = bench.setup.base.grids.at(output);
+        const Storage &storage = cell.storage;
+        std::vector<std::string> inputs = {storage.clock};
+        if (storage.kind == Storage::Kind::Latch)
+            inputs.push_back(storage.data);
+        for (const std::string &input : inputs) {
+            ArcTables arc;
+            arc.input = input;
+            arc.output = output;
+            arc.sense = input == storage.clock ? Sense::Non : inverted ? Sense::Negative : Sense::Positive;
+            for (Table *table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition,
+                                 &arc.rise_power, &arc.fall_power}) {
+                table->index_1 = grid.slews;
+                table->index_2 = grid.loads;
+                table->values.assign(grid.slews.size() * grid.loads.size(), 0);
+            }
+            result.arcs.push_back(arc);
+        }
+        for (const std::string &pin : {storage.clock, storage.data}) {
+            PinEnergy &energy = result.pin_energy[pin];
+            energy.slews = grid.slews;
+            energy.rise.assign(grid.slews.size(), 0);
+            energy.fall.assign(grid.slews.size(), 0);
+        }
+        std::size_t capacitance_slew = nearest(grid.slews, 0.1);
+        for (std::size_t i = 0; i < grid.slews.size(); ++i)
+            for (std::size_t j = 0; j < grid.loads.size(); ++j)
+                point(grid, i, j, j == 0, j == 0 && i == capacitance_slew);
+    }
+
+private:
+    Bench &bench;
+    const Description &cell;
+    Sequential &result;
+    std::map<Levels, double> standing;  // W
+
+    std::vector<std::string> order() const {
+        std::vector<std::string> names = cell.inputs;
+        names.push_back(state_output(cell).first);
+        return names;
+    }
+
+    struct Step {
+        std::string pin;
+        bool level = false;
+        int arc = -1;        // the arc whose tables this edge fills, or -1
+        bool energy = false;  // the pin's own energy, the output still
+    };
+
+    void point(const Grid &grid, std::size_t i, std::size_t j, bool energies, bool capacitance) {
+        const Storage &storage = cell.storage;
+        auto [output, inverted] = state_output(cell);
+        bool high = storage.active_high;
+        double ramp = grid.slews[i] * 1e-9 / slew_span;
+        double load = grid.loads[j] * 1e-12;
+        double span = ramp + 2 * grid.settle[i * grid.loads.size() + j] * 1e-9 + 50e-12;
+        std::string clock = storage.clock;
+        std::string data = storage.data;
+
+        // each step is one edge at the start of its window
+        std::vector<Step> steps;
+        Levels levels{{clock, storage.kind == Storage::Kind::Flop ? !high : high}, {data, false}};
+        if (storage.kind == Storage::Kind::Flop)
+            steps = {{clock, high, -1, false},  {clock, !high, -1, false}, {data, true, -1, true},
+                     {clock, high, 0, false},   {clock, !high, -1, true},  {data, false, -1, true},
+                     {clock, high, 0, false},   {clock, !high, -1, false}, {clock, high, -1, true}};
+        else
+            steps = {{clock, !high, -1, false}, {data, true, -1, true},  {clock, high, 0, false},
+                     {data, false, 1, false},   {data, true, 1, false},  {clock, !high, -1, true},
+                     {data, false, -1, true},   {clock, high, 0, false}, {clock, !high, -1, false},
+                     {clock, high, -1, true}};
+
+        std::map<std::string, Wave> waves;
+        for (const std::string &pin : cell.inputs)
+            waves[pin] = Wave{};
+        waves[clock].start = levels[clock];
+        waves[data].start = false;
+        std::vector<Measure> measures;
+        std::string wire = "v(" + node(output) + ")";
+        bool stored = false;
+        std::vector<bool> after_state;
+        for (std::size_t s = 0; s < steps.size(); ++s) {
+            const Step &step = steps[s];
+            double begin = lead + s * span;
+            waves[step.pin].to(step.level, begin + ramp / 2, ramp);
+            levels[step.pin] = step.level;
+            bool open = levels[clock] == high;
+            if (open && (storage.kind == Storage::Kind::Latch || step.pin == clock))
+                stored = levels[data];
+            after_state.push_back(stored);
+            std::string tag = std::to_string(s);
+            if (step.arc >= 0) {
+                bool rises = stored != inverted;
+                std::string way = rises ? " rise=1" : " fall=1";
+                for (double share : {0.2, 0.5, 0.8})
+                    measures.push_back({"q" + std::to_string(int(share * 100)) + "_" + tag,
+                                        "when " + wire + "=" + spice(share * bench.vdd) + way + " td=" + spice(begin),
+                                        false});
+                measures.push_back({"end_" + tag, "find " + wire + " at=" + spice(begin + span), false});
+            }
+            if (step.arc >= 0 || (energies && step.energy)) {
+                for (const std::string &supply : bench.supplies)
+                    if (bench.supply_level.at(supply) != 0)
+                        measures.push_back({"s" + lower(supply) + "_" + tag,
+                                            "integ i(" + bench.source(supply) + ") from=" + spice(begin) +
+                                                " to=" + spice(begin + span),
+                                            false});
+            }
+            if (capacitance)
+                measures.push_back({"in_" + tag,
+                                    "integ i(" + bench.source(step.pin) + ") from=" + spice(begin) +
+                                        " to=" + spice(begin + ramp),
+                                    false});
+        }
+        double stop = lead + steps.size() * span;
+        std::string where = "tables at slew " + number_text(grid.slews[i]) + " ns, load " +
+                            number_text(grid.loads[j]) + " pF";
+        std::vector<double> values = bench.run(waves, load, stop, measures, where);
+        std::map<std::string, double> found;
+        for (std::size_t m = 0; m < measures.size(); ++m)
+            found[measures[m].name] = values[m];
+
+        // figures of each edge, with the standing power of the state it reaches
+        Levels state{{clock, storage.kind == Storage::Kind::Flop ? !high : high}, {data, false}};
+        for (std::size_t s = 0; s < steps.size(); ++s) {
+            const Step &step = steps[s];
+            std::string tag = std::to_string(s);
+            state[step.pin] = step.level;
+            state[output] = after_state[s] != inverted;
+            double supply = 0;
+            bool energy = step.arc >= 0 || (energies && step.energy);
+            if (energy) {
+                for (const std::string &name : bench.supplies)
+                    if (bench.supply_level.at(name) != 0)
+                        supply += -bench.supply_level.at(name) * found.at("s" + lower(name) + "_" + tag);
+                auto standing_power = standing.find(state);
+                if (standing_power == standing.end())
+                    throw Error(cell.name + ": no leakage for the state " + state_text(order(), state));
+                supply -= standing_power->second * span;
+            }
+            if (capacitance) {
+                Capacitance &pin = result.capacitance[step.pin];
+                double charge = std::fabs(found.at("in_" + tag)) / bench.vdd * 1e12;
+                (step.level ? pin.rise : pin.fall) = std::max(step.level ? pin.rise : pin.fall, charge);
+            }
+            std::size_t at = i * grid.loads.size() + j;
+            if (step.arc >= 0) {
+                ArcTables &arc = result.arcs[step.arc];
+                bool rises = state[output];
+                double begin = lead + s * span;
+                double lower = found.at("q20_" + tag);
+                double upper = found.at("q80_" + tag);
+                double delay = found.at("q50_" + tag) - (begin + ramp / 2);
+                double slew = rises ? upper - lower : lower - upper;
+                double level = found.at("end_" + tag);
+                if (std::fabs(level - (rises ? bench.vdd : 0)) > 0.01 * bench.vdd)
+                    throw Error(cell.name + " at " + bench.setup.base.corner.name + ", " + where + ": " + output +
+                                " is at " + number_text(level) + " V, not settled, after the edge of " + step.pin);
+                if (!(slew > 0))
+                    throw Error(cell.name + ", " + where + ": no positive slew of " + output);
+                if (rises)
+                    supply -= load * bench.vdd * bench.vdd;
+                (rises ? arc.cell_rise : arc.cell_fall).values[at] = delay * 1e9;
+                (rises ? arc.rise_transition : arc.fall_transition).values[at] = slew * 1e9;
+                (rises ? arc.rise_power : arc.fall_power).values[at] = supply * 1e12;
+            } else if (energies && step.energy) {
+                PinEnergy &pin = result.pin_energy[step.pin];
+                (step.level ? pin.rise : pin.fall)[i] = supply * 1e12;
+            }
+        }
+    }
+};
+
+}  // namespace
+
+Sequential characterise_sequential(const SequentialSetup &setup, const std::string &folder, unsigned jobs) {
+    const Description &cell = setup.base.cell;
+    if (cell.storage.kind == Storage::Kind::None)
+        throw Error(cell.name + " holds no state");
+    Sequential result;
+    result.pulse_slews = setup.constraints.pulse_slews;
+
+    // four parts, the longest first, shared among the sessions: setup, hold, the tables with leakage, pulse widths
+    std::vector<std::function<void(Bench &, Sequential &)>> parts = {
+        [&](Bench &bench, Sequential &part) {
+            bench.for_trials(true);
+            part.setup_rise = constraint_table(bench, false, true);
+            part.setup_fall = constraint_table(bench, false, false);
+        },
+        [&](Bench &bench, Sequential &part) {
+            bench.for_trials(true);
+            part.hold_rise = constraint_table(bench, true, false);
+            part.hold_fall = constraint_table(bench, true, true);
+        },
+        [&](Bench &bench, Sequential &part) {
+            bench.for_trials(false);
+            TableRuns runs(bench, part);
+            runs.leakage();
+            runs.tables();
+        },
+        [&](Bench &bench, Sequential &part) {
+            bench.for_trials(true);
+            PulseResult pulses = pulse_tables(bench);
+            part.pulse_active = pulses.active;
+            part.pulse_inactive = pulses.inactive;
+        }};
+    std::vector<Sequential> done(parts.size());
+    std::vector<std::string> errors(parts.size());
+    std::atomic<std::size_t> next{0};
+    std::atomic<int> trials{0};
+    auto work = [&](unsigned worker) {
+        std::unique_ptr<Bench> bench;
+        for (std::size_t p = next++; p < parts.size(); p = next++) {
+            try {
+                if (!bench)
+                    bench = std::make_unique<Bench>(setup, folder + "/session" + std::to_string(worker));
+                parts[p](*bench, done[p]);
+            } catch (const std::exception &error) {
+                errors[p] = error.what();
+            }
+        }
+        if (bench)
+            trials += bench->trials;
+    };
+    std::vector<std::thread> workers;
+    for (unsigned w = 0; w < std::max(1u, std::min<unsigned>(jobs, parts.size())); ++w)
+        workers.emplace_back(work, w);
+    for (std::thread &worker : workers)
+        worker.join();
+    for (const std::string &error : errors)
+        if (!error.empty())
+            throw Error(error);
+
+    result.setup_rise = done[0].setup_rise;
+    result.setup_fall = done[0].setup_fall;
+    result.hold_rise = done[1].hold_rise;
+    result.hold_fall = done[1].hold_fall;
+    result.arcs = done[2].arcs;
+    result.pin_energy = done[2].pin_energy;
+    result.capacitance = done[2].capacitance;
+    result.leakage = done[2].leakage;
+    result.pulse_active = done[3].pulse_active;
+    result.pulse_inactive = done[3].pulse_inactive;
+    result.trials = trials;
+    return result;
+}
+
+}  // namespace gasc::characteriser

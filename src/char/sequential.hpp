@@ -1,0 +1,56 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "deck.hpp"
+#include "liberty.hpp"
+#include "search.hpp"
+#include "tables.hpp"
+
+namespace gasc::characteriser {
+
+// the grids of a sequential cell's constraints, from the kit cell it is compared with (ns)
+struct ConstraintGrid {
+    std::vector<double> clock_slews;
+    std::vector<double> data_slews;
+    std::vector<double> pulse_slews;
+};
+
+ConstraintGrid constraint_grid(const Group &library, const std::string &cell, const std::string &file);
+
+struct SequentialSetup {
+    Setup base;  // cell, corner, ports, netlist, models and the delay grid of each output
+    ConstraintGrid constraints;
+    SearchLimits limits;
+};
+
+struct PinEnergy {
+    std::vector<double> slews;     // ns
+    std::vector<double> rise, fall;  // pJ
+};
+
+struct StateLeakage {
+    Levels levels;  // inputs and the stored value, by the output's name
+    double power = 0;  // nW
+};
+
+struct Sequential {
+    std::vector<ArcTables> arcs;  // clock or enable to each output, and a latch's data to each output
+    Table setup_rise, setup_fall, hold_rise, hold_fall;  // ns, by clock slew and data slew
+    std::vector<double> pulse_slews;  // ns
+    std::vector<double> pulse_active, pulse_inactive;  // ns; the second is empty for a latch
+    std::map<std::string, PinEnergy> pin_energy;
+    std::map<std::string, Capacitance> capacitance;
+    std::vector<StateLeakage> leakage;
+    int trials = 0;
+};
+
+// every table of the cell at its corner, in ngspice sessions that run in folder, at most jobs at once
+Sequential characterise_sequential(const SequentialSetup &setup, const std::string &folder, unsigned jobs);
+
+std::string sequential_liberty(const SequentialSetup &setup, const Sequential &result, double area,
+                               const std::string &origin);
+
+}  // namespace gasc::characteriser
