@@ -8,6 +8,7 @@
 #include "deck.hpp"
 #include "pool.hpp"
 #include "sequential.hpp"
+#include "sequential_verilog.hpp"
 #include "tables.hpp"
 #include "verilog.hpp"
 #include "views.hpp"
@@ -227,6 +228,10 @@ int verilog(const Options &options) {
     const Group *group = root.child("cell", cell.name);
     if (!group)
         throw Error(lib + ": no cell " + cell.name);
+    if (cell.storage.kind != Storage::Kind::None) {
+        write_file(options.need("out"), sequential_verilog_model(cell, *group, stick + " and " + lib));
+        return 0;
+    }
     std::string text = verilog_model(cell, *group, stick + " and " + lib);
     check_specify(*group, text, options.need("out"));
     write_file(options.need("out"), text);
