@@ -383,7 +383,8 @@ internal energy            supply energy of the edge less the leakage of the
                            state reached, and less the load's CV2 where the
                            supplies charge it
 units                      1 ns, 1 pF, 1 nW, energy tables in pJ
-setup and hold grid        3 by 3 data and clock slews
+setup and hold grid        3 by 3 clock and data slews, read from the kit
+                           cell's setup table of the same corner
 bisection resolution       0.1 ps
 =========================  ====================================================
 
@@ -395,6 +396,52 @@ The Verilog model ``cells/NAME/NAME.v`` is generated from the stick file's funct
 
 The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, on the kit's layout extracted by ``signoff extract``, with each step of the kit's grid cut in two because signoff checks a kind-models library halfway between grid points as well. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures.
 
-Setup and hold of gasc_dff_1 and gasc_cfglat_1 are the time between the 50% points of the data edge and of the clock edge, as defined in High Speed Digital FIR Filter Design, section 4.4.3. They are found by bisection on the data edge, coarse first. A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. A trial that captures the value at the bare limit, with a slower output, fails.
+Sequential cells
+----------------
 
-Liberty also gives the minimum high and low pulse widths of CLK of gasc_dff_1 and the minimum high pulse width of WE of gasc_cfglat_1, at both corners. The tile's minimum WE strobe is derived from the latch's figure and stated in this specification once gasc_cfglat_1 is characterised.
+A stick file states a flip-flop as ``function Q = ff(CLK, D)`` (Q takes D at the rising edge of CLK) and a latch as ``function Q = latch(WE, D)`` (Q follows D while WE is high). A ``!`` before the clock inverts its sense and a ``!`` before the form inverts the output. The generator refuses a form whose clock or data is not an input port. In Liberty the cell holds an ``ff ("IQ", "IQ_N")`` group with ``clocked_on`` and ``next_state``, or a ``latch`` group with ``enable`` and ``data_in``, and the output's function is ``IQ`` (or ``IQ_N``).
+
+The tables of a sequential cell come from one transient at each point of the delay grid, in which the clock (or enable) and the data switch in turn, each edge in a window of its own. A flip-flop gives the clock-to-Q tables (``rising_edge``, non-unate) and a latch the enable-to-Q and D-to-Q tables (``rising_edge`` and ``combinational``). Both edges of the clock and of D with the output still give each input pin's own energy, over the slews of the delay grid at its lightest load. The energy of an edge is the supply energy of its window less the leakage of the state reached, and less the load's CV2 where the output rises.
+
+Setup and hold are the time between the 50% points of the data edge and of the capturing clock edge (the active edge of a flip-flop, the closing edge of a latch), as defined in High Speed Digital FIR Filter Design, sections 4.3 and 4.4.3. A positive setup places the data edge before the clock edge and a positive hold after it, so either may be negative. The rising data edge gives ``rise_constraint`` and the falling edge ``fall_constraint``.
+
+=============================  ============================================================
+item                           value
+=============================  ============================================================
+trial                          the cell first stores the opposite value, then the data
+                               reaches the value setup before the capturing edge and leaves
+                               it hold after it
+trial load                     the lightest load of the delay grid
+early data                     setup and hold both 0.75 of the trial's window
+trial window                   clock ramp + 4 data ramps + twice the kit cell's slowest
+                               delay or six transitions at the lightest load + 50 ps
+passing trial                  the output lies within 10% of the value's rail at the end of
+                               the window, it crossed 50% towards the value once after the
+                               capturing edge began and never crossed back, and its delay
+                               exceeds the delay with early data by at most 10% of that
+                               delay's magnitude
+delay of a trial               from the clock's 50% point for a flip-flop, from the data's
+                               50% point for a latch
+search                         from the value that the neighbouring grid points predict,
+                               coarse steps of 20 ps at the first point and 10 ps elsewhere,
+                               doubling until a trial passes and one fails, then bisection
+result                         the least offset that passed, after the bracket has narrowed
+                               to 0.1 ps
+limits                         60 trials a search; an offset at most as far below the start
+                               as keeps both data edges whole inside the window
+least pulse width              the least width, 50% to 50%, at which both stored values
+                               pass, never below the clock's own ramp plus 0.1 ps; high and
+                               low of a flip-flop's clock, high of a latch's enable
+pulse grid                     the slews of the kit cell's min_pulse_width table
+leakage                        in every stored state (8 of a flip-flop, 6 of a latch), read
+                               1 ms after the state is set, with gmin at 1e-15 S
+=============================  ============================================================
+
+A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
+
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and step, where the tables run at a trtol of 0.15. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), shared among as many ngspice processes as the jobs allow.
+
+The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths.
+
+The tile's least WE strobe follows from the enable pulse width of gasc_cfglat_1 and is stated here once that cell is characterised.
+
