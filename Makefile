@@ -32,6 +32,8 @@ KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_SEQUENTIAL := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__mux2_1 $(KIT_SEQUENTIAL)
 SLOW := ss_100C_1v60
+# ngspice sessions of each kit cell: the two sequential cells share the cores
+KIT_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 # the sequential cells keep the kit's own delay grid, which signoff's check between points accepts
 KIT_REFINE = $(if $(filter %dfxtp_1 %dlxtp_1,$(1)),1,2)
 CHARACTERISE = $(CHARACTERISER) liberty --corners $(LIMITS) --models $(MODELS) --kit-lib '$(KIT_LIB)'
@@ -148,7 +150,8 @@ build/extracted/$(1).spice: signoff/kit.toml
 	signoff extract signoff/kit.toml $(1) >build/extracted/$(1).log 2>&1 || { cat build/extracted/$(1).log; exit 1; }
 
 $(foreach corner,$(CORNERS),build/kit/$(1)__$(corner).lib) &: build/extracted/$(1).spice $(CHARACTERISER) $(LIMITS)
-	$(CHARACTERISE) --compare $(1) --netlist $$< --kit-cell --lef $(KIT_LEF) --refine $(call KIT_REFINE,$(1)) --out build/kit
+	$(CHARACTERISE) --compare $(1) --netlist $$< --kit-cell --lef $(KIT_LEF) --refine $(call KIT_REFINE,$(1)) \
+		--jobs $(KIT_JOBS) --out build/kit
 endef
 $(foreach cell,$(KIT_CELLS),$(eval $(call kit_rule,$(cell))))
 

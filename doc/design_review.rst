@@ -75,7 +75,7 @@ Plan review
      - medium
      - Setup and hold of a static master-slave flip-flop cross zero. A 30% disturbance of a negative hold moves the data edge to the safe side, and values under 3.3 ps sit inside a 1 ps bisection.
      - How signoff judges such values is measured first on the kit's dfxtp_1. Bisection runs to 0.1 ps, and a trial is judged by the stored value a fixed time after the closing edge. A 'tool:' row and the project's own bench stand in where signoff cannot judge.
-     - the constraint study (step 7)
+     - the kit reference stage of ``make check`` (``signoff/kit.toml`` and ``signoff/kit_sequential.toml``), which characterises dfxtp_1 and dlxtp_1 by bisection to 0.1 ps and lets signoff judge them, and ``tests/test_dfxtp_bench.py``; doc/characterisation.rst gives how signoff judged negative values
    * - R13
      - medium
      - One unroutable study case makes the router exit non-zero and stops ``make check``, although up to 10% of cases may miss.
@@ -107,11 +107,11 @@ A second review of the plan, filed as issue 4, reported three more cases.
    * - 2
      - Setup taken at the bare capture limit, where clock-to-Q is already slower than the table says.
      - A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. The rule is in the specification's characterisation section.
-     - not built yet (step 7)
+     - ``tests/char/test_search.cpp`` (a push of exactly 10% and one just past it) and the setup and hold tables of dfxtp_1 and dlxtp_1 in the kit reference stage; gasc_dff_1 and gasc_cfglat_1 follow (steps 9b and 10)
    * - 3
      - No minimum pulse width is given for CLK or WE.
      - Liberty gives the minimum high and low pulse widths of CLK and the minimum high width of WE at both corners, and the specification states the tile's minimum WE strobe.
-     - not built yet (steps 7 and 8)
+     - the pulse widths of dfxtp_1 and dlxtp_1 in the kit reference stage, judged by signoff's arcs check, and the high pulse of dfxtp_1 in ``tests/test_dfxtp_bench.py``; gasc_dff_1, gasc_cfglat_1 and the tile's WE strobe are not built yet (steps 9b and 10)
 
 Generator repairs
 =================
