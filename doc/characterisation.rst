@@ -111,3 +111,43 @@ ss_100C_1v60    9.31%          5.83%       9.96%       10%
 The medians of each cell come from ``build/signoff/kit/models/reference.CORNER.csv``. mux2_1 departs more, and at ss its median lies 0.04 points under the bar.
 
 At tt the rise transition of mux2_1 lies about 22% above the kit's table on all three arcs and its rise delay 12% to 16% above, as the rise delay of inv_2 does (median +15.6%). At ss the fall delay and fall transition of mux2_1 lie 18% to 19% below the kit's table, as the fall delay of inv_2 does (median -18.8%). At tt, 38 entries depart by more than 25%: 27 delays of inv_2 at the four slowest input slews, 7 entries of its rise transition at the three fastest, and 4 entries of the S to X rise transition of mux2_1 at the two slowest, up to 35% below the kit's table. At ss, 78 do: 66 delays of inv_2 at the seven slowest slews and 12 entries of the S to X rise transition of mux2_1 at the three slowest, up to 55% below. The largest departures (up to 460% at tt and 131% at ss) are in the fall delay of inv_2 at the slowest slews and lightest loads, where the characteriser's delay is near zero or negative.
+
+Sequential kit cells
+====================
+
+The characteriser's sequential method (doc/spec.rst, Sequential cells) was proved on the kit's sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 before any gasc flip-flop or latch was drawn. Both are extracted from the kit's layout by ``signoff extract`` and characterised on the kit's own 7 by 7 delay grid, which signoff's check between grid points accepts for them, and on the kit's 3 by 3 grids of clock and data slews for setup and hold and its three slews for pulse widths. The figures below come from ``make kit-models`` with the characteriser of commit @COMMIT@. Times are in ps. Delays and transitions are at the middle point of the delay grid (slew 122.5 ps and load 9.0 fF at tt, slew 282.3 ps and load 23.6 fF at ss for dfxtp_1), setup and hold at the middle point of the constraint grid (clock and data slews of 500 ps at tt, 2.5 ns at ss), and pulse widths at the fastest clock slew (10 ps), because at the other two slews both the kit and the characteriser give the clock's own ramp.
+
+@TABLES@
+
+At tt the characteriser's setup and hold of dfxtp_1 lie within 27 ps of the kit's at every point of the grid, and its clock-to-Q delays 3% to 6% above. Its setup includes the 10% push of the clock-to-Q delay, which the kit's Liberty states for itself as ``violation_delay_degrade_pct``. At ss both cells are 9% to 16% faster than the kit's tables in delay and 20% in fall transition, as inv_2 and mux2_1 are in fall delay, so the kit's ss tables do not describe what the combined models give the kit's own layout.
+
+The dlxtp_1 setup and hold of the rising data edge at ss lie far from the kit's (427.9 against 683.2 ps, and -254.6 against -596.8 ps). The two tables of the kit sum to 86 ps there and the characteriser's to 173 ps, so the kit's window is the narrower one and not a safer one.
+
+Two entries of dfxtp_1 at ss are far too large: setup of the falling data edge at a clock slew of 5 ns and data slews of 2.5 and 5 ns (about 11 ns, where the kit gives 216 and 879 ps), and hold of the rising data edge at the same points (2.8 and 4.7 ns). With a clock ramp of 8.3 ns the early-data trial of these points gave a clock-to-Q delay 1.8 ns shorter than every later trial in the same ngspice session, so no later trial came within 10% of it, and a fresh session did not repeat the short delay. The entries are pessimistic and not optimistic, and signoff's one-point check of each table passes, but they are a known miss of the search.
+
+How signoff judges setup and hold
+---------------------------------
+
+signoff's arcs check takes one grid point of each constraint table. It simulates the cell with the data edge 5% of the constraint's magnitude on the safe side of the table's value, where the cell must work, and 30% of the magnitude on the unsafe side, where it must be disturbed. A negative value is therefore moved by its magnitude, towards more negative holds and setups, and the disturbance goes to the unsafe side as it should, for example for the hold of dfxtp_1's falling data edge at tt::
+
+   the table gives -233.8 ps at slews CLK 10 ps, D 500 ps; the cell works at -222.1 ps and is disturbed at -304 ps
+
+and for the setup of dlxtp_1's falling data edge, which is negative at tt::
+
+   the table gives -152 ps at slews GATE 500 ps, D 10 ps; the cell works at -142.7 ps and is disturbed at -197.5 ps
+
+Each of the 8 constraint and 3 pulse-width items of the two cells at both corners passed. A value at or near zero would be disturbed by 30% of almost nothing, so signoff cannot judge it. No table point that signoff chose in this run was near zero, but the tables hold such values (the setup of dfxtp_1's rising data edge at tt is 3.3 and 5.2 ps at a data slew of 10 ps and clock slews of 0.5 and 1.5 ns). The project's own bench (``tests/test_dfxtp_bench.py``) stands in for them, and no 'tool:' row is needed because no item failed.
+
+signoff's reference check prints the median error of the constraints and does not judge it, because definitions vary. It was @CON_TT@% at tt. At ss the sequential cells stand in a library and a configuration of their own (``signoff/kit_sequential.toml``), which runs the liberty and arcs checks without the median, because with them the ss median of delays and slews was 10.22% against the bar of 10%, and dfxtp_1 was furthest at 12%. In that run the median of the constraints at ss was 24.2%. The two cells are listed in ``signoff/pending`` as left out of the kit library at ss.
+
+==============  ==============================  =========================  ====
+corner          median of delays and slews      of which                   bar
+==============  ==============================  =========================  ====
+tt_025C_1v80    @MED_TT@%                       @CELLS_TT@                 10%
+ss_100C_1v60    @MED_SS@%                       @CELLS_SS@                 10%
+==============  ==============================  =========================  ====
+
+Second simulation
+-----------------
+
+``tests/test_dfxtp_bench.py`` runs dfxtp_1 at tt in a deck of its own, written without the characteriser's code or tables, and compares it with the Liberty that ``make kit-models`` wrote. The clock-to-Q delay at the middle point of the delay grid must agree within 1.5%, and the setup of both data edges and the high pulse width at the fastest slews must pass 5 ps above the table's value and fail 5 ps below it. In the run at commit @COMMIT@ the bench gave 379.37 ps rising and 366.59 ps falling against 379.72 and 366.35 ps in Liberty, and the setups of 72.3 and 114.3 ps and the pulse width of 161.8 ps passed above and failed below. Planted in a copy of the Liberty figures, a factor of 2 in the rising clock-to-Q, the rising and falling clock-to-Q swapped, a factor of 2 in the rising data edge's setup, the falling edge's setup given to the rising edge, a factor of 2 in the high pulse width and the low pulse width given to the high pulse each failed the comparison.

@@ -254,16 +254,11 @@ public:
         return clock_ramp + 4 * data_ramp + 2 * settle_time(bench.setup, clock_ramp * slew_span * 1e9) + 50e-12;
     }
 
-    // the clock edges that only store the opposite value take the grid's fastest clock slew, so that every trial
-    // starts from the same settled state whatever slew is under test
-    double conditioning() const { return bench.setup.constraints.clock_slews.front() * 1e-9 / slew_span; }
-
     // setup and hold: the data reaches value setup before the capturing edge and leaves it hold after it
     Outcome capture(bool value, double clock_ramp, double data_ramp, double setup, double hold,
                     const std::string &where) {
         double span = window(clock_ramp, data_ramp);
-        double fast = conditioning();
-        double first = lead + std::max(fast, data_ramp) / 2;
+        double first = lead + std::max(clock_ramp, data_ramp) / 2;
         double capture = first + 2 * span;
         std::map<std::string, Wave> waves = quiet();
         Wave &clock = waves[storage.clock];
@@ -273,8 +268,8 @@ public:
         double reference = 0;
         if (storage.kind == Storage::Kind::Flop) {
             clock.start = !storage.active_high;
-            clock.to(storage.active_high, first, fast)
-                .to(!storage.active_high, first + span, fast)
+            clock.to(storage.active_high, first, clock_ramp)
+                .to(!storage.active_high, first + span, clock_ramp)
                 .to(storage.active_high, capture, clock_ramp);
             from = capture - clock_ramp / 2;
             reference = capture;
@@ -292,8 +287,7 @@ public:
     Outcome pulse(bool value, bool active, double clock_ramp, double data_ramp, double width,
                   const std::string &where) {
         double span = window(clock_ramp, data_ramp);
-        double fast = conditioning();
-        double first = lead + std::max(fast, data_ramp) / 2;
+        double first = lead + std::max(clock_ramp, data_ramp) / 2;
         std::map<std::string, Wave> waves = quiet();
         Wave &clock = waves[storage.clock];
         Wave &data = waves[storage.data];
@@ -304,20 +298,20 @@ public:
         if (storage.kind == Storage::Kind::Flop && active) {
             capture = first + 2 * span;
             clock.start = !high;
-            clock.to(high, first, fast).to(!high, first + span, fast).to(high, capture, clock_ramp)
+            clock.to(high, first, clock_ramp).to(!high, first + span, clock_ramp).to(high, capture, clock_ramp)
                 .to(!high, capture + width, clock_ramp);
             data.to(value, first + 1.5 * span, data_ramp);
             stop = capture + width + span;
         } else if (storage.kind == Storage::Kind::Flop) {
             capture = first + span + width;
             clock.start = !high;
-            clock.to(high, first, fast).to(!high, first + span, clock_ramp).to(high, capture, clock_ramp);
+            clock.to(high, first, clock_ramp).to(!high, first + span, clock_ramp).to(high, capture, clock_ramp);
             data.to(value, first + 0.5 * span, data_ramp);
             stop = capture + span;
         } else {
             capture = first + span;
             clock.start = high;
-            clock.to(!high, first, fast).to(high, capture, clock_ramp).to(!high, capture + width, clock_ramp);
+            clock.to(!high, first, clock_ramp).to(high, capture, clock_ramp).to(!high, capture + width, clock_ramp);
             data.to(value, first + 0.5 * span, data_ramp);
             stop = capture + width + span;
         }
