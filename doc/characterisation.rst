@@ -115,15 +115,48 @@ At tt the rise transition of mux2_1 lies about 22% above the kit's table on all 
 Sequential kit cells
 ====================
 
-The characteriser's sequential method (doc/spec.rst, Sequential cells) was proved on the kit's sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 before any gasc flip-flop or latch was drawn. Both are extracted from the kit's layout by ``signoff extract`` and characterised on the kit's own 7 by 7 delay grid, which signoff's check between grid points accepts for them, and on the kit's 3 by 3 grids of clock and data slews for setup and hold and its three slews for pulse widths. The figures below come from ``make kit-models`` with the characteriser of commit @COMMIT@. Times are in ps. Delays and transitions are at the middle point of the delay grid (slew 122.5 ps and load 9.0 fF at tt, slew 282.3 ps and load 23.6 fF at ss for dfxtp_1), setup and hold at the middle point of the constraint grid (clock and data slews of 500 ps at tt, 2.5 ns at ss), and pulse widths at the fastest clock slew (10 ps), because at the other two slews both the kit and the characteriser give the clock's own ramp.
+The characteriser's sequential method (doc/spec.rst, Sequential cells) was proved on the kit's sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 before any gasc flip-flop or latch was drawn. Both are extracted from the kit's layout by ``signoff extract`` and characterised on the kit's own 7 by 7 delay grid, which signoff's check between grid points accepts for them, and on the kit's 3 by 3 grids of clock and data slews for setup and hold and its three slews for pulse widths. The figures below come from ``make kit-models`` with the characteriser of commit c27c832. Times are in ps. Delays and transitions are at the middle point of the delay grid (slew 122.5 ps at tt and 223.6 ps at ss, and a load of 9.0 fF at tt and 13.2 fF at ss for dfxtp_1, 9.0 and 13.1 fF for dlxtp_1), setup and hold at the middle point of the constraint grid (clock and data slews of 500 ps at tt, 2.5 ns at ss), and pulse widths at the fastest clock slew (10 ps), because at the other two slews both the kit and the characteriser give the clock's own ramp.
 
-@TABLES@
+sky130_fd_sc_hd__dfxtp_1:
 
-At tt the characteriser's setup and hold of dfxtp_1 lie within 27 ps of the kit's at every point of the grid, and its clock-to-Q delays 3% to 6% above. Its setup includes the 10% push of the clock-to-Q delay, which the kit's Liberty states for itself as ``violation_delay_degrade_pct``. At ss both cells are 9% to 16% faster than the kit's tables in delay and 20% in fall transition, as inv_2 and mux2_1 are in fall delay, so the kit's ss tables do not describe what the combined models give the kit's own layout.
+==============================  ==============  ==============  ==============  ==============
+figure                          tt, gasc_char   tt, kit         ss, gasc_char   ss, kit
+==============================  ==============  ==============  ==============  ==============
+clock to Q, cell rise           379.7           369.7           683.5           806.4
+clock to Q, cell fall           366.3           345.5           656.8           719.4
+clock to Q, rise transition     111.1           96.4            213.3           213.7
+clock to Q, fall transition     52.6            53.3            105.3           132.3
+setup, D rising                 102.0           83.8            324.8           280.3
+setup, D falling                226.6           199.8           717.6           586.1
+hold, D rising                  -66.1           -60.3           -248.6          -225.1
+hold, D falling                 -142.1          -140.8          -547.9          -452.1
+least high pulse                161.8           168.7           284.4           375.2
+least low pulse                 235.4           208.2           406.1           454.3
+==============================  ==============  ==============  ==============  ==============
+
+sky130_fd_sc_hd__dlxtp_1:
+
+==============================  ==============  ==============  ==============  ==============
+figure                          tt, gasc_char   tt, kit         ss, gasc_char   ss, kit
+==============================  ==============  ==============  ==============  ==============
+GATE to Q, cell rise            387.5           371.0           696.3           815.1
+GATE to Q, cell fall            336.5           319.2           616.2           676.0
+GATE to Q, rise transition      110.3           96.7            211.8           215.0
+GATE to Q, fall transition      52.0            52.8            104.4           130.6
+D to Q, cell rise               407.8           385.0           718.3           843.1
+D to Q, cell fall               298.9           283.1           539.8           590.2
+setup, D rising                 174.4           190.0           427.9           683.2
+setup, D falling                16.2            22.8            -0.9            24.0
+hold, D rising                  -147.6          -170.1          -254.6          -596.8
+hold, D falling                 -6.8            -12.6           15.0            -5.3
+least high pulse                178.1           177.5           310.0           398.3
+==============================  ==============  ==============  ==============  ==============
+
+At tt the 36 setup and hold entries of dfxtp_1 lie at a median of 21 ps and at most 75 ps from the kit's, and those of dlxtp_1 at a median of 23 ps and at most 90 ps. The clock-to-Q delays of dfxtp_1 lie 2% to 4% above the kit's at the median of their tables, and its rise transition 15% above. Its setup includes the 10% push of the clock-to-Q delay, which the kit's Liberty states for itself as ``violation_delay_degrade_pct``. At ss both cells are 9% to 16% faster than the kit's tables in delay and 20% in fall transition, as inv_2 and mux2_1 are in fall delay, so the kit's ss tables do not describe what the combined models give the kit's own layout.
 
 The dlxtp_1 setup and hold of the rising data edge at ss lie far from the kit's (427.9 against 683.2 ps, and -254.6 against -596.8 ps). The two tables of the kit sum to 86 ps there and the characteriser's to 173 ps, so the kit's window is the narrower one and not a safer one.
 
-Two entries of dfxtp_1 at ss are far too large: setup of the falling data edge at a clock slew of 5 ns and data slews of 2.5 and 5 ns (about 11 ns, where the kit gives 216 and 879 ps), and hold of the rising data edge at the same points (2.8 and 4.7 ns). With a clock ramp of 8.3 ns the early-data trial of these points gave a clock-to-Q delay 1.8 ns shorter than every later trial in the same ngspice session, so no later trial came within 10% of it, and a fresh session did not repeat the short delay. The entries are pessimistic and not optimistic, and signoff's one-point check of each table passes, but they are a known miss of the search.
+Four entries of dfxtp_1 at ss lie far above the kit's: the setup of the falling data edge at a clock slew of 5 ns and data slews of 2.5 and 5 ns (about 11 ns, where the kit gives 216 and 879 ps), and the hold of the rising data edge at the same points (2.84 and 4.65 ns, where the kit gives -25 and -296 ps). With a clock ramp of 8.3 ns the output falls before the clock's 50% point, and the moment depends on how long D has been settled. In a run at commit 9bbcdde, whose storing edges were fast, Q fell 1.9 ns earlier with D settled 21 ns before the clock edge (the trial with early data) than with D settled 0.5 to 11.3 ns before it, so no trial came within 10% of the early delay and that search stopped at its reach. With the storing edges at the slew under test, as the characteriser has them, the search passes at about 11 ns. These entries follow the trial rule and are pessimistic, and signoff's one-point check of each table passes, but no bench of the project has confirmed them. A fresh ngspice session given one early-data trial of these points alone did not repeat the delay that the same trial gave in the characteriser's session, so the result there depends on the session's history. Runs with one and with four sessions a corner gave the same tables.
 
 How signoff judges setup and hold
 ---------------------------------
@@ -136,18 +169,20 @@ and for the setup of dlxtp_1's falling data edge, which is negative at tt::
 
    the table gives -152 ps at slews GATE 500 ps, D 10 ps; the cell works at -142.7 ps and is disturbed at -197.5 ps
 
-Each of the 8 constraint and 3 pulse-width items of the two cells at both corners passed. A value at or near zero would be disturbed by 30% of almost nothing, so signoff cannot judge it. No table point that signoff chose in this run was near zero, but the tables hold such values (the setup of dfxtp_1's rising data edge at tt is 3.3 and 5.2 ps at a data slew of 10 ps and clock slews of 0.5 and 1.5 ns). The project's own bench (``tests/test_dfxtp_bench.py``) stands in for them, and no 'tool:' row is needed because no item failed.
+At each corner all 8 setup and hold items and all 3 pulse-width items of the two cells passed. A value at or near zero would be disturbed by 30% of almost nothing, so signoff cannot judge it. No table point that signoff chose in this run was near zero, but the tables hold such values (the setup of dfxtp_1's rising data edge at tt is 3.3 and 5.2 ps at a data slew of 10 ps and clock slews of 0.5 and 1.5 ns). The project's own bench (``tests/test_dfxtp_bench.py``) stands in for them, and no 'tool:' row is needed because no item failed.
 
-signoff's reference check prints the median error of the constraints and does not judge it, because definitions vary. It was @CON_TT@% at tt. At ss the sequential cells stand in a library and a configuration of their own (``signoff/kit_sequential.toml``), which runs the liberty and arcs checks without the median, because with them the ss median of delays and slews was 10.22% against the bar of 10%, and dfxtp_1 was furthest at 12%. In that run the median of the constraints at ss was 24.2%. The two cells are listed in ``signoff/pending`` as left out of the kit library at ss.
+signoff's reference check prints the median error of the constraints and does not judge it, because definitions vary. It was 12.06% at tt, over the 72 setup and hold entries and 9 pulse widths of both cells. At ss the sequential cells stand in a library and a configuration of their own (``signoff/kit_sequential.toml``), which runs the liberty and arcs checks without the median, because with them the ss median of delays and slews was 10.22% against the bar of 10%, and dfxtp_1 was furthest at 12%. In that run the median of the constraints at ss was 24.2%. The two cells are listed in ``signoff/pending`` as left out of the kit library at ss.
 
-==============  ==============================  =========================  ====
-corner          median of delays and slews      of which                   bar
-==============  ==============================  =========================  ====
-tt_025C_1v80    @MED_TT@%                       @CELLS_TT@                 10%
-ss_100C_1v60    @MED_SS@%                       @CELLS_SS@                 10%
-==============  ==============================  =========================  ====
+==============  ==========  ==========  ==========  ==========  ==========  ====
+corner          median      inv_2       mux2_1      dfxtp_1     dlxtp_1     bar
+==============  ==========  ==========  ==========  ==========  ==========  ====
+tt_025C_1v80    6.96%       7.18%       7.91%       5.21%       6.03%       10%
+ss_100C_1v60    9.31%       5.83%       9.96%       (11.97%)    (11.30%)    10%
+==============  ==========  ==========  ==========  ==========  ==========  ====
+
+The medians of delays and slews come from ``build/signoff/kit/models/reference.CORNER.csv``. The ss figures of dfxtp_1 and dlxtp_1 in parentheses are from the run with both cells in the ss library, and are not part of the ss median.
 
 Second simulation
 -----------------
 
-``tests/test_dfxtp_bench.py`` runs dfxtp_1 at tt in a deck of its own, written without the characteriser's code or tables, and compares it with the Liberty that ``make kit-models`` wrote. The clock-to-Q delay at the middle point of the delay grid must agree within 1.5%, and the setup of both data edges and the high pulse width at the fastest slews must pass 5 ps above the table's value and fail 5 ps below it. In the run at commit @COMMIT@ the bench gave 379.37 ps rising and 366.59 ps falling against 379.72 and 366.35 ps in Liberty, and the setups of 72.3 and 114.3 ps and the pulse width of 161.8 ps passed above and failed below. Planted in a copy of the Liberty figures, a factor of 2 in the rising clock-to-Q, the rising and falling clock-to-Q swapped, a factor of 2 in the rising data edge's setup, the falling edge's setup given to the rising edge, a factor of 2 in the high pulse width and the low pulse width given to the high pulse each failed the comparison.
+``tests/test_dfxtp_bench.py`` runs dfxtp_1 at tt in a deck of its own, written without the characteriser's code or tables, and compares it with the Liberty that ``make kit-models`` wrote. The clock-to-Q delay at the middle point of the delay grid must agree within 1.5%, and the setup of both data edges and the high pulse width at the fastest slews must pass 5 ps above the table's value and fail 5 ps below it. In the run at commit c27c832 the bench gave 379.37 ps rising and 366.59 ps falling against 379.72 and 366.35 ps in Liberty, and the setups of 72.3 and 114.3 ps and the pulse width of 161.8 ps passed above and failed below. Planted in a copy of the Liberty figures, a factor of 2 in the rising clock-to-Q, the rising and falling clock-to-Q swapped, a factor of 2 in the rising data edge's setup, the falling edge's setup given to the rising edge, a factor of 2 in the high pulse width and the low pulse width given to the high pulse each failed the comparison.
