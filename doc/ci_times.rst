@@ -25,3 +25,22 @@ total                  5:46       6:50        30 / 60
 =====================  =========  ==========  =================
 
 The characterisation covers gasc_inv_2 and gasc_tgmux2_1 at both corners, in one ngspice process a cell and corner. The kit reference characterises the kit's inv_2 and mux2_1 on a grid twice as fine as the kit's, most of it mux2_1, before signoff judges that library. Its time varied between 2:12 and 3:03 over runs on 8 cores on the shared machine. The block is the barrel shifter of doc/block.rst, and its tests run the flow's scripts again on planted inputs. The router study's 27 cases spend most of their time in the generator on gasc_fa_mirror, which does not route and stops when its budget of 240 routed plans is spent. The tile and the Icarus tests are not built yet and have no stage.
+
+Kit reference with the sequential cells
+=======================================
+
+Step 9a adds the kit's dfxtp_1 and dlxtp_1 to the kit reference stage, characterised at both corners with setup, hold and pulse widths, and a second signoff run (``signoff/kit_sequential.toml``) for them at ss. The stage was timed alone, from a build without kit views, as ``make -jN kit-models`` and both signoff runs, with N the core count. The machine was shared with other work during both runs, so both times are high by an unknown factor. mux2_1 alone took 9:49 of the 8-core run, where the whole stage took 3:03 for inv_2 and mux2_1 at commit 239b1e5.
+
+=========================  ==============  ====================  ================
+figure                     8 cores         2 cores               budget (8 / 2)
+=========================  ==============  ====================  ================
+characteriser              2f671c0         c27c832
+load average (1 minute)    about 22        about 13
+inv_2 done                 1:47            1:11
+dlxtp_1 done               6:38            8:25
+dfxtp_1 done               7:48            6:06
+mux2_1 done                9:49            9:05
+whole stage                10:30           9:36                  4 / 4
+=========================  ==============  ====================  ================
+
+The characteriser of the sequential cells is the same at both commits. Each of its cells runs 1,200 to 1,400 transients over both corners (dfxtp_1 612 at tt and 786 at ss, dlxtp_1 591 and 668), three quarters of them setup and hold trials, in one ngspice process a corner on 2 cores and two on 8. The stage outgrows its share of 4 minutes in both runs, and nothing has been cut.
