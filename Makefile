@@ -216,7 +216,7 @@ check: layout
 	@$(call stage,characterisation,$(MAKE) --no-print-directory models)
 	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
-	@$(call stage,dfxtp_1 bench,$(PYTHON_EXE) -m unittest tests/test_dfxtp_bench.py)
+	@$(call stage,sequential kit tests,$(PYTHON_EXE) -m unittest tests/test_dfxtp_bench.py tests/test_sequential_verilog.py)
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
 	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
