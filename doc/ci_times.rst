@@ -44,3 +44,28 @@ whole stage                10:30           9:36                  4 / 4
 =========================  ==============  ====================  ================
 
 The characteriser of the sequential cells is the same at both commits. Each of its cells runs 1,200 to 1,400 transients over both corners (dfxtp_1 612 at tt and 786 at ss, dlxtp_1 591 and 668), three quarters of them setup and hold trials, in one ngspice process a corner on 2 cores and two on 8. The stage outgrows its share of 4 minutes in both runs, and nothing has been cut.
+
+Two runs of ``.ci/run`` on fresh clones followed, with an empty HOME, the first of commit 148d50b on all 8 cores and the second of commit 46e584c under ``taskset -c 0,1``. Commit 46e584c adds the Icarus test of the sequential Verilog models to the stage of the sequential kit tests (the dfxtp_1 bench alone at 148d50b). Both ended with exit status 0. The machine was again shared with other work, with a load average of 7 to 24 during the first run and 11 to 18 during the second, so the 2-core figures in particular are high by an unknown factor.
+
+=====================  =========  ==========  =================
+stage                  8 cores    2 cores     budget (8 / 2)
+=====================  =========  ==========  =================
+packages               0:04       0:06
+build                  0:24       1:57        1 / 3
+unit tests             0:09       0:10
+characteriser tests    0:00       0:00
+ratio test             0:07       0:06
+licon9                 0:03       0:04
+study gate tests       0:08       0:14
+router study           0:30       1:50        3 / 6
+characterisation       0:58       1:45        5 / 16
+tgmux2 chain test      0:08       0:07
+kit reference          4:34       13:16       4 / 4
+sequential kit tests   0:26       1:05
+block                  0:19       0:19        4 / 8
+block tests            0:17       1:28
+signoff                0:27       1:29        9 / 16
+total                  8:35       23:58       30 / 60
+=====================  =========  ==========  =================
+
+The kit reference stage outgrows its share in both runs, by 0:34 on 8 cores and by 9:16 on 2 cores. The 2-core total of 23:58 stays within its 60 minutes only because the tile and the Icarus tests are not built yet. Nothing has been cut. The cuts that signoff would still allow are fewer bisection trials a search (each setup or hold search now takes about 10 to 20 transients) and fewer ngspice processes on 2 cores, where each of the four sequential processes loads the models once. mux2_1's grid of 13 by 13 points is needed by signoff's check between grid points.
