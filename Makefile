@@ -11,12 +11,15 @@ GENERATOR := build/bin/gasc_gen
 UNIT_TESTS := build/bin/gasc_tests
 CHARACTERISER := build/bin/gasc_char
 CHARACTERISER_TESTS := build/bin/gasc_char_tests
+TRUTH := build/bin/gasc_truth
 
 SOURCES := $(wildcard src/gen/*.cpp)
 TEST_SOURCES := $(wildcard tests/unit/*.cpp)
 GENERATOR_OBJECTS := $(SOURCES:%.cpp=build/obj/%.o)
 TEST_OBJECTS := $(TEST_SOURCES:%.cpp=build/obj/%.o) $(filter-out build/obj/src/gen/main.o,$(GENERATOR_OBJECTS))
 CHARACTERISER_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard src/char/*.cpp)) build/obj/src/gen/stick.o
+TRUTH_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard src/truth/*.cpp)) \
+	build/obj/src/char/logic.o build/obj/src/char/common.o build/obj/src/gen/stick.o
 CHARACTERISER_TEST_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard tests/char/*.cpp)) build/obj/tests/unit/main.o \
 	$(filter-out build/obj/src/char/main.o,$(CHARACTERISER_OBJECTS))
 
@@ -66,7 +69,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 .SUFFIXES:
 
 all: layout models
-layout: $(GENERATOR) $(UNIT_TESTS) $(CHARACTERISER) $(CHARACTERISER_TESTS) $(CELL_VIEWS) $(SITE_LEF)
+layout: $(GENERATOR) $(UNIT_TESTS) $(CHARACTERISER) $(CHARACTERISER_TESTS) $(TRUTH) $(CELL_VIEWS) $(SITE_LEF)
 models: $(LIBRARIES) $(VERILOG_VIEWS)
 kit-models: $(KIT_LIBRARIES)
 
@@ -91,9 +94,15 @@ $(CHARACTERISER_TESTS): $(CHARACTERISER_TEST_OBJECTS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-build/obj/tests/char/%.o: CXXFLAGS += -Isrc/char -Itests/unit
+$(TRUTH): $(TRUTH_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
 
--include $(GENERATOR_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d) $(CHARACTERISER_TEST_OBJECTS:.o=.d) build/obj/src/char/main.d
+build/obj/tests/char/%.o: CXXFLAGS += -Isrc/char -Itests/unit
+build/obj/src/truth/%.o: CXXFLAGS += -Isrc/char
+
+-include $(GENERATOR_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d) $(CHARACTERISER_TEST_OBJECTS:.o=.d) build/obj/src/char/main.d \
+	$(TRUTH_OBJECTS:.o=.d)
 
 # cell views
 build/cells/%.mag build/cells/%.cdl: cells/%.stick $(GENERATOR) $(RULES)
@@ -192,6 +201,7 @@ check: $(CELL_GDS)
 check: layout
 	@$(call stage,unit tests,$(UNIT_TESTS))
 	@$(call stage,characteriser tests,$(CHARACTERISER_TESTS))
+	@$(call stage,truth table test,$(PYTHON_EXE) -m unittest tests/test_truth.py)
 	@$(call stage,ratio test,$(PYTHON_EXE) -m unittest tests/test_ratio.py)
 	@$(call stage,licon9,$(PYTHON_EXE) -m unittest tests/test_licon9.py && $(PYTHON_EXE) tests/licon9.py $(CELL_GDS))
 	@$(call stage,study gate tests,$(PYTHON_EXE) -m unittest tests/test_study_report.py && PYTHON_EXE=$(PYTHON_EXE) tests/test_study.sh)
