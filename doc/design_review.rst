@@ -211,3 +211,21 @@ Two more findings came from the runs of steps 3 and 4.
      - The kit cells are characterised on the kit's grid with each step cut in two.
      - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
 
+
+Third review
+============
+
+A third review of the plan, made after steps 2 to 5 had landed, worked the changed router, characterisation, verification and build sections against the rest of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R21
+     - A run of 0.42 um and 0.65 um fingers on neighbouring gates needs 0.25 um of the wider finger's diffusion past its poly (poly.7) and 0.075 um from there to the narrower finger's end cap (poly.4), 0.325 um in all, where the 0.46 um gate pitch leaves 0.31 um. Every step in width breaks a rule.
+     - Stepped diffusion is dropped. A run of mixed widths is broken, or its narrow fingers are widened to the run's width. The generator refuses a run of mixed widths with that reason.
+     - the unit test ``mixed_widths_refused``: steps from 0.42 um to 0.65 um in both orders, a step of one grid unit (0.42 um to 0.425 um) and a step across shared diffusion are refused, and the same fingers in two runs generate and route. A copy of the generator without the refusal failed the test. gasc_ppm_1 keeps one width a strip

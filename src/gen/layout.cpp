@@ -89,7 +89,8 @@ Frame frame_of(const Cell &cell, const Rules &rules) {
                 if (tokens[g].kind != TokenKind::Gate) continue;
                 if (width && tokens[g].width != width)
                     throw InputError(cell.file, strip.line,
-                                     "fingers of one diffusion run must share a width (stepped diffusion is not built yet)");
+                                     "fingers of one diffusion run must share a width, because a step between neighbouring "
+                                     "gates breaks poly.7 or poly.4; break the run or widen its narrow fingers");
                 width = tokens[g].width;
             }
             auto [low, high] = strip_span(strip, width, frame.grid);

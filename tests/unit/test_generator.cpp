@@ -871,6 +871,23 @@ TEST(two_strips_refused) {
     CHECK(gasc::generate_cell(parse(kept), rules()).routing.routed);
 }
 
+// one diffusion run, one finger width (R21): a step in either order and of one grid step is refused,
+// and the same fingers in two runs are not
+TEST(mixed_widths_refused) {
+    auto inverter = [](const std::string &n_strip) {
+        return "cell gasc_t\nport A in\nport Y out\nstrip n 0\n" + n_strip + "\nstrip p 0\n" +
+               "col VPWR A/0.84 Y A/0.84 VPWR . . . . . .\n";
+    };
+    const std::string reason = "t.stick:4: fingers of one diffusion run must share a width";
+    CHECK_THROWS(gasc::generate_cell(parse(inverter("col VGND A/0.42 Y A/0.65 VGND . . . . . .")), rules()), reason);
+    CHECK_THROWS(gasc::generate_cell(parse(inverter("col VGND A/0.65 Y A/0.42 VGND . . . . . .")), rules()), reason);
+    CHECK_THROWS(gasc::generate_cell(parse(inverter("col VGND A/0.42 Y A/0.425 VGND . . . . . .")), rules()), reason);
+    CHECK_THROWS(gasc::generate_cell(parse(inverter("col VGND A/0.42 ~ A/0.65 VGND . . . . . .")), rules()), reason);
+
+    gasc::Generated broken = gasc::generate_cell(parse(inverter("col VGND A/0.42 Y . . . Y A/0.65 VGND . .")), rules());
+    CHECK(broken.routing.routed);
+}
+
 // psdm notches: no poly licon within licon.9 of the PSDM hint, every p-diffusion inside the hint by psd.5a, the band
 // under VPWR whole, and every closed hole at least psd.10b's area
 TEST(psdm_notches) {
