@@ -1,4 +1,4 @@
-CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_tap gasc_fill_1
+CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_ppm_1 gasc_tap gasc_fill_1
 STUDY_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.stick))))
 
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
@@ -24,7 +24,7 @@ CHARACTERISER_TEST_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard tests/ch
 	$(filter-out build/obj/src/char/main.o,$(CHARACTERISER_OBJECTS))
 
 # characterisation: each timed cell takes the index grid of the kit cell it is compared with
-COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1
+COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1 gasc_ppm_1:sky130_fd_sc_hd__fa_1
 TIMED_CELLS := $(foreach pair,$(COMPARED),$(firstword $(subst :, ,$(pair))))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
@@ -32,7 +32,7 @@ LIMITS := signoff/gasc.limits.toml
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__mux2_1
+KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__fa_1
 CHARACTERISE = $(CHARACTERISER) liberty --corners $(LIMITS) --models $(MODELS) --kit-lib '$(KIT_LIB)'
 
 CELL_VIEWS := $(foreach cell,$(CELLS),$(addprefix build/cells/$(cell)/$(cell),.mag .cdl .lef))
@@ -209,6 +209,7 @@ check: layout
 	@$(call stage,characterisation,$(MAKE) --no-print-directory models)
 	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
+	@$(call stage,ripple test,$(PYTHON_EXE) -m unittest tests/test_ripple.py)
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
 	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)

@@ -327,6 +327,7 @@ cell             function                     devices                           
 ===============  ===========================  ==================================  ===============================
 gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
 gasc_tgmux2_1    Y = S ? A1 : A0              10 devices, 8 sites                 sky130_fd_sc_hd__mux2_1
+gasc_ppm_1       x + y - z = 2c - s           28 devices, 10 sites                sky130_fd_sc_hd__fa_1
 gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
 gasc_fill_1      none                         none, 1 site                        none
 ===============  ===========================  ==================================  ===============================
@@ -365,6 +366,39 @@ buffer       M to MB, MB to Y             2 x 0.65      2 x 1.30      the output
 The buffer and the pass gates lie in the strips against the gap band, the buffer to the left. The select inverter lies in the strips against the rails, its N gate under the inner N gate of S and its P gate under the inner P gate of S, so each of its gates shares a poly stripe with a pass gate and its diffusion needs no break of its own. The two pass-gate columns carry crossed selects, for which no slot plan exists in neighbouring columns once each band has two strips, so the generator adds one spare column between them, and the cell is 8 sites wide where its stick file asks 7.
 
 In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. At the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80), S to Y takes 221.5 ps falling and A0 to Y 172.2 ps rising, so the path takes about 0.39 ns at tt, and about 0.68 ns at ss_100C_1v60 (378.1 ps and 303.9 ps at a slew of 223.6 ps and a load of 13.57 fF), from the committed Liberty files.
+
+gasc_ppm_1
+----------
+
+gasc_ppm_1 is the plus-plus-minus adder of the tile's redundant-binary arithmetic. It adds two bits and subtracts a third, x + y - z = 2c - s, as in FIR Filter IC Design Using Redundant Binary Number Systems, section 2.5. That document's 10-transistor cell loses a threshold on its outputs and is not used. Adding 1 to both sides gives x + y + !z = 2c + !s, so the cell is a full adder on x, y and !z whose sum output is inverted. A static mirror adder on x, y and zb = !z gives !c at its carry node cn and !(x ^ y ^ zb) = x ^ y ^ z = s at its sum node, so the sum node is the output s, and one inverter restores c.
+
+======  ===  ===  ===  ===
+x       y    z    c    s
+======  ===  ===  ===  ===
+0       0    0    0    0
+0       0    1    0    1
+0       1    0    1    1
+0       1    1    0    0
+1       0    0    1    1
+1       0    1    0    0
+1       1    0    1    0
+1       1    1    1    1
+======  ===  ===  ===  ===
+
+The table is computed from the relation by ``gasc_truth table 'x + y - z = 2c - s'`` (``src/truth``), which takes the relation's signs and weights and so serves gasc_mmp_1 (x - y - z = s - 2c) as well. ``tests/test_truth.py`` runs ``gasc_truth check`` on the stick file's functions and on the committed Liberty and Verilog of the cell, which must agree in all eight vectors. A copy of the stick file with c changed in one vector (``tests/cases/truth/gasc_ppm_1_one_vector.stick``) must fail it. signoff's logic check runs every vector on the extracted netlist at both corners.
+
+==============  ================================  ============  ============
+devices         nets                              N (um)        P (um)
+==============  ================================  ============  ============
+z inverter      z to zb                           0.42          0.86
+carry stage     x, y, zb to cn, 10 devices        0.42          0.86
+sum stage       x, y, zb, cn to s, 14 devices     0.42          0.86
+c inverter      cn to c                           0.42          0.86
+==============  ================================  ============  ============
+
+Every N finger has the least width of sky130_fd_pr__nfet_01v8. The ratio study asks about 3.2 times that for P, but the two P strips of a band hold 1.725 um of finger together, so every P finger is 0.86 um, a ratio of 2.05. Fingers of one run share a width (R21), so every strip carries one width. The z inverter and the sum stage lie in the strips against the gap band, and the carry stage and the c inverter in the outer strips. Each outer gate lies under an inner gate of the same net, so each column carries one net through both strips of its band and takes one pad in the gap band.
+
+The stick file asks 9 sites. At that width the router finds no path for the sum stage's inner N node ny, whose two contacts lie ten positions apart in the inner N strip, in any of the 12 slot plans that it routes, so the generator adds one spare column and the cell is 10 sites wide, 1.25 times the area of sky130_fd_sc_hd__fa_1. The 24 arrangements of the two stages that keep every outer gate under an inner gate of its net were each generated with both P widths of 0.86 um and 0.64 um, and none routed at 9 sites.
 
 gasc_tap and gasc_fill_1
 ------------------------

@@ -5,7 +5,12 @@ module barrel8 (
     input  logic       rotate,
     input  logic       fill,
     input  logic       complement,
-    output logic [7:0] result
+    output logic [7:0] result,
+    input  logic [3:0] minuend,
+    input  logic [3:0] subtrahend,
+    input  logic       borrow_in,
+    output logic [3:0] difference,
+    output logic       borrow_out
 );
 
     // a right shift is a left shift of the bit-reversed word
@@ -26,5 +31,16 @@ module barrel8 (
 
     assign shifted = right ? {<<{stage[3]}} : stage[3];
     assign result = complement ? ~shifted : shifted;
+
+    // ripple subtraction, minuend - subtrahend - borrow_in. Each gasc_ppm_1 computes x + y - z = 2c - s
+    // with the subtrahend bit on x, the borrow on y and the minuend bit on z, so that s is the difference
+    // bit and c the borrow into the next bit. Yosys infers no such cell, so it is instantiated, and the
+    // ports connect straight to the end cells, which leaves no assign in the netlist.
+    logic [2:0] borrow;
+
+    gasc_ppm_1 subtract0 (.x(subtrahend[0]), .y(borrow_in), .z(minuend[0]), .c(borrow[0]), .s(difference[0]));
+    gasc_ppm_1 subtract1 (.x(subtrahend[1]), .y(borrow[0]), .z(minuend[1]), .c(borrow[1]), .s(difference[1]));
+    gasc_ppm_1 subtract2 (.x(subtrahend[2]), .y(borrow[1]), .z(minuend[2]), .c(borrow[2]), .s(difference[2]));
+    gasc_ppm_1 subtract3 (.x(subtrahend[3]), .y(borrow[2]), .z(minuend[3]), .c(borrow_out), .s(difference[3]));
 
 endmodule
