@@ -96,18 +96,83 @@ Its leakage at tt is 230 times the kit cell's mean, because its P devices are sk
 
 The energy of an edge is again split between rise and fall differently by the two characterisations. The kit's Liberty also gives each input pin an energy table of its own, which holds part of each edge (at tt, -1.54 / 2.25 fJ for A0 and -2.60 / 11.10 fJ for S), while the characteriser puts the whole edge on the arc to Y. A rise and a fall from A0 take 24.0 fJ in gasc_tgmux2_1 at tt, 22.8 fJ in the kit cell by the characteriser and 21.0 fJ in the kit's Liberty with A0's own table.
 
+gasc_ppm_1
+==========
+
+The figures were made at commit 422f269. gasc_ppm_1 is compared with sky130_fd_sc_hd__fa_1, whose function differs: its carry in CIN takes the place of y, and its output SUM is inverted with respect to s. The carry-in arcs (y and CIN) are given first, because they lie on the ripple path. Each kit column takes the slowest of an arc's timing groups.
+
+tt_025C_1v80, input slew 122.5 ps, load 8.85 fF:
+
+====================================  ==================  ===================  =====================
+figure                                gasc_ppm_1          kit fa_1, Liberty    kit fa_1, gasc_char
+====================================  ==================  ===================  =====================
+y / CIN to c / COUT, rise / fall      239.6 / 287.7       223.8 / 430.4        237.2 / 460.2
+x / A to c / COUT, rise / fall        244.4 / 279.2       226.3 / 481.2        246.7 / 515.8
+z / B to c / COUT, rise / fall        332.5 / 341.4       226.0 / 454.6        242.0 / 489.9
+y / CIN to s / SUM, rise / fall       331.2 / 337.1       545.7 / 494.6        594.4 / 533.6
+x / A to s / SUM, rise / fall         338.1 / 338.5       596.8 / 538.4        650.7 / 560.2
+z / B to s / SUM, rise / fall         434.1 / 398.3       567.7 / 520.0        623.9 / 542.8
+carry transition, rise / fall         114.4 / 99.1        106.5 / 102.9        117.7 / 109.9
+sum transition, rise / fall           235.1 / 156.7       105.5 / 110.6        115.9 / 115.8
+carry-in to carry, energy r / f       11.23 / 40.86       9.00 / 16.44         20.37 / 35.31
+input capacitance y / x / z           7.98 / 7.32 / 2.00  4.52 / 6.73 / 6.03   4.72 / 6.94 / 6.27
+(CIN / A / B for fa_1)
+leakage, range over the 8 states      507 to 1587         1.61 to 12.3         5.58 to 12.9
+area (um2)                            25.024              20.0192              20.0192
+====================================  ==================  ===================  =====================
+
+ss_100C_1v60, input slew 223.6 ps, load 13.06 fF:
+
+====================================  ==================  ===================  =====================
+figure                                gasc_ppm_1          kit fa_1, Liberty    kit fa_1, gasc_char
+====================================  ==================  ===================  =====================
+y / CIN to c / COUT, rise / fall      450.5 / 487.5       479.8 / 1004.6       457.7 / 847.3
+x / A to c / COUT, rise / fall        456.2 / 478.7       490.4 / 1120.6       477.3 / 945.7
+z / B to c / COUT, rise / fall        567.8 / 607.6       487.0 / 1058.7       464.3 / 896.5
+y / CIN to s / SUM, rise / fall       609.1 / 607.7       1190.5 / 1171.4      1082.1 / 986.2
+x / A to s / SUM, rise / fall         616.3 / 615.0       1305.1 / 1265.9      1183.1 / 1035.0
+z / B to s / SUM, rise / fall         758.6 / 732.3       1238.2 / 1214.2      1132.0 / 1002.3
+carry-in to carry, energy r / f       9.41 / 31.43        7.51 / 13.11         16.50 / 28.09
+input capacitance y / x / z           7.64 / 7.04 / 1.89  4.40 / 6.50 / 5.85   4.56 / 6.66 / 6.05
+leakage, range over the 8 states      3753 to 9172        6120 to 11900        13.1 to 20.7
+====================================  ==================  ===================  =====================
+
+gasc_ppm_1 is 10 sites wide, 1.25 times the kit cell's area, where the plan aims at 9 sites (doc/spec.rst gives the router's reason). From y and x its carry rises about as fast as the kit cell's, and from z, which passes the input inverter first, 47% later. Its carry falls 1.3 to 2.3 times faster over both corners, and its sum is faster on every arc, at 331 to 434 ps against 495 to 597 ps at tt. The kit cell's slow falling carry comes from its 0.42 um hvt pull-ups, where gasc_ppm_1 has P fingers of 0.86 um. The sum of gasc_ppm_1 comes straight from the mirror adder's sum node and has no output inverter, so its transition is 1.4 to 2.2 times the kit cell's at tt. z drives only the input inverter, so it loads its driver least and reaches both outputs last. y and x drive eight gates each and show 8.0 and 7.3 fF, against 4.5 fF at the kit cell's CIN. The leakage at tt is more than 100 times the kit cell's, because every P device is a standard-threshold sky130_fd_pr__pfet_01v8.
+
+The energy of an edge is split between rise and fall differently by the two characterisations, as for the other cells. A rise and a fall from the carry-in take 52.1 fJ in gasc_ppm_1 at tt, 55.7 fJ in the kit cell by the characteriser and 25.4 fJ in the kit's Liberty, whose input pins carry part of the edge's energy in tables of their own.
+
+Four-bit ripple
+---------------
+
+The adders are compared in context as four-bit ripples at tt_025C_1v80, each cell's carry out driving the next cell's carry in, on the extracted layouts (``bench/fa_1_ripple4.sp`` and ``bench/ppm_1_ripple4.sp``, run with ngspice at commit 422f269). The first carry in is a straight ramp of 122.5 ps from 20% to 80%, every sum and the last carry carry 8.85 fF, and the other inputs are held so that each carry follows the one before it (A high and B low in fa_1, x and z high in gasc_ppm_1). Delays run from the 50% point of the first carry in to the 50% point of the last carry or sum, and the energy of a cycle is the VPWR supply's energy over one rising and one falling edge of the first carry in, leakage included.
+
+=====================================  ============  ============
+figure                                 fa_1          gasc_ppm_1
+=====================================  ============  ============
+rising input to the last carry (ps)    817.9         931.6
+falling input to the last carry (ps)   1564.6        1099.1
+rising input to the last sum (ps)      1028.9        1023.4
+falling input to the last sum (ps)     1704.6        1149.1
+worst delay (ps)                       1704.6        1149.1
+energy of a cycle (fJ)                 406.8         426.0
+energy-delay product (fJ ns)           693.4         489.5
+area of four cells (um2)               80.08         100.10
+=====================================  ============  ============
+
+The ripple of gasc_ppm_1 is 33% faster in its worst delay for 5% more energy, and its energy-delay product is 29% lower, at 1.25 times the area. ``tests/test_ripple.py``, in the ``ripple test`` stage of ``make check``, adds up each cell's Liberty tables along the same paths (gasc_ppm_1's committed Liberty and the kit's own Liberty of fa_1), at each stage's input slew and at the next stage's carry-in capacitance, and fails when an estimate departs from ngspice by more than 5%. Both lie within 1.5%. An estimate made from the opposite edge's tables departs by 40% to 92% for fa_1 and by 11.8% to 19.3% for gasc_ppm_1, and doubled delays fail both. The energy of a cycle is not compared with a second calculation.
+
 Characteriser against the kit
 =============================
 
-signoff's reference check compares every delay and slew entry of the characteriser's library of the kit cells with the kit's own tables at the same corner. With the kit's grid cut in two, each of the four tables of an arc holds 13 by 13 entries, which gives 2,704 entries a corner: 676 of sky130_fd_sc_hd__inv_2 (one arc) and 2,028 of sky130_fd_sc_hd__mux2_1 (three arcs). In the run of ``make kit-models`` and ``signoff run signoff/kit.toml --only liberty,arcs,reference`` at commit a57f0af, the median errors were:
+signoff's reference check compares every delay and slew entry of the characteriser's library of the kit cells with the kit's own tables at the same corner. With the kit's grid cut in two, each of the four tables of an arc holds 13 by 13 entries, which gives 6,760 entries a corner: 676 of sky130_fd_sc_hd__inv_2 (one arc), 2,028 of sky130_fd_sc_hd__mux2_1 (three arcs) and 4,056 of sky130_fd_sc_hd__fa_1 (six arcs). In the run of ``make kit-models`` and ``signoff run signoff/kit.toml --only liberty,arcs,reference`` at commit 422f269, the median errors were:
 
-==============  =============  ==========  ==========  ====
-corner          median error   inv_2       mux2_1      bar
-==============  =============  ==========  ==========  ====
-tt_025C_1v80    7.68%          7.18%       7.91%       10%
-ss_100C_1v60    9.31%          5.83%       9.96%       10%
-==============  =============  ==========  ==========  ====
+==============  =============  ==========  ==========  ==========  ====
+corner          median error   inv_2       mux2_1      fa_1        bar
+==============  =============  ==========  ==========  ==========  ====
+tt_025C_1v80    8.23%          7.18%       7.91%       8.32%       10%
+ss_100C_1v60    8.85%          5.83%       9.96%       8.76%       10%
+==============  =============  ==========  ==========  ==========  ====
 
-The medians of each cell come from ``build/signoff/kit/models/reference.CORNER.csv``. mux2_1 departs more, and at ss its median lies 0.04 points under the bar.
+The medians of each cell come from ``build/signoff/kit/models/reference.CORNER.csv``. mux2_1 departs most, and at ss its median lies 0.04 points under the bar. In that run 41 entries at tt and 112 at ss departed by more than 25%. The next paragraph describes the run at commit a57f0af, before fa_1 joined, with the same figures for inv_2 and mux2_1.
 
 At tt the rise transition of mux2_1 lies about 22% above the kit's table on all three arcs and its rise delay 12% to 16% above, as the rise delay of inv_2 does (median +15.6%). At ss the fall delay and fall transition of mux2_1 lie 18% to 19% below the kit's table, as the fall delay of inv_2 does (median -18.8%). At tt, 38 entries depart by more than 25%: 27 delays of inv_2 at the four slowest input slews, 7 entries of its rise transition at the three fastest, and 4 entries of the S to X rise transition of mux2_1 at the two slowest, up to 35% below the kit's table. At ss, 78 do: 66 delays of inv_2 at the seven slowest slews and 12 entries of the S to X rise transition of mux2_1 at the three slowest, up to 55% below. The largest departures (up to 460% at tt and 131% at ss) are in the fall delay of inv_2 at the slowest slews and lightest loads, where the characteriser's delay is near zero or negative.
