@@ -466,7 +466,7 @@ A measure that fails, a value that is missing, repeated, garbled or not finite, 
 
 The Verilog model ``cells/NAME/NAME.v`` is generated from the stick file's functions and the tt Liberty. Each specify delay is the middle entry, index [3][3] counted from 0, of the arc's cell_rise and cell_fall tables at tt_025C_1v80 (for gasc_inv_2, a slew of 122.5 ps and a load of 12.87 fF).
 
-The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, on the kit's layout extracted by ``signoff extract``, with each step of the kit's grid cut in two because signoff checks a kind-models library halfway between grid points as well. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures.
+The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__fa_1, on the kit's layouts extracted by ``signoff extract``, with each step of the kit's grid cut in two because signoff checks a kind-models library halfway between grid points as well. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures.
 
 Setup and hold of gasc_dff_1 and gasc_cfglat_1 are the time between the 50% points of the data edge and of the clock edge, as defined in High Speed Digital FIR Filter Design, section 4.4.3. They are found by bisection on the data edge, coarse first. A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. A trial that captures the value at the bare limit, with a slower output, fails.
 
