@@ -398,7 +398,7 @@ c inverter      cn to c                           0.42          0.86
 
 Every N finger has the least width of sky130_fd_pr__nfet_01v8. The ratio study asks about 3.2 times that for P, but the two P strips of a band hold 1.725 um of finger together, so every P finger is 0.86 um, a ratio of 2.05. Fingers of one run share a width (R21), so every strip carries one width. The z inverter and the sum stage lie in the strips against the gap band, and the carry stage and the c inverter in the outer strips. Each outer gate lies under an inner gate of the same net, so each column carries one net through both strips of its band and takes one pad in the gap band.
 
-The stick file asks 9 sites. At that width the router finds no path for the sum stage's inner N node ny, whose two contacts lie ten positions apart in the inner N strip, in any of the 12 slot plans that it routes, so the generator adds one spare column and the cell is 10 sites wide, 1.25 times the area of sky130_fd_sc_hd__fa_1. The 24 arrangements of the two stages that keep every outer gate under an inner gate of its net were each generated with both P widths of 0.86 um and 0.64 um, and none routed at 9 sites.
+The stick file asks 9 sites. At that width the router finds no path for the sum stage's inner N node ny, whose two contacts lie ten positions apart in the inner N strip, in any of the 12 slot plans that it routes, so the generator adds one spare column and the cell is 10 sites wide, 1.25 times the area of sky130_fd_sc_hd__fa_1. Twenty-four arrangements of the two stages in 9 sites, each with every outer gate under an inner gate of its net, were generated with P fingers of 0.86 um and of 0.64 um, with the spare columns turned off in a copy of the generator, and none routed: 36 of the 48 left ny without a path and 12 VGND.
 
 gasc_tap and gasc_fill_1
 ------------------------
