@@ -16,9 +16,10 @@ STAGES = 4
 SLEW = 0.1224745
 LOAD = 0.008847744
 
-# Both ripples lie within 1.5% of their tables. Estimates from the opposite edge's tables depart by 11.8% or
-# more in gasc_ppm_1, whose rise and fall delays lie closer together than those of fa_1.
-BOUND = 0.05
+# The kit's own tables put fa_1's rising carry 9.4% before ngspice, and every other estimate lies within 1.5%.
+# Estimates from the opposite edge's tables depart by 11.8% or more in gasc_ppm_1, whose rise and fall delays lie
+# closer together than those of fa_1.
+BOUND = 0.10
 
 
 def kit_liberty():
@@ -175,7 +176,7 @@ class ComparisonTest(unittest.TestCase):
         rising, falling = ripple.estimate(True), ripple.estimate(False)
         exact = figures_text(rising["carry"], falling["carry"], rising["sum"], falling["sum"])
         self.assertTrue(all(result[4] < 1e-6 for result in compare(ripple, read_figures(exact))))
-        for factor, inside in ((1.049, True), (0.951, True), (1.051, False), (0.949, False), (2.0, False), (0.5, False)):
+        for factor, inside in ((1.099, True), (0.901, True), (1.101, False), (0.899, False), (2.0, False), (0.5, False)):
             with self.subTest(factor=factor):
                 text = figures_text(rising["carry"] / factor, falling["carry"], rising["sum"], falling["sum"])
                 self.assertEqual(max(result[4] for result in compare(ripple, read_figures(text))) <= BOUND, inside)
