@@ -1,4 +1,4 @@
-CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_tap gasc_fill_1
+CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_ppm_1 gasc_tap gasc_fill_1
 STUDY_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.stick))))
 
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
@@ -11,17 +11,20 @@ GENERATOR := build/bin/gasc_gen
 UNIT_TESTS := build/bin/gasc_tests
 CHARACTERISER := build/bin/gasc_char
 CHARACTERISER_TESTS := build/bin/gasc_char_tests
+TRUTH := build/bin/gasc_truth
 
 SOURCES := $(wildcard src/gen/*.cpp)
 TEST_SOURCES := $(wildcard tests/unit/*.cpp)
 GENERATOR_OBJECTS := $(SOURCES:%.cpp=build/obj/%.o)
 TEST_OBJECTS := $(TEST_SOURCES:%.cpp=build/obj/%.o) $(filter-out build/obj/src/gen/main.o,$(GENERATOR_OBJECTS))
 CHARACTERISER_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard src/char/*.cpp)) build/obj/src/gen/stick.o
+TRUTH_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard src/truth/*.cpp)) \
+	build/obj/src/char/logic.o build/obj/src/char/common.o build/obj/src/gen/stick.o
 CHARACTERISER_TEST_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard tests/char/*.cpp)) build/obj/tests/unit/main.o \
 	$(filter-out build/obj/src/char/main.o,$(CHARACTERISER_OBJECTS))
 
 # characterisation: each timed cell takes the index grid of the kit cell it is compared with
-COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1
+COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1 gasc_ppm_1:sky130_fd_sc_hd__fa_1
 TIMED_CELLS := $(foreach pair,$(COMPARED),$(firstword $(subst :, ,$(pair))))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
@@ -36,6 +39,8 @@ SLOW := ss_100C_1v60
 KIT_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 # the sequential cells keep the kit's own delay grid, which signoff's check between points accepts
 KIT_REFINE = $(if $(filter %dfxtp_1 %dlxtp_1,$(1)),1,2)
+# fa_1 is extracted for the ripple benches only: characterising it takes about 42 minutes of CPU
+KIT_EXTRACTED := sky130_fd_sc_hd__fa_1
 CHARACTERISE = $(CHARACTERISER) liberty --corners $(LIMITS) --models $(MODELS) --kit-lib '$(KIT_LIB)'
 
 CELL_VIEWS := $(foreach cell,$(CELLS),$(addprefix build/cells/$(cell)/$(cell),.mag .cdl .lef))
@@ -72,7 +77,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 .SUFFIXES:
 
 all: layout models $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/$(BLOCK).gds
-layout: $(GENERATOR) $(UNIT_TESTS) $(CHARACTERISER) $(CHARACTERISER_TESTS) $(CELL_VIEWS) $(SITE_LEF)
+layout: $(GENERATOR) $(UNIT_TESTS) $(CHARACTERISER) $(CHARACTERISER_TESTS) $(TRUTH) $(CELL_VIEWS) $(SITE_LEF)
 models: $(LIBRARIES) $(VERILOG_VIEWS)
 kit-models: $(KIT_LIBRARIES)
 
@@ -97,9 +102,15 @@ $(CHARACTERISER_TESTS): $(CHARACTERISER_TEST_OBJECTS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-build/obj/tests/char/%.o: CXXFLAGS += -Isrc/char -Itests/unit
+$(TRUTH): $(TRUTH_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
 
--include $(GENERATOR_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d) $(CHARACTERISER_TEST_OBJECTS:.o=.d) build/obj/src/char/main.d
+build/obj/tests/char/%.o: CXXFLAGS += -Isrc/char -Itests/unit
+build/obj/src/truth/%.o: CXXFLAGS += -Isrc/char
+
+-include $(GENERATOR_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d) $(CHARACTERISER_TEST_OBJECTS:.o=.d) build/obj/src/char/main.d \
+	$(TRUTH_OBJECTS:.o=.d)
 
 # cell views
 build/cells/%.mag build/cells/%.cdl: cells/%.stick $(GENERATOR) $(RULES)
@@ -144,11 +155,14 @@ build/lib/gasc__%.lib: $(foreach cell,$(TIMED_CELLS),build/cells/$(cell)/$(cell)
 
 # the characteriser on kit cells, against the kit's own tables. Each step of their grid is cut in two,
 # because signoff checks kind models halfway between points too, where the kit's coarse grid misses the bend
-define kit_rule
+define kit_extract_rule
 build/extracted/$(1).spice: signoff/kit.toml
 	@mkdir -p $$(@D)
 	signoff extract signoff/kit.toml $(1) >build/extracted/$(1).log 2>&1 || { cat build/extracted/$(1).log; exit 1; }
+endef
+$(foreach cell,$(KIT_CELLS) $(KIT_EXTRACTED),$(eval $(call kit_extract_rule,$(cell))))
 
+define kit_rule
 $(foreach corner,$(CORNERS),build/kit/$(1)__$(corner).lib) &: build/extracted/$(1).spice $(CHARACTERISER) $(LIMITS)
 	$(CHARACTERISE) --compare $(1) --netlist $$< --kit-cell --lef $(KIT_LEF) --refine $(call KIT_REFINE,$(1)) \
 		--jobs $(KIT_JOBS) --out build/kit
@@ -209,6 +223,7 @@ check: $(CELL_GDS)
 check: layout
 	@$(call stage,unit tests,$(UNIT_TESTS))
 	@$(call stage,characteriser tests,$(CHARACTERISER_TESTS))
+	@$(call stage,truth table test,$(PYTHON_EXE) -m unittest tests/test_truth.py)
 	@$(call stage,ratio test,$(PYTHON_EXE) -m unittest tests/test_ratio.py)
 	@$(call stage,licon9,$(PYTHON_EXE) -m unittest tests/test_licon9.py && $(PYTHON_EXE) tests/licon9.py $(CELL_GDS))
 	@$(call stage,study gate tests,$(PYTHON_EXE) -m unittest tests/test_study_report.py && PYTHON_EXE=$(PYTHON_EXE) tests/test_study.sh)
@@ -218,6 +233,7 @@ check: layout
 	@$(call stage,inv_2 energy test,$(PYTHON_EXE) -m unittest tests/test_inv_energy.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,sequential kit tests,$(PYTHON_EXE) -m unittest tests/test_dfxtp_bench.py tests/test_sequential_verilog.py)
+	@$(call stage,ripple test,$(MAKE) --no-print-directory $(KIT_EXTRACTED:%=build/extracted/%.spice) && $(PYTHON_EXE) -m unittest tests/test_ripple.py)
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
 	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_path.py tests/test_block_flow.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)

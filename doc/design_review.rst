@@ -215,7 +215,7 @@ Two more findings came from the runs of steps 3 and 4.
 Third review of the plan
 ========================
 
-The plan's third review, of negotiated routing, pin capacitance and the order of work, found R20 to R24. R21 is covered with the adders, because the generator's refusal of mixed widths was already in place.
+The plan's third review, of negotiated routing, pin capacitance and the order of work, found R20 to R24.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,11 @@ The plan's third review, of negotiated routing, pin capacitance and the order of
      - A patch that drops a fixed shape of another net from the router's obstacles lets the search run li1 across it, but the router's own final check still sees the shape and refuses every plan, so the fault's build fails and signoff counts no catch.
      - The patch hides the li1 over M's gate contact in gasc_tgmux2_1 from the search, as an obstacle and as a terminal, and from the final check alike, while the .mag writer still draws it.
      - the fault ``router_ignores_blockage`` in signoff faults (``tests/faults/router_ignores_blockage.patch``, ``fails = "lvs"``): the patched router rebuilds every cell, and a wire of another net crosses that li1
+   * - R21
+     - high
+     - A run of 0.42 um and 0.65 um fingers on neighbouring gates needs 0.25 um of the wider finger's diffusion past its poly (poly.7) and 0.075 um from there to the narrower finger's end cap (poly.4), 0.325 um in all, where the 0.46 um gate pitch leaves 0.31 um. Every step in width breaks a rule.
+     - Stepped diffusion is dropped. A run of mixed widths is broken, or its narrow fingers are widened to the run's width. The generator refuses a run of mixed widths with that reason.
+     - the unit test ``mixed_widths_refused``: steps from 0.42 um to 0.65 um in both orders, a step of one grid unit (0.42 um to 0.425 um) and a step across shared diffusion are refused, and the same fingers in two runs generate and route. A copy of the generator without the refusal failed the test. gasc_ppm_1 keeps one width a strip
    * - R22
      - medium
      - Pin capacitance over the whole swing makes a pass-gate input's lumped load right for delay but 37% to 58% high for the driver's slew, so the chain test's 25% bound fails on slew. signoff's ``arcs`` check already holds pin capacitance to its own charge over swing within 1.35 times.

@@ -327,6 +327,7 @@ cell             function                     devices                           
 ===============  ===========================  ==================================  ===============================
 gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
 gasc_tgmux2_1    Y = S ? A1 : A0              10 devices, 8 sites                 sky130_fd_sc_hd__mux2_1
+gasc_ppm_1       x + y - z = 2c - s           28 devices, 10 sites                sky130_fd_sc_hd__fa_1
 gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
 gasc_fill_1      none                         none, 1 site                        none
 ===============  ===========================  ==================================  ===============================
@@ -376,6 +377,39 @@ ss_100C_1v60   fall    373.9 ps   303.6 ps    297.4 ps    677.4 ps
 =============  ======  =========  ==========  ==========  ========
 
 The path column takes the slower data input. The slowest path therefore falls through A0 at tt (0.39 ns) and rises through A1 at ss (0.68 ns). The figures are read from the Liberty files of commit a57f0af, which a characterisation run at commit be2a409 reproduced byte for byte.
+
+gasc_ppm_1
+----------
+
+gasc_ppm_1 is the plus-plus-minus adder of the tile's redundant-binary arithmetic. It adds two bits and subtracts a third, x + y - z = 2c - s, as in FIR Filter IC Design Using Redundant Binary Number Systems, section 2.5. That document's 10-transistor cell loses a threshold on its outputs and is not used. Adding 1 to both sides gives x + y + !z = 2c + !s, so the cell is a full adder on x, y and !z whose sum output is inverted. A static mirror adder on x, y and zb = !z gives !c at its carry node cn and !(x ^ y ^ zb) = x ^ y ^ z = s at its sum node, so the sum node is the output s, and one inverter restores c.
+
+======  ===  ===  ===  ===
+x       y    z    c    s
+======  ===  ===  ===  ===
+0       0    0    0    0
+0       0    1    0    1
+0       1    0    1    1
+0       1    1    0    0
+1       0    0    1    1
+1       0    1    0    0
+1       1    0    1    0
+1       1    1    1    1
+======  ===  ===  ===  ===
+
+The table is computed from the relation by ``gasc_truth table 'x + y - z = 2c - s'`` (``src/truth``), which takes the relation's signs and weights and so serves gasc_mmp_1 (x - y - z = s - 2c) as well. ``tests/test_truth.py`` runs ``gasc_truth check`` on the stick file's functions and on the committed Liberty and Verilog of the cell, which must agree in all eight vectors. A copy of the stick file with c changed in one vector (``tests/cases/truth/gasc_ppm_1_one_vector.stick``) must fail it. signoff's logic check runs every vector on the extracted netlist at both corners.
+
+==============  ================================  ============  ============
+devices         nets                              N (um)        P (um)
+==============  ================================  ============  ============
+z inverter      z to zb                           0.42          0.86
+carry stage     x, y, zb to cn, 10 devices        0.42          0.86
+sum stage       x, y, zb, cn to s, 14 devices     0.42          0.86
+c inverter      cn to c                           0.42          0.86
+==============  ================================  ============  ============
+
+Every N finger has the least width of sky130_fd_pr__nfet_01v8. The ratio study asks about 3.2 times that for P, but the two P strips of a band hold 1.725 um of finger together, so every P finger is 0.86 um, a ratio of 2.05. Fingers of one run share a width (R21), so every strip carries one width. The z inverter and the sum stage lie in the strips against the gap band, and the carry stage and the c inverter in the outer strips. Each outer gate lies under an inner gate of the same net, so each column carries one net through both strips of its band and takes one pad in the gap band.
+
+The stick file asks 9 sites. At that width the router finds no path for the sum stage's inner N node ny, whose two contacts lie ten positions apart in the inner N strip, in any of the 12 slot plans that it routes, so the generator adds one spare column and the cell is 10 sites wide, 1.25 times the area of sky130_fd_sc_hd__fa_1. Twenty-four arrangements of the two stages in 9 sites, each with every outer gate under an inner gate of its net, were generated with P fingers of 0.86 um and of 0.64 um, with the spare columns turned off in a copy of the generator, and none routed: 36 of the 48 left ny without a path and 12 VGND.
 
 gasc_tap and gasc_fill_1
 ------------------------
@@ -444,7 +478,7 @@ A measure that fails, a value that is missing, repeated, garbled or not finite, 
 
 The Verilog model ``cells/NAME/NAME.v`` is generated from the stick file's functions and the tt Liberty. Each specify delay is the middle entry, index [3][3] counted from 0, of the arc's cell_rise and cell_fall tables at tt_025C_1v80 (for gasc_inv_2, a slew of 122.5 ps and a load of 12.87 fF).
 
-The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, mux2_1, dfxtp_1 and dlxtp_1, on the kit's layout extracted by ``signoff extract``. The grid of the combinational cells cuts each step of the kit's grid in two, because signoff checks a kind-models library halfway between grid points as well, and the sequential cells keep the kit's grid, which passes that check. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures.
+The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, mux2_1, dfxtp_1 and dlxtp_1, on the kit's layout extracted by ``signoff extract``. The grid of the combinational cells cuts each step of the kit's grid in two, because signoff checks a kind-models library halfway between grid points as well, and the sequential cells keep the kit's grid, which passes that check. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures. The kit's fa_1 is extracted for the ripple benches but not characterised in ``make check``, because its two corners take about 42 minutes of CPU on the refined grid (signoff/pending, brief:kit:fa_1-reference).
 
 Sequential cells
 ----------------
