@@ -32,7 +32,9 @@ int position_x(int position, int positions, int width, const Template &grid) {
 std::pair<int, int> strip_span(const Strip &strip, int width, const Template &grid) {
     if (strip.type == 'n')
         return strip.row == 0 ? std::pair{grid.n_top - width, grid.n_top} : std::pair{grid.n_floor, grid.n_floor + width};
-    return strip.row == 0 ? std::pair{grid.p_bottom, grid.p_bottom + width} : std::pair{grid.p_ceiling - width, grid.p_ceiling};
+    if (strip.row == 0) return std::pair{grid.p_bottom, grid.p_bottom + width};
+    int ceiling = strip.hvt ? grid.hvt_ceiling() : grid.p_ceiling;
+    return std::pair{ceiling - width, ceiling};
 }
 
 std::string strip_name(const Strip &strip) {
@@ -636,7 +638,17 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
             Rect rect{x - half_gate, run.rect.y0, x + half_gate, run.rect.y1};
             layout.shapes.push_back({fet, rect, layout.net(token.net)});
             gates[{run.strip, g}] = rect;
-            if (strip.hvt) layout.hvtp_hints.push_back(Rect{run.rect.x0 - 36, run.rect.y0 - 36, run.rect.x1 + 36, run.rect.y1 + 36});
+        }
+
+
+        if (strip.hvt) {
+            Rect hint{run.rect.x0 - grid.hvtp_enclosure, run.rect.y0 - grid.hvtp_enclosure,
+                      run.rect.x1 + grid.hvtp_enclosure, run.rect.y1 + grid.hvtp_enclosure};
+            if (hint.x0 < grid.hvtp_edge_space || hint.x1 > layout.width - grid.hvtp_edge_space ||
+                hint.y1 > grid.height - grid.hvtp_edge_space)
+                throw InputError(cell.file, strip.line,
+                                 strip_name(strip) + " puts its hvtp within half of hvtp.2 of the cell's edge");
+            layout.hvtp_hints.push_back(hint);
         }
     }
 

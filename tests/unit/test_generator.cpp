@@ -475,7 +475,7 @@ TEST(mag_implant_hints) {
     CHECK(logic_cells > 0);
 }
 
-// a poly contact top edge must stay 0.11 um below the psdm edge at 3.085 um
+// every poly contact keeps 0.11 um (licon.9) from the psdm hint, below its edge at 3.085 um or inside a notch
 TEST(mag_polycont_below_psdm) {
     std::vector<std::string> mags;
     for (const std::string &name : committed_cells()) {
@@ -487,8 +487,16 @@ TEST(mag_polycont_below_psdm) {
 
     for (const std::string &mag : mags) {
         std::vector<Rect> contacts = mag_rects(mag, "polycont");
+        std::istringstream words(mag_property(mag, "MASKHINTS_PSDM"));
+        std::vector<Rect> psdm;
+        Rect hint;
+        while (words >> hint.x0 >> hint.y0 >> hint.x1 >> hint.y1) psdm.push_back(hint);
         CHECK(!contacts.empty());
-        for (const Rect &contact : contacts) CHECK(contact.y1 <= 595);
+        CHECK(!psdm.empty());
+        for (const Rect &contact : contacts) {
+            Rect grown{contact.x0 - 22, contact.y0 - 22, contact.x1 + 22, contact.y1 + 22};
+            for (const Rect &band : psdm) CHECK(!gasc::overlaps(grown, band));
+        }
     }
 }
 
@@ -982,4 +990,37 @@ TEST(two_strips_refused_case) {
     CHECK_THROWS(gasc::generate("tests/cases/generator/two_strip_neighbours.stick", rules()),
                  "two_strip_neighbours.stick:9: gate B at position 1 of strip n 1 carries another net than strip n 0 "
                  "there, so its pad lies between the strips and strip n 1 may hold no gate at position 3");
+}
+
+// hvtp encloses each hvt run by 0.18 um and keeps 0.19 um from every edge of the cell
+TEST(hvtp_inside_cell) {
+    gasc::Generated cell = gasc::generate("cells/gasc_cfglat_1/gasc_cfglat_1.stick", rules());
+    std::istringstream words(mag_property(cell.mag, "MASKHINTS_HVTP"));
+    std::vector<Rect> hints;
+    Rect hint;
+    while (words >> hint.x0 >> hint.y0 >> hint.x1 >> hint.y1) hints.push_back(hint);
+    std::vector<Rect> hvt = mag_rects(cell.mag, "scpmoshvt");
+    CHECK(!hints.empty());
+    CHECK(!hvt.empty());
+    for (const Rect &device : hvt) {
+        bool enclosed = false;
+        for (const Rect &band : hints)
+            enclosed = enclosed || (band.x0 <= device.x0 - 36 && band.y0 <= device.y0 - 36 &&
+                                    band.x1 >= device.x1 + 36 && band.y1 >= device.y1 + 36);
+        CHECK(enclosed);
+    }
+    for (const Rect &band : hints) {
+        CHECK(band.x0 >= 38);
+        CHECK(band.y1 <= 1088 - 38);
+        CHECK(band.x1 <= cell.layout.width - 38);
+    }
+}
+
+// an hvt run at the cell's end column would carry its hvtp across the side edge
+TEST(hvtp_at_edge_refused) {
+    CHECK_THROWS(gasc::generate_cell(parse("cell gasc_bad\nport A in\nport Y out\n"
+                                           "strip n 0\ncol VGND A/0.42 Y A/0.42 VGND\n"
+                                           "strip p 0 hvt\ncol VPWR A/1.40 Y A/1.40 VPWR\n"),
+                                     rules()),
+                 "within half of hvtp.2 of the cell's edge");
 }
