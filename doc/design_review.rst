@@ -70,7 +70,7 @@ Plan review
      - medium
      - A floating storage node at ss_100C_1v60 that stores 1 flips only after 5.9 ms, so a one-level retention bench misses a cut keeper.
      - Two rows, one for each stored level, with a 200 us hold. A stored 0 flips in about 18 us with the keeper cut.
-     - the locked rows cfglat_keeps_one and cfglat_keeps_zero, and the keeper fault failing one of them (step 8)
+     - the locked rows cfglat_keeps_one and cfglat_keeps_zero on ``bench/cfglat_retention.sp``, and the fault ``cfglat_cut_keeper``, which fails cfglat_keeps_zero at both corners while a floating stored 1 survives the hold
    * - R12
      - medium
      - Setup and hold of a static master-slave flip-flop cross zero. A 30% disturbance of a negative hold moves the data edge to the safe side, and values under 3.3 ps sit inside a 1 ps bisection.
@@ -210,6 +210,14 @@ Two more findings came from the runs of steps 3 and 4.
      - On the kit's own 7 by 7 grid, signoff's check of a kind-models library halfway between grid points failed by up to 21% for the characteriser's library of the kit's inv_2.
      - The kit cells are characterised on the kit's grid with each step cut in two.
      - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
+   * - C3
+     - gasc_cfglat_1's hvt strip against VPWR, with its HVTP grown 0.18 um from the diffusion, left 0.11 um of HVTP space to the flipped row's mirror image (hvtp.2 asks 0.38 um). HVTP drawn to the cell's top edge across the whole width then met neighbours in the flipped row only at corners and in slivers (hvtp.1 and hvtp.2 in signoff's abutment).
+     - An hvt strip 1 sits with its top edge at y = 5.07 um, so its HVTP ends 0.19 um below the rail, and the generator refuses an hvt run whose HVTP comes within 0.19 um of any cell edge or within 0.18 um of a standard-threshold P gate (hvtp.4).
+     - signoff's drc and abutment on gasc_cfglat_1, and the unit tests ``hvtp_inside_cell``, ``hvtp_at_edge_refused`` and ``hvtp_near_standard_gate_refused`` (1.08 um of inner P finger built, 1.09 um refused)
+   * - C4
+     - The sequential characteriser of step 9a refuses gasc_cfglat_1 ("input RE is neither clock nor data"): it knows a latch's enable and data only, and has no arcs for an output such as RO whose function reads the stored bit.
+     - None yet. The cell has no Liberty or Verilog, so its models checks, the routed block with configuration frames, the WE strobe and the comparison with dlxtp_1 wait, each with a row in ``signoff/pending``.
+     - the rows ``brief:characteriser:readback`` and those of gasc_cfglat_1's models checks in ``signoff/pending``
 
 
 Third review: negotiated routing

@@ -64,7 +64,7 @@ gap         gate contact slots on tracks 6, 7, 8    none
 P           bottom edge at y = 3.21                 0.36 to 1.995 um
 ==========  ======================================  ========================
 
-The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it. Strip 1 of the N band has its bottom edge at y = 0.235 um and strip 1 of the P band its top edge at y = 5.205 um, the edges of the widest single finger. Facing runs of the two strips of a band keep diff.space (0.27 um) between them, so their finger widths add up to 1.43 um at most in the N band and 1.725 um in the P band. The narrowest P finger is the 0.36 um that areaid.standardc allows. An N finger must be 0.37 um or wider, because its contacts end at y = 1.795 um below a pad on track 6 and start 0.06 um above the strip's bottom edge (licon.5c), which leaves 0.17 um for one licon only from 0.37 um on.
+The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it. Strip 1 of the N band has its bottom edge at y = 0.235 um and strip 1 of the P band its top edge at y = 5.205 um, the edges of the widest single finger. An hvt strip 1 of the P band has its top edge lower, at y = 5.07 um, so that its HVTP stays clear of the flipped row's across VPWR (see Implants and wells). Facing runs of the two strips of a band keep diff.space (0.27 um) between them, so their finger widths add up to 1.43 um at most in the N band and 1.725 um in the P band. The narrowest P finger is the 0.36 um that areaid.standardc allows. An N finger must be 0.37 um or wider, because its contacts end at y = 1.795 um below a pad on track 6 and start 0.06 um above the strip's bottom edge (licon.5c), which leaves 0.17 um for one licon only from 0.37 um on.
 
 Gate contacts
 -------------
@@ -133,10 +133,10 @@ layer                extent
 n-well               y = 2.55 to 5.63, x = -0.19 to the cell width + 0.19
 MASKHINTS_NSDM       y = 0 to 2.55, full cell width
 MASKHINTS_PSDM       y = 3.085 to 5.44, full cell width, less the notches
-MASKHINTS_HVTP       over hvt devices
+MASKHINTS_HVTP       each hvt run grown by 0.18 um
 ===================  =========================================================
 
-Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
+Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. The HVTP hint encloses each hvt run by 0.18 um (hvtp.3), keeps 0.18 um from every standard-threshold P gate (hvtp.4), and must stay 0.19 um, half of hvtp.2, inside every edge of the cell, because rows flip about the rails and cells abut in any order. A hint grown from a strip at the P band's usual top edge would end 0.055 um below VPWR and face its mirror image 0.11 um away, so an hvt strip 1 is placed lower, and the generator refuses an hvt run whose hint would cross that margin, such as one that reaches an end column. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
 
 Devices
 -------
@@ -219,6 +219,7 @@ A stick file that is garbled or inconsistent is refused with its file, line and 
 - a finger below the band's minimum (0.37 um for N, 0.36 um for P), above its maximum, or off the 0.005 um grid
 - a gate entry on a contact position, or a contact net or ``~`` on a gate position
 - an unknown device, such as ``strip n 0 hvt`` (an hvt nfet)
+- an hvt run whose HVTP would come within 0.19 um of the cell's edge, or within 0.18 um of a standard-threshold P gate
 - two strips of one band closer than diff.space, or a strip 1 gate of another net than strip 0 beside another strip 1 gate (R15)
 - fingers of different widths in one diffusion run, which would need a stepped diffusion edge
 - a tap or fill cell with ports, nets, strips or pins
@@ -327,6 +328,8 @@ cell             function                     devices                           
 ===============  ===========================  ==================================  ===============================
 gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
 gasc_tgmux2_1    Y = S ? A1 : A0              10 devices, 8 sites                 sky130_fd_sc_hd__mux2_1
+gasc_cfglat_1    Q latches D while WE;        24 devices, 18 sites                sky130_fd_sc_hd__dlxtp_1
+                 RO = RE ? Q : RI
 gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
 gasc_fill_1      none                         none, 1 site                        none
 ===============  ===========================  ==================================  ===============================
@@ -365,6 +368,35 @@ buffer       M to MB, MB to Y             2 x 0.65      2 x 1.30      the output
 The buffer and the pass gates lie in the strips against the gap band, the buffer to the left. The select inverter lies in the strips against the rails, its N gate under the inner N gate of S and its P gate under the inner P gate of S, so each of its gates shares a poly stripe with a pass gate and its diffusion needs no break of its own. The two pass-gate columns carry crossed selects, for which no slot plan exists in neighbouring columns once each band has two strips, so the generator adds one spare column between them, and the cell is 8 sites wide where its stick file asks 7.
 
 In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. At the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80), S to Y takes 221.5 ps falling and A0 to Y 172.2 ps rising, so the path takes about 0.39 ns at tt, and about 0.68 ns at ss_100C_1v60 (378.1 ps and 303.9 ps at a slew of 223.6 ps and a load of 13.57 fF), from the committed Liberty files.
+
+gasc_cfglat_1
+-------------
+
+gasc_cfglat_1 holds one configuration bit of the tile. While WE is high a transmission gate writes D into the storage node X, and an inverter drives QN from X. While WE is low a clocked inverter from QN, the keeper, holds X. Its pull-down is gated by WEB and its pull-up by WE, so the keeper is off during a write and D never fights it. A second inverter drives Q from QN, so the loads of Q never reach the storage loop. The readback mux passes Q to RO while RE is high and RI while RE is low, through two transmission gates into a node M that a two-inverter buffer restores, so a chain of cells through RI and RO sees rail levels at every stage.
+
+===========  =================================  ============  ============  =======================================
+devices      nets                               N (um)        P (um)        reason
+===========  =================================  ============  ============  =======================================
+WE inverter  WE to WEB                          0.42          0.84          drives the write gate and the keeper
+write gate   D to X, N on WE, P on WEB          0.42          0.84          least N width, P twice N
+storage      X to QN                            0.42          0.84          drives only the keeper and Q's inverter
+inverter
+keeper       QN to X, N stack on QN and WEB,    2 x 0.42      2 x 0.42 hvt  off while WE is high, hvt P devices
+             P stack on QN and WE                                           for a low leakage of the held bit
+Q inverter   QN to Q                            0.42          0.84          the bit's output to the tile
+RE inverter  RE to REB                          0.42          0.84          drives the four readback gates
+readback     Q to M on RE, RI to M on REB       2 x 0.42      2 x 0.84      as gasc_tgmux2_1's pass gates
+gates
+buffer       M to MB, MB to RO                  2 x 0.42      2 x 0.84      one RI input of the next cell
+dummy        gate on VGND between WEB and D,    0.42          0.84          ends the WE inverter's run in one site
+             gate on VPWR likewise                                          where an open break takes two
+===========  =================================  ============  ============  =======================================
+
+The N strip and the inner P strip run, from the left, the RE inverter, the buffer, the readback gates, the Q and WE inverters, the dummy pair, the write gate, the keeper's pull-down and the storage inverter. The keeper's pull-up lies in an hvt strip against VPWR, its QN gate over the Q inverter's P gate and its WE gate over the WE inverter's, so each shares a poly stripe with the device below it and needs no pad between the strips. The stick file asks 17 sites and the generator adds one spare column, so the cell is 18 sites wide, 45.04 um2 or 3.0 times sky130_fd_sc_hd__dlxtp_1 (commit 8ee32ef). A form with three dummy pairs in place of the open breaks asks 15 sites and did not route within the generator's budget, with up to four spare columns.
+
+The retention bench (``bench/cfglat_retention.sp``) writes a 1 into one latch and a 0 into another with a 4 ns WE strobe, turns D of each to the opposite level and holds it for 200 us with WE low. The locked rows cfglat_keeps_one and cfglat_keeps_zero read V(Q) at the end of the hold, at both corners, on the extracted cell (R11). The keeper fault (``tests/faults/cfglat_cut_keeper.patch``) connects the keeper's pull-up to a net of its own and ties the WEB gate of its pull-down to VGND, so X floats while WE is low. A floating X that holds 0 is lost within the hold, and one that holds 1 survives it, held up by the leakage of the write gate's P diffusion, so the fault fails cfglat_keeps_zero only, at both corners (``signoff sim`` on the patched copy: 4.9e-6 of VDD kept at ss_100C_1v60 against 0.9 asked).
+
+The readback bench (``bench/cfglat_readback.sp``) writes both levels, raises RE with RI at the opposite level of each stored bit and reads RO, then lowers RE and drives RI low past a stored 1 and high past a stored 0. Its four rows (cfglat_reads_one, cfglat_reads_zero, cfglat_passes_ri_low and cfglat_passes_ri_high) ask 0.9 of the swing at both corners, and signoff's logic check covers the other vectors once the cell has a Verilog model.
 
 gasc_tap and gasc_fill_1
 ------------------------

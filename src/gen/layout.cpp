@@ -619,6 +619,7 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
     // diffusion, gates and contacts
     int half_gate = rules.length("poly.width") / 2;
     std::map<std::pair<int, int>, Rect> gates;  // (strip, position) to the gate's rect
+    std::vector<int> hvtp_lines;
     for (const Run &run : frame.runs) {
         const Strip &strip = cell.strips[run.strip];
         bool is_n = strip.type == 'n';
@@ -649,7 +650,17 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
                 throw InputError(cell.file, strip.line,
                                  strip_name(strip) + " puts its hvtp within half of hvtp.2 of the cell's edge");
             layout.hvtp_hints.push_back(hint);
+            hvtp_lines.push_back(strip.line);
         }
+    }
+    for (const Shape &shape : layout.shapes) {
+        if (shape.layer != Layer::Pfet) continue;
+        Rect grown{shape.rect.x0 - grid.hvtp_enclosure, shape.rect.y0 - grid.hvtp_enclosure,
+                   shape.rect.x1 + grid.hvtp_enclosure, shape.rect.y1 + grid.hvtp_enclosure};
+        for (std::size_t h = 0; h < layout.hvtp_hints.size(); ++h)
+            if (overlaps(grown, layout.hvtp_hints[h]))
+                throw InputError(cell.file, hvtp_lines[h],
+                                 "a standard-threshold p gate lies within hvtp.4's 0.18 um of this strip's hvtp");
     }
 
     // gate poly and pads; the right end of a strap shares the left end's licon

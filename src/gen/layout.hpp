@@ -35,7 +35,7 @@ struct Template {
     int well_edge = 510;      // n-well and NSDM edge
     int psdm_bottom = 617;    // 0.11 um above a track 8 poly licon
     int well_overhang = 38;
-    int hvtp_enclosure = 36;  // hvtp.4, round the hvt pfet's diffusion
+    int hvtp_enclosure = 36;  // hvtp.3 round an hvt gate, and hvtp.4 from any other p gate
     int hvtp_edge_space = 38; // half of hvtp.2, so flipped and abutted cells keep their hvtp apart
 
     // an hvt strip against the rail sits lower than p_ceiling, so its hvtp stays clear of the mirror image

@@ -1024,3 +1024,26 @@ TEST(hvtp_at_edge_refused) {
                                      rules()),
                  "within half of hvtp.2 of the cell's edge");
 }
+
+// a wide inner p finger under the hvt strip comes within 0.18 um of its hvtp
+TEST(hvtp_near_standard_gate_refused) {
+    std::string cell = "cell gasc_bad\nport A in\nport Y out\nnet K\n"
+                       "strip n 0\ncol VGND A/0.42 Y A/0.42 VGND A/0.42 Y A/0.42 VGND\n"
+                       "strip p 0\ncol VPWR A/WIDTH Y A/WIDTH VPWR A/WIDTH Y A/WIDTH VPWR\n"
+                       "strip p 1 hvt\ncol . . VPWR A/0.42 K A/0.42 Y . .\n";
+    auto with_width = [&](const std::string &width) {
+        std::string text = cell;
+        for (std::size_t at; (at = text.find("WIDTH")) != std::string::npos;) text.replace(at, 5, width);
+        return text;
+    };
+    // inner strip from 3.21 um, hvtp from 5.07 - 0.42 - 0.18 = 4.47 um, so 1.08 um keeps 0.18 um and 1.09 um does not
+    CHECK_THROWS(gasc::generate_cell(parse(with_width("1.09")), rules()), "hvtp.4");
+    bool built = true;
+    try {
+        gasc::generate_cell(parse(with_width("1.08")), rules());
+    } catch (const gasc::InputError &error) {
+        built = std::string(error.what()).find("hvtp") == std::string::npos;
+    } catch (const std::exception &) {
+    }
+    CHECK(built);
+}
