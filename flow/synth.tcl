@@ -10,18 +10,23 @@ yosys opt -purge
 yosys techmap
 yosys opt -purge
 
-# the library's logic cells are an inverter and a mux, so the fine-grained cells go straight onto them
-# and abc, which refuses a library of two cell classes, is left out
+# the library's combinational cells are an inverter and a mux, so the fine-grained cells go straight onto them
+# and abc, which refuses a library of two cell classes, is left out; the RTL places the configuration latches itself
 yosys techmap -map $::env(CELL_MAP)
+
+# inner buses are split into single wires first, because flattening the frames leaves a slice of one bus as an
+# alias of another, which write_verilog would give as an assign
+yosys splitnets
 
 # inner wires lose their names, so that each net has exactly one and the netlist holds instances alone, with no assign
 yosys rename -hide w:* x:* %d
 yosys opt_clean -purge
 yosys stat
 
-yosys select -assert-none t:* t:gasc_inv_2 t:gasc_tgmux2_1 %u %d
+yosys select -assert-none t:* t:gasc_inv_2 t:gasc_tgmux2_1 t:gasc_cfglat_1 %u %u %d
 yosys select -assert-min 1 t:gasc_inv_2
 yosys select -assert-min 1 t:gasc_tgmux2_1
+yosys select -assert-min 1 t:gasc_cfglat_1
 
 yosys write_verilog -noattr -noexpr $::env(NETLIST)
 

@@ -5,8 +5,25 @@ module barrel8 (
     input  logic       rotate,
     input  logic       fill,
     input  logic       complement,
-    output logic [7:0] result
+    output logic [7:0] result,
+
+    // configuration frames beside the shifter
+    input  logic [3:0] cfg_data,
+    input  logic [1:0] cfg_write,
+    input  logic [1:0] cfg_read,
+    input  logic [3:0] cfg_chain_in,
+    output logic [7:0] cfg_bits,
+    output logic [3:0] cfg_chain_out
 );
+
+    cfgframes frames (
+        .data(cfg_data),
+        .write(cfg_write),
+        .read(cfg_read),
+        .chain_in(cfg_chain_in),
+        .bits(cfg_bits),
+        .chain_out(cfg_chain_out)
+    );
 
     // a right shift is a left shift of the bit-reversed word
     logic [7:0] source;

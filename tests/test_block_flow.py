@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "block" / "barrel8.v"
 DEF = ROOT / "build" / "block" / "barrel8.def"
 LIBERTY = ROOT / "build" / "lib" / "gasc__tt_025C_1v80.lib"
-ROW_CELLS = ["gasc_inv_2", "gasc_tgmux2_1", "gasc_tap", "gasc_fill_1"]
+ROW_CELLS = ["gasc_inv_2", "gasc_tgmux2_1", "gasc_cfglat_1", "gasc_tap", "gasc_fill_1"]
 CELL_LEFS = [ROOT / "cells" / cell / f"{cell}.lef" for cell in ROW_CELLS]
 CELL_GDS = [ROOT / "build" / "gds" / f"{cell}.gds" for cell in ROW_CELLS]
 

@@ -25,6 +25,9 @@ INPUT_SLEW = 0.05
 LOAD_CELL = "gasc_tgmux2_1"
 LOAD_PIN = "A0"
 
+LATCH_TIMING = {"rising_edge", "falling_edge", "setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                "min_pulse_width"}
+
 # STA and the table sum interpolate the same tables and differ only by the report's rounding to six decimals.
 # 1% leaves room for that and still fails a factor of 2 by far.
 BOUND = 0.01
@@ -101,6 +104,10 @@ class Cell:
             arc = f"{where} arc from {related}"
             if related is None:
                 raise ValueError(f"{where}: a timing group has no related_pin")
+            # a latch's enable arcs and constraints time no path that starts at an input and ends at an output
+            # under the virtual clock, so only a path through them would fail, as an arc the cell lacks
+            if kind in LATCH_TIMING:
+                continue
             if kind != "combinational":
                 raise ValueError(f"{arc}: timing_type {kind} is not read")
             if sense not in ("positive_unate", "negative_unate", "non_unate"):
@@ -614,6 +621,15 @@ class LibertyTest(unittest.TestCase):
         text = text.replace("        capacitance : 0.002;\n", "", 1).replace("rise_capacitance : 0.002;", "", 1)
         with self.assertRaises(ValueError):
             read_library([("small", text)])
+
+    def test_latch_timing_skipped_and_unknown_refused(self):
+        text = SMALL_LIBRARY.replace("INVERTER_SENSE", "negative_unate")
+        latched = text.replace("timing_type : combinational;", "timing_type : rising_edge;", 1)
+        with self.assertRaises(ValueError):
+            read_library([("small", latched)])["gasc_inv_2"].arc("A", "Y")
+        self.assertEqual(read_library([("small", latched)])["gasc_tgmux2_1"].arc("A0", "Y")[0], "positive_unate")
+        with self.assertRaises(ValueError):
+            read_library([("small", text.replace("timing_type : combinational;", "timing_type : recovery_rising;", 1))])
 
     def test_reads_built_liberty(self):
         for corner in CORNERS:

@@ -131,8 +131,10 @@ public:
     }
 
     // sets every input's wave and the load, runs a transient to stop and returns the measures
+    // the load goes on the outputs that carry the state, or on the one output named, and 1 fF on the others
     std::vector<double> run(const std::map<std::string, Wave> &waves, double load, double stop,
-                            const std::vector<Measure> &measures, const std::string &where, double longest_step = 0) {
+                            const std::vector<Measure> &measures, const std::string &where, double longest_step = 0,
+                            const std::string &loaded = "") {
         std::ostringstream commands;
         double finest = stop;
         for (const std::string &pin : cell.inputs) {
@@ -143,8 +145,10 @@ public:
             for (const Edge &edge : found->second.edges)
                 finest = std::min(finest, edge.ramp);
         }
-        for (const auto &[output, inverted] : cell.storage.outputs)
-            commands << "alter cload_" << lower(output) << " = " << spice(load) << "\n";
+        for (const std::string &output : cell.outputs) {
+            bool carries = loaded.empty() ? cell.storage.outputs.count(output) > 0 : output == loaded;
+            commands << "alter cload_" << lower(output) << " = " << spice(carries ? load : 1e-15) << "\n";
+        }
         double step = longest_step > 0 ? longest_step
                       : trial_mode   ? stop / 50
                                      : std::min(stop / 200, std::max(finest / 4, 5e-12));
@@ -226,6 +230,63 @@ std::pair<std::string, bool> state_output(const Description &cell) {
     if (cell.storage.outputs.empty())
         throw Error(cell.name + " has no output that carries its state");
     return *cell.storage.outputs.begin();
+}
+
+std::string side_text(const Levels &levels) {
+    std::string text;
+    for (const auto &[name, level] : levels)
+        text += (text.empty() ? "" : " ") + name + "=" + (level ? "1" : "0");
+    return text.empty() ? "no other input" : text;
+}
+
+// inputs that are neither clock nor data, such as a readback select, wherever the stored value is timed: the
+// first state in which the most outputs without state read the stored value, so that they load it the most
+Levels side_levels(const Description &cell) {
+    std::vector<std::string> pins;
+    for (const std::string &pin : cell.inputs)
+        if (pin != cell.storage.clock && pin != cell.storage.data)
+            pins.push_back(pin);
+    if (pins.size() > 16)
+        throw Error(cell.name + ": too many inputs besides clock and data to enumerate");
+    std::vector<std::string> stored;
+    for (const auto &[output, inverted] : cell.storage.outputs)
+        stored.push_back(output);
+    Levels best;
+    int most = -1;
+    for (unsigned long code = 0; code < (1ul << pins.size()); ++code) {
+        Levels levels;
+        for (std::size_t bit = 0; bit < pins.size(); ++bit)
+            levels[pins[bit]] = (code >> (pins.size() - 1 - bit)) & 1;
+        int reading = 0;
+        for (const auto &[output, function] : cell.functions) {
+            Expression expression = parse_expression(function);
+            bool reads = false;
+            for (const std::string &name : stored) {
+                Levels with = levels;
+                for (const std::string &other : stored)
+                    with[other] = false;
+                bool low = evaluate(expression, with);
+                with[name] = true;
+                reads = reads || low != evaluate(expression, with);
+            }
+            reading += reads;
+        }
+        if (reading > most) {
+            most = reading;
+            best = levels;
+        }
+    }
+    return best;
+}
+
+// every input still, the side inputs at their levels
+std::map<std::string, Wave> still_waves(const Description &cell) {
+    std::map<std::string, Wave> waves;
+    for (const std::string &pin : cell.inputs)
+        waves[pin] = Wave{};
+    for (const auto &[pin, level] : side_levels(cell))
+        waves[pin].start = level;
+    return waves;
 }
 
 std::size_t nearest(const std::vector<double> &values, double wanted) {
@@ -324,12 +385,7 @@ private:
     const Storage &storage;
     double load = 0;
 
-    std::map<std::string, Wave> quiet() const {
-        std::map<std::string, Wave> waves;
-        for (const std::string &pin : cell.inputs)
-            waves[pin] = Wave{};
-        return waves;
-    }
+    std::map<std::string, Wave> quiet() const { return still_waves(cell); }
 
     Outcome judge(const std::map<std::string, Wave> &waves, bool value, double stop, double from, double reference,
                   const std::string &where) {
@@ -464,9 +520,7 @@ public:
                         continue;
                     double span = 1e-9;
                     double first = lead + 10e-12;
-                    std::map<std::string, Wave> waves;
-                    for (const std::string &pin : cell.inputs)
-                        waves[pin] = Wave{};
+                    std::map<std::string, Wave> waves = still_waves(cell);
                     Wave &clock_wave = waves[storage.clock];
                     Wave &data_wave = waves[storage.data];
                     data_wave.start = stored;
@@ -491,10 +545,10 @@ public:
                         measures.push_back(
                             {"c" + std::to_string(k), "find i(" + bench.source(sources[k]) + ") at=" + spice(stop), false});
                     measures.push_back({"stored", "find v(" + node(output) + ") at=" + spice(stop), false});
-                    Levels levels{{storage.clock, clock}, {storage.data, data}, {output, stored != inverted}};
-                    for (const std::string &pin : cell.inputs)
-                        if (!levels.count(pin))
-                            throw Error(cell.name + ": input " + pin + " is neither clock nor data");
+                    Levels levels = side_levels(cell);
+                    levels[storage.clock] = clock;
+                    levels[storage.data] = data;
+                    levels[output] = stored != inverted;
                     std::string where = "leakage at " + state_text(order(), levels);
                     std::vector<double> currents = bench.run(waves, 1e-15, stop, measures, where, stop / 10);
                     if (std::fabs(currents.back() - (levels.at(output) ? bench.vdd : 0)) > 0.1 * bench.vdd)
@@ -587,9 +641,7 @@ private:
                      {data, false, -1, true},   {clock, high, 0, false}, {clock, !high, -1, false},
                      {clock, high, -1, true}};
 
-        std::map<std::string, Wave> waves;
-        for (const std::string &pin : cell.inputs)
-            waves[pin] = Wave{};
+        std::map<std::string, Wave> waves = still_waves(cell);
         waves[clock].start = levels[clock];
         waves[data].start = false;
         std::vector<Measure> measures;
@@ -638,7 +690,9 @@ private:
             found[measures[m].name] = values[m];
 
         // figures of each edge, with the standing power of the state it reaches
-        Levels state{{clock, storage.kind == Storage::Kind::Flop ? !high : high}, {data, false}};
+        Levels state = side_levels(cell);
+        state[clock] = storage.kind == Storage::Kind::Flop ? !high : high;
+        state[data] = false;
         for (std::size_t s = 0; s < steps.size(); ++s) {
             const Step &step = steps[s];
             std::string tag = std::to_string(s);
@@ -688,6 +742,295 @@ private:
     }
 };
 
+// outputs without state that read the stored value (a readback mux's RO = RE ? Q : RI): an arc from each input of
+// their function, the stored value's taken by the data while the latch is open and by the enable as it opens, each
+// entry from the slowest side state. The stored value is written before each run, and the inputs that only these
+// outputs read get their capacitance and energy here
+class ReadbackRuns {
+public:
+    ReadbackRuns(Bench &bench, Sequential &result) : bench(bench), cell(bench.cell), result(result) {
+        if (!cell.functions.empty() && cell.storage.kind != Storage::Kind::Latch)
+            throw Error(cell.name + ": outputs without state are timed on latches only");
+        auto [output, inverted] = state_output(cell);
+        stored_output = output;
+        stored_inverted = inverted;
+        view.name = cell.name;
+        for (const auto &[pin, level] : side_levels(cell))
+            view.inputs.push_back(pin);
+        view.inputs.push_back(stored_output);
+        for (const auto &[out, function] : cell.functions) {
+            view.outputs.push_back(out);
+            view.functions[out] = function;
+        }
+    }
+
+    bool any() const { return !view.outputs.empty(); }
+
+    // every share-th of the arcs and side inputs' energies, from the first-th on, so that sessions share them
+    void tables(std::size_t first, std::size_t share) {
+        std::vector<std::function<void()>> jobs;
+        std::vector<Arc> arcs = arcs_of(view);
+        for (const Arc &arc : arcs) {
+            if (arc.input != stored_output) {
+                jobs.push_back([this, arc] { measure(arc, Kind::Side, arc.input, arc.sense); });
+                continue;
+            }
+            Sense through = arc.sense;
+            if (stored_inverted && through != Sense::Non)
+                through = through == Sense::Positive ? Sense::Negative : Sense::Positive;
+            jobs.push_back([this, arc, through] { measure(arc, Kind::Data, cell.storage.data, through); });
+            jobs.push_back([this, arc] { measure(arc, Kind::Enable, cell.storage.clock, Sense::Non); });
+        }
+        for (const auto &[pin, level] : side_levels(cell))
+            jobs.push_back([this, pin = pin] { input_energy(pin); });
+        for (std::size_t j = first; j < jobs.size(); j += share)
+            jobs[j]();
+    }
+
+private:
+    enum class Kind { Side, Data, Enable };
+
+    Bench &bench;
+    const Description &cell;
+    Sequential &result;
+    Description view;
+    std::string stored_output;
+    bool stored_inverted = false;
+
+    struct Edge {
+        double delay = 0, slew = 0, energy = 0;
+        bool found = false;
+    };
+
+    const Grid &grid_of(const std::string &output) const { return bench.setup.base.grids.at(output); }
+
+    // one run: the stored value written, the side state set, then the input's two edges at t1 and t2
+    std::map<std::string, Wave> waves_for(Kind kind, const std::string &input, const Levels &side, bool stored,
+                                          double ramp, double span, double &first_edge, double &second_edge) const {
+        const Storage &storage = cell.storage;
+        bool high = storage.active_high;
+        std::map<std::string, Wave> waves;
+        for (const std::string &pin : cell.inputs)
+            waves[pin] = Wave{};
+        for (const auto &[pin, level] : side)
+            if (waves.count(pin))
+                waves[pin].start = level;
+        Wave &clock = waves[storage.clock];
+        Wave &data = waves[storage.data];
+        double first = lead + ramp / 2;
+        clock.start = high;
+        if (kind == Kind::Side) {
+            data.start = stored;
+            clock.to(!high, first, ramp);
+            first_edge = first + span;
+            second_edge = first + 2 * span;
+            waves[input].start = false;
+            waves[input].to(true, first_edge, ramp).to(false, second_edge, ramp);
+        } else if (kind == Kind::Data) {
+            data.start = false;
+            first_edge = first + span;
+            second_edge = first + 2 * span;
+            data.to(true, first_edge, ramp).to(false, second_edge, ramp);
+        } else {
+            data.start = false;
+            first_edge = first + 2 * span;
+            second_edge = first + 5 * span;
+            clock.to(!high, first, ramp)
+                .to(high, first_edge, ramp)
+                .to(!high, first_edge + span, ramp)
+                .to(high, second_edge, ramp);
+            data.to(true, first + span, ramp).to(false, first_edge + 2 * span, ramp);
+        }
+        return waves;
+    }
+
+    void measure(const Arc &arc, Kind kind, const std::string &input, Sense sense) {
+        const Grid &grid = grid_of(arc.output);
+        ArcTables tables;
+        tables.input = input;
+        tables.output = arc.output;
+        tables.sense = sense;
+        for (Table *table : {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition,
+                             &tables.rise_power, &tables.fall_power}) {
+            table->index_1 = grid.slews;
+            table->index_2 = grid.loads;
+            table->values.assign(grid.slews.size() * grid.loads.size(), 0);
+        }
+        std::size_t capacitance_slew = nearest(grid.slews, 0.1);
+        for (std::size_t i = 0; i < grid.slews.size(); ++i)
+            for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+                Edge rise, fall;
+                for (std::size_t s = 0; s < arc.side_states.size(); ++s) {
+                    Levels side = arc.side_states[s];
+                    bool stored = side.count(stored_output) ? side.at(stored_output) != stored_inverted : false;
+                    side.erase(stored_output);
+                    bool follows = arc.follows[s];
+                    auto [up, down] = run(kind, input, arc.output, side, stored, follows, grid, i, j,
+                                          kind == Kind::Side && j == 0 && i == capacitance_slew);
+                    Edge &first = follows ? rise : fall;
+                    Edge &second = follows ? fall : rise;
+                    if (!first.found || up.delay > first.delay)
+                        first = up;
+                    if (!second.found || down.delay > second.delay)
+                        second = down;
+                }
+                std::size_t at = i * grid.loads.size() + j;
+                tables.cell_rise.values[at] = rise.delay * 1e9;
+                tables.rise_transition.values[at] = rise.slew * 1e9;
+                tables.rise_power.values[at] = rise.energy * 1e12;
+                tables.cell_fall.values[at] = fall.delay * 1e9;
+                tables.fall_transition.values[at] = fall.slew * 1e9;
+                tables.fall_power.values[at] = fall.energy * 1e12;
+            }
+        result.arcs.push_back(tables);
+    }
+
+    // the output's edge after each of the input's two edges: the first in the sense of follows, the second back
+    std::pair<Edge, Edge> run(Kind kind, const std::string &input, const std::string &output, const Levels &side,
+                              bool stored, bool follows, const Grid &grid, std::size_t i, std::size_t j,
+                              bool capacitance) {
+        double ramp = grid.slews[i] * 1e-9 / slew_span;
+        double load = grid.loads[j] * 1e-12;
+        // the enable's edge goes through the latch and then the readback path, so its window is longer
+        double settle = grid.settle[i * grid.loads.size() + j] * 1e-9;
+        double span = ramp + (kind == Kind::Enable ? 3 : 2) * settle + 100e-12;
+        double first_edge = 0, second_edge = 0;
+        std::map<std::string, Wave> waves =
+            waves_for(kind, input, side, stored, ramp, span, first_edge, second_edge);
+        std::string wire = "v(" + node(output) + ")";
+        std::vector<Measure> measures;
+        for (int e = 0; e < 2; ++e) {
+            double begin = (e == 0 ? first_edge : second_edge) - ramp / 2;
+            bool rises = (e == 0) == follows;
+            std::string way = rises ? " rise=1" : " fall=1";
+            std::string tag = std::to_string(e);
+            for (double share : {0.2, 0.5, 0.8})
+                measures.push_back({"q" + std::to_string(int(share * 100)) + "_" + tag,
+                                    "when " + wire + "=" + spice(share * bench.vdd) + way + " td=" + spice(begin),
+                                    false});
+            measures.push_back({"end_" + tag, "find " + wire + " at=" + spice(begin + span), false});
+            for (const std::string &supply : bench.supplies)
+                if (bench.supply_level.at(supply) != 0)
+                    measures.push_back({"s" + lower(supply) + "_" + tag,
+                                        "integ i(" + bench.source(supply) + ") from=" + spice(begin) +
+                                            " to=" + spice(begin + span),
+                                        false});
+            if (capacitance)
+                measures.push_back({"in_" + tag,
+                                    "integ i(" + bench.source(input) + ") from=" + spice(begin) +
+                                        " to=" + spice(begin + ramp),
+                                    false});
+        }
+        double stop = second_edge - ramp / 2 + span;
+        std::string where = "arc " + input + " to " + output + " at " + side_text(side) + ", stored " +
+                            (stored ? "1" : "0") + ", slew " + number_text(grid.slews[i]) + " ns, load " +
+                            number_text(grid.loads[j]) + " pF";
+        std::vector<double> values = bench.run(waves, load, stop, measures, where, 0, output);
+        std::map<std::string, double> found;
+        for (std::size_t m = 0; m < measures.size(); ++m)
+            found[measures[m].name] = values[m];
+
+        std::pair<Edge, Edge> edges;
+        for (int e = 0; e < 2; ++e) {
+            std::string tag = std::to_string(e);
+            double middle = e == 0 ? first_edge : second_edge;
+            bool rises = (e == 0) == follows;
+            double level = found.at("end_" + tag);
+            if (std::fabs(level - (rises ? bench.vdd : 0)) > 0.01 * bench.vdd)
+                throw Error(cell.name + " at " + bench.setup.base.corner.name + ", " + where + ": " + output +
+                            " is at " + number_text(level) + " V, not settled");
+            Edge edge;
+            edge.found = true;
+            edge.delay = found.at("q50_" + tag) - middle;
+            edge.slew = rises ? found.at("q80_" + tag) - found.at("q20_" + tag)
+                              : found.at("q20_" + tag) - found.at("q80_" + tag);
+            if (!(edge.slew > 0))
+                throw Error(cell.name + ", " + where + ": no positive slew of " + output);
+            // leakage over the window is below a part in 10^5 of these energies and is left in
+            for (const std::string &supply : bench.supplies)
+                if (bench.supply_level.at(supply) != 0)
+                    edge.energy += -bench.supply_level.at(supply) * found.at("s" + lower(supply) + "_" + tag);
+            if (rises)
+                edge.energy -= load * bench.vdd * bench.vdd;
+            (e == 0 ? edges.first : edges.second) = edge;
+            if (capacitance) {
+                Capacitance &pin = result.capacitance[input];
+                bool input_rises = e == 0;
+                double charge = std::fabs(found.at("in_" + tag)) / bench.vdd * 1e12;
+                (input_rises ? pin.rise : pin.fall) = std::max(input_rises ? pin.rise : pin.fall, charge);
+            }
+        }
+        return edges;
+    }
+
+    // the energy of a side input's own edges, in a state where no output moves
+    void input_energy(const std::string &pin) {
+        Levels still;
+        bool chosen = false;
+        std::vector<std::string> others;
+        for (const std::string &name : view.inputs)
+            if (name != pin)
+                others.push_back(name);
+        for (unsigned long code = 0; code < (1ul << others.size()) && !chosen; ++code) {
+            Levels levels;
+            for (std::size_t bit = 0; bit < others.size(); ++bit)
+                levels[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+            bool moves = false;
+            for (const std::string &output : view.outputs) {
+                Expression expression = parse_expression(view.functions.at(output));
+                levels[pin] = false;
+                bool low = evaluate(expression, levels);
+                levels[pin] = true;
+                moves = moves || low != evaluate(expression, levels);
+            }
+            levels.erase(pin);
+            if (!moves) {
+                still = levels;
+                chosen = true;
+            }
+        }
+        if (!chosen)
+            throw Error(cell.name + ": every state of the other inputs lets " + pin + " move an output");
+        bool stored = still.at(stored_output) != stored_inverted;
+        still.erase(stored_output);
+
+        const Grid &grid = grid_of(view.outputs.front());
+        PinEnergy &energy = result.pin_energy[pin];
+        energy.slews = grid.slews;
+        energy.rise.assign(grid.slews.size(), 0);
+        energy.fall.assign(grid.slews.size(), 0);
+        for (std::size_t i = 0; i < grid.slews.size(); ++i) {
+            double ramp = grid.slews[i] * 1e-9 / slew_span;
+            double span = ramp + 2 * grid.settle[i * grid.loads.size()] * 1e-9 + 100e-12;
+            double first_edge = 0, second_edge = 0;
+            std::map<std::string, Wave> waves =
+                waves_for(Kind::Side, pin, still, stored, ramp, span, first_edge, second_edge);
+            std::vector<Measure> measures;
+            for (int e = 0; e < 2; ++e) {
+                double begin = (e == 0 ? first_edge : second_edge) - ramp / 2;
+                for (const std::string &supply : bench.supplies)
+                    if (bench.supply_level.at(supply) != 0)
+                        measures.push_back({"s" + lower(supply) + "_" + std::to_string(e),
+                                            "integ i(" + bench.source(supply) + ") from=" + spice(begin) +
+                                                " to=" + spice(begin + span),
+                                            false});
+            }
+            std::string where = "energy of " + pin + " at " + side_text(still) + ", slew " +
+                                number_text(grid.slews[i]) + " ns";
+            std::vector<double> values = bench.run(waves, grid.loads.front() * 1e-12, second_edge - ramp / 2 + span,
+                                                   measures, where, 0, view.outputs.front());
+            std::size_t m = 0;
+            for (int e = 0; e < 2; ++e) {
+                double supply = 0;
+                for (const std::string &name : bench.supplies)
+                    if (bench.supply_level.at(name) != 0)
+                        supply += -bench.supply_level.at(name) * values[m++];
+                (e == 0 ? energy.rise : energy.fall)[i] = supply * 1e12;
+            }
+        }
+    }
+};
+
 }  // namespace
 
 Sequential characterise_sequential(const SequentialSetup &setup, const std::string &folder, unsigned jobs) {
@@ -697,7 +1040,8 @@ Sequential characterise_sequential(const SequentialSetup &setup, const std::stri
     Sequential result;
     result.pulse_slews = setup.constraints.pulse_slews;
 
-    // four parts, the longest first, shared among the sessions: setup, hold, the tables with leakage, pulse widths
+    // four parts, the longest first, shared among the sessions: setup, hold, the tables with leakage, pulse widths;
+    // then the arcs of outputs without state, in three shares
     std::vector<std::function<void(Bench &, Sequential &)>> parts = {
         [&](Bench &bench, Sequential &part) {
             bench.for_trials(true);
@@ -720,7 +1064,16 @@ Sequential characterise_sequential(const SequentialSetup &setup, const std::stri
             PulseResult pulses = pulse_tables(bench);
             part.pulse_active = pulses.active;
             part.pulse_inactive = pulses.inactive;
-        }};
+        },
+    };
+    constexpr std::size_t readback_parts = 3;
+    for (std::size_t share = 0; share < readback_parts; ++share)
+        parts.push_back([&, share](Bench &bench, Sequential &part) {
+            bench.for_trials(false);
+            ReadbackRuns runs(bench, part);
+            if (runs.any())
+                runs.tables(share, readback_parts);
+        });
     std::vector<Sequential> done(parts.size());
     std::vector<std::string> errors(parts.size());
     std::atomic<std::size_t> next{0};
@@ -758,6 +1111,13 @@ Sequential characterise_sequential(const SequentialSetup &setup, const std::stri
     result.leakage = done[2].leakage;
     result.pulse_active = done[3].pulse_active;
     result.pulse_inactive = done[3].pulse_inactive;
+    for (std::size_t p = 4; p < parts.size(); ++p) {
+        result.arcs.insert(result.arcs.end(), done[p].arcs.begin(), done[p].arcs.end());
+        for (const auto &[pin, energy] : done[p].pin_energy)
+            result.pin_energy[pin] = energy;
+        for (const auto &[pin, load] : done[p].capacitance)
+            result.capacitance[pin] = load;
+    }
     result.trials = trials;
     return result;
 }

@@ -50,6 +50,18 @@ void pg_pin(std::ostringstream &out, const std::string &name, const std::string 
     out << "        }\n";
 }
 
+// the function of an output without state, with each stored output read as the latch's or flip-flop's state
+Expression on_state(Expression expression, const Storage &storage) {
+    if (expression.kind == Expression::Kind::Name) {
+        auto stored = storage.outputs.find(expression.name);
+        if (stored != storage.outputs.end())
+            expression.name = state_name(stored->second);
+    }
+    for (Expression &operand : expression.operands)
+        operand = on_state(operand, storage);
+    return expression;
+}
+
 }  // namespace
 
 std::string sequential_liberty(const SequentialSetup &setup, const Sequential &result, double area,
@@ -156,10 +168,15 @@ std::string sequential_liberty(const SequentialSetup &setup, const Sequential &r
         out << "        }\n";
     }
 
-    for (const auto &[output, inverted] : storage.outputs) {
+    std::vector<std::pair<std::string, std::string>> outputs;
+    for (const auto &[output, inverted] : storage.outputs)
+        outputs.push_back({output, state_name(inverted)});
+    for (const auto &[output, function] : cell.functions)
+        outputs.push_back({output, liberty_text(on_state(parse_expression(function), storage))});
+    for (const auto &[output, function] : outputs) {
         out << "        pin (\"" << output << "\") {\n"
             << "            direction : output;\n"
-            << "            function : \"" << state_name(inverted) << "\";\n"
+            << "            function : \"" << function << "\";\n"
             << "            max_capacitance : " << number_text(grid.loads.back()) << ";\n"
             << "            related_power_pin : \"VPWR\";\n"
             << "            related_ground_pin : \"VGND\";\n";

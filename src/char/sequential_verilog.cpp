@@ -88,6 +88,21 @@ SequentialFigures sequential_figures(const Description &cell, const Group &liber
         }
     }
 
+    // outputs without state, such as a readback mux, from every timing group of their pins
+    for (const auto &[output, function] : cell.functions) {
+        const Group &pin = pin_of(liberty_cell, output, where);
+        for (const Group *timing : pin.children("timing")) {
+            std::string related = timing->value("related_pin");
+            std::string sense = timing->value("timing_sense");
+            std::string at = where + " " + output + " from " + related;
+            figures.paths.push_back({related, output, middle_entry(*timing, "cell_rise", at),
+                                     middle_entry(*timing, "cell_fall", at)});
+            figures.polarity[{related, output}] = sense == "positive_unate"   ? "+"
+                                                  : sense == "negative_unate" ? "-"
+                                                                              : "";
+        }
+    }
+
     // the larger of the rising and falling data edge's constraint, so the check is never the looser
     const Group &data = pin_of(liberty_cell, storage.data, where);
     for (bool hold : {false, true}) {
@@ -148,15 +163,20 @@ std::string sequential_verilog_model(const Description &cell, const Group &liber
         << "        state <= 1'bx;\n";
     for (const auto &[output, inverted] : storage.outputs)
         out << "    assign " << output << " = " << (inverted ? "~state" : "state") << ";\n";
+    for (const auto &[output, function] : cell.functions)
+        out << "    assign " << output << " = " << verilog_text(parse_expression(function)) << ";\n";
 
     out << "\n    specify\n";
     for (const SpecifyPath &path : figures.paths) {
         if (path.input == storage.clock)
             out << "        (" << active << " " << path.input << " => (" << path.output << " +: " << storage.data
                 << ")) = (" << ns_text(path.rise) << ", " << ns_text(path.fall) << ");\n";
-        else
-            out << "        (" << path.input << " +=> " << path.output << ") = (" << ns_text(path.rise) << ", "
-                << ns_text(path.fall) << ");\n";
+        else {
+            auto polarity = figures.polarity.find({path.input, path.output});
+            std::string arrow = (polarity == figures.polarity.end() ? "+" : polarity->second) + "=>";
+            out << "        (" << path.input << " " << arrow << " " << path.output << ") = (" << ns_text(path.rise)
+                << ", " << ns_text(path.fall) << ");\n";
+        }
     }
     const char *capture = flop ? active : inactive;
     out << "        $setuphold(" << capture << " " << storage.clock << ", " << storage.data << ", "

@@ -1,6 +1,8 @@
 #pragma once
 
+#include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "liberty.hpp"
@@ -12,6 +14,7 @@ namespace gasc::characteriser {
 // what the model of a flip-flop or latch takes from the middle entries of its tt Liberty (ns)
 struct SequentialFigures {
     std::vector<SpecifyPath> paths;  // the clock or enable to each output, and a latch's data to each output
+    std::map<std::pair<std::string, std::string>, std::string> polarity;  // "+", "-" or "" for non-unate paths
     double setup = 0;
     double hold = 0;
     double high = 0;  // least pulse widths, 0 where Liberty gives none

@@ -1,5 +1,8 @@
 #include "harness.hpp"
 
+#include "sequential_verilog.hpp"
+#include "views.hpp"
+
 #include "common.hpp"
 #include "liberty.hpp"
 #include "verilog.hpp"
@@ -106,7 +109,15 @@ TEST(specify_of_committed_cells) {
         Group parsed = parse_liberty(read_file(lib), lib);
         const Group *cell = parsed.child("cell", name);
         CHECK(cell != nullptr);
-        check_specify(*cell, read_file(stem + ".v"), stem + ".v");
+        std::string model = read_file(stem + ".v");
+        if (cell->child("latch") || cell->child("ff")) {
+            // a latch or flip-flop model is the one its generator makes from the committed Liberty, past the origin line
+            Description described = stick_description(stem + ".stick");
+            std::string made = sequential_verilog_model(described, *cell, "");
+            CHECK_EQUAL(model.substr(model.find('\n')), made.substr(made.find('\n')));
+        } else {
+            check_specify(*cell, model, stem + ".v");
+        }
         ++checked;
     }
     CHECK(checked > 0);
