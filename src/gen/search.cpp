@@ -17,8 +17,12 @@ int layer_slot(Layer layer) { return layer == Layer::Li ? 0 : layer == Layer::Mc
 void Occupancy::file(const Shape &shape, int net) {
     auto &list = buckets_[layer_slot(shape.layer)];
     int first = std::max(0, shape.rect.x0 / bucket), last = std::max(0, (shape.rect.x1 - 1) / bucket);
-    if (int(list.size()) <= last) list.resize(last + 1);
-    for (int b = first; b <= last; b++) list[b].push_back({shape.layer, shape.rect, net});
+    int low = std::clamp(shape.rect.y0 / bucket, 0, bucket_rows - 1);
+    int high = std::clamp((shape.rect.y1 - 1) / bucket, 0, bucket_rows - 1);
+    if (int(list.size()) <= (last + 1) * bucket_rows) list.resize((last + 1) * bucket_rows);
+    for (int b = first; b <= last; b++) {
+        for (int row = low; row <= high; row++) list[b * bucket_rows + row].push_back({shape.layer, shape.rect, net});
+    }
 }
 
 void Occupancy::add(int net, const std::vector<Wire> &wires) {
@@ -45,22 +49,34 @@ bool Occupancy::clashes(Layer layer, const Rect &rect, int net, std::vector<int>
     int space = layer == Layer::Li ? spacing_.li : layer == Layer::Metal1 ? spacing_.metal : spacing_.mcon;
     const auto &list = buckets_[layer_slot(layer)];
     int first = std::max(0, (rect.x0 - space) / bucket), last = (rect.x1 + space) / bucket;
-    for (int b = first; b <= last && b < int(list.size()); b++) {
-        for (const Shape &other : list[b]) {
-            if (other.net == net) {
-                if (layer == Layer::Mcon && !(other.rect == rect) && too_close(rect, other.rect, space)) return false;
-                continue;
+    int low = std::clamp((rect.y0 - space) / bucket, 0, bucket_rows - 1);
+    int high = std::clamp((rect.y1 + space) / bucket, 0, bucket_rows - 1);
+    for (int b = first; b <= last && (b + 1) * bucket_rows <= int(list.size()); b++) {
+        for (int row = low; row <= high; row++) {
+            for (const Shape &other : list[b * bucket_rows + row]) {
+                if (other.net == net) {
+                    if (layer == Layer::Mcon && !(other.rect == rect) && too_close(rect, other.rect, space)) return false;
+                    continue;
+                }
+                if (joined(rect, other.rect) || too_close(rect, other.rect, space)) nets.push_back(other.net);
             }
-            if (joined(rect, other.rect) || too_close(rect, other.rect, space)) nets.push_back(other.net);
         }
     }
     return true;
 }
 
 NetSearch::NetSearch(const Grid &grid, const Spacing &spacing, const RouterOptions &options, const World &fixed,
-                     const std::set<Node> &blocked, Occupancy &occupancy, const Pricing &pricing)
+                     const std::set<Node> &blocked, Occupancy &occupancy, const Pricing &pricing,
+                     FixedAnswers &answers)
     : grid_(grid), spacing_(spacing), options_(options), fixed_(fixed), blocked_(blocked), occupancy_(occupancy),
-      pricing_(pricing) {}
+      pricing_(pricing), fixed_answers_(answers) {
+    int nodes = grid.nodes();
+    if (answers.node.empty()) {
+        answers.node.assign(nodes, -1);
+        answers.edge.assign(size_t(nodes) * 4, -1);
+        answers.via.assign(nodes, -1);
+    }
+}
 
 Rect NetSearch::node_rect(const Node &node) const {
     int size = node.plane == LiPlane ? spacing_.li_width : spacing_.metal_width;
@@ -77,17 +93,16 @@ Rect NetSearch::mcon_rect(int k, int j) const {
     return centred(grid_.x(k), grid_.y(j), spacing_.mcon_size, spacing_.mcon_size);
 }
 
-// the occupancy changed, so every cached answer goes
+// the net's own wires changed, which only its vias see through mcon.2; steps see fixed shapes and other nets alone
 void NetSearch::forget() {
     int nodes = grid_.nodes();
-    node_cache_.assign(nodes, -1);
-    edge_cache_.assign(size_t(nodes) * 4, -2);
+    if (edge_cache_.empty()) edge_cache_.assign(size_t(nodes) * 4, -2);
     via_cache_.assign(nodes, -2);
 }
 
 bool NetSearch::node_ok(const Node &node, int net) {
     if (!inside(node.k, node.j)) return false;
-    signed char &known = node_cache_[grid_.index_of(node)];
+    signed char &known = fixed_answers_.node[grid_.index_of(node)];
     if (known < 0)
         known = !blocked_.count(node) &&
                 fixed_.fits(node.plane == LiPlane ? Layer::Li : Layer::Metal1, node_rect(node), net, nullptr, true);
@@ -95,12 +110,15 @@ bool NetSearch::node_ok(const Node &node, int net) {
 }
 
 int NetSearch::edge_clashes(const Node &node, int direction, const Node &next, int net) {
-    int &known = edge_cache_[size_t(grid_.index_of(node)) * 4 + direction];
+    size_t slot = size_t(grid_.index_of(node)) * 4 + direction;
+    int &known = edge_cache_[slot];
     if (known != -2) return known;
     Layer layer = node.plane == LiPlane ? Layer::Li : Layer::Metal1;
     Rect rect = edge_rect(node, next);
+    signed char &allowed = fixed_answers_.edge[slot];
+    if (allowed < 0) allowed = fixed_.fits(layer, rect, net, nullptr, true);
     std::vector<int> nets;
-    if (!fixed_.fits(layer, rect, net, nullptr, true) || !occupancy_.clashes(layer, rect, net, nets)) return known = -1;
+    if (!allowed || !occupancy_.clashes(layer, rect, net, nets)) return known = -1;
     std::sort(nets.begin(), nets.end());
     return known = int(std::unique(nets.begin(), nets.end()) - nets.begin());
 }
@@ -109,9 +127,12 @@ int NetSearch::via_clashes(int k, int j, int net) {
     int &known = via_cache_[grid_.index_of(Node{LiPlane, k, j})];
     if (known != -2) return known;
     known = -1;
-    if (blocked_.count(Node{MetalPlane, k, j})) return known;
     Rect mcon = mcon_rect(k, j), pad = pad_rect(k, j), li = node_rect(Node{LiPlane, k, j});
-    if (!fixed_.fits(Layer::Mcon, mcon, net) || !fixed_.fits(Layer::Metal1, pad, net, nullptr, true)) return known;
+    signed char &allowed = fixed_answers_.via[grid_.index_of(Node{LiPlane, k, j})];
+    if (allowed < 0)
+        allowed = !blocked_.count(Node{MetalPlane, k, j}) && fixed_.fits(Layer::Mcon, mcon, net) &&
+                  fixed_.fits(Layer::Metal1, pad, net, nullptr, true);
+    if (!allowed) return known;
     std::vector<int> nets;
     if (!occupancy_.clashes(Layer::Mcon, mcon, net, nets) || !occupancy_.clashes(Layer::Metal1, pad, net, nets) ||
         !occupancy_.clashes(Layer::Li, li, net, nets))
@@ -211,13 +232,25 @@ bool NetSearch::search(int net, const std::set<Node> &tree, const std::set<Node>
     auto state_of = [&](int node, int since, int heading, int last) {
         return node * per_node + (since * 6 + heading + 1) * 5 + last + 1;
     };
-    std::vector<long> cost(size_t(nodes) * per_node, LONG_MAX);
-    std::vector<int> parent(size_t(nodes) * per_node, -1);
+    // the state arrays are kept between searches, and only the states a search reached are cleared after it
+    static std::vector<long> cost;
+    static std::vector<int> parent, reached;
+    size_t states = size_t(nodes) * per_node;
+    if (cost.size() < states) {
+        cost.assign(states, LONG_MAX);
+        parent.assign(states, -1);
+    }
+    for (int state : reached) {
+        cost[state] = LONG_MAX;
+        parent[state] = -1;
+    }
+    reached.clear();
     using Entry = std::tuple<long, long, int>;  // f, g, state
     std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> open;
     for (const Node &node : tree) {
         int state = state_of(grid_.index_of(node), 3, 4, -1);
         cost[state] = 0;
+        reached.push_back(state);
         open.push({heuristic[grid_.index_of(node)], 0, state});
     }
 
@@ -245,6 +278,7 @@ bool NetSearch::search(int net, const std::set<Node> &tree, const std::set<Node>
         auto relax = [&](int next, long step_cost) {
             long total = g + step_cost;
             if (cost[next] <= total) return;
+            if (cost[next] == LONG_MAX) reached.push_back(next);
             cost[next] = total;
             parent[next] = state;
             open.push({total + heuristic[next / per_node], total, next});
