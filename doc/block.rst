@@ -37,6 +37,8 @@ complement select                  8      gasc_tgmux2_1
 complement                         8      gasc_inv_2
 =================================  =====  =================
 
+Beside the shifter, ``rtl/cfgframes.sv`` places two frames of four gasc_cfglat_1 each, as the tile will hold its configuration bits. The frames share the four data lines ``cfg_data``, each frame has its own strobe ``cfg_write`` and read select ``cfg_read``, and each column's readback chain runs from ``cfg_chain_in`` through RI and RO of frame 0 and frame 1 to ``cfg_chain_out``. The stored bits leave the block on ``cfg_bits``. The RTL instantiates the latches by name, so synthesis maps nothing onto them, and Yosys splits inner buses into single wires before the renaming, because flattening the frames otherwise left a slice of one bus as an alias of another, written as an ``assign``.
+
 The netlist is ``build/block/barrel8.v``. It is not committed, because CI rebuilds it.
 
 Floorplan
@@ -87,9 +89,9 @@ The flow stops with a non-zero exit when any of the following holds.
 ============================================================  ==========================================
 condition                                                     checked by
 ============================================================  ==========================================
-a cell other than gasc_inv_2 or gasc_tgmux2_1 in the netlist  ``flow/synth.tcl``, and ``flow/block.tcl``
-                                                              after linking
-no gasc_inv_2 or no gasc_tgmux2_1 in the netlist              ``flow/synth.tcl``
+a cell other than gasc_inv_2, gasc_tgmux2_1 or gasc_cfglat_1  ``flow/synth.tcl``, and ``flow/block.tcl``
+in the netlist                                                after linking
+no gasc_inv_2, gasc_tgmux2_1 or gasc_cfglat_1 in the netlist  ``flow/synth.tcl``
 a signal net without exactly one driver                       ``flow/block.tcl`` after linking
 an illegal placement                                          ``check_placement``
 a violation left by detailed routing                          ``detailed_route_num_drvs``, listed in
@@ -110,7 +112,7 @@ Report
 Figures
 =======
 
-The figures come from commit 68e8a60, built with ``make block`` on 8 cores and 4 OpenROAD threads.
+The figures come from commit 68e8a60, built with ``make block`` on 8 cores and 4 OpenROAD threads, before the configuration frames were added. With the frames (commit 6162d2e) the block holds 55 gasc_tgmux2_1, 8 gasc_inv_2, 8 gasc_cfglat_1, 18 gasc_tap and 564 gasc_fill_1 in 10 rows, a core of 54.74 um x 54.40 um at 52.6% utilisation and 49 pins, and detailed routing ends with no violation and no pin without an access point. Its worst path is still the shifter's, from ``right`` to ``result[1]``.
 
 ==================================  ====================
 figure                              value

@@ -96,6 +96,46 @@ Its leakage at tt is 230 times the kit cell's mean, because its P devices are sk
 
 The energy of an edge is again split between rise and fall differently by the two characterisations. The kit's Liberty also gives each input pin an energy table of its own, which holds part of each edge (at tt, -1.54 / 2.25 fJ for A0 and -2.60 / 11.10 fJ for S), while the characteriser puts the whole edge on the arc to Y. A rise and a fall from A0 take 24.0 fJ in gasc_tgmux2_1 at tt, 22.8 fJ in the kit cell by the characteriser and 21.0 fJ in the kit's Liberty with A0's own table.
 
+gasc_cfglat_1
+=============
+
+The figures were made at commit 6162d2e. The kit cell's enable is GATE, and it has no readback mux, so RE, RI and RO have no counterpart. The kit column is the kit's Liberty only; the characteriser's own run on the kit's dlxtp_1 is in the section below. Delays are at the middle point of the delay grid, setup and hold at the middle of the 3 by 3 constraint grid (D and WE slews of 0.5 ns at tt and 2.5 ns at ss), and the pulse width at the sharpest WE slew (10 ps), because at the other slews both cells' widths are the WE ramp itself. The leakage of a stored bit is the range over the states with WE low, in pW, and the energy of a write is the internal energy of the WE to Q arc, rising plus falling, in fJ.
+
+tt_025C_1v80, input slew 122.5 ps, load 8.95 fF:
+
+=============================  ==================  =========================
+figure                         gasc_cfglat_1       kit dlxtp_1, Liberty
+=============================  ==================  =========================
+area (um2)                     45.0432             15.0144
+D to Q rise / fall             234.9 / 220.3       385.0 / 283.1
+WE to Q rise / fall            278.3 / 224.5       371.0 / 319.2
+setup, D rising / falling      280.3 / 478.0       190.0 / 22.8
+hold, D rising / falling       -150.5 / -368.0     -170.1 / -12.6
+WE pulse width                 70.8                177.5
+leakage of a stored bit        1521 to 2281        7.2 to 8.6
+energy of a write              62.9                38.6
+=============================  ==================  =========================
+
+ss_100C_1v60, input slew 223.6 ps, load 13.07 fF:
+
+=============================  ==================  =========================
+figure                         gasc_cfglat_1       kit dlxtp_1, Liberty
+=============================  ==================  =========================
+D to Q rise / fall             407.3 / 408.4       843.1 / 590.2
+WE to Q rise / fall            482.7 / 421.4       815.1 / 676.0
+setup, D rising / falling      1015.9 / 2338.5     683.2 / 24.0
+hold, D rising / falling       -717.4 / -927.6     -596.8 / -5.3
+WE pulse width                 120.2               398.3
+leakage of a stored bit        8922 to 13373       10874 to 16003
+energy of a write              50.7                31.7
+=============================  ==================  =========================
+
+gasc_cfglat_1 is three times the kit cell's area, of which a factor of two is the site's height. The rest is the readback mux and its buffer (10 devices) and the rail-tied gates and spare column that its layout needs (doc/spec.rst). Its D to Q and WE to Q delays are shorter on every edge at both corners, and its WE pulse is 2.5 to 3.3 times shorter. In gasc_cfglat_1, D reaches X through one transmission gate and the keeper is off while WE is high. The kit cell's circuit was not examined.
+
+The setup of a falling D is long: 478 ps at tt and 2.34 ns at ss, against 23 and 24 ps for the kit cell. The likely cause is that while WE falls slowly the write gate's N device turns off before its P device, so that a late 0 is written through the P device alone, and the trial rule then finds Q's delay more than 10% past its delay with early data. This was not examined further. A tile writes its frames with settled data, so the long setup costs write time only where the strobe's edge is slow.
+
+The leakage of a stored bit is the figure that matters for thousands of configuration bits, and it is the cell's weak point. At tt it is about 200 times the kit cell's, because only the keeper's two pull-ups are hvt devices, and the write gate's, inverters' and readback mux's P devices are sky130_fd_pr__pfet_01v8. 10,000 configuration bits would leak about 18 uW at tt. At ss the kit's Liberty gives a similar leakage, but as noted for inv_2 the combined models give the kit's layout far less there. The energy split between the rise and fall tables differs between the two characterisations, so the sums are given.
+
 Characteriser against the kit
 =============================
 

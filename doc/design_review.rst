@@ -215,9 +215,9 @@ Two more findings came from the runs of steps 3 and 4.
      - An hvt strip 1 sits with its top edge at y = 5.07 um, so its HVTP ends 0.19 um below the rail, and the generator refuses an hvt run whose HVTP comes within 0.19 um of any cell edge or within 0.18 um of a standard-threshold P gate (hvtp.4).
      - signoff's drc and abutment on gasc_cfglat_1, and the unit tests ``hvtp_inside_cell``, ``hvtp_at_edge_refused`` and ``hvtp_near_standard_gate_refused`` (1.08 um of inner P finger built, 1.09 um refused)
    * - C4
-     - The sequential characteriser of step 9a refuses gasc_cfglat_1 ("input RE is neither clock nor data"): it knows a latch's enable and data only, and has no arcs for an output such as RO whose function reads the stored bit.
-     - None yet. The cell has no Liberty or Verilog, so its models checks, the routed block with configuration frames, the WE strobe and the comparison with dlxtp_1 wait, each with a row in ``signoff/pending``.
-     - the rows ``brief:characteriser:readback`` and those of gasc_cfglat_1's models checks in ``signoff/pending``
+     - The sequential characteriser of step 9a refused gasc_cfglat_1 ("input RE is neither clock nor data"): it knew a latch's enable and data only, and had no arcs for an output such as RO whose function reads the stored bit. With RE and RI then held low, signoff's arcs check found D to Q and WE to Q up to 14.5% slower than the tables at RE high, where the readback gate loads Q.
+     - Side inputs are held at the state in which the most outputs without state read the stored value (RE high), and RO gets arcs from RE, RI, D and WE with the stored value written first, each entry from the slowest side state.
+     - signoff's logic, liberty and arcs checks on gasc_cfglat_1, the unit tests ``readback_output_reads_the_latch_state``, ``readback_paths_in_verilog`` and ``readback_without_timing_fails``, and ``tests/test_cfglat_constraints.py``
 
 
 Third review: negotiated routing

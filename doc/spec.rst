@@ -396,7 +396,7 @@ The N strip and the inner P strip run, from the left, the RE inverter, the buffe
 
 The retention bench (``bench/cfglat_retention.sp``) writes a 1 into one latch and a 0 into another with a 4 ns WE strobe, turns D of each to the opposite level and holds it for 200 us with WE low. The locked rows cfglat_keeps_one and cfglat_keeps_zero read V(Q) at the end of the hold, at both corners, on the extracted cell (R11). The keeper fault (``tests/faults/cfglat_cut_keeper.patch``) connects the keeper's pull-up to a net of its own and ties the WEB gate of its pull-down to VGND, so X floats while WE is low. A floating X that holds 0 is lost within the hold, and one that holds 1 survives it, held up by the leakage of the write gate's P diffusion, so the fault fails cfglat_keeps_zero only, at both corners (``signoff sim`` on the patched copy: 4.9e-6 of VDD kept at ss_100C_1v60 against 0.9 asked).
 
-The readback bench (``bench/cfglat_readback.sp``) writes both levels, raises RE with RI at the opposite level of each stored bit and reads RO, then lowers RE and drives RI low past a stored 1 and high past a stored 0. Its four rows (cfglat_reads_one, cfglat_reads_zero, cfglat_passes_ri_low and cfglat_passes_ri_high) ask 0.9 of the swing at both corners, and signoff's logic check covers the other vectors once the cell has a Verilog model.
+The readback bench (``bench/cfglat_readback.sp``) writes both levels, raises RE with RI at the opposite level of each stored bit and reads RO, then lowers RE and drives RI low past a stored 1 and high past a stored 0. Its four rows (cfglat_reads_one, cfglat_reads_zero, cfglat_passes_ri_low and cfglat_passes_ri_high) ask 0.9 of the swing at both corners, and signoff's logic check covers the other vectors on the Verilog model.
 
 gasc_tap and gasc_fill_1
 ------------------------
@@ -510,9 +510,29 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and step, where the tables run at a trtol of 0.15. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), shared among as many ngspice processes as the jobs allow.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and step, where the tables run at a trtol of 0.15. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), and three more shares for the arcs of outputs without state where a cell has them, shared among as many ngspice processes as the jobs allow.
 
-The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths.
+The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 
-The tile's least WE strobe follows from the enable pulse width of gasc_cfglat_1 and is stated here once that cell is characterised.
+Inputs of a sequential cell that are neither its clock nor its data, such as RE and RI of gasc_cfglat_1, are held during the latch's own trials and tables at the first state in which the most outputs without state read the stored value (RE high and RI low), so that those outputs load the stored output the most. Such an output (RO) gets an arc from each input of its function, the stored value's arc taken from D while the latch is open and from WE as it opens. Each run first writes the stored value that its side state asks, and each table entry is that of the slowest side state. Only the measured output carries the grid's load, and the others 1 fF. RE and RI take their capacitance from their own arcs and their energy from edges in a state where no output moves. The leakage of the readback arcs' windows, below a part in 10^5 of their energies, is left in them.
+
+Minimum WE strobe
+-----------------
+
+A frame's WE line is driven through a pair of inverters, and the strobe at the pair's input must leave a pulse at the latches no shorter than the latch's minimum WE pulse width at the slew of the line. The pair delays the strobe's rising edge by t_lead (first inverter falling, second rising) and its falling edge by t_trail, so the pulse narrows by t_lead - t_trail where that is positive::
+
+   strobe >= width(slew of the WE line) + max(0, t_lead - t_trail)
+
+The width is interpolated in WE's min_pulse_width table as STA does. A pulse is never shorter than its own ramp, so above a line slew of about 50 ps the ramp sets it. For a pair of gasc_inv_2 fed at the middle slew of its grid, with the latches' WE capacitance as the line's only load (no wire), the Liberty files of commit 6162d2e give:
+
+==============  =======  ========  ========  ==========  ========  ========
+corner          latches  t_lead    t_trail   line slew   width     strobe
+==============  =======  ========  ========  ==========  ========  ========
+tt_025C_1v80    4        108.5 ps  113.1 ps  50.2 ps     133.3 ps  133.3 ps
+tt_025C_1v80    24       249.2 ps  279.0 ps  266.1 ps    469.4 ps  469.4 ps
+ss_100C_1v60    4        178.4 ps  174.3 ps  71.9 ps     220.8 ps  224.9 ps
+ss_100C_1v60    24       345.1 ps  408.1 ps  381.2 ps    723.4 ps  723.4 ps
+==============  =======  ========  ========  ==========  ========  ========
+
+The block's frames hold 4 latches, so its minimum WE strobe is 225 ps, set at ss_100C_1v60. The tile's frames and their drivers (gasc_inv_8 with gasc_inv_2) come with the tile generator, and the tile's strobe follows from the same rule once gasc_inv_8 is characterised.
 
