@@ -239,8 +239,8 @@ std::string side_text(const Levels &levels) {
     return text.empty() ? "no other input" : text;
 }
 
-// inputs that are neither clock nor data, such as a readback select, wherever the stored value is timed: the
-// first state in which the most outputs without state read the stored value, so that they load it the most
+}  // namespace
+
 Levels side_levels(const Description &cell) {
     std::vector<std::string> pins;
     for (const std::string &pin : cell.inputs)
@@ -278,6 +278,8 @@ Levels side_levels(const Description &cell) {
     }
     return best;
 }
+
+namespace {
 
 // every input still, the side inputs at their levels
 std::map<std::string, Wave> still_waves(const Description &cell) {
@@ -797,10 +799,7 @@ private:
     std::string stored_output;
     bool stored_inverted = false;
 
-    struct Edge {
-        double delay = 0, slew = 0, energy = 0;
-        bool found = false;
-    };
+    using Edge = EdgeFigures;
 
     const Grid &grid_of(const std::string &output) const { return bench.setup.base.grids.at(output); }
 
@@ -867,12 +866,8 @@ private:
                     bool follows = arc.follows[s];
                     auto [up, down] = run(kind, input, arc.output, side, stored, follows, grid, i, j,
                                           kind == Kind::Side && j == 0 && i == capacitance_slew);
-                    Edge &first = follows ? rise : fall;
-                    Edge &second = follows ? fall : rise;
-                    if (!first.found || up.delay > first.delay)
-                        first = up;
-                    if (!second.found || down.delay > second.delay)
-                        second = down;
+                    keep_slower(follows ? rise : fall, up);
+                    keep_slower(follows ? fall : rise, down);
                 }
                 std::size_t at = i * grid.loads.size() + j;
                 tables.cell_rise.values[at] = rise.delay * 1e9;
@@ -1032,6 +1027,13 @@ private:
 };
 
 }  // namespace
+
+void keep_slower(EdgeFigures &kept, const EdgeFigures &candidate) {
+    if (!candidate.found)
+        throw Error("an edge of a side state was not measured");
+    if (!kept.found || candidate.delay > kept.delay)
+        kept = candidate;
+}
 
 Sequential characterise_sequential(const SequentialSetup &setup, const std::string &folder, unsigned jobs) {
     const Description &cell = setup.base.cell;

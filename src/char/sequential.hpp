@@ -47,6 +47,17 @@ struct Sequential {
     int trials = 0;
 };
 
+// the levels of the inputs that are neither clock nor data, wherever the stored value is timed: the first state
+// in which the most outputs without state read the stored value, so that they load it the most
+Levels side_levels(const Description &cell);
+
+// one output edge of a side state, and the slower of two kept, so that each table entry is the slowest state's
+struct EdgeFigures {
+    double delay = 0, slew = 0, energy = 0;  // s, s, J
+    bool found = false;
+};
+void keep_slower(EdgeFigures &kept, const EdgeFigures &candidate);
+
 // every table of the cell at its corner, in ngspice sessions that run in folder, at most jobs at once
 Sequential characterise_sequential(const SequentialSetup &setup, const std::string &folder, unsigned jobs);
 

@@ -103,3 +103,33 @@ TEST(readback_without_timing_fails) {
     CHECK_THROWS(sequential_verilog_model(readback_latch(), *root.groups[0].child("cell", "gasc_readback_test"), "t"),
                  "has no pin RO");
 }
+
+TEST(side_levels_load_the_stored_output) {
+    CHECK_EQUAL(side_levels(readback_latch()).at("RE"), true);
+    CHECK_EQUAL(side_levels(readback_latch()).at("RI"), false);
+    // the same mux with the select's sense turned over reads the stored value with RE low
+    Description turned = readback_latch();
+    turned.functions["RO"] = "(RI&RE)|(Q&!RE)";
+    CHECK_EQUAL(side_levels(turned).at("RE"), false);
+    // without outputs that read it, every state ties and the first, all low, is kept
+    Description plain = readback_latch();
+    plain.functions.clear();
+    CHECK_EQUAL(side_levels(plain).at("RE"), false);
+    CHECK_EQUAL(side_levels(plain).at("RI"), false);
+}
+
+TEST(keep_slower_in_either_order) {
+    EdgeFigures fast{1e-10, 2e-11, 1e-15, true};
+    EdgeFigures slow{3e-10, 1e-11, 5e-15, true};
+    EdgeFigures kept;
+    keep_slower(kept, fast);
+    keep_slower(kept, slow);
+    CHECK_EQUAL(kept.delay, 3e-10);
+    CHECK_EQUAL(kept.energy, 5e-15);
+    EdgeFigures other;
+    keep_slower(other, slow);
+    keep_slower(other, fast);
+    CHECK_EQUAL(other.delay, 3e-10);
+    CHECK_EQUAL(other.slew, 1e-11);
+    CHECK_THROWS(keep_slower(other, EdgeFigures{}), "was not measured");
+}
