@@ -44,3 +44,20 @@ whole stage                10:30           9:36                  4 / 4
 =========================  ==============  ====================  ================
 
 The characteriser of the sequential cells is the same at both commits. Each of its cells runs 1,200 to 1,400 transients over both corners (dfxtp_1 612 at tt and 786 at ss, dlxtp_1 591 and 668), three quarters of them setup and hold trials, in one ngspice process a corner on 2 cores and two on 8. The stage outgrows its share of 4 minutes in both runs, and nothing has been cut.
+
+gasc_cfglat_1
+=============
+
+Step 10 adds gasc_cfglat_1 to the characterisation stage, with the arcs of its readback output, and two frames of it to the block. The characterisation of the cell was timed alone at commit 6162d2e, as the command that ``make`` runs for it, on 8 cores and under ``taskset -c 0,1``. The machine was shared with other work (load average about 11 and about 20), so both times are high by an unknown factor. Both runs wrote the same Liberty files byte for byte. The whole stages were not timed with ``.ci/run`` in this step.
+
+=================================  ==============  ====================  ================
+figure                             8 cores         2 cores               budget (8 / 2)
+=================================  ==============  ====================  ================
+gasc_cfglat_1, both corners        4:10            9:16                  5 / 16, with
+                                                                         the other cells
+block, with the frames             0:21
+cfglat constraint test             0:23 to 0:41
+signoff, whole, with 3 faults      0:46 to 2:18
+=================================  ==============  ====================  ================
+
+With gasc_inv_2 and gasc_tgmux2_1 at about 1 minute, the characterisation stage comes to about 5 minutes on 8 cores, its whole share, before gasc_dff_1 and the cells of step 11. The readback arcs take three of the seven parts of the cell's work, 392 transients a corner over the 7 by 7 grid with both side states of each of the four arcs. The stage is reported here and nothing has been cut.
