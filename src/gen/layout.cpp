@@ -641,7 +641,6 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
             gates[{run.strip, g}] = rect;
         }
 
-
         if (strip.hvt) {
             Rect hint{run.rect.x0 - grid.hvtp_enclosure, run.rect.y0 - grid.hvtp_enclosure,
                       run.rect.x1 + grid.hvtp_enclosure, run.rect.y1 + grid.hvtp_enclosure};
