@@ -61,3 +61,28 @@ signoff, whole, with 3 faults      0:46 to 2:18
 =================================  ==============  ====================  ================
 
 With gasc_inv_2 and gasc_tgmux2_1 at about 1 minute, the characterisation stage comes to about 5 minutes on 8 cores, its whole share, before gasc_dff_1 and the cells of step 11. The readback arcs take three of the seven parts of the cell's work, 392 transients a corner over the 7 by 7 grid with both side states of each of the four arcs. The stage is reported here and nothing has been cut.
+
+One run of ``.ci/run`` on a fresh clone of commit afd68b3 under ``taskset -c 0,1``, with an empty HOME, ended with ``SIGNOFF OPEN`` (only goals of cells not drawn yet open) in 49:05. The machine was shared (load average 6 to 23 during the run). No 8-core run of ``.ci/run`` was made in this step.
+
+=====================  ==========  ================
+stage                  2 cores     budget (2 cores)
+=====================  ==========  ================
+packages               0:06
+build                  3:40        3
+unit tests             0:14
+ratio test             0:12
+licon9                 0:07
+study gate tests       0:22
+router study           3:19        6
+characterisation       19:41       16
+tgmux2 chain test      0:12
+cfglat constraint test 1:45
+kit reference          12:58       4
+sequential kit tests   0:49
+block                  1:08        8
+block tests            2:01
+signoff                2:27        16
+total                  49:05       60
+=====================  ==========  ================
+
+The characterisation and the kit reference outgrow their shares on 2 cores, and the build does so slightly; the total stays inside 60 minutes. Nothing has been cut.
