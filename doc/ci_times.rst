@@ -73,7 +73,7 @@ The kit reference stage outgrows its share in both runs, by 0:34 on 8 cores and 
 gasc_cfglat_1
 =============
 
-Step 10 adds gasc_cfglat_1 to the characterisation stage, with the arcs of its readback output, and two frames of it to the block. The characterisation of the cell was timed alone at commit 6162d2e, as the command that ``make`` runs for it, on 8 cores and under ``taskset -c 0,1``. The machine was shared with other work (load average about 11 and about 20), so both times are high by an unknown factor. Both runs wrote the same Liberty files byte for byte. The whole stages were not timed with ``.ci/run`` in this step.
+Step 10 adds gasc_cfglat_1 to the characterisation stage, with the arcs of its readback output, and two frames of it to the block. The characterisation of the cell was timed alone at commit 6162d2e, as the command that ``make`` runs for it, on 8 cores and under ``taskset -c 0,1``. The machine was shared with other work (load average about 11 and about 20), so both times are high by an unknown factor. Both runs wrote the same Liberty files byte for byte. The whole of ``.ci/run`` was timed once, on 2 cores, as below.
 
 =================================  ==============  ====================  ================
 figure                             8 cores         2 cores               budget (8 / 2)
