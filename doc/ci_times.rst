@@ -71,7 +71,7 @@ total                  8:35       23:58       30 / 60
 The kit reference stage outgrows its share in both runs, by 0:34 on 8 cores and by 9:16 on 2 cores. The 2-core total of 23:58 stays within its 60 minutes only because the tile and the Icarus tests are not built yet. Nothing has been cut. The cuts that signoff would still allow are fewer bisection trials a search (each setup or hold search now takes about 10 to 20 transients) and fewer ngspice processes on 2 cores, where each of the four sequential processes loads the models once. mux2_1's grid of 13 by 13 points is needed by signoff's check between grid points.
 
 gasc_ppm_1
-==========
+===
 
 The stages that step 8 adds or grows were timed on a fresh clone of commit c8d4246 under ``taskset -c 0-3``, that is on 4 cores of a machine shared with other runs, and not on 8 and 2 cores. That run of ``.ci/run`` stopped at the ripple test, whose bound was then set to 10% (commit 16dbe6f), and ``make -j4 check`` under ``taskset -c 0-3`` then ran the rest from the same build.
 
@@ -91,3 +91,45 @@ signoff                 0:56        9 / 16
 ======================  ==========  ==========================
 
 The characterisation now covers gasc_ppm_1 as well, and the kit reference sky130_fd_sc_hd__fa_1, whose two corners ran for about 19 minutes, each in one ngspice process over six arcs, up to four side states an arc and the kit's grid cut in two. The kit reference is therefore far over its share of 4 minutes, and signoff/pending lists it. Before the clone, ``make -j4 kit-models`` from an empty build took 37:24 with a load average near 23 on the 8 cores.
+=======
+gasc_cfglat_1
+=============
+
+Step 10 adds gasc_cfglat_1 to the characterisation stage, with the arcs of its readback output, and two frames of it to the block. The characterisation of the cell was timed alone at commit 6162d2e, as the command that ``make`` runs for it, on 8 cores and under ``taskset -c 0,1``. The machine was shared with other work (load average about 11 and about 20), so both times are high by an unknown factor. Both runs wrote the same Liberty files byte for byte. The whole of ``.ci/run`` was timed once, on 2 cores, as below.
+
+=================================  ==============  ====================  ================
+figure                             8 cores         2 cores               budget (8 / 2)
+=================================  ==============  ====================  ================
+gasc_cfglat_1, both corners        4:10            9:16                  5 / 16, with
+                                                                         the other cells
+block, with the frames             0:21
+cfglat constraint test             0:23 to 0:41
+signoff, whole, with 3 faults      0:46 to 2:18
+=================================  ==============  ====================  ================
+
+With gasc_inv_2 and gasc_tgmux2_1 at about 1 minute, the characterisation stage comes to about 5 minutes on 8 cores, its whole share, before gasc_dff_1 and the cells of step 11. The readback arcs take three of the seven parts of the cell's work, 392 transients a corner over the 7 by 7 grid with both side states of each of the four arcs. The stage is reported here and nothing has been cut.
+
+One run of ``.ci/run`` on a fresh clone of commit afd68b3 under ``taskset -c 0,1``, with an empty HOME, ended with ``SIGNOFF OPEN`` (only goals of cells not drawn yet open) in 49:05. The machine was shared (load average 6 to 23 during the run). No 8-core run of ``.ci/run`` was made in this step.
+
+=====================  ==========  ================
+stage                  2 cores     budget (2 cores)
+=====================  ==========  ================
+packages               0:06
+build                  3:40        3
+unit tests             0:14
+ratio test             0:12
+licon9                 0:07
+study gate tests       0:22
+router study           3:19        6
+characterisation       19:41       16
+tgmux2 chain test      0:12
+cfglat constraint test 1:45
+kit reference          12:58       4
+sequential kit tests   0:49
+block                  1:08        8
+block tests            2:01
+signoff                2:27        16
+total                  49:05       60
+=====================  ==========  ================
+
+The characterisation and the kit reference outgrow their shares on 2 cores, and the build does so slightly; the total stays inside 60 minutes. Nothing has been cut.

@@ -64,7 +64,7 @@ gap         gate contact slots on tracks 6, 7, 8    none
 P           bottom edge at y = 3.21                 0.36 to 1.995 um
 ==========  ======================================  ========================
 
-The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it. Strip 1 of the N band has its bottom edge at y = 0.235 um and strip 1 of the P band its top edge at y = 5.205 um, the edges of the widest single finger. Facing runs of the two strips of a band keep diff.space (0.27 um) between them, so their finger widths add up to 1.43 um at most in the N band and 1.725 um in the P band. The narrowest P finger is the 0.36 um that areaid.standardc allows. An N finger must be 0.37 um or wider, because its contacts end at y = 1.795 um below a pad on track 6 and start 0.06 um above the strip's bottom edge (licon.5c), which leaves 0.17 um for one licon only from 0.37 um on.
+The top edge of the N strip keeps the licon.14 space between diffusion and the bottom of a poly licon on track 6. The bottom edge of the P strip sits above the top of a poly licon on track 8 by the licon.9 space to PSDM plus the psd.5a enclosure of p-diffusion by PSDM. The widest N finger leaves room below it for the poly end cap (0.13 um) and half of poly.2 before the cell edge, and the widest P finger does the same above it. Strip 1 of the N band has its bottom edge at y = 0.235 um and strip 1 of the P band its top edge at y = 5.205 um, the edges of the widest single finger. An hvt strip 1 of the P band has its top edge lower, at y = 5.07 um, so that its HVTP stays clear of the flipped row's across VPWR (see Implants and wells). Facing runs of the two strips of a band keep diff.space (0.27 um) between them, so their finger widths add up to 1.43 um at most in the N band and 1.725 um in the P band. The narrowest P finger is the 0.36 um that areaid.standardc allows. An N finger must be 0.37 um or wider, because its contacts end at y = 1.795 um below a pad on track 6 and start 0.06 um above the strip's bottom edge (licon.5c), which leaves 0.17 um for one licon only from 0.37 um on.
 
 Gate contacts
 -------------
@@ -133,10 +133,10 @@ layer                extent
 n-well               y = 2.55 to 5.63, x = -0.19 to the cell width + 0.19
 MASKHINTS_NSDM       y = 0 to 2.55, full cell width
 MASKHINTS_PSDM       y = 3.085 to 5.44, full cell width, less the notches
-MASKHINTS_HVTP       over hvt devices
+MASKHINTS_HVTP       each hvt run grown by 0.18 um
 ===================  =========================================================
 
-Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. It reads the poly, licon, diffusion, n-well and PSDM layers of the GDS. A layer that is missing reads as empty, so a cell whose diffusion has no n-well or no poly, whose p-diffusion (diffusion in n-well) touches no PSDM, or whose gates have no poly licon cannot be judged and fails the check. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
+Magic grows implants from diffusion when it writes GDS, and the hints fix the result. Each logic cell carries both implant hints across its whole width, the PSDM hint less its notches. No implant is drawn between the NSDM and PSDM hints, so the poly contacts of the gap band keep the licon.9 space from PSDM. The HVTP hint encloses each hvt run by 0.18 um (hvtp.3), keeps 0.18 um from every standard-threshold P gate (hvtp.4), and must stay 0.19 um, half of hvtp.2, inside every edge of the cell, because rows flip about the rails and cells abut in any order. A hint grown from a strip at the P band's usual top edge would end 0.055 um below VPWR and face its mirror image 0.11 um away, so an hvt strip 1 is placed lower, and the generator refuses an hvt run whose hint would cross that margin, such as one that reaches an end column. Neither of signoff's decks checks licon.9 against PSDM, so the project's own check (``tests/licon9.py``) runs on the GDS of every cell and of every study case in ``make check``. It reads the poly, licon, diffusion, n-well and PSDM layers of the GDS. A layer that is missing reads as empty, so a cell whose diffusion has no n-well or no poly, whose p-diffusion (diffusion in n-well) touches no PSDM, or whose gates have no poly licon cannot be judged and fails the check. The n-well overhangs the cell on three sides, so abutted and flipped rows share it.
 
 Devices
 -------
@@ -219,6 +219,7 @@ A stick file that is garbled or inconsistent is refused with its file, line and 
 - a finger below the band's minimum (0.37 um for N, 0.36 um for P), above its maximum, or off the 0.005 um grid
 - a gate entry on a contact position, or a contact net or ``~`` on a gate position
 - an unknown device, such as ``strip n 0 hvt`` (an hvt nfet)
+- an hvt run whose HVTP would come within 0.19 um of the cell's edge, or within 0.18 um of a standard-threshold P gate
 - two strips of one band closer than diff.space, or a strip 1 gate of another net than strip 0 beside another strip 1 gate (R15)
 - fingers of different widths in one diffusion run, which would need a stepped diffusion edge
 - a tap or fill cell with ports, nets, strips or pins
@@ -328,6 +329,8 @@ cell             function                     devices                           
 gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
 gasc_tgmux2_1    Y = S ? A1 : A0              10 devices, 8 sites                 sky130_fd_sc_hd__mux2_1
 gasc_ppm_1       x + y - z = 2c - s           28 devices, 10 sites                sky130_fd_sc_hd__fa_1
+gasc_cfglat_1    Q latches D while WE;        24 devices, 18 sites                sky130_fd_sc_hd__dlxtp_1
+                 RO = RE ? Q : RI
 gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
 gasc_fill_1      none                         none, 1 site                        none
 ===============  ===========================  ==================================  ===============================
@@ -410,6 +413,35 @@ c inverter      cn to c                           0.42          0.86
 Every N finger has the least width of sky130_fd_pr__nfet_01v8. The ratio study asks about 3.2 times that for P, but the two P strips of a band hold 1.725 um of finger together, so every P finger is 0.86 um, a ratio of 2.05. Fingers of one run share a width (R21), so every strip carries one width. The z inverter and the sum stage lie in the strips against the gap band, and the carry stage and the c inverter in the outer strips. Each outer gate lies under an inner gate of the same net, so each column carries one net through both strips of its band and takes one pad in the gap band.
 
 The stick file asks 9 sites. At that width the router finds no path for the sum stage's inner N node ny, whose two contacts lie ten positions apart in the inner N strip, in any of the 12 slot plans that it routes, so the generator adds one spare column and the cell is 10 sites wide, 1.25 times the area of sky130_fd_sc_hd__fa_1. Twenty-four arrangements of the two stages in 9 sites, each with every outer gate under an inner gate of its net, were generated with P fingers of 0.86 um and of 0.64 um, with the spare columns turned off in a copy of the generator, and none routed: 36 of the 48 left ny without a path and 12 VGND.
+
+gasc_cfglat_1
+-------------
+
+gasc_cfglat_1 holds one configuration bit of the tile. While WE is high a transmission gate writes D into the storage node X, and an inverter drives QN from X. While WE is low a clocked inverter from QN, the keeper, holds X. Its pull-down is gated by WEB and its pull-up by WE, so the keeper is off during a write and D never fights it. A second inverter drives Q from QN, so the loads of Q never reach the storage loop. The readback mux passes Q to RO while RE is high and RI while RE is low, through two transmission gates into a node M that a two-inverter buffer restores, so a chain of cells through RI and RO sees rail levels at every stage.
+
+===========  =================================  ============  ============  =======================================
+devices      nets                               N (um)        P (um)        reason
+===========  =================================  ============  ============  =======================================
+WE inverter  WE to WEB                          0.42          0.84          drives the write gate and the keeper
+write gate   D to X, N on WE, P on WEB          0.42          0.84          least N width, P twice N
+storage      X to QN                            0.42          0.84          drives only the keeper and Q's inverter
+inverter
+keeper       QN to X, N stack on QN and WEB,    2 x 0.42      2 x 0.42 hvt  off while WE is high, hvt P devices
+             P stack on QN and WE                                           for a low leakage of the held bit
+Q inverter   QN to Q                            0.42          0.84          the bit's output to the tile
+RE inverter  RE to REB                          0.42          0.84          drives the four readback gates
+readback     Q to M on RE, RI to M on REB       2 x 0.42      2 x 0.84      as gasc_tgmux2_1's pass gates
+gates
+buffer       M to MB, MB to RO                  2 x 0.42      2 x 0.84      one RI input of the next cell
+dummy        gate on VGND between WEB and D,    0.42          0.84          ends the WE inverter's run in one site
+             gate on VPWR likewise                                          where an open break takes two
+===========  =================================  ============  ============  =======================================
+
+The N strip and the inner P strip run, from the left, the RE inverter, the buffer, the readback gates, the Q and WE inverters, the dummy pair, the write gate, the keeper's pull-down and the storage inverter. The keeper's pull-up lies in an hvt strip against VPWR, its QN gate over the Q inverter's P gate and its WE gate over the WE inverter's, so each shares a poly stripe with the device below it and needs no pad between the strips. The stick file asks 17 sites and the generator adds one spare column, so the cell is 18 sites wide, 45.04 um2 or 3.0 times sky130_fd_sc_hd__dlxtp_1 (commit 8ee32ef). A form with three dummy pairs in place of the open breaks asks 15 sites and did not route within the generator's budget, with up to four spare columns.
+
+The retention bench (``bench/cfglat_retention.sp``) writes a 1 into one latch and a 0 into another with a 4 ns WE strobe, turns D of each to the opposite level and holds it for 200 us with WE low. The locked rows cfglat_keeps_one and cfglat_keeps_zero read V(Q) at the end of the hold, at both corners, on the extracted cell (R11). The keeper fault (``tests/faults/cfglat_cut_keeper.patch``) connects the keeper's pull-up to a net of its own and ties the WEB gate of its pull-down to VGND, so X floats while WE is low. A floating X that holds 0 is lost within the hold, and one that holds 1 survives it, held up by the leakage of the write gate's P diffusion, so the fault fails cfglat_keeps_zero only, at both corners (``signoff sim`` on the patched copy: 4.9e-6 of VDD kept at ss_100C_1v60 against 0.9 asked).
+
+The readback bench (``bench/cfglat_readback.sp``) writes both levels, raises RE with RI at the opposite level of each stored bit and reads RO, then lowers RE and drives RI low past a stored 1 and high past a stored 0. Its four rows (cfglat_reads_one, cfglat_reads_zero, cfglat_passes_ri_low and cfglat_passes_ri_high) ask 0.9 of the swing at both corners, and signoff's logic check covers the other vectors on the Verilog model.
 
 gasc_tap and gasc_fill_1
 ------------------------
@@ -523,9 +555,29 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and step, where the tables run at a trtol of 0.15. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), shared among as many ngspice processes as the jobs allow.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and step, where the tables run at a trtol of 0.15. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), and three more shares for the arcs of outputs without state where a cell has them, shared among as many ngspice processes as the jobs allow.
 
-The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths.
+The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 
-The tile's least WE strobe follows from the enable pulse width of gasc_cfglat_1 and is stated here once that cell is characterised.
+Inputs of a sequential cell that are neither its clock nor its data, such as RE and RI of gasc_cfglat_1, are held during the latch's own trials and tables at the first state in which the most outputs without state read the stored value (RE high and RI low), so that those outputs load the stored output the most. Such an output (RO) gets an arc from each input of its function, the stored value's arc taken from D while the latch is open and from WE as it opens. Each run first writes the stored value that its side state asks, and each table entry is that of the slowest side state. Only the measured output carries the grid's load, and the others 1 fF. RE and RI take their capacitance from their own arcs and their energy from edges in a state where no output moves. The leakage of the readback arcs' windows, below a part in 10^5 of their energies, is left in them.
+
+Minimum WE strobe
+-----------------
+
+A frame's WE line is driven through a pair of inverters, and the strobe at the pair's input must leave a pulse at the latches no shorter than the latch's minimum WE pulse width at the slew of the line. The pair delays the strobe's rising edge by t_lead (first inverter falling, second rising) and its falling edge by t_trail, so the pulse narrows by t_lead - t_trail where that is positive::
+
+   strobe >= width(slew of the WE line) + max(0, t_lead - t_trail)
+
+The width is interpolated in WE's min_pulse_width table as STA does. A pulse is never shorter than its own ramp, so above a line slew of about 50 ps the ramp sets it. For a pair of gasc_inv_2 fed at the middle slew of its grid, with the latches' WE capacitance as the line's only load (no wire), the Liberty files of commit 6162d2e give:
+
+==============  =======  ========  ========  ==========  ========  ========
+corner          latches  t_lead    t_trail   line slew   width     strobe
+==============  =======  ========  ========  ==========  ========  ========
+tt_025C_1v80    4        108.5 ps  113.1 ps  50.2 ps     133.3 ps  133.3 ps
+tt_025C_1v80    24       249.2 ps  279.0 ps  266.1 ps    469.4 ps  469.4 ps
+ss_100C_1v60    4        178.4 ps  174.3 ps  71.9 ps     220.8 ps  224.9 ps
+ss_100C_1v60    24       345.1 ps  408.1 ps  381.2 ps    723.4 ps  723.4 ps
+==============  =======  ========  ========  ==========  ========  ========
+
+The block's frames hold 4 latches, so its minimum WE strobe is 225 ps, set at ss_100C_1v60. The tile's frames and their drivers (gasc_inv_8 with gasc_inv_2) come with the tile generator, and the tile's strobe follows from the same rule once gasc_inv_8 is characterised.
 

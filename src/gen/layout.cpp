@@ -32,7 +32,9 @@ int position_x(int position, int positions, int width, const Template &grid) {
 std::pair<int, int> strip_span(const Strip &strip, int width, const Template &grid) {
     if (strip.type == 'n')
         return strip.row == 0 ? std::pair{grid.n_top - width, grid.n_top} : std::pair{grid.n_floor, grid.n_floor + width};
-    return strip.row == 0 ? std::pair{grid.p_bottom, grid.p_bottom + width} : std::pair{grid.p_ceiling - width, grid.p_ceiling};
+    if (strip.row == 0) return std::pair{grid.p_bottom, grid.p_bottom + width};
+    int ceiling = strip.hvt ? grid.hvt_ceiling() : grid.p_ceiling;
+    return std::pair{ceiling - width, ceiling};
 }
 
 std::string strip_name(const Strip &strip) {
@@ -618,6 +620,7 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
     // diffusion, gates and contacts
     int half_gate = rules.length("poly.width") / 2;
     std::map<std::pair<int, int>, Rect> gates;  // (strip, position) to the gate's rect
+    std::vector<int> hvtp_lines;
     for (const Run &run : frame.runs) {
         const Strip &strip = cell.strips[run.strip];
         bool is_n = strip.type == 'n';
@@ -637,8 +640,27 @@ Layout build_logic(const Cell &cell, const Rules &rules, const SlotPlan &plan) {
             Rect rect{x - half_gate, run.rect.y0, x + half_gate, run.rect.y1};
             layout.shapes.push_back({fet, rect, layout.net(token.net)});
             gates[{run.strip, g}] = rect;
-            if (strip.hvt) layout.hvtp_hints.push_back(Rect{run.rect.x0 - 36, run.rect.y0 - 36, run.rect.x1 + 36, run.rect.y1 + 36});
         }
+
+        if (strip.hvt) {
+            Rect hint{run.rect.x0 - grid.hvtp_enclosure, run.rect.y0 - grid.hvtp_enclosure,
+                      run.rect.x1 + grid.hvtp_enclosure, run.rect.y1 + grid.hvtp_enclosure};
+            if (hint.x0 < grid.hvtp_edge_space || hint.x1 > layout.width - grid.hvtp_edge_space ||
+                hint.y1 > grid.height - grid.hvtp_edge_space)
+                throw InputError(cell.file, strip.line,
+                                 strip_name(strip) + " puts its hvtp within half of hvtp.2 of the cell's edge");
+            layout.hvtp_hints.push_back(hint);
+            hvtp_lines.push_back(strip.line);
+        }
+    }
+    for (const Shape &shape : layout.shapes) {
+        if (shape.layer != Layer::Pfet) continue;
+        Rect grown{shape.rect.x0 - grid.hvtp_enclosure, shape.rect.y0 - grid.hvtp_enclosure,
+                   shape.rect.x1 + grid.hvtp_enclosure, shape.rect.y1 + grid.hvtp_enclosure};
+        for (std::size_t h = 0; h < layout.hvtp_hints.size(); ++h)
+            if (overlaps(grown, layout.hvtp_hints[h]))
+                throw InputError(cell.file, hvtp_lines[h],
+                                 "a standard-threshold p gate lies within hvtp.4's 0.18 um of this strip's hvtp");
     }
 
     // gate poly and pads; the right end of a strap shares the left end's licon

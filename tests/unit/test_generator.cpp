@@ -476,7 +476,7 @@ TEST(mag_implant_hints) {
     CHECK(logic_cells > 0);
 }
 
-// a poly contact top edge must stay 0.11 um below the psdm edge at 3.085 um
+// every poly contact keeps 0.11 um (licon.9) from the psdm hint, below its edge at 3.085 um or inside a notch
 TEST(mag_polycont_below_psdm) {
     std::vector<std::string> mags;
     for (const std::string &name : committed_cells()) {
@@ -488,8 +488,16 @@ TEST(mag_polycont_below_psdm) {
 
     for (const std::string &mag : mags) {
         std::vector<Rect> contacts = mag_rects(mag, "polycont");
+        std::istringstream words(mag_property(mag, "MASKHINTS_PSDM"));
+        std::vector<Rect> psdm;
+        Rect hint;
+        while (words >> hint.x0 >> hint.y0 >> hint.x1 >> hint.y1) psdm.push_back(hint);
         CHECK(!contacts.empty());
-        for (const Rect &contact : contacts) CHECK(contact.y1 <= 595);
+        CHECK(!psdm.empty());
+        for (const Rect &contact : contacts) {
+            Rect grown{contact.x0 - 22, contact.y0 - 22, contact.x1 + 22, contact.y1 + 22};
+            for (const Rect &band : psdm) CHECK(!gasc::overlaps(grown, band));
+        }
     }
 }
 
@@ -1000,6 +1008,62 @@ TEST(two_strips_refused_case) {
     CHECK_THROWS(gasc::generate("tests/cases/generator/two_strip_neighbours.stick", rules()),
                  "two_strip_neighbours.stick:9: gate B at position 1 of strip n 1 carries another net than strip n 0 "
                  "there, so its pad lies between the strips and strip n 1 may hold no gate at position 3");
+}
+
+// hvtp encloses each hvt run by 0.18 um and keeps 0.19 um from every edge of the cell
+TEST(hvtp_inside_cell) {
+    gasc::Generated cell = gasc::generate("cells/gasc_cfglat_1/gasc_cfglat_1.stick", rules());
+    std::istringstream words(mag_property(cell.mag, "MASKHINTS_HVTP"));
+    std::vector<Rect> hints;
+    Rect hint;
+    while (words >> hint.x0 >> hint.y0 >> hint.x1 >> hint.y1) hints.push_back(hint);
+    std::vector<Rect> hvt = mag_rects(cell.mag, "scpmoshvt");
+    CHECK(!hints.empty());
+    CHECK(!hvt.empty());
+    for (const Rect &device : hvt) {
+        bool enclosed = false;
+        for (const Rect &band : hints)
+            enclosed = enclosed || (band.x0 <= device.x0 - 36 && band.y0 <= device.y0 - 36 &&
+                                    band.x1 >= device.x1 + 36 && band.y1 >= device.y1 + 36);
+        CHECK(enclosed);
+    }
+    for (const Rect &band : hints) {
+        CHECK(band.x0 >= 38);
+        CHECK(band.y1 <= 1088 - 38);
+        CHECK(band.x1 <= cell.layout.width - 38);
+    }
+}
+
+// an hvt run at the cell's end column would carry its hvtp across the side edge
+TEST(hvtp_at_edge_refused) {
+    CHECK_THROWS(gasc::generate_cell(parse("cell gasc_bad\nport A in\nport Y out\n"
+                                           "strip n 0\ncol VGND A/0.42 Y A/0.42 VGND\n"
+                                           "strip p 0 hvt\ncol VPWR A/1.40 Y A/1.40 VPWR\n"),
+                                     rules()),
+                 "within half of hvtp.2 of the cell's edge");
+}
+
+// a wide inner p finger under the hvt strip comes within 0.18 um of its hvtp
+TEST(hvtp_near_standard_gate_refused) {
+    std::string cell = "cell gasc_bad\nport A in\nport Y out\nnet K\n"
+                       "strip n 0\ncol VGND A/0.42 Y A/0.42 VGND A/0.42 Y A/0.42 VGND\n"
+                       "strip p 0\ncol VPWR A/WIDTH Y A/WIDTH VPWR A/WIDTH Y A/WIDTH VPWR\n"
+                       "strip p 1 hvt\ncol . . VPWR A/0.42 K A/0.42 Y . .\n";
+    auto with_width = [&](const std::string &width) {
+        std::string text = cell;
+        for (std::size_t at; (at = text.find("WIDTH")) != std::string::npos;) text.replace(at, 5, width);
+        return text;
+    };
+    // inner strip from 3.21 um, hvtp from 5.07 - 0.42 - 0.18 = 4.47 um, so 1.08 um keeps 0.18 um and 1.09 um does not
+    CHECK_THROWS(gasc::generate_cell(parse(with_width("1.09")), rules()), "hvtp.4");
+    bool built = true;
+    try {
+        gasc::generate_cell(parse(with_width("1.08")), rules());
+    } catch (const gasc::InputError &error) {
+        built = std::string(error.what()).find("hvtp") == std::string::npos;
+    } catch (const std::exception &) {
+    }
+    CHECK(built);
 }
 
 // negotiation
