@@ -1,4 +1,4 @@
-CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_tap gasc_fill_1
+CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_dff_1 gasc_tap gasc_fill_1
 STUDY_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.stick))))
 
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
