@@ -145,8 +145,10 @@ public:
         }
         for (const auto &[output, inverted] : cell.storage.outputs)
             commands << "alter cload_" << lower(output) << " = " << spice(load) << "\n";
+        // a trial's step of stop / 50 reached 1.6 ns on gasc_dff_1 at ss with a 5 ns clock slew, and the
+        // interpolated Q edge of the early-data trial then moved by 2 ns, so no offset could pass
         double step = longest_step > 0 ? longest_step
-                      : trial_mode   ? stop / 50
+                      : trial_mode   ? stop / 400
                                      : std::min(stop / 200, std::max(finest / 4, 5e-12));
         // a little past stop, so that a measure at stop itself lies inside the run
         commands << "tran " << spice(stop / 2000) << " " << spice(stop * 1.001 + 1e-12) << " 0 " << spice(step) << "\n";
