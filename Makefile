@@ -21,7 +21,7 @@ CHARACTERISER_TEST_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard tests/ch
 	$(filter-out build/obj/src/char/main.o,$(CHARACTERISER_OBJECTS))
 
 # characterisation: each timed cell takes the index grid of the kit cell it is compared with
-COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1
+COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1 gasc_dff_1:sky130_fd_sc_hd__dfxtp_1
 TIMED_CELLS := $(foreach pair,$(COMPARED),$(firstword $(subst :, ,$(pair))))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
@@ -45,7 +45,7 @@ COMMITTED_MODELS := $(patsubst build/%,%,$(LIBERTY_VIEWS) $(VERILOG_VIEWS))
 # the block: a barrel shifter placed and routed on the row cells
 BLOCK := barrel8
 BLOCK_DIR := build/block
-BLOCK_RTL := rtl/barrel8.sv
+BLOCK_RTL := rtl/barrel8.sv rtl/register.sv
 BLOCK_THREADS ?= 4
 BLOCK_LIBERTY := build/lib/gasc__$(TYPICAL).lib
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
