@@ -1,7 +1,7 @@
 set design $::env(BLOCK_DESIGN)
 set out $::env(BLOCK_DIR)
-set row_cells {gasc_inv_2 gasc_tgmux2_1 gasc_tap gasc_fill_1}
-set logic_cells {gasc_inv_2 gasc_tgmux2_1}
+set row_cells {gasc_inv_2 gasc_tgmux2_1 gasc_dff_1 gasc_tap gasc_fill_1}
+set logic_cells {gasc_inv_2 gasc_tgmux2_1 gasc_dff_1}
 set utilisation_target 50
 set placement_density 0.6
 

@@ -10,8 +10,8 @@ yosys opt -purge
 yosys techmap
 yosys opt -purge
 
-# the library's logic cells are an inverter and a mux, so the fine-grained cells go straight onto them
-# and abc, which refuses a library of two cell classes, is left out
+# the library's logic cells are an inverter, a mux and a flip-flop, so the fine-grained cells go straight onto them
+# and abc, which refuses a library of so few cell classes, is left out
 yosys techmap -map $::env(CELL_MAP)
 
 # inner wires lose their names, so that each net has exactly one and the netlist holds instances alone, with no assign
@@ -19,9 +19,10 @@ yosys rename -hide w:* x:* %d
 yosys opt_clean -purge
 yosys stat
 
-yosys select -assert-none t:* t:gasc_inv_2 t:gasc_tgmux2_1 %u %d
+yosys select -assert-none t:* t:gasc_inv_2 t:gasc_tgmux2_1 t:gasc_dff_1 %u %u %d
 yosys select -assert-min 1 t:gasc_inv_2
 yosys select -assert-min 1 t:gasc_tgmux2_1
+yosys select -assert-min 1 t:gasc_dff_1
 
 yosys write_verilog -noattr -noexpr $::env(NETLIST)
 

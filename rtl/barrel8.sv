@@ -1,4 +1,5 @@
 module barrel8 (
+    input  logic       clk,
     input  logic [7:0] data,
     input  logic [2:0] amount,
     input  logic       right,
@@ -13,7 +14,13 @@ module barrel8 (
     logic [7:0] stage [4];
     logic [7:0] shifted;
 
-    assign source = right ? {<<{data}} : data;
+    // data and result are registered in gasc_dff_1, on a clock with no tree
+    logic [7:0] data_q;
+    logic [7:0] result_d;
+    register #(.WIDTH(8)) data_register (.clk, .d(data), .q(data_q));
+    register #(.WIDTH(8)) result_register (.clk, .d(result_d), .q(result));
+
+    assign source = right ? {<<{data_q}} : data_q;
     assign stage[0] = source;
 
     // left-shift stages of 1, 2 and 4 bits
@@ -25,6 +32,6 @@ module barrel8 (
     end
 
     assign shifted = right ? {<<{stage[3]}} : stage[3];
-    assign result = complement ? ~shifted : shifted;
+    assign result_d = complement ? ~shifted : shifted;
 
 endmodule

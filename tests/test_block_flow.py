@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "block" / "barrel8.v"
 DEF = ROOT / "build" / "block" / "barrel8.def"
 LIBERTY = ROOT / "build" / "lib" / "gasc__tt_025C_1v80.lib"
-ROW_CELLS = ["gasc_inv_2", "gasc_tgmux2_1", "gasc_tap", "gasc_fill_1"]
+ROW_CELLS = ["gasc_inv_2", "gasc_tgmux2_1", "gasc_dff_1", "gasc_tap", "gasc_fill_1"]
 CELL_LEFS = [ROOT / "cells" / cell / f"{cell}.lef" for cell in ROW_CELLS]
 CELL_GDS = [ROOT / "build" / "gds" / f"{cell}.gds" for cell in ROW_CELLS]
 
@@ -104,19 +104,33 @@ class FlowChecksTest(unittest.TestCase):
         self.assertNotEqual(status, 0)
         self.assertRegex(output, r"block: net \S+ has 2 drivers")
 
-    def test_synthesis_without_inverter_fails(self):
+    def synthesise(self, body):
         if shutil.which("yosys") is None:
             raise RuntimeError("yosys is not on the path")
         need(LIBERTY)
         rtl = self.folder / "pick.sv"
-        rtl.write_text("module pick (input a, input b, input s, output y);\n  assign y = s ? b : a;\nendmodule\n")
-        status, output = run(["yosys", "-q", "-c", str(ROOT / "flow" / "synth.tcl")], {
+        rtl.write_text(f"module pick (input clk, input a, input b, input s, output logic y);\n{body}\nendmodule\n")
+        return run(["yosys", "-q", "-c", str(ROOT / "flow" / "synth.tcl")], {
             "BLOCK_DESIGN": "pick", "BLOCK_DIR": str(self.folder), "LIBERTY": str(LIBERTY), "RTL": str(rtl),
             "CELL_MAP": str(ROOT / "flow" / "cells.v"), "NETLIST": str(self.folder / "pick.v"),
         })
+
+    def test_synthesis_without_inverter_fails(self):
+        status, output = self.synthesise("  always_ff @(posedge clk) y <= s ? b : a;")
         self.assertNotEqual(status, 0)
         self.assertIn("t:gasc_inv_2", output)
         self.assertFalse((self.folder / "pick.v").exists())
+
+    def test_synthesis_without_register_fails(self):
+        status, output = self.synthesise("  assign y = s ? b : ~a;")
+        self.assertNotEqual(status, 0)
+        self.assertIn("t:gasc_dff_1", output)
+        self.assertFalse((self.folder / "pick.v").exists())
+
+    def test_synthesis_maps_register(self):
+        status, output = self.synthesise("  always_ff @(posedge clk) y <= s ? b : ~a;")
+        self.assertEqual(status, 0, output[-2000:])
+        self.assertIn("gasc_dff_1", (self.folder / "pick.v").read_text())
 
     def test_merge_without_a_cell_layout_fails(self):
         need(DEF, *CELL_GDS)

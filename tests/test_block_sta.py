@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import math
 import os
 import re
@@ -24,6 +25,8 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 INPUT_SLEW = 0.05
 LOAD_CELL = "gasc_tgmux2_1"
 LOAD_PIN = "A0"
+PATH_GROUPS = ("registers", "inputs")
+DELAY_TYPES = ("combinational", "rising_edge")
 
 # STA and the table sum interpolate the same tables and differ only by the report's rounding to six decimals.
 # 1% leaves room for that and still fails a factor of 2 by far.
@@ -101,9 +104,11 @@ class Cell:
             arc = f"{where} arc from {related}"
             if related is None:
                 raise ValueError(f"{where}: a timing group has no related_pin")
-            if kind != "combinational":
+            if kind not in DELAY_TYPES:
                 raise ValueError(f"{arc}: timing_type {kind} is not read")
-            if sense not in ("positive_unate", "negative_unate", "non_unate"):
+            if kind == "rising_edge":
+                sense = kind
+            elif sense not in ("positive_unate", "negative_unate", "non_unate"):
                 raise ValueError(f"{arc}: timing_sense {sense!r} is not read")
             if (related, output) in self.arcs:
                 raise ValueError(f"{arc}: more than one timing group")
@@ -282,14 +287,18 @@ def read_report(text):
     points = [point for point in map(read_point, lines[rule + 1:arrival]) if point is not None]
     arrival_time = figure(ARRIVAL.fullmatch(lines[arrival])["time"], "data arrival time")
 
-    if len(points) < 4 or len(points) % 2:
-        raise ValueError(f"the path has {len(points)} points, not a port, pairs of cell pins and a port")
+    # a path starts at an input port or a register's clock pin, and ends at an output port or a register's data pin
     first, last = points[0], points[-1]
-    if (first.kind, first.name) != ("in", startpoint) or (last.kind, last.name) != ("out", endpoint):
-        raise ValueError(f"the path does not run from input {startpoint} to output {endpoint}")
+    if (first.kind, first.name) != ("in", startpoint) and first.name.rsplit("/", 1)[0].lstrip("\\") != startpoint:
+        raise ValueError(f"the path does not start at {startpoint}")
+    if (last.kind, last.name) != ("out", endpoint) and last.name.rsplit("/", 1)[0].lstrip("\\") != endpoint:
+        raise ValueError(f"the path does not end at {endpoint}")
+    inner = points[1 if first.kind == "in" else 0:-1]
+    if len(inner) < 2 or len(inner) % 2:
+        raise ValueError(f"the path has {len(points)} points, not a start, pairs of cell pins and an end")
 
     stages = []
-    for into, out in zip(points[1:-1:2], points[2:-1:2]):
+    for into, out in zip(inner[0::2], inner[1::2]):
         if "/" not in into.name or "/" not in out.name:
             raise ValueError(f"{into.name} to {out.name} is no pair of cell pins")
         instance, input_pin = into.name.rsplit("/", 1)
@@ -302,7 +311,7 @@ def read_report(text):
                             into.slew, out.load, out.delay))
 
     # the table sum has no wire delay, so the report must have none either
-    for point in points[1::2]:
+    for point in inner[0::2] + [last]:
         if point.delay != 0:
             raise ValueError(f"{point.name} has a wire delay of {point.delay} ns")
 
@@ -311,6 +320,10 @@ def read_report(text):
 
 # table sum
 def output_edge(sense, input_rises, reported_rises):
+    if sense == "rising_edge":
+        if not input_rises:
+            raise ValueError("a rising_edge arc is launched by a falling clock")
+        return reported_rises
     if sense == "non_unate":
         return reported_rises
     if sense == "positive_unate":
@@ -357,7 +370,7 @@ def agrees(sta_delay, table_delay):
 
 
 # the block
-def run_sta(liberty, netlist, output_load, script=SCRIPT):
+def run_sta(liberty, netlist, output_load, paths=PATH_GROUPS[0], script=SCRIPT):
     program = shutil.which("sta")
     if program is None:
         raise RuntimeError("sta is not on PATH")
@@ -365,7 +378,7 @@ def run_sta(liberty, netlist, output_load, script=SCRIPT):
         if not Path(path).is_file():
             raise RuntimeError(f"{path} is missing (run {step})")
     environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(netlist), DESIGN=DESIGN,
-                       INPUT_SLEW=repr(INPUT_SLEW), OUTPUT_LOAD=repr(output_load))
+                       INPUT_SLEW=repr(INPUT_SLEW), OUTPUT_LOAD=repr(output_load), PATHS=paths)
     result = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)], env=environment,
                             capture_output=True, text=True, timeout=120)
     if result.returncode != 0:
@@ -374,7 +387,7 @@ def run_sta(liberty, netlist, output_load, script=SCRIPT):
     return result.stdout
 
 
-def check_corner(corner, netlist_file=NETLIST):
+def check_corner(corner, paths, netlist_file=NETLIST):
     netlist_file = Path(netlist_file)
     if not netlist_file.is_file():
         raise RuntimeError(f"the block's netlist {netlist_file} is missing (run make block)")
@@ -389,7 +402,7 @@ def check_corner(corner, netlist_file=NETLIST):
     cells = read_library(files)
     output_load = cells[LOAD_CELL].pins[LOAD_PIN].capacitance
 
-    path = read_report(run_sta(combined_library(corner), netlist_file, output_load))
+    path = read_report(run_sta(combined_library(corner), netlist_file, output_load, paths))
     rows = table_sum(path, cells, netlist, output_load)
     return path, rows, output_load
 
@@ -504,6 +517,87 @@ Path Type: max
 
 def small_library(inverter_sense="negative_unate"):
     return read_library([("small", SMALL_LIBRARY.replace("INVERTER_SENSE", inverter_sense))])
+
+
+SMALL_REGISTER = """
+cell ("gasc_dff_1") {
+    ff ("IQ", "IQN") {
+        clocked_on : "CLK";
+        next_state : "D";
+    }
+    pin ("CLK") {
+        direction : input;
+        clock : true;
+        capacitance : 0.002;
+    }
+    pin ("D") {
+        direction : input;
+        capacitance : 0.001;
+        timing () {
+            related_pin : "CLK";
+            timing_type : setup_rising;
+            rise_constraint ("scalar") {
+                values ("0.05");
+            }
+        }
+    }
+    pin ("Q") {
+        direction : output;
+        function : "IQ";
+        timing () {
+            related_pin : "CLK";
+            timing_type : rising_edge;
+            cell_rise ("del_1_2_2") {
+                index_1 ("0.1, 0.3");
+                index_2 ("0.001, 0.009");
+                values ("0.5, 0.7", \\
+                    "0.6, 0.8");
+            }
+            cell_fall ("del_1_2_2") {
+                index_1 ("0.1, 0.3");
+                index_2 ("0.001, 0.009");
+                values ("0.05, 0.07", \\
+                    "0.06, 0.08");
+            }
+        }
+    }
+}
+"""
+
+SMALL_REGISTER_NETLIST = """
+module small (clk, a, y);
+ input clk;
+ input a;
+ output y;
+ wire q, n;
+ gasc_dff_1 r1 (.CLK(clk), .D(a), .Q(q));
+ gasc_inv_2 u1 (.A(q), .Y(n));
+ gasc_dff_1 r2 (.CLK(clk), .D(n), .Q(y));
+endmodule
+"""
+
+SMALL_REGISTER_REPORT = """Startpoint: r1 (rising edge-triggered flip-flop clocked by clk)
+Endpoint: r2 (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+               0.100000    0.000000    0.000000   clock clk (rise edge)
+                           0.000000    0.000000   clock network delay (ideal)
+               0.100000    0.000000    0.000000 ^ r1/CLK (gasc_dff_1)
+   0.002000    0.200000    0.525000    0.525000 ^ r1/Q (gasc_dff_1)
+               0.200000    0.000000    0.525000 ^ u1/A (gasc_inv_2)
+   0.001000    0.100000    0.015000    0.540000 v u1/Y (gasc_inv_2)
+               0.100000    0.000000    0.540000 v r2/D (gasc_dff_1)
+                                       0.540000   data arrival time
+
+               0.100000  100.000000  100.000000   clock clk (rise edge)
+"""
+
+
+def register_library():
+    return read_library([("small", SMALL_LIBRARY.replace("INVERTER_SENSE", "negative_unate") + SMALL_REGISTER)])
 
 
 def flip(report, names):
@@ -672,6 +766,44 @@ class HandSumTest(unittest.TestCase):
                     Netlist(SMALL_NETLIST.replace(old, new))
 
 
+class RegisterPathTest(unittest.TestCase):
+    def test_reads_register_path(self):
+        path = read_report(SMALL_REGISTER_REPORT)
+        self.assertEqual((path.startpoint, path.endpoint), ("r1", "r2"))
+        self.assertEqual([(stage.instance, stage.input_pin, stage.output_pin) for stage in path.stages],
+                         [("r1", "CLK", "Q"), ("u1", "A", "Y")])
+        self.assertAlmostEqual(path.delay, 0.54)
+
+    def test_clock_to_q_and_edges(self):
+        # Q rises onto u1/A (2 fF), then u1/Y falls onto r2/D (1 fF)
+        rows = table_sum(read_report(SMALL_REGISTER_REPORT), register_library(), Netlist(SMALL_REGISTER_NETLIST), 0.003)
+        self.assertEqual([round(load, 9) for load, _ in rows], [0.002, 0.001])
+        self.assertAlmostEqual(rows[0][1], 0.525)
+        self.assertAlmostEqual(rows[1][1], 0.015)
+
+        # a falling Q takes cell_fall, a tenth of cell_rise here
+        falling = flip(SMALL_REGISTER_REPORT, ["r1/Q", "u1/A", "u1/Y", "r2/D"])
+        rows = table_sum(read_report(falling), register_library(), Netlist(SMALL_REGISTER_NETLIST), 0.003)
+        self.assertAlmostEqual(rows[0][1], 0.0525)
+
+    def test_falling_clock_fails(self):
+        text = flip(SMALL_REGISTER_REPORT, ["r1/CLK"])
+        with self.assertRaisesRegex(ValueError, "falling clock"):
+            table_sum(read_report(text), register_library(), Netlist(SMALL_REGISTER_NETLIST), 0.003)
+
+    def test_wrong_ends_fail(self):
+        for old, new in (("Startpoint: r1", "Startpoint: r2"), ("Endpoint: r2", "Endpoint: r1"),
+                         ("v r2/D (gasc_dff_1)", "v u1/D (gasc_dff_1)")):
+            with self.subTest(new=new):
+                with self.assertRaises(ValueError):
+                    read_report(SMALL_REGISTER_REPORT.replace(old, new))
+
+    def test_unread_timing_type_fails(self):
+        text = SMALL_REGISTER.replace("timing_type : rising_edge", "timing_type : falling_edge")
+        with self.assertRaises(ValueError):
+            read_library([("small", text)])
+
+
 class StaTest(unittest.TestCase):
     def test_missing_sta_fails(self):
         with mock.patch.dict(os.environ, {"PATH": ""}):
@@ -681,7 +813,7 @@ class StaTest(unittest.TestCase):
     def test_missing_netlist_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaisesRegex(RuntimeError, "make block"):
-                check_corner(CORNERS[0], Path(folder) / f"{DESIGN}.v")
+                check_corner(CORNERS[0], PATH_GROUPS[0], Path(folder) / f"{DESIGN}.v")
 
     def test_sta_error_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -695,9 +827,9 @@ class StaTest(unittest.TestCase):
 
 class BlockTest(unittest.TestCase):
     def test_worst_path_matches_table_sum(self):
-        for corner in CORNERS:
-            with self.subTest(corner=corner):
-                path, rows, output_load = check_corner(corner)
+        for corner, paths in itertools.product(CORNERS, PATH_GROUPS):
+            with self.subTest(corner=corner, paths=paths):
+                path, rows, output_load = check_corner(corner, paths)
                 print("\n" + describe(corner, path, rows, output_load), flush=True)
                 summed = sum(delay for _, delay in rows)
                 self.assertTrue(agrees(path.delay, summed),
