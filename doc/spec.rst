@@ -366,6 +366,30 @@ The buffer and the pass gates lie in the strips against the gap band, the buffer
 
 In the tile's LUT2, two muxes select among four configuration latches on the first input and a third selects between them on the second. The slowest path runs from the select of a first-level mux through its output to a data input of the second-level mux. At the middle grid point of the tables (input slew 122.5 ps and load 9.30 fF at tt_025C_1v80), S to Y takes 221.5 ps falling and A0 to Y 172.2 ps rising, so the path takes about 0.39 ns at tt, and about 0.68 ns at ss_100C_1v60 (378.1 ps and 303.9 ps at a slew of 223.6 ps and a load of 13.57 fF), from the committed Liberty files.
 
+gasc_dff_1
+----------
+
+gasc_dff_1 is the flip-flop of the tile's slices and of the frame register. Q takes D at the rising edge of CLK (``function Q = ff(CLK, D)``). It is a static master-slave pair of transmission-gate latches, and two clock inverters inside the cell make CKB and CK from CLK, so the cell has one clock pin. While CLK is low the master's gate passes D to M and the slave holds S, and while CLK is high the master holds M and its gate passes MB to S. Each latch holds its node with a clocked inverter, whose clock devices sit next to the node.
+
+==============  ===============================  ======  ======  ==========================================
+devices         nets                             N (um)  P (um)  use
+==============  ===============================  ======  ======  ==========================================
+clock           CLK to CKB, CKB to CK            0.42    0.84    one clock pin, and true and inverted
+inverters                                                        clocks with the same delay from it
+master gate     D to M, N on CKB, P on CK        0.42    0.84    open while CLK is low
+master          M to MB                          0.42    0.84    drives the slave gate and the master
+inverter                                                         keeper
+master keeper   MB to M, N on CK, P on CKB       0.42    0.84    holds M while CLK is high
+slave gate      MB to S, N on CK, P on CKB       0.42    0.84    open while CLK is high
+output          S to Q                           0.42    0.84    drives Q and the slave keeper
+inverter
+slave keeper    Q to S, N on CKB, P on CK        0.42    0.84    holds S while CLK is low
+==============  ===============================  ======  ======  ==========================================
+
+All fingers are 0.42 um (N) and 0.84 um (P), so each band holds two diffusion runs of one width. The clock inverters form the first run, and the master, the slave and the output inverter the second, which starts at D and ends at Q, with the keepers' series devices on shared diffusion (``~``). The two runs are split by a break of one empty site, because the clock inverters' outputs and the ends D and Q are the four nets of odd degree in each band's diffusion graph. The master gate and the master keeper, and the slave gate and the slave keeper, are crossed clock pairs in neighbouring columns. The output inverter also drives the slave keeper, which saves a fifth inverter and lets the load on Q slow the slave's loop, but not change what it holds.
+
+The stick file asks for 13 sites. The negotiated router needs one spare column, so the cell is 14 sites wide (35.03 um2, 1.75 times sky130_fd_sc_hd__dfxtp_1). The 32 orders of the clock inverters and of each keeper's two series devices, and 24 other splits of the diffusion into two runs, were generated with the router of commit 48e896c, and none routed in 13 sites.
+
 gasc_tap and gasc_fill_1
 ------------------------
 
