@@ -2,7 +2,7 @@
 Block
 =====
 
-The block ``barrel8`` is an 8-bit barrel shifter built from the library's row cells and placed and routed by OpenROAD on ``gasc_16t`` rows. It shifts or rotates a word left or right by 0 to 7 bits and can invert the result. Its purpose is to show that the cells, as now drawn, place, route and pass sign-off in a block. ``make block`` builds it from ``rtl/barrel8.sv`` into ``build/block/``, and ``make check`` rebuilds it from scratch as its ``block`` stage, before ``signoff run signoff/gasc.toml`` judges it in the check ``routed``.
+The block ``barrel8`` is an 8-bit barrel shifter built from the library's row cells and placed and routed by OpenROAD on ``gasc_16t`` rows. It shifts or rotates a word left or right by 0 to 7 bits and can invert the result. The data word and the result are registered in gasc_dff_1. Its purpose is to show that the cells, as now drawn, place, route and pass sign-off in a block. ``make block`` builds it from ``rtl/barrel8.sv`` and ``rtl/register.sv`` into ``build/block/``, and ``make check`` rebuilds it from scratch as its ``block`` stage, before ``signoff run signoff/gasc.toml`` judges it in the check ``routed``.
 
 Design
 ======
@@ -10,21 +10,22 @@ Design
 ===============  =========  =====  ===============================================================
 port             direction  width  function
 ===============  =========  =====  ===============================================================
-``data``         input      8      word to shift
+``clk``          input      1      clock of the data and result registers, rising edge
+``data``         input      8      word to shift, registered before the shifter
 ``amount``       input      3      shift distance in bits
 ``right``        input      1      high shifts towards bit 0, low towards bit 7
 ``rotate``       input      1      high returns the bits shifted out at the other end
 ``fill``         input      1      value of the vacated bits while ``rotate`` is low
 ``complement``   input      1      high inverts every bit of ``result``
-``result``       output     8      shifted word
+``result``       output     8      shifted word, registered after the complement
 ===============  =========  =====  ===============================================================
 
-A right shift is made as a left shift of the bit-reversed word, and the result is reversed back, so one left shifter of three stages (1, 2 and 4 bits) serves both directions. A logical shift takes ``fill`` low, and an arithmetic right shift takes ``fill`` from ``data[7]``. The design contains no constant, because the library has no tie cell.
+A right shift is made as a left shift of the bit-reversed word, and the result is reversed back, so one left shifter of three stages (1, 2 and 4 bits) serves both directions. The registers are instances of the module ``register`` (``rtl/register.sv``), one for ``data`` and one for ``result``. The other inputs enter the shifter directly, so the block has register-to-register paths from the data register and input-to-register paths from the control inputs. ``clk`` is a plain signal net with no clock tree or buffer, until gasc_buf_16 exists. A logical shift takes ``fill`` low, and an arithmetic right shift takes ``fill`` from ``data[7]``. The design contains no constant, because the library has no tie cell.
 
 Synthesis
 =========
 
-Yosys reads the RTL with ``read_slang``, flattens it, and lowers it to single-bit multiplexers and inverters. ``flow/cells.v`` then maps every ``$_MUX_`` onto ``gasc_tgmux2_1`` (``S`` selects ``A1``) and every ``$_NOT_`` onto ``gasc_inv_2``. ABC is not run, because it refuses a Liberty library with only two cell classes. The cell declarations come from ``build/lib/gasc__tt_025C_1v80.lib``. Inner wires are renamed before the netlist is written, so that each net has one name and the netlist holds instances alone, with no ``assign``.
+Yosys reads the RTL with ``read_slang``, flattens it, and lowers it to single-bit multiplexers, inverters and flip-flops. ``flow/cells.v`` then maps every ``$_MUX_`` onto ``gasc_tgmux2_1`` (``S`` selects ``A1``), every ``$_NOT_`` onto ``gasc_inv_2`` and every ``$_DFF_P_`` onto ``gasc_dff_1``. ABC is not run, because it refuses a Liberty library with so few cell classes. The cell declarations come from ``build/lib/gasc__tt_025C_1v80.lib``. Inner wires are renamed before the netlist is written, so that each net has one name and the netlist holds instances alone, with no ``assign``.
 
 =================================  =====  =================
 function                           cells  cell
@@ -35,6 +36,7 @@ rotate or fill for vacated bits    7      gasc_tgmux2_1
 direction select at the output     8      gasc_tgmux2_1
 complement select                  8      gasc_tgmux2_1
 complement                         8      gasc_inv_2
+data and result registers          16     gasc_dff_1
 =================================  =====  =================
 
 The netlist is ``build/block/barrel8.v``. It is not committed, because CI rebuilds it.
@@ -42,9 +44,9 @@ The netlist is ``build/block/barrel8.v``. It is not committed, because CI rebuil
 Floorplan
 =========
 
-``initialize_floorplan`` sizes a square core for 50% utilisation of the netlist's cell area, with a margin of 5.44 um (one row) at the bottom and top and 2.76 um (six sites) at the left and right, and fills it with whole rows of whole sites. The core's lower left corner is therefore at (2.76, 5.44) um, a whole number of sites and rows from the die origin, and the tracks keep their positions relative to the cells. The rest of the square is left above the top row and right of the last site, so the die extends 10.11 um above the core and 3.11 um to its right. The core has 8 rows of 104 sites, alternately unflipped and flipped, so neighbouring rows share each rail and the n-well band at each VPWR rail.
+``initialize_floorplan`` sizes a square core for 50% utilisation of the netlist's cell area, with a margin of 5.44 um (one row) at the bottom and top and 2.76 um (six sites) at the left and right, and fills it with whole rows of whole sites. The core's lower left corner is therefore at (2.76, 5.44) um, a whole number of sites and rows from the die origin, and the tracks keep their positions relative to the cells. The rest of the square is left above the top row and right of the last site, so the die extends 9.72 um above the core and 3.02 um to its right. The core has 10 rows of 127 sites, alternately unflipped and flipped, so neighbouring rows share each rail and the n-well band at each VPWR rail.
 
-``make_tracks`` takes each routing layer's pitch and offset from the kit's technology LEF. The li1 and met2 tracks then pass through the site centres, where the cells' pins are centred, and the met1 tracks through the pin centres in y. The 23 signal pins are placed on met3 at the die's left and right edges, at least four tracks apart.
+``make_tracks`` takes each routing layer's pitch and offset from the kit's technology LEF. The li1 and met2 tracks then pass through the site centres, where the cells' pins are centred, and the met1 tracks through the pin centres in y. The 26 signal pins are placed on met3 at the die's left and right edges, at least four tracks apart.
 
 Taps
 ====
@@ -53,7 +55,7 @@ Taps
 
    tapcell -distance 14.72 -tapcell_master gasc_tap
 
-The distance is derived in doc/spec.rst, section "Tap spacing", from LU.2 and LU.3. No endcap is placed. The block has 15 taps.
+The distance is derived in doc/spec.rst, section "Tap spacing", from LU.2 and LU.3. No endcap is placed. The block has 18 taps.
 
 Power grid
 ==========
@@ -68,7 +70,7 @@ met4    vertical    1.6          27.14 um   13.57 um    straps, via stacks to me
 met5    horizontal  1.6          27.2 um    13.6 um     straps and the VPWR and VGND pins
 ======  ==========  ===========  =========  ==========  ====================================
 
-Offsets are measured from the core's lower left corner, and each pitch holds one strap of each net. A core narrower or lower than a pitch takes its own width or height as the pitch, with the first strap at a quarter of it, because pdngen refuses a grid with no room for a pair of straps. The block has three met4 and three met5 straps, two of VGND and one of VPWR on each layer.
+Offsets are measured from the core's lower left corner, and each pitch holds one strap of each net. A core narrower or lower than a pitch takes its own width or height as the pitch, with the first strap at a quarter of it, because pdngen refuses a grid with no room for a pair of straps. The block has four met4 and four met5 straps, two of each net on each layer.
 
 Placement and routing
 =====================
@@ -87,9 +89,10 @@ The flow stops with a non-zero exit when any of the following holds.
 ============================================================  ==========================================
 condition                                                     checked by
 ============================================================  ==========================================
-a cell other than gasc_inv_2 or gasc_tgmux2_1 in the netlist  ``flow/synth.tcl``, and ``flow/block.tcl``
-                                                              after linking
-no gasc_inv_2 or no gasc_tgmux2_1 in the netlist              ``flow/synth.tcl``
+a cell other than gasc_inv_2, gasc_tgmux2_1 or gasc_dff_1 in  ``flow/synth.tcl``, and ``flow/block.tcl``
+the netlist                                                   after linking
+no gasc_inv_2, no gasc_tgmux2_1 or no gasc_dff_1 in the       ``flow/synth.tcl``
+netlist
 a signal net without exactly one driver                       ``flow/block.tcl`` after linking
 an illegal placement                                          ``check_placement``
 a violation left by detailed routing                          ``detailed_route_num_drvs``, listed in
@@ -100,7 +103,7 @@ a row cell missing from the placed block                      ``flow/block.tcl``
 a placed cell with no layout in the merged GDS                ``flow/merge_gds.py``
 ============================================================  ==========================================
 
-``tests/test_block_flow.py``, in the ``block tests`` stage of ``make check``, runs the flow's scripts on planted inputs, each of which must stop the flow with its message: a netlist holding gasc_tap as logic, a net with two drivers, a chain of 40 inverters (no gasc_tgmux2_1 in the placed block), an RTL mux with no inversion (no gasc_inv_2 after synthesis), a copy of ``flow/block.tcl`` whose detailed routing stops after its first iteration (4 violations left on the barrel shifter with the turned met1 pads of commit 7094b8e, 12 before them), and a merge without the layout of gasc_tgmux2_1. It also runs the flow unchanged, which must pass. The check of pins without an access point has no planted case yet.
+``tests/test_block_flow.py``, in the ``block tests`` stage of ``make check``, runs the flow's scripts on planted inputs, each of which must stop the flow with its message: a netlist holding gasc_tap as logic, a net with two drivers, a chain of 40 inverters (no gasc_tgmux2_1 in the placed block), a registered RTL mux with no inversion (no gasc_inv_2 after synthesis), a mux with an inversion and no register (no gasc_dff_1 after synthesis), a copy of ``flow/block.tcl`` whose detailed routing stops after its first iteration (violations left on the barrel shifter), and a merge without the layout of gasc_tgmux2_1. It also runs the flow unchanged, which must pass. The check of pins without an access point has no planted case yet.
 
 Report
 ======
@@ -110,22 +113,23 @@ Report
 Figures
 =======
 
-The figures come from commit 68e8a60, built with ``make block`` on 8 cores and 4 OpenROAD threads.
+The figures come from commit 2171458, the first with the registers, built with ``make block`` on 8 cores and 4 OpenROAD threads.
 
 ==================================  ====================
 figure                              value
 ==================================  ====================
-die                                 53.71 um x 59.07 um
-core                                47.84 um x 43.52 um
-core area                           2082.0 um2
-rows                                8 of 104 sites
+die                                 64.20 um x 69.56 um
+core                                58.42 um x 54.40 um
+core area                           3178.0 um2
+rows                                10 of 127 sites
 gasc_tgmux2_1                       55
 gasc_inv_2                          8
-gasc_tap                            15
-gasc_fill_1                         353
-cell area, logic and taps           1198.6 um2
-utilisation, logic and taps         57.6%
-signal pins                         23
+gasc_dff_1                          16
+gasc_tap                            18
+gasc_fill_1                         564
+cell area, logic and taps           1766.7 um2
+utilisation, logic and taps         55.6%
+signal pins                         26
 detailed-routing violations         0
 pins without an access point        0
 ==================================  ====================
@@ -135,22 +139,22 @@ Run time of each step, in seconds:
 ====================  ===========  ====================
 step                  8 cores      taskset -c 0,1
 ====================  ===========  ====================
-synthesis             0.04         0.03
-read                  0.01         0.01
-floorplan             0.00         0.00
+synthesis             0.07         1.74
+read                  0.02         0.03
+floorplan             0.01         0.01
 tapcell               0.00         0.00
-power grid            0.00         0.00
-global placement      0.08         0.12
-detailed placement    0.00         0.00
-global routing        0.08         0.06
-detailed routing      3.67         4.94
-fill                  0.00         0.01
-write                 0.00         0.01
-GDS merge             0.01         0.01
-``make block``        4.4          5.6
+power grid            0.01         0.07
+global placement      0.49         0.56
+detailed placement    0.01         0.01
+global routing        0.20         0.45
+detailed routing      22.54        64.29
+fill                  0.01         0.01
+write                 0.01         0.02
+GDS merge             0.02         0.03
+``make block``        24.2         110.2
 ====================  ===========  ====================
 
-Detailed routing takes nearly all of the time, which varied between 3.7 s and 6.0 s over the runs on the shared machine. The ``block`` stage of ``make check``, which removes ``build/block`` first, took 0:06 on 8 cores and 0:07 under ``taskset -c 0,1``.
+Detailed routing takes nearly all of the time. Both runs were made while other jobs loaded the shared machine (a load average of 11 to 15 on 8 cores), and they wrote the same DEF. The registers, their clock net and the larger core took detailed routing from 3.7 s to 22.5 s on 8 cores.
 
 Met1 pads inside the cells
 --------------------------
@@ -167,18 +171,22 @@ violations after the 1st iteration  12                          4
 Timing
 ======
 
-OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through the direction select at the input, the three shift stages, the direction select at the output and the complement to ``result[1]``:
+OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). A clock of 100 ns is defined on ``clk``, with a transition of 0.05 ns and no network delay, because the net reaches every register with no tree. Every other input has a transition of 0.05 ns and an input delay of 0, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The script reports the worst register-to-register path (``PATHS=registers``) or the worst input-to-register path (``PATHS=inputs``), each to a register's D pin, and the arrival time at that pin is the path delay. At both corners the worst register-to-register path runs from the data register of ``data[0]`` (``_08_``) through the direction select at the input, the three shift stages, the direction select at the output, the complement's inverter and the complement select to the result register of ``result[1]`` (``_17_``). The worst input-to-register path takes the same cells from ``right``, through the select of the first mux:
 
-==============  ==================  ===============
-corner          path delay          table sum
-==============  ==================  ===============
-tt_025C_1v80    1.218 ns            1.218 ns
-ss_100C_1v60    1.646 ns            1.646 ns
-==============  ==================  ===============
+==============  =================  ==============  ==============  ==============
+corner          register path      table sum       input path      table sum
+==============  =================  ==============  ==============  ==============
+tt_025C_1v80    1.491 ns           1.491 ns        1.185 ns        1.185 ns
+ss_100C_1v60    2.031 ns           2.031 ns        1.609 ns        1.609 ns
+==============  =================  ==============  ==============  ==============
 
-``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt). The figures come from commit 68e8a60.
+The register path's first stage is gasc_dff_1's clock-to-Q, 0.308 ns at tt, read from its ``rising_edge`` tables. Setup is not part of the path delay, and no hold check is reported.
+
+``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt, in the run of commit 68e8a60 on the unregistered block). Its small cases read a register path from a clock pin to a D pin and take the ``rising_edge`` table of the edge that Q makes, and a path launched by a falling clock edge fails. The figures come from commit 2171458.
+
+The worst path is not yet compared with an ngspice run of the extracted cells. That comparison is written for the unregistered block on another branch, and a register path also needs the launching flip-flop clocked in the deck.
 
 Sign-off
 ========
 
-``signoff/gasc.toml`` names the block in its ``[routed]`` section (``build/block/barrel8.odb`` and ``build/block/barrel8.gds``). ``signoff run signoff/gasc.toml --only routed`` found every row cell in the block as now drawn, no violation in Magic's full rules or in the kit's KLayout deck, and 582 devices matching in LVS. It does not check the block's timing, antennas or density.
+``signoff/gasc.toml`` names the block in its ``[routed]`` section (``build/block/barrel8.odb`` and ``build/block/barrel8.gds``). ``signoff run signoff/gasc.toml --only routed`` found every row cell in the block as now drawn, no violation in Magic's full rules or in the kit's KLayout deck, and 912 devices matching in LVS (commit 2171458). It does not check the block's timing, antennas or density.

@@ -106,6 +106,9 @@ TEST(specify_of_committed_cells) {
         Group parsed = parse_liberty(read_file(lib), lib);
         const Group *cell = parsed.child("cell", name);
         CHECK(cell != nullptr);
+        // a flip-flop's or latch's specify holds edge paths and timing checks, which the sequential writer's tests cover
+        if (cell->child("ff") || cell->child("latch"))
+            continue;
         check_specify(*cell, read_file(stem + ".v"), stem + ".v");
         ++checked;
     }
