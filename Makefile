@@ -215,6 +215,7 @@ check: layout
 	@$(call stage,router study,PYTHON_EXE=$(PYTHON_EXE) tests/study.sh $(STUDY_CASES))
 	@$(call stage,characterisation,$(MAKE) --no-print-directory models)
 	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
+	@$(call stage,dff bench,$(PYTHON_EXE) -m unittest tests/test_dff_bench.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,dfxtp_1 bench,$(PYTHON_EXE) -m unittest tests/test_dfxtp_bench.py)
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
