@@ -475,7 +475,7 @@ TEST(mag_implant_hints) {
     CHECK(logic_cells > 0);
 }
 
-// a poly contact top edge must stay 0.11 um below the psdm edge at 3.085 um
+// a poly contact must stay 0.11 um from every psdm hint: below its edge at 3.085 um, or inside a notch
 TEST(mag_polycont_below_psdm) {
     std::vector<std::string> mags;
     for (const std::string &name : committed_cells()) {
@@ -485,10 +485,20 @@ TEST(mag_polycont_below_psdm) {
     mags.push_back(gasc::generate_cell(parse(inverter), rules()).mag);
     mags.push_back(gasc::generate_cell(parse(nand2), rules()).mag);
 
+    const int licon_9 = 22;
     for (const std::string &mag : mags) {
         std::vector<Rect> contacts = mag_rects(mag, "polycont");
+        std::vector<Rect> hints;
+        std::istringstream words(mag_property(mag, "MASKHINTS_PSDM"));
+        for (Rect hint; words >> hint.x0 >> hint.y0 >> hint.x1 >> hint.y1;) hints.push_back(hint);
         CHECK(!contacts.empty());
-        for (const Rect &contact : contacts) CHECK(contact.y1 <= 595);
+        CHECK(!hints.empty());
+        for (const Rect &contact : contacts)
+            for (const Rect &hint : hints) {
+                bool apart = contact.x1 + licon_9 <= hint.x0 || hint.x1 + licon_9 <= contact.x0 ||
+                             contact.y1 + licon_9 <= hint.y0 || hint.y1 + licon_9 <= contact.y0;
+                CHECK(apart);
+            }
     }
 }
 
