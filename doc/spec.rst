@@ -502,7 +502,7 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and step, where the tables run at a trtol of 0.15. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), shared among as many ngspice processes as the jobs allow.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7), where the tables run at a trtol of 0.15. A trial's longest step is a 400th of its transient. With a 50th, the step reached 1.6 ns for gasc_dff_1 at ss_100C_1v60 with a clock slew of 5 ns, the interpolated Q edge of the early-data trial landed 2 ns before the simulated one, and no later trial came within 10% of it. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), shared among as many ngspice processes as the jobs allow.
 
 The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths.
 

@@ -9,9 +9,9 @@ On a fresh machine, from the repository root:
     make
     make check
 
-`make` builds the generator, the characteriser and their unit tests into `build/bin/`, every cell's layout views into `build/cells/NAME/` and the site LEF into `build/tech/`. It then extracts each timed cell with `signoff extract`, characterises it at both corners of the specification and writes its Liberty files and Verilog model, and joins the Liberty files into `build/lib/gasc__CORNER.lib`. `make layout` stops before the extraction. `make block` synthesises the barrel shifter of `rtl/barrel8.sv` onto the library with Yosys, places and routes it on `gasc_16t` rows with OpenROAD and merges its GDS with KLayout, in `build/block/` (doc/block.rst). A second `make` does nothing unless a source, stick file or rule changed, and `make -j` is safe.
+`make` builds the generator, the characteriser and their unit tests into `build/bin/`, every cell's layout views into `build/cells/NAME/` and the site LEF into `build/tech/`. It then extracts each timed cell with `signoff extract`, characterises it at both corners of the specification and writes its Liberty files and Verilog model, and joins the Liberty files into `build/lib/gasc__CORNER.lib`. `make layout` stops before the extraction. `make block` synthesises the barrel shifter of `rtl/barrel8.sv`, with its data and result registered in gasc_dff_1, onto the library with Yosys, places and routes it on `gasc_16t` rows with OpenROAD and merges its GDS with KLayout, in `build/block/` (doc/block.rst). A second `make` does nothing unless a source, stick file or rule changed, and `make -j` is safe.
 
-`make check` runs the unit tests of the generator and the characteriser, the Wp/Wn ratio test, the licon.9 check on each cell's GDS and its tests, the tests of the study's gate, the router study, the characterisation, the three-stage mux chain test, the characteriser against the kit's inv_2, mux2_1, dfxtp_1 and dlxtp_1 (`signoff run signoff/kit.toml --only liberty,arcs,reference`, which prints its median errors, and `signoff/kit_sequential.toml` for the sequential cells at ss), the second simulation of dfxtp_1 (`tests/test_dfxtp_bench.py`), the block and its timing and flow tests, then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run.
+`make check` runs the unit tests of the generator and the characteriser, the Wp/Wn ratio test, the licon.9 check on each cell's GDS and its tests, the tests of the study's gate, the router study, the characterisation, the three-stage mux chain test, the second simulation of gasc_dff_1 (`tests/test_dff_bench.py`), the characteriser against the kit's inv_2, mux2_1, dfxtp_1 and dlxtp_1 (`signoff run signoff/kit.toml --only liberty,arcs,reference`, which prints its median errors, and `signoff/kit_sequential.toml` for the sequential cells at ss), the second simulation of dfxtp_1 (`tests/test_dfxtp_bench.py`), the block and its timing and flow tests, then `signoff run signoff/gasc.toml` whole, and prints `signoff/pending`. Each stage prints its wall time when it ends, and the first stage that fails stops the run.
 
 The router study (`tests/study.sh`) generates every stick file at the top of `tests/cases/` into `build/study/`, runs the licon.9 check on each, writes `build/study/study.toml` for the cases that route and runs `signoff run --only drc,lvs` on it. `tests/study_report.py` then reads signoff's `report.json` and prints a row for each case (routed, drc, lvs, licon.9, the width that its stick file asks and the width generated, the router's negotiation iterations, spare columns, CPU time and met1 area), the share of clean cases, the total width generated over the total asked and the router's totals. The study fails when fewer than 90% of its cases are clean. A case that is not clean must have a row `brief:study:CELL` in `signoff/pending`, and a clean case must not.
 
