@@ -219,7 +219,7 @@ check: layout
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,dfxtp_1 bench,$(PYTHON_EXE) -m unittest tests/test_dfxtp_bench.py)
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
-	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py)
+	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_flow.py tests/test_block_register_launch.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending
 
