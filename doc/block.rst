@@ -184,7 +184,7 @@ The register path's first stage is gasc_dff_1's clock-to-Q, 0.308 ns at tt, read
 
 ``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt, in the run of commit 68e8a60 on the unregistered block). Its small cases read a register path from a clock pin to a D pin and take the ``rising_edge`` table of the edge that Q makes, and a path launched by a falling clock edge fails. The figures come from commit 2171458.
 
-``tests/test_block_register_launch.py`` simulates the first stage of the worst register-to-register path at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's lumped load on its Q net, from the launching clock edge to Q. ``tests/register_launch.py`` makes its clock and data sources, which first store the level that Q leaves and then launch the edge of the path. The delay must lie within 4% of STA's. In the run at commit 9529c43 it gave:
+``tests/test_block_register_launch.py`` simulates the first stage of the worst register-to-register path at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's lumped load on its Q net, from the launching clock edge to Q. ``tests/register_launch.py`` makes its clock and data sources, which first store the level that Q leaves and then launch the edge of the path. The delay must lie within 4% of STA's. In the run at commit 551ea76 it gave:
 
 ==============  =====================  ==========  ==========  ====================
 corner          edge, load             STA         ngspice     the other edge
