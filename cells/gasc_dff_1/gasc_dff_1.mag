@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect -38 510 1326 1126
+rect -38 510 1234 1126
 << pwell >>
 rect 34 -12 58 12
 << ndiff >>
@@ -11,14 +11,14 @@ rect 29 303 81 320
 rect 111 303 169 320
 rect 199 303 255 320
 rect 389 303 445 320
-rect 475 303 629 320
-rect 659 303 721 387
-rect 751 303 813 323
+rect 475 303 537 320
+rect 567 303 629 387
+rect 659 303 721 320
+rect 751 303 813 320
 rect 843 303 905 320
-rect 935 303 997 320
-rect 1027 303 1089 387
-rect 1119 303 1177 320
-rect 1207 303 1259 320
+rect 935 303 997 387
+rect 1027 303 1085 320
+rect 1115 303 1167 320
 rect 29 320 37 354
 rect 71 320 81 354
 rect 111 320 121 354
@@ -28,40 +28,40 @@ rect 247 320 255 354
 rect 389 320 397 354
 rect 431 320 445 354
 rect 475 320 489 354
-rect 523 320 629 354
+rect 523 320 537 354
+rect 659 320 673 354
+rect 707 320 721 354
+rect 751 320 765 354
+rect 799 320 813 354
 rect 843 320 857 354
 rect 891 320 905 354
-rect 935 320 949 354
-rect 983 320 997 354
-rect 1119 320 1133 354
-rect 1167 320 1177 354
-rect 1207 320 1217 354
-rect 1251 320 1259 354
-rect 751 323 765 357
-rect 799 323 813 357
+rect 1027 320 1041 354
+rect 1075 320 1085 354
+rect 1115 320 1125 354
+rect 1159 320 1167 354
 rect 29 354 81 387
 rect 111 354 169 387
 rect 199 354 255 387
 rect 389 354 445 387
-rect 475 354 629 387
+rect 475 354 537 387
+rect 659 354 721 387
+rect 751 354 813 387
 rect 843 354 905 387
-rect 935 354 997 387
-rect 1119 354 1177 387
-rect 1207 354 1259 387
-rect 751 357 813 387
+rect 1027 354 1085 387
+rect 1115 354 1167 387
 << pdiff >>
 rect 29 642 81 678
 rect 111 642 169 678
 rect 199 642 255 678
 rect 389 642 445 678
-rect 475 642 629 678
-rect 659 642 721 810
+rect 475 642 537 678
+rect 567 642 629 810
+rect 659 642 721 678
 rect 751 642 813 678
 rect 843 642 905 678
-rect 935 642 997 678
-rect 1027 642 1089 810
-rect 1119 642 1177 678
-rect 1207 642 1259 678
+rect 935 642 997 810
+rect 1027 642 1085 678
+rect 1115 642 1167 678
 rect 29 678 37 712
 rect 71 678 81 712
 rect 111 678 121 712
@@ -71,27 +71,27 @@ rect 247 678 255 712
 rect 389 678 397 712
 rect 431 678 445 712
 rect 475 678 489 712
-rect 523 678 629 712
+rect 523 678 537 712
+rect 659 678 673 712
+rect 707 678 721 712
 rect 751 678 765 712
 rect 799 678 813 712
 rect 843 678 857 712
 rect 891 678 905 712
-rect 935 678 949 712
-rect 983 678 997 712
-rect 1119 678 1133 712
-rect 1167 678 1177 712
-rect 1207 678 1217 712
-rect 1251 678 1259 712
+rect 1027 678 1041 712
+rect 1075 678 1085 712
+rect 1115 678 1125 712
+rect 1159 678 1167 712
 rect 29 712 81 746
 rect 111 712 169 746
 rect 199 712 255 746
 rect 389 712 445 746
-rect 475 712 629 746
+rect 475 712 537 746
+rect 659 712 721 746
 rect 751 712 813 746
 rect 843 712 905 746
-rect 935 712 997 746
-rect 1119 712 1177 746
-rect 1207 712 1259 746
+rect 1027 712 1085 746
+rect 1115 712 1167 746
 rect 29 746 37 780
 rect 71 746 81 780
 rect 111 746 121 780
@@ -101,192 +101,193 @@ rect 247 746 255 780
 rect 389 746 397 780
 rect 431 746 445 780
 rect 475 746 489 780
-rect 523 746 629 780
+rect 523 746 537 780
+rect 659 746 673 780
+rect 707 746 721 780
 rect 751 746 765 780
 rect 799 746 813 780
 rect 843 746 857 780
 rect 891 746 905 780
-rect 935 746 949 780
-rect 983 746 997 780
-rect 1119 746 1133 780
-rect 1167 746 1177 780
-rect 1207 746 1217 780
-rect 1251 746 1259 780
+rect 1027 746 1041 780
+rect 1075 746 1085 780
+rect 1115 746 1125 780
+rect 1159 746 1167 780
 rect 29 780 81 810
 rect 111 780 169 810
 rect 199 780 255 810
 rect 389 780 445 810
-rect 475 780 629 810
+rect 475 780 537 810
+rect 659 780 721 810
 rect 751 780 813 810
 rect 843 780 905 810
-rect 935 780 997 810
-rect 1119 780 1177 810
-rect 1207 780 1259 810
+rect 1027 780 1085 810
+rect 1115 780 1167 810
 << scnmos >>
 rect 81 303 111 387
 rect 169 303 199 387
 rect 445 303 475 387
+rect 537 303 567 387
 rect 629 303 659 387
 rect 721 303 751 387
 rect 813 303 843 387
 rect 905 303 935 387
 rect 997 303 1027 387
-rect 1089 303 1119 387
-rect 1177 303 1207 387
+rect 1085 303 1115 387
 << scpmos >>
 rect 81 642 111 810
 rect 169 642 199 810
 rect 445 642 475 810
+rect 537 642 567 810
 rect 629 642 659 810
 rect 721 642 751 810
 rect 813 642 843 810
 rect 905 642 935 810
 rect 997 642 1027 810
-rect 1089 642 1119 810
-rect 1177 642 1207 810
+rect 1085 642 1115 810
 << poly >>
-rect 985 137 1039 153
-rect 985 153 995 187
-rect 1029 153 1039 187
-rect 985 187 1039 203
-rect 997 203 1027 303
-rect 709 205 763 221
-rect 709 221 719 255
-rect 753 221 763 255
-rect 709 255 763 271
-rect 721 271 751 303
+rect 709 137 763 153
+rect 1073 137 1127 153
+rect 709 153 719 187
+rect 753 153 763 187
+rect 1073 153 1083 187
+rect 1117 153 1127 187
+rect 709 187 763 203
+rect 1073 187 1127 203
+rect 721 203 751 303
+rect 1085 203 1115 303
 rect 81 277 111 303
 rect 169 277 199 303
 rect 445 277 475 303
+rect 537 277 567 303
 rect 629 277 659 303
 rect 813 277 843 303
 rect 905 277 935 303
-rect 1089 277 1119 303
-rect 1177 277 1207 303
+rect 997 277 1027 303
 rect 81 387 111 409
 rect 169 387 199 545
 rect 445 387 475 409
+rect 537 387 567 545
 rect 629 387 659 409
-rect 721 387 751 642
-rect 813 387 843 545
-rect 905 387 935 409
-rect 997 387 1027 413
-rect 1089 387 1119 409
-rect 1177 387 1207 545
+rect 721 387 751 413
+rect 813 387 843 409
+rect 905 387 935 545
+rect 997 387 1027 409
+rect 1085 387 1115 413
 rect 69 409 123 425
 rect 433 409 487 425
 rect 617 409 671 425
-rect 893 409 947 425
-rect 1077 409 1131 425
+rect 801 409 855 425
+rect 985 409 1039 425
 rect 69 425 79 459
 rect 113 425 123 459
 rect 433 425 443 459
 rect 477 425 487 459
 rect 617 425 627 459
 rect 661 425 671 459
-rect 893 425 903 459
-rect 937 425 947 459
-rect 1077 425 1087 459
-rect 1121 425 1131 459
+rect 801 425 811 459
+rect 845 425 855 459
+rect 985 425 995 459
+rect 1029 425 1039 459
 rect 69 459 123 475
 rect 433 459 487 475
 rect 617 459 671 475
-rect 893 459 947 475
-rect 1077 459 1131 475
+rect 801 459 855 475
+rect 985 459 1039 475
 rect 81 475 111 642
-rect 1089 475 1119 642
+rect 445 475 475 642
+rect 813 475 843 642
 rect 157 545 211 561
-rect 433 545 487 561
-rect 617 545 671 561
-rect 801 545 855 561
-rect 985 545 1039 561
-rect 1165 545 1219 561
+rect 525 545 579 561
+rect 709 545 763 561
+rect 893 545 947 561
+rect 1073 545 1127 561
 rect 157 561 167 595
 rect 201 561 211 595
-rect 433 561 443 595
-rect 477 561 487 595
-rect 617 561 627 595
-rect 661 561 671 595
-rect 801 561 811 595
-rect 845 561 855 595
-rect 985 561 995 595
-rect 1029 561 1039 595
-rect 1165 561 1175 595
-rect 1209 561 1219 595
+rect 525 561 535 595
+rect 569 561 579 595
+rect 709 561 719 595
+rect 753 561 763 595
+rect 893 561 903 595
+rect 937 561 947 595
+rect 1073 561 1083 595
+rect 1117 561 1127 595
 rect 157 595 211 611
-rect 433 595 487 611
-rect 617 595 671 611
-rect 801 595 855 611
-rect 985 595 1039 611
-rect 1165 595 1219 611
+rect 525 595 579 611
+rect 709 595 763 611
+rect 893 595 947 611
+rect 1073 595 1127 611
 rect 169 611 199 642
-rect 445 611 475 642
-rect 629 611 659 642
-rect 813 611 843 642
-rect 997 611 1027 642
-rect 1177 611 1207 642
-rect 905 616 935 642
+rect 537 611 567 642
+rect 721 611 751 642
+rect 905 611 935 642
+rect 1085 611 1115 642
+rect 629 616 659 642
+rect 997 616 1027 642
 rect 81 810 111 836
 rect 169 810 199 836
 rect 445 810 475 836
-rect 629 810 659 836
+rect 537 810 567 836
+rect 629 810 659 885
 rect 721 810 751 836
 rect 813 810 843 836
-rect 905 810 935 885
-rect 997 810 1027 836
-rect 1089 810 1119 836
-rect 1177 810 1207 836
-rect 893 885 947 901
-rect 893 901 903 935
-rect 937 901 947 935
-rect 893 935 947 951
+rect 905 810 935 836
+rect 997 810 1027 885
+rect 1085 810 1115 836
+rect 617 885 671 901
+rect 985 885 1039 901
+rect 617 901 627 935
+rect 661 901 671 935
+rect 985 901 995 935
+rect 1029 901 1039 935
+rect 617 935 671 951
+rect 985 935 1039 951
 << ndiffc >>
 rect 37 320 71 354
 rect 121 320 155 354
 rect 213 320 247 354
 rect 397 320 431 354
 rect 489 320 523 354
+rect 673 320 707 354
+rect 765 320 799 354
 rect 857 320 891 354
-rect 949 320 983 354
-rect 1133 320 1167 354
-rect 1217 320 1251 354
-rect 765 323 799 357
+rect 1041 320 1075 354
+rect 1125 320 1159 354
 << pdiffc >>
 rect 37 678 71 712
 rect 121 678 155 712
 rect 213 678 247 712
 rect 397 678 431 712
 rect 489 678 523 712
+rect 673 678 707 712
 rect 765 678 799 712
 rect 857 678 891 712
-rect 949 678 983 712
-rect 1133 678 1167 712
-rect 1217 678 1251 712
+rect 1041 678 1075 712
+rect 1125 678 1159 712
 rect 37 746 71 780
 rect 121 746 155 780
 rect 213 746 247 780
 rect 397 746 431 780
 rect 489 746 523 780
+rect 673 746 707 780
 rect 765 746 799 780
 rect 857 746 891 780
-rect 949 746 983 780
-rect 1133 746 1167 780
-rect 1217 746 1251 780
+rect 1041 746 1075 780
+rect 1125 746 1159 780
 << polycont >>
-rect 995 153 1029 187
-rect 719 221 753 255
+rect 719 153 753 187
+rect 1083 153 1117 187
 rect 79 425 113 459
 rect 443 425 477 459
 rect 627 425 661 459
-rect 903 425 937 459
-rect 1087 425 1121 459
+rect 811 425 845 459
+rect 995 425 1029 459
 rect 167 561 201 595
-rect 443 561 477 595
-rect 627 561 661 595
-rect 811 561 845 595
-rect 995 561 1029 595
-rect 1175 561 1209 595
-rect 903 901 937 935
+rect 535 561 569 595
+rect 719 561 753 595
+rect 903 561 937 595
+rect 1083 561 1117 595
+rect 627 901 661 935
+rect 995 901 1029 935
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -301,117 +302,125 @@ rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
-rect 1167 -17 1225 17
-rect 1259 -17 1288 17
+rect 1167 -17 1196 17
 rect 121 17 155 320
-rect 765 17 799 85
-rect 1133 17 1167 320
-rect 995 137 1029 153
-rect 1029 153 1075 187
-rect 995 187 1075 255
-rect 719 205 753 221
-rect 753 221 891 255
-rect 719 255 753 271
-rect 857 255 891 289
-rect 1041 255 1075 289
-rect 351 289 431 320
+rect 351 17 385 221
+rect 811 17 845 221
+rect 937 85 1121 119
+rect 259 119 293 289
+rect 1041 119 1121 153
+rect 719 137 753 153
+rect 661 153 719 187
+rect 1041 153 1083 171
+rect 1117 153 1121 187
+rect 719 187 753 203
+rect 1083 187 1121 203
+rect 351 221 523 255
+rect 811 221 891 255
+rect 489 255 523 320
+rect 857 255 891 320
+rect 213 289 293 320
+rect 983 289 1075 320
 rect 63 304 71 320
-rect 213 304 247 320
-rect 1217 304 1259 320
-rect 765 307 799 323
-rect 351 320 397 354
-rect 1251 320 1259 354
+rect 1125 304 1167 320
+rect 247 320 293 323
+rect 983 320 1041 323
+rect 1159 320 1167 354
 rect 29 323 37 354
 rect 29 354 71 370
 rect 121 354 155 370
 rect 213 354 247 425
-rect 351 354 431 357
+rect 397 354 431 370
 rect 489 354 523 370
+rect 673 354 707 370
+rect 765 354 799 370
 rect 857 354 891 370
-rect 949 354 983 370
-rect 1133 354 1167 370
-rect 1217 354 1259 370
-rect 385 357 431 370
-rect 1225 370 1259 425
+rect 1041 354 1075 370
+rect 1125 354 1167 370
+rect 1133 370 1167 425
 rect 75 409 113 425
 rect 443 409 477 425
 rect 627 409 661 425
-rect 903 409 937 425
-rect 1087 409 1121 425
+rect 811 409 845 425
+rect 995 409 1029 425
 rect 75 425 79 459
 rect 113 425 213 459
-rect 247 425 443 459
-rect 535 425 627 459
-rect 661 425 903 459
-rect 1121 425 1225 459
+rect 477 425 489 459
+rect 661 425 753 459
+rect 845 425 857 459
+rect 1029 425 1041 459
 rect 75 459 113 475
 rect 443 459 477 475
-rect 535 459 569 561
 rect 627 459 661 475
-rect 903 459 937 561
-rect 1087 459 1121 475
+rect 719 459 753 561
+rect 811 459 845 475
+rect 995 459 1075 493
 rect 167 493 339 527
+rect 995 493 1117 527
 rect 167 527 247 561
-rect 443 545 477 561
-rect 627 545 661 561
-rect 811 545 845 561
-rect 995 545 1029 561
-rect 1175 545 1213 561
+rect 1041 527 1117 545
+rect 535 545 569 561
+rect 903 545 937 561
+rect 1041 545 1121 561
 rect 201 561 247 579
-rect 305 561 443 595
-rect 477 561 569 595
-rect 753 561 811 595
-rect 903 561 995 595
-rect 1167 561 1175 595
-rect 1209 561 1213 595
+rect 431 561 535 595
+rect 707 561 719 595
+rect 845 561 903 595
+rect 1041 561 1083 595
+rect 1117 561 1121 595
 rect 29 595 63 662
 rect 167 595 201 611
-rect 305 595 339 765
-rect 443 595 477 611
-rect 627 595 661 901
-rect 811 595 845 611
-rect 995 595 1029 611
-rect 1175 595 1213 611
+rect 397 595 431 678
+rect 535 595 569 611
+rect 719 595 753 611
+rect 903 595 937 611
+rect 1083 595 1121 611
 rect 29 662 71 678
 rect 121 662 155 678
 rect 213 662 247 678
-rect 397 662 431 678
 rect 489 662 523 678
+rect 673 662 707 678
 rect 765 662 799 678
 rect 857 662 891 678
-rect 949 662 983 678
-rect 1133 662 1167 678
-rect 1217 662 1259 678
+rect 1041 662 1075 678
+rect 1125 662 1167 678
 rect 29 678 37 712
-rect 1251 678 1259 697
+rect 1159 678 1167 697
+rect 615 697 673 712
+rect 983 697 1041 712
 rect 29 712 71 746
 rect 121 712 155 746
-rect 765 712 799 746
-rect 1133 712 1167 746
-rect 1217 712 1225 731
+rect 397 712 431 746
+rect 489 712 523 746
+rect 615 712 707 731
+rect 857 712 891 746
+rect 983 712 1075 731
+rect 1125 712 1133 731
 rect 213 731 247 746
-rect 397 731 431 746
-rect 489 731 523 746
-rect 857 731 891 746
-rect 949 731 983 746
-rect 1041 731 1075 901
-rect 1217 731 1259 746
-rect 29 746 37 765
-rect 1251 746 1259 780
-rect 63 780 71 796
-rect 121 780 155 1071
-rect 213 780 247 901
+rect 673 731 707 746
+rect 765 731 799 746
+rect 1041 731 1075 746
+rect 1125 731 1167 746
+rect 29 746 37 780
+rect 1159 746 1167 780
+rect 29 780 71 796
+rect 213 780 247 796
 rect 397 780 431 796
-rect 489 780 523 796
-rect 857 780 891 796
-rect 949 780 983 796
-rect 1133 780 1167 1071
-rect 1217 780 1259 796
-rect 903 885 937 901
-rect 213 901 903 935
-rect 937 901 1075 935
-rect 903 935 937 951
-rect 765 1003 799 1071
+rect 673 780 707 796
+rect 765 780 799 796
+rect 857 780 891 1071
+rect 1041 780 1075 796
+rect 1125 780 1167 796
+rect 765 867 799 901
+rect 627 885 661 901
+rect 995 885 1029 901
+rect 247 901 535 935
+rect 661 901 799 935
+rect 983 901 995 935
+rect 627 935 661 951
+rect 995 935 1029 951
+rect 121 1003 155 1071
+rect 443 1003 477 1071
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -425,8 +434,7 @@ rect 799 1071 857 1105
 rect 891 1071 949 1105
 rect 983 1071 1041 1105
 rect 1075 1071 1133 1105
-rect 1167 1071 1225 1105
-rect 1259 1071 1288 1105
+rect 1167 1071 1196 1105
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -441,46 +449,48 @@ rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 1133 -17 1167 17
-rect 1225 -17 1259 17
-rect 765 85 799 119
+rect 259 85 293 119
+rect 903 85 937 119
+rect 627 153 661 187
+rect 719 153 753 187
 rect 29 289 63 320
 rect 29 289 63 323
-rect 489 289 523 320
-rect 489 289 523 323
-rect 857 289 891 320
-rect 857 289 891 323
+rect 397 289 431 320
+rect 397 289 431 323
+rect 673 289 707 323
+rect 673 289 707 320
+rect 765 289 799 320
+rect 765 289 799 323
 rect 949 289 983 323
-rect 949 289 983 320
-rect 1041 289 1075 323
 rect 29 320 37 323
-rect 351 357 385 391
-rect 765 357 799 391
 rect 213 425 247 459
-rect 1225 425 1259 459
+rect 489 425 523 459
+rect 857 425 891 459
+rect 1041 425 1075 459
+rect 1133 425 1167 459
 rect 29 561 63 595
-rect 719 561 753 595
-rect 1133 561 1167 595
+rect 397 561 431 595
+rect 673 561 707 595
+rect 811 561 845 595
 rect 213 697 247 731
-rect 397 697 431 731
-rect 489 697 523 731
-rect 857 697 891 731
+rect 581 697 615 731
+rect 765 697 799 731
 rect 949 697 983 731
-rect 1041 697 1075 731
-rect 1225 697 1259 731
-rect 1251 697 1259 712
+rect 1133 697 1167 731
+rect 1159 697 1167 712
 rect 213 712 247 731
-rect 397 712 431 731
-rect 489 712 523 731
-rect 857 712 891 731
-rect 949 712 983 731
-rect 1225 712 1259 731
-rect 29 765 63 799
-rect 29 765 37 780
-rect 305 765 339 799
-rect 765 765 799 799
-rect 29 780 63 799
-rect 765 780 799 799
-rect 765 969 799 1003
+rect 765 712 799 731
+rect 1133 712 1167 731
+rect 121 765 155 799
+rect 489 765 523 799
+rect 121 780 155 799
+rect 489 780 523 799
+rect 765 833 799 867
+rect 213 901 247 935
+rect 535 901 569 935
+rect 949 901 983 935
+rect 121 969 155 1003
+rect 443 969 477 1003
 rect 29 1071 63 1105
 rect 121 1071 155 1105
 rect 213 1071 247 1105
@@ -494,9 +504,8 @@ rect 857 1071 891 1105
 rect 949 1071 983 1105
 rect 1041 1071 1075 1105
 rect 1133 1071 1167 1105
-rect 1225 1071 1259 1105
 << metal1 >>
-rect 0 -48 1288 -17
+rect 0 -48 1196 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -510,126 +519,171 @@ rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
-rect 1167 -17 1225 17
-rect 1259 -17 1288 17
-rect 0 17 1288 48
-rect 753 79 811 85
-rect 753 85 765 119
-rect 799 85 811 119
-rect 753 119 811 125
-rect 768 125 796 351
+rect 1167 -17 1196 17
+rect 0 17 1196 48
+rect 247 79 305 85
+rect 891 79 949 85
+rect 247 85 259 119
+rect 293 85 305 88
+rect 891 85 903 88
+rect 937 85 949 119
+rect 293 88 903 116
+rect 293 116 305 119
+rect 891 116 903 119
+rect 247 119 305 125
+rect 891 119 949 125
+rect 615 147 673 153
+rect 707 147 765 153
+rect 615 153 627 156
+rect 661 153 673 187
+rect 707 153 719 187
+rect 753 153 765 156
+rect 32 156 627 184
+rect 753 156 1072 184
+rect 32 184 60 283
+rect 615 184 627 187
+rect 753 184 765 187
+rect 1044 184 1072 419
+rect 615 187 673 193
+rect 707 187 765 193
 rect 17 283 75 289
-rect 477 283 535 289
-rect 845 283 903 289
+rect 385 283 443 289
+rect 661 283 719 289
+rect 753 283 811 289
 rect 937 283 995 289
-rect 1029 283 1087 289
 rect 17 289 29 323
 rect 63 289 75 323
-rect 477 289 489 323
-rect 523 289 535 323
-rect 845 289 857 323
-rect 891 289 903 323
-rect 937 289 949 323
+rect 385 289 397 323
+rect 431 289 443 323
+rect 661 289 673 323
+rect 707 289 719 323
+rect 753 289 765 323
+rect 799 289 811 323
+rect 937 289 949 292
 rect 983 289 995 323
-rect 1029 289 1041 323
-rect 1075 289 1087 323
+rect 860 292 949 320
+rect 860 320 888 419
+rect 937 320 949 323
 rect 17 323 75 329
-rect 477 323 535 329
-rect 845 323 903 329
+rect 385 323 443 329
+rect 661 323 719 329
+rect 753 323 811 329
 rect 937 323 995 329
-rect 1029 323 1087 329
 rect 32 329 60 555
-rect 492 329 520 564
-rect 860 329 888 691
-rect 952 329 980 691
-rect 1044 329 1072 691
-rect 339 351 397 357
-rect 753 351 811 357
-rect 339 357 351 391
-rect 385 357 397 360
-rect 753 357 765 391
-rect 799 357 811 391
-rect 385 360 428 391
-rect 339 391 428 397
-rect 753 391 811 397
-rect 400 397 428 691
+rect 400 329 428 555
+rect 676 329 704 428
+rect 768 329 796 555
 rect 201 419 259 425
-rect 1213 419 1271 425
+rect 477 419 535 425
+rect 845 419 903 425
+rect 1029 419 1087 425
+rect 1121 419 1179 425
 rect 201 425 213 459
 rect 247 425 259 459
-rect 1213 425 1225 459
-rect 1259 425 1271 459
+rect 477 425 489 459
+rect 523 425 535 428
+rect 845 425 857 459
+rect 891 425 903 459
+rect 1029 425 1041 459
+rect 1075 425 1087 459
+rect 1121 425 1133 459
+rect 1167 425 1179 459
+rect 523 428 704 456
+rect 523 456 535 459
+rect 584 456 612 691
 rect 201 459 259 465
-rect 1213 459 1271 465
+rect 477 459 535 465
+rect 845 459 903 465
+rect 1029 459 1087 465
+rect 1121 459 1179 465
 rect 216 465 244 691
-rect 1228 465 1256 691
+rect 860 465 888 496
+rect 1044 465 1072 836
+rect 1136 465 1164 691
+rect 860 496 934 524
+rect 906 524 934 691
 rect 17 555 75 561
-rect 707 555 765 561
-rect 1121 555 1179 561
+rect 385 555 443 561
+rect 661 555 719 561
+rect 768 555 857 561
 rect 17 561 29 595
 rect 63 561 75 595
-rect 707 561 719 564
-rect 753 561 765 595
-rect 1121 561 1133 595
-rect 1167 561 1179 595
-rect 492 564 719 592
-rect 492 592 520 691
-rect 707 592 719 595
+rect 385 561 397 595
+rect 431 561 443 595
+rect 661 561 673 595
+rect 707 561 719 595
+rect 768 561 811 595
+rect 845 561 857 595
 rect 17 595 75 601
-rect 707 595 765 601
-rect 1121 595 1179 601
-rect 1136 601 1164 768
+rect 385 595 443 601
+rect 661 595 719 601
+rect 768 595 857 601
+rect 676 601 704 904
+rect 768 601 796 691
 rect 201 691 259 697
-rect 385 691 443 697
-rect 477 691 535 697
-rect 845 691 903 697
-rect 937 691 995 697
-rect 1029 691 1087 697
-rect 1213 691 1271 697
+rect 569 691 627 697
+rect 753 691 811 697
+rect 906 691 995 697
+rect 1121 691 1179 697
 rect 201 697 213 731
 rect 247 697 259 731
-rect 385 697 397 731
-rect 431 697 443 731
-rect 477 697 489 731
-rect 523 697 535 731
-rect 845 697 857 731
-rect 891 697 903 731
-rect 937 697 949 731
+rect 569 697 581 731
+rect 615 697 627 731
+rect 753 697 765 731
+rect 799 697 811 731
+rect 906 697 949 700
 rect 983 697 995 731
-rect 1029 697 1041 731
-rect 1075 697 1087 731
-rect 1213 697 1225 731
-rect 1259 697 1271 731
+rect 1121 697 1133 731
+rect 1167 697 1179 731
+rect 860 700 949 728
+rect 937 728 949 731
 rect 201 731 259 737
-rect 385 731 443 737
-rect 477 731 535 737
-rect 845 731 903 737
+rect 569 731 627 737
+rect 753 731 811 737
 rect 937 731 995 737
-rect 1029 731 1087 737
-rect 1213 731 1271 737
-rect 952 737 980 768
-rect 17 759 75 765
-rect 293 759 351 765
-rect 753 759 811 765
-rect 17 765 29 799
-rect 63 765 75 768
-rect 293 765 305 768
-rect 339 765 351 799
-rect 753 765 765 799
-rect 799 765 811 799
-rect 63 768 305 796
-rect 952 768 1164 796
-rect 63 796 75 799
-rect 293 796 305 799
-rect 17 799 75 805
-rect 293 799 351 805
-rect 753 799 811 805
-rect 768 805 796 963
-rect 753 963 811 969
-rect 753 969 765 1003
-rect 799 969 811 1003
-rect 753 1003 811 1009
-rect 0 1040 1288 1071
+rect 1121 731 1179 737
+rect 216 737 244 895
+rect 109 759 167 765
+rect 477 759 535 765
+rect 109 765 121 799
+rect 155 765 167 799
+rect 477 765 489 768
+rect 523 765 535 799
+rect 446 768 489 799
+rect 109 799 167 805
+rect 446 799 535 805
+rect 124 805 152 963
+rect 446 805 474 963
+rect 753 827 811 833
+rect 753 833 765 867
+rect 799 833 811 836
+rect 799 836 1072 864
+rect 799 864 811 867
+rect 753 867 811 873
+rect 201 895 259 901
+rect 523 895 581 901
+rect 937 895 995 901
+rect 201 901 213 935
+rect 247 901 259 935
+rect 523 901 535 935
+rect 569 901 581 904
+rect 937 901 949 904
+rect 983 901 995 935
+rect 569 904 949 932
+rect 569 932 581 935
+rect 937 932 949 935
+rect 201 935 259 941
+rect 523 935 581 941
+rect 937 935 995 941
+rect 109 963 167 969
+rect 431 963 489 969
+rect 109 969 121 1003
+rect 155 969 167 1003
+rect 431 969 443 1003
+rect 477 969 489 1003
+rect 109 1003 167 1009
+rect 431 1003 489 1009
+rect 0 1040 1196 1071
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -643,30 +697,29 @@ rect 799 1071 857 1105
 rect 891 1071 949 1105
 rect 983 1071 1041 1105
 rect 1075 1071 1133 1105
-rect 1167 1071 1225 1105
-rect 1259 1071 1288 1105
-rect 0 1105 1288 1136
+rect 1167 1071 1196 1105
+rect 0 1105 1196 1136
 << labels >>
 flabel locali s 305 493 339 527 0 FreeSans 200 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 397 289 431 323 0 FreeSans 200 0 0 0 D
+flabel locali s 1133 357 1167 391 0 FreeSans 200 0 0 0 D
 port 2 nsew signal input
-flabel locali s 1225 357 1259 391 0 FreeSans 200 0 0 0 Q
+flabel locali s 397 629 431 663 0 FreeSans 200 0 0 0 Q
 port 3 nsew signal output
-flabel metal1 s 0 -48 1288 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 1196 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
 flabel pwell s 36 -10 56 10 0 FreeSans 200 0 0 0 VNB
 port 5 nsew ground bidirectional
 flabel nwell s 36 1078 56 1098 0 FreeSans 200 0 0 0 VPB
 port 6 nsew power bidirectional
-flabel metal1 s 0 1040 1288 1136 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 1040 1196 1136 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 1288 1088
+string FIXED_BBOX 0 0 1196 1088
 string GENERATOR gasc_gen cells/gasc_dff_1/gasc_dff_1.stick
 string LEFclass CORE
 string LEFsite gasc_16t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 1288 510
-string MASKHINTS_PSDM 0 617 1288 879 0 1012 1288 1088 0 879 880 1012 960 879 1288 1012
+string MASKHINTS_NSDM 0 0 1196 510
+string MASKHINTS_PSDM 0 617 1196 879 0 1012 1196 1088 0 879 604 1012 684 879 972 1012 1052 879 1196 1012
 << end >>
