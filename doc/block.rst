@@ -44,7 +44,7 @@ The netlist is ``build/block/barrel8.v``. It is not committed, because CI rebuil
 Floorplan
 =========
 
-``initialize_floorplan`` sizes a square core for 50% utilisation of the netlist's cell area, with a margin of 5.44 um (one row) at the bottom and top and 2.76 um (six sites) at the left and right, and fills it with whole rows of whole sites. The core's lower left corner is therefore at (2.76, 5.44) um, a whole number of sites and rows from the die origin, and the tracks keep their positions relative to the cells. The rest of the square is left above the top row and right of the last site, so the die extends 9.72 um above the core and 3.02 um to its right. The core has 10 rows of 127 sites, alternately unflipped and flipped, so neighbouring rows share each rail and the n-well band at each VPWR rail.
+``initialize_floorplan`` sizes a square core for 50% utilisation of the netlist's cell area, with a margin of 5.44 um (one row) at the bottom and top and 2.76 um (six sites) at the left and right, and fills it with whole rows of whole sites. The core's lower left corner is therefore at (2.76, 5.44) um, a whole number of sites and rows from the die origin, and the tracks keep their positions relative to the cells. The rest of the square is left above the top row and right of the last site, so the die extends 9.04 um above the core and 2.80 um to its right. The core has 10 rows of 126 sites, alternately unflipped and flipped, so neighbouring rows share each rail and the n-well band at each VPWR rail.
 
 ``make_tracks`` takes each routing layer's pitch and offset from the kit's technology LEF. The li1 and met2 tracks then pass through the site centres, where the cells' pins are centred, and the met1 tracks through the pin centres in y. The 26 signal pins are placed on met3 at the die's left and right edges, at least four tracks apart.
 
@@ -113,22 +113,22 @@ Report
 Figures
 =======
 
-The figures come from commit 2171458, the first with the registers, built with ``make block`` on 8 cores and 4 OpenROAD threads.
+The figures come from commit e0f096d, with the registers and gasc_dff_1 in 13 sites, built with ``make block`` on 8 cores and 4 OpenROAD threads.
 
 ==================================  ====================
 figure                              value
 ==================================  ====================
-die                                 64.20 um x 69.56 um
-core                                58.42 um x 54.40 um
-core area                           3178.0 um2
-rows                                10 of 127 sites
+die                                 63.52 um x 68.88 um
+core                                57.96 um x 54.40 um
+core area                           3153.0 um2
+rows                                10 of 126 sites
 gasc_tgmux2_1                       55
 gasc_inv_2                          8
 gasc_dff_1                          16
 gasc_tap                            18
-gasc_fill_1                         564
-cell area, logic and taps           1766.7 um2
-utilisation, logic and taps         55.6%
+gasc_fill_1                         570
+cell area, logic and taps           1726.7 um2
+utilisation, logic and taps         54.8%
 signal pins                         26
 detailed-routing violations         0
 pins without an access point        0
@@ -139,22 +139,22 @@ Run time of each step, in seconds:
 ====================  ===========  ====================
 step                  8 cores      taskset -c 0,1
 ====================  ===========  ====================
-synthesis             0.07         1.74
-read                  0.02         0.03
-floorplan             0.01         0.01
+synthesis             0.16         0.05
+read                  0.05         0.01
+floorplan             0.02         0.00
 tapcell               0.00         0.00
-power grid            0.01         0.07
-global placement      0.49         0.56
-detailed placement    0.01         0.01
-global routing        0.20         0.45
-detailed routing      22.54        64.29
+power grid            0.04         0.00
+global placement      2.98         0.12
+detailed placement    0.01         0.00
+global routing        0.21         0.09
+detailed routing      16.63        35.01
 fill                  0.01         0.01
-write                 0.01         0.02
+write                 0.01         0.01
 GDS merge             0.02         0.03
-``make block``        24.2         110.2
+``make block``        21.6         36.0
 ====================  ===========  ====================
 
-Detailed routing takes nearly all of the time. Both runs were made while other jobs loaded the shared machine (a load average of 11 to 15 on 8 cores), and they wrote the same DEF. The registers, their clock net and the larger core took detailed routing from 3.7 s to 22.5 s on 8 cores.
+Detailed routing takes nearly all of the time. Both runs were made while other jobs loaded the shared machine, and they wrote the same DEF. The registers, their clock net and the larger core took detailed routing from 3.7 s to 16.6 s on 8 cores, and global placement varied between 0.5 s and 3.0 s over the runs.
 
 Met1 pads inside the cells
 --------------------------
@@ -176,26 +176,26 @@ OpenSTA times the synthesized netlist, whose logic the placed block keeps, with 
 ==============  =================  ==============  ==============  ==============
 corner          register path      table sum       input path      table sum
 ==============  =================  ==============  ==============  ==============
-tt_025C_1v80    1.491 ns           1.491 ns        1.185 ns        1.185 ns
-ss_100C_1v60    2.031 ns           2.031 ns        1.609 ns        1.609 ns
+tt_025C_1v80    1.510 ns           1.510 ns        1.184 ns        1.184 ns
+ss_100C_1v60    2.060 ns           2.060 ns        1.608 ns        1.608 ns
 ==============  =================  ==============  ==============  ==============
 
-The register path's first stage is gasc_dff_1's clock-to-Q, 0.308 ns at tt, read from its ``rising_edge`` tables. Setup is not part of the path delay, and no hold check is reported.
+The register path's first stage is gasc_dff_1's clock-to-Q, 0.328 ns at tt, read from its ``rising_edge`` tables. Setup is not part of the path delay, and no hold check is reported.
 
-``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt, in the run of commit 68e8a60 on the unregistered block). Its small cases read a register path from a clock pin to a D pin and take the ``rising_edge`` table of the edge that Q makes, and a path launched by a falling clock edge fails. The figures come from commit 2171458.
+``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt, in the run of commit 68e8a60 on the unregistered block). Its small cases read a register path from a clock pin to a D pin and take the ``rising_edge`` table of the edge that Q makes, and a path launched by a falling clock edge fails. The figures come from commit e0f096d.
 
-``tests/test_block_register_launch.py`` simulates the first stage of the worst register-to-register path at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's lumped load on its Q net, from the launching clock edge to Q. ``tests/register_launch.py`` makes its clock and data sources, which first store the level that Q leaves and then launch the edge of the path. The delay must lie within 4% of STA's. In the run at commit 551ea76 it gave:
+``tests/test_block_register_launch.py`` simulates the first stage of the worst register-to-register path at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's lumped load on its Q net, from the launching clock edge to Q. ``tests/register_launch.py`` makes its clock and data sources, which first store the level that Q leaves and then launch the edge of the path. The delay must lie within 4% of STA's. In the run at commit e0f096d it gave:
 
 ==============  =====================  ==========  ==========  ====================
 corner          edge, load             STA         ngspice     the other edge
 ==============  =====================  ==========  ==========  ====================
-tt_025C_1v80    Q rising, 12.18 fF     0.3085 ns   0.3086 ns   0.2784 ns
-ss_100C_1v60    Q rising, 9.54 fF      0.4380 ns   0.4386 ns   0.4139 ns
+tt_025C_1v80    Q rising, 12.18 fF     0.3279 ns   0.3280 ns   0.2793 ns
+ss_100C_1v60    Q rising, 9.54 fF      0.4678 ns   0.4684 ns   0.4162 ns
 ==============  =====================  ==========  ==========  ====================
 
-STA's delay doubled and the other edge of Q (10% and 5.5% away) both fail the comparison in the same test. The rest of the path is not yet simulated. The ngspice bench of the whole path is written for the unregistered block on another branch, and it can take the launching flip-flop's sources from ``tests/register_launch.py``.
+STA's delay doubled and the other edge of Q (17% and 12% away) both fail the comparison in the same test. The rest of the path is not yet simulated. The ngspice bench of the whole path is written for the unregistered block on another branch, and it can take the launching flip-flop's sources from ``tests/register_launch.py``.
 
 Sign-off
 ========
 
-``signoff/gasc.toml`` names the block in its ``[routed]`` section (``build/block/barrel8.odb`` and ``build/block/barrel8.gds``). ``signoff run signoff/gasc.toml --only routed`` found every row cell in the block as now drawn, no violation in Magic's full rules or in the kit's KLayout deck, and 912 devices matching in LVS (commit 2171458). It does not check the block's timing, antennas or density.
+``signoff/gasc.toml`` names the block in its ``[routed]`` section (``build/block/barrel8.odb`` and ``build/block/barrel8.gds``). ``signoff run signoff/gasc.toml --only routed`` found every row cell in the block as now drawn, no violation in Magic's full rules or in the kit's KLayout deck, and 912 devices matching in LVS (commit e0f096d). It does not check the block's timing, antennas or density.

@@ -99,23 +99,23 @@ The energy of an edge is again split between rise and fall differently by the tw
 gasc_dff_1
 ==========
 
-The figures were made at commit 4a00f46 by ``make models``. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
+The figures were made at commit e0f096d by ``make models``. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
 
 tt_025C_1v80, clock slew 122.5 ps, load 9.00 fF, clock and data slews of 500 ps for setup and hold:
 
 =====================================  ==================  ======================
 figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
-clock-to-Q rise / fall                 314.4 / 286.2       369.7 / 345.5
-Q transition rise / fall               122.7 / 98.9        96.4 / 53.3
-setup, D rising / falling              0.2 / 125.4         83.8 / 199.8
-hold, D rising / falling               151.5 / -69.1       -60.3 / -140.8
-least pulse width, CLK high / low      116.6 / 129.7       168.7 / 208.2
-clock energy rise / fall               20.03 / 26.61      17.45 / 22.43
-input capacitance CLK / D              2.16 / 5.53         1.79 / 1.68
+clock-to-Q rise / fall                 333.7 / 287.1       369.7 / 345.5
+Q transition rise / fall               123.2 / 98.7        96.4 / 53.3
+setup, D rising / falling              -17.2 / 129.1       83.8 / 199.8
+hold, D rising / falling               168.9 / -72.8       -60.3 / -140.8
+least pulse width, CLK high / low      128.0 / 146.8       168.7 / 208.2
+clock energy rise / fall               24.17 / 29.84       17.45 / 22.43
+input capacitance CLK / D              2.09 / 5.38         1.79 / 1.68
 leakage, range over the 8 states       768 to 1521         8.04 to 9.23
 leakage, mean                          1042                8.44
-area (um2)                             35.0336             20.0192
+area (um2)                             32.5312             20.0192
 =====================================  ==================  ======================
 
 ss_100C_1v60, clock slew 223.6 ps, load 13.16 fF, clock and data slews of 2.5 ns for setup and hold:
@@ -123,31 +123,33 @@ ss_100C_1v60, clock slew 223.6 ps, load 13.16 fF, clock and data slews of 2.5 ns
 =====================================  ==================  ======================
 figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
-clock-to-Q rise / fall                 544.6 / 520.8       806.4 / 719.4
-Q transition rise / fall               214.2 / 205.7       213.7 / 132.3
-setup, D rising / falling              6.3 / 390.5         280.3 / 586.1
-hold, D rising / falling               402.0 / 145.5       -225.1 / -452.1
-least pulse width, CLK high / low      190.8 / 194.2       375.2 / 454.3
-clock energy rise / fall               15.89 / 20.96       13.71 / 16.97
-input capacitance CLK / D              1.98 / 4.41         1.66 / 1.58
-leakage, range over the 8 states       4676 to 8916        12992 to 17674
-leakage, mean                          6393                14652
+clock-to-Q rise / fall                 574.4 / 523.3       806.4 / 719.4
+Q transition rise / fall               214.7 / 206.2       213.7 / 132.3
+setup, D rising / falling              -52.7 / 455.9       280.3 / 586.1
+hold, D rising / falling               496.0 / 84.0        -225.1 / -452.1
+least pulse width, CLK high / low      210.3 / 218.9       375.2 / 454.3
+clock energy rise / fall               19.21 / 23.47       13.71 / 16.97
+input capacitance CLK / D              1.93 / 4.25         1.66 / 1.58
+leakage, range over the 8 states       4674 to 8914        12992 to 17674
+leakage, mean                          6391                14652
 =====================================  ==================  ======================
 
-gasc_dff_1 is 1.75 times the kit cell's area (14 sites against the kit cell's 16, on a site twice as tall). It is faster from the clock, by 15% to 17% at tt and 28% to 33% at ss, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The least pulse widths are 31% to 57% shorter. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 151.5 ps at tt and 402.0 ps at ss where the kit's is negative. The setup of the rising data edge is close to zero, and that of the falling edge 33% to 37% below the kit's. D loads its driver with 5.53 fF, 3.3 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 15% to 19% above the kit's at tt. The leakage at tt is 123 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
+gasc_dff_1 is 1.625 times the kit cell's area (13 sites against the kit cell's 16, on a site twice as tall). It is faster from the clock, by 10% to 17% at tt and 27% to 29% at ss, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The least pulse widths are 24% to 52% shorter. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 168.9 ps at tt and 496.0 ps at ss where the kit's is negative. The setup of the rising data edge is slightly negative, and that of the falling edge 22% to 35% below the kit's. D loads its driver with 5.38 fF, 3.2 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 33% to 39% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 123 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
 
-The block's timing test reports only maximum paths. A run of ``tests/block_sta.tcl`` with ``-path_delay min`` at commit 9529c43 found the shortest register-to-register path of the block at 1.245 ns at tt and 1.752 ns at ss, with a hold slack of 1.160 and 1.616 ns, so the hold time costs the block nothing. A register feeding another through a single gasc_tgmux2_1, as in the frame register, would leave far less.
+The block's timing test reports only maximum paths. A run of ``tests/block_sta.tcl`` with ``-path_delay min`` at commit e0f096d found the shortest register-to-register path of the block at 1.244 ns at tt and 1.753 ns at ss, with a hold slack of 1.150 and 1.600 ns, so the hold time costs the block nothing. A register feeding another through a single gasc_tgmux2_1, as in the frame register, would leave far less.
 
-The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run at commit 99fb297:
+The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run at commit e0f096d:
 
 ===================  ============  ============  ==========
 figure               Liberty       bench         difference
 ===================  ============  ============  ==========
-clock-to-Q rise      314.4 ps      314.5 ps      0.0%
-clock-to-Q fall      286.2 ps      286.3 ps      0.0%
-setup, D rising      121.9 ps      125.0 ps      2.5%
-setup, D falling     212.0 ps      215.0 ps      1.4%
+clock-to-Q rise      333.7 ps      334.5 ps      0.2%
+clock-to-Q fall      287.1 ps      287.3 ps      0.1%
+setup, D rising      110.1 ps      115.0 ps      4.3%
+setup, D falling     220.2 ps      225.0 ps      2.1%
 ===================  ============  ============  ==========
+
+The bench's setup is the least offset that passed on a 5 ps step, so it lies up to 5 ps above the search's value.
 
 Planted in copies of the Liberty text, a factor of 2 in the rising clock-to-Q table, a factor of 2 in the rising data edge's setup table, the rising and falling clock-to-Q tables swapped, and the two setup tables swapped each failed the comparison. The bench's trial rule and the least offset that it keeps are tested on their own with a case just past the 10% push, a missing delay, a wrong level and windows that hold no edge.
 

@@ -18,7 +18,7 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 REGISTER = "gasc_dff_1"
 
 # The launching flip-flop's clock-to-Q into STA's lumped load, simulated on the extracted cell. Its rising and
-# falling delays differ by 5.5% at ss and 10% at tt at the block's loads, so 4% catches a swapped edge and a factor of 2.
+# falling delays differ by 12% at ss and 17% at tt at the block's loads, so 4% catches a swapped edge and a factor of 2.
 BOUND = 0.04
 
 

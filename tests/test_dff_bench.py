@@ -25,8 +25,8 @@ CLOCK_TO_Q_LOAD = 0.00900162
 SETUP_CLOCK_SLEW = 0.01
 SETUP_DATA_SLEW = 0.5
 
-# Clock-to-Q rises 10% slower than it falls at this point, so 4% catches a swapped edge. Setup for a stored 1
-# and a stored 0 differ by 76%, and 10% of the bench's value catches the swapped sense and a factor of 2.
+# Clock-to-Q rises 16% slower than it falls at this point, so 4% catches a swapped edge. Setup for a stored 0
+# is twice that for a stored 1, and 10% of the bench's value catches the swapped sense and a factor of 2.
 CLOCK_TO_Q_BOUND = 0.04
 SETUP_BOUND = 0.10
 
