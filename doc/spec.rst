@@ -374,8 +374,8 @@ gasc_dff_1 is the flip-flop of the tile's slices and of the frame register. Q ta
 ==============  ===============================  ======  ======  ==========================================
 devices         nets                             N (um)  P (um)  use
 ==============  ===============================  ======  ======  ==========================================
-clock           CLK to CKB, CKB to CK            0.42    0.84    one clock pin, and true and inverted
-inverters                                                        clocks with the same delay from it
+clock           CLK to CKB, CKB to CK            0.42    0.84    one clock pin, and both clock senses
+inverters                                                        made inside the cell
 master gate     D to M, N on CKB, P on CK        0.42    0.84    open while CLK is low
 master          M to MB                          0.42    0.84    drives the slave gate and the master
 inverter                                                         keeper
@@ -388,7 +388,7 @@ slave keeper    Q to S, N on CKB, P on CK        0.42    0.84    holds S while C
 
 All fingers are 0.42 um (N) and 0.84 um (P), so each band holds two diffusion runs of one width. The clock inverters form the first run, and the output inverter, the slave and the master the second, which runs from Q at its left end to D at its right end, with the keepers' series devices on shared diffusion (``~``). The two runs are split by a break of one empty site, because the clock inverters' outputs and the ends D and Q are the four nets of odd degree in each band's diffusion graph. The master gate and the master keeper, and the slave gate and the slave keeper, are crossed clock pairs in neighbouring columns. The output inverter also drives the slave keeper, which saves a fifth inverter and lets the load on Q slow the slave's loop, but not change what it holds.
 
-The cell is 13 sites wide, as its stick file asks (32.53 um2, 1.625 times sky130_fd_sc_hd__dfxtp_1). Of 56 orders of the two runs and of each keeper's series devices that were generated with the router of commit d3d0d74, two routed in 13 sites and the others needed a spare column. Both have the second run from Q to D, and the cell takes the one that needed fewer negotiation iterations (33).
+The cell is 13 sites wide, as its stick file asks (32.53 um2, 1.625 times sky130_fd_sc_hd__dfxtp_1). Of 56 orders of the two runs and of each keeper's series devices that were generated with the router of commit d3d0d74, two routed in 13 sites and none of the others did. Both have the second run from Q to D, and the cell takes the one that needed fewer negotiation iterations (33).
 
 gasc_tap and gasc_fill_1
 ------------------------
