@@ -107,11 +107,11 @@ A second review of the plan, filed as issue 4, reported three more cases.
    * - 2
      - Setup taken at the bare capture limit, where clock-to-Q is already slower than the table says.
      - A setup or hold trial passes only if the value is captured and the clock-to-Q delay (D-to-Q for the latch) is within 10% of its value with early data. The rule is in the specification's characterisation section.
-     - ``tests/char/test_search.cpp`` (a push of exactly 10% and one just past it) and the setup and hold tables of dfxtp_1 and dlxtp_1 in the kit reference stage; gasc_dff_1 and gasc_cfglat_1 follow (steps 9b and 10)
+     - ``tests/char/test_search.cpp`` (a push of exactly 10% and one just past it) the setup and hold tables of dfxtp_1 and dlxtp_1 in the kit reference stage, and gasc_dff_1's setup and hold at both corners in signoff's arcs check and its setup against ``tests/test_dff_bench.py``; gasc_cfglat_1 follows (step 10)
    * - 3
      - No minimum pulse width is given for CLK or WE.
      - Liberty gives the minimum high and low pulse widths of CLK and the minimum high width of WE at both corners, and the specification states the tile's minimum WE strobe.
-     - the pulse widths of dfxtp_1 and dlxtp_1 in the kit reference stage, judged by signoff's arcs check, and the high pulse of dfxtp_1 in ``tests/test_dfxtp_bench.py``; gasc_dff_1, gasc_cfglat_1 and the tile's WE strobe are not built yet (steps 9b and 10)
+     - the pulse widths of dfxtp_1 and dlxtp_1 in the kit reference stage, judged by signoff's arcs check, the high pulse of dfxtp_1 in ``tests/test_dfxtp_bench.py``, and gasc_dff_1's high and low CLK pulse widths at both corners in signoff's arcs check; gasc_cfglat_1 and the tile's WE strobe are not built yet (step 10)
 
 Generator repairs
 =================
