@@ -1,4 +1,4 @@
-CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_ppm_1 gasc_cfglat_1 gasc_tap gasc_fill_1
+CELLS := gasc_inv_2 gasc_tgmux2_1 gasc_ppm_1 gasc_dff_1 gasc_cfglat_1 gasc_tap gasc_fill_1
 STUDY_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.stick))))
 
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
@@ -24,7 +24,8 @@ CHARACTERISER_TEST_OBJECTS := $(patsubst %.cpp,build/obj/%.o,$(wildcard tests/ch
 	$(filter-out build/obj/src/char/main.o,$(CHARACTERISER_OBJECTS))
 
 # characterisation: each timed cell takes the index grid of the kit cell it is compared with
-COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1 gasc_ppm_1:sky130_fd_sc_hd__fa_1 gasc_cfglat_1:sky130_fd_sc_hd__dlxtp_1
+COMPARED := gasc_inv_2:sky130_fd_sc_hd__inv_2 gasc_tgmux2_1:sky130_fd_sc_hd__mux2_1 gasc_ppm_1:sky130_fd_sc_hd__fa_1 \
+	gasc_dff_1:sky130_fd_sc_hd__dfxtp_1 gasc_cfglat_1:sky130_fd_sc_hd__dlxtp_1
 TIMED_CELLS := $(foreach pair,$(COMPARED),$(firstword $(subst :, ,$(pair))))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
@@ -56,7 +57,7 @@ COMMITTED_MODELS := $(patsubst build/%,%,$(LIBERTY_VIEWS) $(VERILOG_VIEWS))
 # the block: a barrel shifter placed and routed on the row cells
 BLOCK := barrel8
 BLOCK_DIR := build/block
-BLOCK_RTL := rtl/barrel8.sv rtl/cfgframes.sv
+BLOCK_RTL := rtl/barrel8.sv rtl/cfgframes.sv rtl/register.sv
 BLOCK_THREADS ?= 4
 BLOCK_LIBERTY := build/lib/gasc__$(TYPICAL).lib
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -232,11 +233,13 @@ check: layout
 	@$(call stage,tgmux2 chain test,$(PYTHON_EXE) -m unittest tests/test_tgmux2_chain.py)
 	@$(call stage,inv_2 energy test,$(PYTHON_EXE) -m unittest tests/test_inv_energy.py)
 	@$(call stage,cfglat constraint test,$(PYTHON_EXE) -m unittest tests/test_cfglat_constraints.py)
+	@$(call stage,dff bench,$(PYTHON_EXE) -m unittest tests/test_dff_bench.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,sequential kit tests,$(PYTHON_EXE) -m unittest tests/test_dfxtp_bench.py tests/test_sequential_verilog.py)
 	@$(call stage,ripple test,$(MAKE) --no-print-directory $(KIT_EXTRACTED:%=build/extracted/%.spice) && $(PYTHON_EXE) -m unittest tests/test_ripple.py)
 	@$(call stage,block,rm -rf $(BLOCK_DIR) && $(MAKE) --no-print-directory block)
-	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_path.py tests/test_block_flow.py)
+	@$(call stage,block tests,$(PYTHON_EXE) -m unittest tests/test_block_sta.py tests/test_block_path.py tests/test_block_flow.py \
+		tests/test_block_register_launch.py)
 	@$(call stage,signoff,signoff run signoff/gasc.toml)
 	@cat signoff/pending
 

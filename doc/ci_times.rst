@@ -47,7 +47,7 @@ The characteriser of the sequential cells is the same at both commits. Each of i
 
 Two runs of ``.ci/run`` on fresh clones followed, with an empty HOME, the first of commit 148d50b on all 8 cores and the second of commit 46e584c under ``taskset -c 0,1``. Commit 46e584c adds the Icarus test of the sequential Verilog models to the stage of the sequential kit tests (the dfxtp_1 bench alone at 148d50b). Both ended with exit status 0. The machine was again shared with other work, with a load average of 7 to 24 during the first run and 11 to 18 during the second, so the 2-core figures in particular are high by an unknown factor.
 
-=====================  =========  ==========  =================
+=====================  =========  ==========  ==========
 stage                  8 cores    2 cores     budget (8 / 2)
 =====================  =========  ==========  =================
 packages               0:04       0:06
@@ -133,3 +133,4 @@ total                  49:05       60
 =====================  ==========  ================
 
 The characterisation and the kit reference outgrow their shares on 2 cores, and the build does so slightly; the total stays inside 60 minutes. Nothing has been cut.
+=======

@@ -443,6 +443,30 @@ The retention bench (``bench/cfglat_retention.sp``) writes a 1 into one latch an
 
 The readback bench (``bench/cfglat_readback.sp``) writes both levels, raises RE with RI at the opposite level of each stored bit and reads RO, then lowers RE and drives RI low past a stored 1 and high past a stored 0. Its four rows (cfglat_reads_one, cfglat_reads_zero, cfglat_passes_ri_low and cfglat_passes_ri_high) ask 0.9 of the swing at both corners, and signoff's logic check covers the other vectors on the Verilog model.
 
+gasc_dff_1
+----------
+
+gasc_dff_1 is the flip-flop of the tile's slices and of the frame register. Q takes D at the rising edge of CLK (``function Q = ff(CLK, D)``). It is a static master-slave pair of transmission-gate latches, and two clock inverters inside the cell make CKB and CK from CLK, so the cell has one clock pin. While CLK is low the master's gate passes D to M and the slave holds S, and while CLK is high the master holds M and its gate passes MB to S. Each latch holds its node with a clocked inverter, whose clock devices sit next to the node.
+
+==============  ===============================  ======  ======  ==========================================
+devices         nets                             N (um)  P (um)  use
+==============  ===============================  ======  ======  ==========================================
+clock           CLK to CKB, CKB to CK            0.42    0.84    one clock pin, and both clock senses
+inverters                                                        made inside the cell
+master gate     D to M, N on CKB, P on CK        0.42    0.84    open while CLK is low
+master          M to MB                          0.42    0.84    drives the slave gate and the master
+inverter                                                         keeper
+master keeper   MB to M, N on CK, P on CKB       0.42    0.84    holds M while CLK is high
+slave gate      MB to S, N on CK, P on CKB       0.42    0.84    open while CLK is high
+output          S to Q                           0.42    0.84    drives Q and the slave keeper
+inverter
+slave keeper    Q to S, N on CKB, P on CK        0.42    0.84    holds S while CLK is low
+==============  ===============================  ======  ======  ==========================================
+
+All fingers are 0.42 um (N) and 0.84 um (P), so each band holds two diffusion runs of one width. The clock inverters form the first run, and the output inverter, the slave and the master the second, which runs from Q at its left end to D at its right end, with the keepers' series devices on shared diffusion (``~``). The two runs are split by a break of one empty site, because the clock inverters' outputs and the ends D and Q are the four nets of odd degree in each band's diffusion graph. The master gate and the master keeper, and the slave gate and the slave keeper, are crossed clock pairs in neighbouring columns. The output inverter also drives the slave keeper, which saves a fifth inverter and lets the load on Q slow the slave's loop, but not change what it holds.
+
+The cell is 13 sites wide, as its stick file asks (32.53 um2, 1.625 times sky130_fd_sc_hd__dfxtp_1). Of 56 orders of the two runs and of each keeper's series devices that were generated with the router of commit d3d0d74, two routed in 13 sites and none of the others did. Both have the second run from Q to D, and the cell takes the one that needed fewer negotiation iterations (33).
+
 gasc_tap and gasc_fill_1
 ------------------------
 
@@ -555,7 +579,7 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and step, where the tables run at a trtol of 0.15. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), and three more shares for the arcs of outputs without state where a cell has them, shared among as many ngspice processes as the jobs allow.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7), where the tables run at a trtol of 0.15. A trial's longest step is a 400th of its transient. With a 50th, the step reached 1.6 ns for gasc_dff_1 at ss_100C_1v60 with a clock slew of 5 ns, the interpolated Q edge of the early-data trial landed 2 ns before the simulated one, and no later trial came within 10% of it. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into four parts (setup, hold, the tables with leakage, pulse widths), and three more shares for the arcs of outputs without state where a cell has them, shared among as many ngspice processes as the jobs allow.
 
 The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 

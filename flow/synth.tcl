@@ -10,8 +10,8 @@ yosys opt -purge
 yosys techmap
 yosys opt -purge
 
-# the fine-grained cells go straight onto the library's inverter and mux, and abc, which refuses a library
-# of so few cell classes, is left out; the RTL instantiates the adders and the configuration latches itself
+# the fine-grained cells go straight onto the library's inverter, mux and flip-flop, and abc, which refuses a
+# library of so few cell classes, is left out; the RTL instantiates the adders and the configuration latches itself
 yosys techmap -map $::env(CELL_MAP)
 
 # inner buses are split into single wires first, because flattening the frames leaves a slice of one bus as an
@@ -23,10 +23,11 @@ yosys rename -hide w:* x:* %d
 yosys opt_clean -purge
 yosys stat
 
-yosys select -assert-none t:* t:gasc_inv_2 t:gasc_tgmux2_1 t:gasc_ppm_1 t:gasc_cfglat_1 %u %u %u %d
+yosys select -assert-none t:* t:gasc_inv_2 t:gasc_tgmux2_1 t:gasc_ppm_1 t:gasc_dff_1 t:gasc_cfglat_1 %u %u %u %u %d
 yosys select -assert-min 1 t:gasc_inv_2
 yosys select -assert-min 1 t:gasc_tgmux2_1
 yosys select -assert-min 1 t:gasc_ppm_1
+yosys select -assert-min 1 t:gasc_dff_1
 yosys select -assert-min 1 t:gasc_cfglat_1
 
 yosys write_verilog -noattr -noexpr $::env(NETLIST)
