@@ -168,16 +168,17 @@ private:
     void edge_measures(EdgeMeasures &measures, const Arc &arc, bool rises, double start, double end) {
         std::string edge = measures.where + ", ";
         std::string output = "v(" + node(arc.output) + ")";
-        std::string way = rises ? " rise=1" : " fall=1";
-        std::string after = " td=" + spice(start);
         std::string span = " from=" + spice(start) + " to=" + spice(end);
 
+        // the last crossing of each level in the window, because an output that dips past one level and
+        // recovers before its real edge would otherwise give that edge a slew from the dip
+        std::string way = (rises ? " rise=last" : " fall=last") + span;
         measures.lower = expect(edge + "20% crossing");
-        measure(measures.lower, "when " + output + "=" + spice(0.2 * vdd) + way + after);
+        measure(measures.lower, "when " + output + "=" + spice(0.2 * vdd) + way);
         measures.middle = expect(edge + "50% crossing");
-        measure(measures.middle, "when " + output + "=" + spice(0.5 * vdd) + way + after);
+        measure(measures.middle, "when " + output + "=" + spice(0.5 * vdd) + way);
         measures.upper = expect(edge + "80% crossing");
-        measure(measures.upper, "when " + output + "=" + spice(0.8 * vdd) + way + after);
+        measure(measures.upper, "when " + output + "=" + spice(0.8 * vdd) + way);
         measures.level = expect(edge + "level at the end of the window");
         measure(measures.level, "find " + output + " at=" + spice(end));
         measures.input_charge = expect(edge + "charge of " + arc.input);

@@ -298,3 +298,23 @@ TEST(deck_input_charge_over_whole_window) {
             CHECK(plan.deck.find(line + span) != std::string::npos);
         }
 }
+
+// a dip past the 80% level before the real fall must not start the transition
+TEST(deck_crossings_last_in_window) {
+    Setup setup = three_states();
+    Plan plan = plan_runs(setup);
+    for (const Run &run : {plan.runs.front(), plan.runs.back()})
+        for (int e = 0; e < 2; ++e) {
+            char span[80];
+            std::snprintf(span, sizeof span, " from=%.9g to=%.9g\n", run.starts[e], run.starts[e] + run.window);
+            for (std::size_t index : {run.edges[e].lower, run.edges[e].middle, run.edges[e].upper}) {
+                std::string head = "meas tran " + measure_name(index) + " when ";
+                std::size_t at = plan.deck.find(head);
+                CHECK(at != std::string::npos);
+                std::string line = plan.deck.substr(at, plan.deck.find('\n', at) + 1 - at);
+                bool last = line.find(" rise=last" + std::string(span)) != std::string::npos ||
+                            line.find(" fall=last" + std::string(span)) != std::string::npos;
+                CHECK(last);
+            }
+        }
+}
