@@ -210,15 +210,6 @@ Two more findings came from the runs of steps 3 and 4.
      - On the kit's own 7 by 7 grid, signoff's check of a kind-models library halfway between grid points failed by up to 21% for the characteriser's library of the kit's inv_2.
      - The kit cells are characterised on the kit's grid with each step cut in two.
      - the kit reference stage of ``make check`` (``signoff run signoff/kit.toml --only liberty,arcs,reference``), which passes with medians of 7.68% at tt and 9.31% at ss
-   * - C3
-     - gasc_cfglat_1's hvt strip against VPWR, with its HVTP grown 0.18 um from the diffusion, left 0.11 um of HVTP space to the flipped row's mirror image (hvtp.2 asks 0.38 um). HVTP drawn to the cell's top edge across the whole width then met neighbours in the flipped row only at corners and in slivers (hvtp.1 and hvtp.2 in signoff's abutment).
-     - An hvt strip 1 sits with its top edge at y = 5.07 um, so its HVTP ends 0.19 um below the rail, and the generator refuses an hvt run whose HVTP comes within 0.19 um of any cell edge or within 0.18 um of a standard-threshold P gate (hvtp.4).
-     - signoff's drc and abutment on gasc_cfglat_1, and the unit tests ``hvtp_inside_cell``, ``hvtp_at_edge_refused`` and ``hvtp_near_standard_gate_refused`` (1.08 um of inner P finger built, 1.09 um refused)
-   * - C4
-     - The sequential characteriser of step 9a refused gasc_cfglat_1 ("input RE is neither clock nor data"): it knew a latch's enable and data only, and had no arcs for an output such as RO whose function reads the stored bit. With RE and RI then held low, signoff's arcs check found D to Q and WE to Q up to 14.5% slower than the tables at RE high, where the readback gate loads Q.
-     - Side inputs are held at the state in which the most outputs without state read the stored value (RE high), and RO gets arcs from RE, RI, D and WE with the stored value written first, each entry from the slowest side state.
-     - signoff's logic, liberty and arcs checks on gasc_cfglat_1, the unit tests ``readback_output_reads_the_latch_state``, ``readback_paths_in_verilog`` and ``readback_without_timing_fails``, and ``tests/test_cfglat_constraints.py``
-
 
 Third review of the plan
 ========================
@@ -306,3 +297,25 @@ A review of the landed work, filed as issue 13, ran every test and figure again 
      - A job or refinement count must be a whole number of 1 or more, checked before anything is written. A failed run reports the first error line of its log, with the netlist line that ngspice names.
      - the unit tests ``main_jobs_below_one_refused`` (0, -1, -0, 2x, 1.5 and an empty count, with no output or run folder left) and ``main_garbled_netlist_names_first_error`` (``tests/cases/char/gasc_inv_2_garbled.spice``), each of which fails with its fix planted out
 
+
+Configuration latch
+===================
+
+Two findings came from the runs of step 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C11
+     - gasc_cfglat_1's hvt strip against VPWR, with its HVTP grown 0.18 um from the diffusion, left 0.11 um of HVTP space to the flipped row's mirror image (hvtp.2 asks 0.38 um). HVTP drawn to the cell's top edge across the whole width then met neighbours in the flipped row only at corners and in slivers (hvtp.1 and hvtp.2 in signoff's abutment).
+     - An hvt strip 1 sits with its top edge at y = 5.07 um, so its HVTP ends 0.19 um below the rail, and the generator refuses an hvt run whose HVTP comes within 0.19 um of any cell edge or within 0.18 um of a standard-threshold P gate (hvtp.4).
+     - signoff's drc and abutment on gasc_cfglat_1, and the unit tests ``hvtp_inside_cell``, ``hvtp_at_edge_refused`` and ``hvtp_near_standard_gate_refused`` (1.08 um of inner P finger built, 1.09 um refused)
+   * - C12
+     - The sequential characteriser of step 9a refused gasc_cfglat_1 ("input RE is neither clock nor data"): it knew a latch's enable and data only, and had no arcs for an output such as RO whose function reads the stored bit. With RE and RI then held low, signoff's arcs check found D to Q and WE to Q up to 14.5% slower than the tables at RE high, where the readback gate loads Q.
+     - Side inputs are held at the state in which the most outputs without state read the stored value (RE high), and RO gets arcs from RE, RI, D and WE with the stored value written first, each entry from the slowest side state.
+     - signoff's logic, liberty and arcs checks on gasc_cfglat_1, the unit tests ``readback_output_reads_the_latch_state``, ``readback_paths_in_verilog`` and ``readback_without_timing_fails``, and ``tests/test_cfglat_constraints.py``
