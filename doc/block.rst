@@ -115,23 +115,25 @@ Report
 Figures
 =======
 
-@@FIGURES@@
+The figures come from commit 25f48e4, built with ``make block`` on 8 cores and 4 OpenROAD threads, with every logic cell of the library in the block.
 
 ==================================  ====================
 figure                              value
 ==================================  ====================
-die                                 63.52 um x 68.88 um
-core                                57.96 um x 54.40 um
-core area                           3153.0 um2
-rows                                10 of 126 sites
+die                                 70.97 um x 76.33 um
+core                                65.32 um x 65.28 um
+core area                           4264.1 um2
+rows                                12
 gasc_tgmux2_1                       55
 gasc_inv_2                          8
+gasc_ppm_1                          4
 gasc_dff_1                          16
-gasc_tap                            18
-gasc_fill_1                         570
-cell area, logic and taps           1726.7 um2
-utilisation, logic and taps         54.8%
-signal pins                         26
+gasc_cfglat_1                       8
+gasc_tap                            28
+gasc_fill_1                         820
+cell area, logic and taps           2212.1 um2
+utilisation, logic and taps         51.9%
+pins                                64
 detailed-routing violations         0
 pins without an access point        0
 ==================================  ====================
@@ -173,64 +175,52 @@ violations after the 1st iteration  12                          4
 Timing
 ======
 
-OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). Every input has a transition of 0.05 ns, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The worst path at both corners runs from ``right`` through seven muxes and one inverter to ``result[1]``. A rising ``right`` selects the reversed word, whose bit 7 rotates into bit 0 in the 1-bit stage and moves to bit 6 through the 2-bit and 4-bit stages. The direction select at the output returns it as bit 1, and the complement select passes its inverse:
-
-==========  =============  =================================  ===instance    cell           function                           arc
-==========  =============  =================================  ==========
-``_40_``    gasc_tgmux2_1  direction select at the input      S^ Y^
-``_41_``    gasc_tgmux2_1  rotate or fill of the vacated bit  A1^ Y^
-``_42_``    gasc_tgmux2_1  shift stage of 1 bit               A1^ Y^
-``_54_``    gasc_tgmux2_1  shift stage of 2 bits              A1^ Y^
-``_15_``    gasc_tgmux2_1  shift stage of 4 bits              A1^ Y^
-``_18_``    gasc_tgmux2_1  direction select at the output     A1^ Y^
-``_62_``    gasc_inv_2     complement                         A^ Yv
-``_26_``    gasc_tgmux2_1  complement select                  A1v Yv
-==========  =============  =================================  ==========
-
-The instance names are those that Yosys gave at the run below.
-
-==============  ==========  ==========  ==========  ================
-corner          STA         table sum   ngspice     STA over ngspice
-==============  ==========  ==========  ==========  ================
-tt_025C_1v80    1.218 ns    1.218 ns    1.231 ns    0.989
-ss_100C_1v60    1.646 ns    1.646 ns    1.792 ns    0.918
-==============  ==========  ==========  ==========  ================
-
-``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%. It tests how the path is read: the edge through each arc, the pins on each net and their loads. It cannot test the tables themselves, because both sides interpolate the same ones, and a library whose delays are all doubled passes it.
-
-``tests/test_block_path.py`` compares STA with a simulation of the same path at tt_025C_1v80. The deck chains the extracted netlists of the path's cells (``build/extracted/CELL.spice``, from ``signoff extract signoff/gasc.toml CELL``) as the block connects them. A straight ramp drives ``right`` with STA's input slew of 0.05 ns from 20% to 80%. Each cell's other inputs are held at the levels that pass the edge, and a data input that may take either level holds the level that the edge leaves. The A0 input of the complement select lies on the path's net after ``_18_`` and is connected there. Each net carries the load that STA used: the inputs of the path's own cells as extracted, and a capacitor for the rest at their Liberty value (6.6 fF on the outputs of ``_40_``, ``_42_``, ``_54_`` and ``_15_``, and the output load on ``result[1]``). The test fails when STA's path delay and the simulated one differ by more than 10% of the simulated delay.
-
-The test also doubles every ``cell_rise`` and ``cell_fall`` value in a copy of the library and runs STA on it. The doubled library gives 2.437 ns on the same path and must fail the comparison, which it does (98% above the simulation). A library with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns, 2.6% from the simulation, and passes, because the mux's rise and fall delays differ little. The edges of the Liberty tables are judged by signoff's ``arcs`` check.
-
-A miss of the bound passes as a listed miss only while ``signoff/pending`` holds the row ``brief:block:worst-path-delay`` with its figure, and that row fails the test once the path is back within the bound. No such row is needed at present.
-
-The ss_100C_1v60 row comes from the same deck at that corner, run once outside the test. STA lies 8.2% below the simulation there, within the test's bound but on the optimistic side. The figures come from commit f15a947.
-=======
-OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). A clock of 100 ns is defined on ``clk``, with a transition of 0.05 ns and no network delay, because the net reaches every register with no tree. Every other input has a transition of 0.05 ns and an input delay of 0, every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. The script reports the worst register-to-register path (``PATHS=registers``) or the worst input-to-register path (``PATHS=inputs``), each to a register's D pin, and the arrival time at that pin is the path delay. At both corners the worst register-to-register path runs from the data register of ``data[0]`` (``_08_``) through the direction select at the input, the three shift stages, the direction select at the output, the complement's inverter and the complement select to the result register of ``result[1]`` (``_17_``). The worst input-to-register path takes the same cells from ``right``, through the select of the first mux:
+OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). A clock of 100 ns is defined on ``clk``, with a transition of 0.05 ns and no tree, every input has a transition of 0.05 ns and every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. Two groups of paths are reported, from the registers' clock pins and from the inputs, each to the registers' data pins. The figures come from commit 25f48e4.
 
 ==============  =================  ==============  ==============  ==============
 corner          register path      table sum       input path      table sum
 ==============  =================  ==============  ==============  ==============
-tt_025C_1v80    1.510 ns           1.510 ns        1.184 ns        1.184 ns
-ss_100C_1v60    2.060 ns           2.060 ns        1.608 ns        1.608 ns
+tt_025C_1v80    1.653 ns           1.653 ns        1.296 ns        1.296 ns
+ss_100C_1v60    2.437 ns           2.437 ns        1.899 ns        1.899 ns
 ==============  =================  ==============  ==============  ==============
 
-The register path's first stage is gasc_dff_1's clock-to-Q, 0.328 ns at tt, read from its ``rising_edge`` tables. Setup is not part of the path delay, and no hold check is reported.
+The worst input path runs from ``right`` through seven muxes and one inverter to the data pin of a result register. A rising ``right`` selects the reversed word, whose bit 7 rotates into bit 0 in the 1-bit stage and moves through the 2-bit and 4-bit stages. The direction select at the output returns it, and the complement select passes its inverse:
 
-``tests/test_block_sta.py`` adds up the Liberty table values along the path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%, because both sides interpolate the same tables. A library whose delays were doubled, or tables read with the opposite edge, fail it (4.4% at tt, in the run of commit 68e8a60 on the unregistered block). Its small cases read a register path from a clock pin to a D pin and take the ``rising_edge`` table of the edge that Q makes, and a path launched by a falling clock edge fails. The figures come from commit e0f096d.
+=================  =================================  ==========
+cell               function                           arc
+=================  =================================  ==========
+gasc_tgmux2_1      direction select at the input      S^ Y^
+gasc_tgmux2_1      rotate or fill of the vacated bit  A1^ Y^
+gasc_tgmux2_1      shift stage of 1 bit               A1^ Y^
+gasc_tgmux2_1      shift stage of 2 bits              A1^ Y^
+gasc_tgmux2_1      shift stage of 4 bits              A1^ Y^
+gasc_tgmux2_1      direction select at the output     A1^ Y^
+gasc_inv_2         complement                         A^ Yv
+gasc_tgmux2_1      complement select                  A1v Yv
+=================  =================================  ==========
 
-``tests/test_block_register_launch.py`` simulates the first stage of the worst register-to-register path at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's lumped load on its Q net, from the launching clock edge to Q. ``tests/register_launch.py`` makes its clock and data sources, which first store the level that Q leaves and then launch the edge of the path. The delay must lie within 4% of STA's. In the run at commit e0f096d it gave:
+``tests/test_block_sta.py`` adds up the Liberty table values along each path in Python, outside OpenSTA, at each arc's input slew and at the load of the pins that the arc drives (the rise or fall capacitance from Liberty), and fails beyond 1%. It tests how the path is read: the edge through each arc, the pins on each net and their loads. It cannot test the tables themselves, because both sides interpolate the same ones, and a library whose delays are all doubled passes it.
+
+``tests/test_block_path.py`` compares STA with a simulation of the same path at tt_025C_1v80. The deck chains the extracted netlists of the path's cells (``build/extracted/CELL.spice``, from ``signoff extract signoff/gasc.toml CELL``) as the block connects them. A straight ramp drives ``right`` with STA's input slew of 0.05 ns from 20% to 80%. Each cell's other inputs are held at the levels that pass the edge, and a data input that may take either level holds the level that the edge leaves. The A0 input of the complement select lies on the path's net after the direction select at the output and is connected there. Each net carries the load that STA used: the inputs of the path's own cells as extracted, and a capacitor for the rest at their Liberty value, the result register's data pin included. The test fails when STA's path delay and the simulated one differ by more than 10% of the simulated delay.
+
+The test also doubles every ``cell_rise`` and ``cell_fall`` value in a copy of the library and runs STA on it. A library with ``cell_rise`` and ``cell_fall`` swapped gave 1.200 ns, 2.6% from the simulation, on the unregistered block of commit f15a947, and passes, because the mux's rise and fall delays differ little. The edges of the Liberty tables are judged by signoff's ``arcs`` check.
+
+A miss of the bound passes as a listed miss only while ``signoff/pending`` holds the row ``brief:block:worst-path-delay`` with its figure, and that row fails the test once the path is back within the bound. No such row is needed at present.
+
+At commit 25f48e4 the input path gives 1.296 ns in STA and 1.241 ns in ngspice at tt_025C_1v80 (STA 4.4% above), and the doubled library 2.592 ns, which fails the comparison as it must.
+
+The register path's first stage is gasc_dff_1's clock-to-Q, read from its ``rising_edge`` tables. Setup is not part of the path delay, and no hold check is reported. ``tests/test_block_register_launch.py`` simulates that first stage at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's load, against STA's clock-to-Q delay. At commit 25f48e4 it gave:
 
 ==============  =====================  ==========  ==========  ====================
 corner          edge, load             STA         ngspice     the other edge
 ==============  =====================  ==========  ==========  ====================
-tt_025C_1v80    Q rising, 12.18 fF     0.3279 ns   0.3280 ns   0.2793 ns
-ss_100C_1v60    Q rising, 9.54 fF      0.4678 ns   0.4684 ns   0.4162 ns
+tt_025C_1v80    Q rising, 15.48 fF     0.3494 ns   0.3496 ns   0.2976 ns
+ss_100C_1v60    Q rising, 15.89 fF     0.5234 ns   0.5235 ns   0.4742 ns
 ==============  =====================  ==========  ==========  ====================
 
-STA's delay doubled and the other edge of Q (17% and 12% away) both fail the comparison in the same test. The rest of the path is not yet simulated. The ngspice bench of the whole path is written for the unregistered block on another branch, and it can take the launching flip-flop's sources from ``tests/register_launch.py``.
+STA's delay doubled and the other edge of Q both fail the comparison in the same test. The rest of the register path is not simulated, and ``signoff/pending`` lists it (brief:block:register-path-spice).
 
 Sign-off
 ========
 
-``signoff/gasc.toml`` names the block in its ``[routed]`` section (``build/block/barrel8.odb`` and ``build/block/barrel8.gds``). ``signoff run signoff/gasc.toml --only routed`` found every row cell in the block as now drawn, no violation in Magic's full rules or in the kit's KLayout deck, and 912 devices matching in LVS (commit e0f096d). It does not check the block's timing, antennas or density.
+``signoff/gasc.toml`` names the block in its ``[routed]`` section (``build/block/barrel8.odb`` and ``build/block/barrel8.gds``). ``signoff run signoff/gasc.toml --only routed`` found every row cell in the block as now drawn, no violation in Magic's full rules or in the kit's KLayout deck, and the devices matching in LVS, at commit e0f096d with gasc_dff_1 (912 devices) and in the whole run of this step's landing with every logic cell. It does not check the block's timing, antennas or density.

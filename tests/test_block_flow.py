@@ -109,7 +109,11 @@ class FlowChecksTest(unittest.TestCase):
             raise RuntimeError("yosys is not on the path")
         need(LIBERTY)
         rtl = self.folder / "pick.sv"
-        rtl.write_text(f"module pick (input clk, input a, input b, input s, output logic y);\n{body}\nendmodule\n")
+        # the adder and the latch are instantiated, as in the block, so that only the body decides the outcome
+        cells = ("  gasc_ppm_1 adder (.x(a), .y(b), .z(s), .c(carry), .s(sum));\n"
+                 "  gasc_cfglat_1 latch (.D(a), .WE(s), .RE(b), .RI(carry), .Q(stored), .RO(read));\n")
+        rtl.write_text("module pick (input clk, input a, input b, input s, output logic y,\n"
+                       f"  output logic carry, sum, stored, read);\n{cells}{body}\nendmodule\n")
         return run(["yosys", "-q", "-c", str(ROOT / "flow" / "synth.tcl")], {
             "BLOCK_DESIGN": "pick", "BLOCK_DIR": str(self.folder), "LIBERTY": str(LIBERTY), "RTL": str(rtl),
             "CELL_MAP": str(ROOT / "flow" / "cells.v"), "NETLIST": str(self.folder / "pick.v"),

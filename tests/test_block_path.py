@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from liberty_reader import parse_liberty
 from ngspice_bench import positive_figure, read_figures, relative_difference, run_deck
 from test_block_sta import (DESIGN, INPUT_SLEW, LOAD_CELL, LOAD_PIN, NETLIST, SMALL_NETLIST, SMALL_REPORT, Netlist,
-                            combined_library, edge, library_file, mark, read_library, read_report, run_sta,
+                            PATH_GROUPS, combined_library, edge, library_file, mark, read_library, read_report, run_sta,
                             small_library)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,7 +134,9 @@ class PathDeck:
                 raise ValueError(f"{stage.instance}/{stage.output_pin} is not connected")
             previous = pins[stage.output_pin]
             nodes[previous] = f"n{number}"
-        if path.endpoint not in nodes:
+        # an output port ends the path on its net, a flip-flop on the pin that the last net reaches
+        ends_on_register = path.endpoint in netlist.instances and previous in netlist.instance(path.endpoint)[1].values()
+        if path.endpoint not in nodes and not ends_on_register:
             raise ValueError(f"the path does not end on {path.endpoint}")
 
         if not os.environ.get("PDK_ROOT"):
@@ -280,7 +282,9 @@ def block_inputs(corner, liberty=None, netlist_file=NETLIST):
     for where, text in files:
         functions.update(read_functions(text, where))
     output_load = cells[LOAD_CELL].pins[LOAD_PIN].capacitance
-    report = run_sta(liberty or combined_library(corner), netlist_file, output_load)
+    # the worst path from an input, which crosses the combinational cells; the worst register path starts at
+    # a flip-flop's clock, and tests/test_block_register_launch.py simulates that stage
+    report = run_sta(liberty or combined_library(corner), netlist_file, output_load, paths=PATH_GROUPS[1])
     return read_report(report), netlist, cells, functions
 
 

@@ -28,9 +28,6 @@ LOAD_PIN = "A0"
 PATH_GROUPS = ("registers", "inputs")
 DELAY_TYPES = ("combinational", "rising_edge")
 
-LATCH_TIMING = {"rising_edge", "falling_edge", "setup_rising", "setup_falling", "hold_rising", "hold_falling",
-                "min_pulse_width"}
-
 # STA and the table sum interpolate the same tables and differ only by the report's rounding to six decimals.
 # 1% leaves room for that and still fails a factor of 2 by far.
 BOUND = 0.01
@@ -107,10 +104,6 @@ class Cell:
             arc = f"{where} arc from {related}"
             if related is None:
                 raise ValueError(f"{where}: a timing group has no related_pin")
-            # a latch's falling enable and the constraints of either storage cell time no path that starts at an
-            # input and ends at an output, so only a path through them would fail, as an arc the cell lacks
-            if kind in LATCH_TIMING and kind not in DELAY_TYPES:
-                continue
             if kind not in DELAY_TYPES:
                 raise ValueError(f"{arc}: timing_type {kind} is not read")
             if kind == "rising_edge":
@@ -716,12 +709,12 @@ class LibertyTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             read_library([("small", text)])
 
-    def test_latch_timing_skipped_and_unknown_refused(self):
+    # a latch's enable arc is read as a flip-flop's clock arc is, and its constraints sit on input pins
+    def test_enable_arc_read_and_unknown_refused(self):
         text = SMALL_LIBRARY.replace("INVERTER_SENSE", "negative_unate")
-        latched = text.replace("timing_type : combinational;", "timing_type : falling_edge;", 1)
-        with self.assertRaises(ValueError):
-            read_library([("small", latched)])["gasc_inv_2"].arc("A", "Y")
-        self.assertEqual(read_library([("small", latched)])["gasc_tgmux2_1"].arc("A0", "Y")[0], "positive_unate")
+        enabled = text.replace("timing_type : combinational;", "timing_type : rising_edge;", 1)
+        self.assertEqual(read_library([("small", enabled)])["gasc_inv_2"].arc("A", "Y")[0], "rising_edge")
+        self.assertEqual(read_library([("small", enabled)])["gasc_tgmux2_1"].arc("A0", "Y")[0], "positive_unate")
         with self.assertRaises(ValueError):
             read_library([("small", text.replace("timing_type : combinational;", "timing_type : recovery_rising;", 1))])
 
