@@ -298,10 +298,10 @@ A review of the landed work, filed as issue 13, ran every test and figure again 
      - the unit tests ``main_jobs_below_one_refused`` (0, -1, -0, 2x, 1.5 and an empty count, with no output or run folder left) and ``main_garbled_netlist_names_first_error`` (``tests/cases/char/gasc_inv_2_garbled.spice``), each of which fails with its fix planted out
 
 
-Configuration latch
-===================
+Adder and configuration latch
+=============================
 
-Two findings came from the runs of step 10.
+Three findings came from the runs of steps 8 and 10.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +319,7 @@ Two findings came from the runs of step 10.
      - The sequential characteriser of step 9a refused gasc_cfglat_1 ("input RE is neither clock nor data"): it knew a latch's enable and data only, and had no arcs for an output such as RO whose function reads the stored bit. With RE and RI then held low, signoff's arcs check found D to Q and WE to Q up to 14.5% slower than the tables at RE high, where the readback gate loads Q.
      - Side inputs are held at the state in which the most outputs without state read the stored value (RE high), and RO gets arcs from RE, RI, D and WE with the stored value written first, each entry from the slowest side state.
      - signoff's logic, liberty and arcs checks on gasc_cfglat_1, the unit tests ``readback_output_reads_the_latch_state``, ``readback_paths_in_verilog`` and ``readback_without_timing_fails``, and ``tests/test_cfglat_constraints.py``
+   * - C13
+     - The sum output of gasc_ppm_1 dips to about 1.5 V at the end of a falling y ramp and falls about 180 ps later. The characteriser took the first 80% crossing after the edge, which could be the dip, so the y to s fall transition at a slew of 10 ps and 0.5 fF was 242.7 ps in the table where signoff's ngspice gave 75.1 ps.
+     - Every crossing of an edge (20%, 50% and 80%) is the last crossing of its level within the edge's window. A monotonic output gives the same figures, and after the change only gasc_ppm_1's Liberty moved.
+     - the unit test ``deck_crossings_last_in_window``, which fails with the first crossing planted back, and signoff's arcs check on gasc_ppm_1, which passed all 338 items at commit 25f48e4
