@@ -239,7 +239,7 @@ The plan's third review, of negotiated routing, pin capacitance and the order of
      - medium
      - Pin capacitance over the whole swing makes a pass-gate input's lumped load right for delay but 37% to 58% high for the driver's slew, so the chain test's 25% bound fails on slew. signoff's ``arcs`` check already holds pin capacitance to its own charge over swing within 1.35 times.
      - Capacitance leaves the list of figures that only the project checks. The chain and block comparisons keep their bounds, and a miss that the distributed load causes stays in as a listed miss with its figure.
-     - ``tests/test_tgmux2_chain.py`` for the chain, and ``tests/test_block_path.py`` for the block's worst path, in which the path's own mux inputs are the extracted cells and only the other loads on each net are lumped. At commit f15a947 STA lay 1.1% below ngspice at tt_025C_1v80, inside the test's 10%, so that test lists no miss. The pin capacitance of that commit is still taken over the input's ramp. The comparison must be run again on the Liberty with capacitance over the whole swing
+     - ``tests/test_tgmux2_chain.py`` for the chain, and ``tests/test_block_path.py`` for the block's worst path, in which the path's own mux inputs are the extracted cells and only the other loads on each net are lumped. At commit f15a947, with the pin capacitance still taken over the input's ramp, STA lay 1.1% below ngspice at tt_025C_1v80. At commit 25f48e4, with the capacitance over the whole swing and the worst input path ending on a register, STA lay 4.4% above it, inside the test's 10%, so that test lists no miss. In the chain at ss the third slew misses by 35.0% rising and 50.0% falling with the Liberty of commit 7160a59, as four listed misses
    * - R23
      - medium
      - Negotiation that ends with clashes has no open net, so no spare is placed and the refusal names nothing, and a clash-free state that fails the final check gets no history cost and nothing to reroute.
