@@ -329,6 +329,7 @@ cell             function                     devices                           
 gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
 gasc_tgmux2_1    Y = S ? A1 : A0              10 devices, 8 sites                 sky130_fd_sc_hd__mux2_1
 gasc_ppm_1       x + y - z = 2c - s           28 devices, 10 sites                sky130_fd_sc_hd__fa_1
+gasc_dff_1       Q takes D at CLK rising      20 devices, 13 sites                sky130_fd_sc_hd__dfxtp_1
 gasc_cfglat_1    Q latches D while WE;        24 devices, 18 sites                sky130_fd_sc_hd__dlxtp_1
                  RO = RE ? Q : RI
 gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
