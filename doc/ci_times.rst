@@ -32,7 +32,7 @@ signoff                  1:13       2:12        9 / 16
 total                    21:38      37:52       30 / 60
 =======================  =========  ==========  ==================
 
-The plan gives the small tests (unit, characteriser, truth-table, ratio, licon.9, study gate, chain, energy, constraint, bench, ripple and block tests) one share of 1 minute on 8 cores and 2 on 2 cores. Together they took 6:12 on 6 cores and 7:05 on 2 cores, most of it in the block tests (which run the flow's scripts again on planted inputs and simulate the worst input path) and in the two flip-flop benches.
+The plan gives the small tests (unit, characteriser, truth-table, ratio, licon.9, study gate, chain, energy, constraint, bench, sequential kit, ripple and block tests) one share of 1 minute on 8 cores and 2 on 2 cores. Together they took 6:12 on 6 cores and 6:45 on 2 cores, most of it in the block tests (which run the flow's scripts again on planted inputs and simulate the worst input path) and in the two flip-flop benches.
 
 Three stages outgrow their shares, and ``signoff/pending`` lists each. The characterisation covers gasc_inv_2, gasc_tgmux2_1, gasc_ppm_1, gasc_dff_1 and gasc_cfglat_1 at both corners. On 6 cores its time is set by gasc_ppm_1, whose six arcs with up to four side states each run in one ngspice process a corner, and on 2 cores by the total of about 30 minutes of CPU (``make views`` at commit 25f48e4 took 29:36 of user time). The kit reference characterises the kit's inv_2 and mux2_1 on a grid twice as fine as the kit's and dfxtp_1 and dlxtp_1 on the kit's own grid, with their setup, hold and pulse-width searches, before signoff judges both libraries. The kit's fa_1 is extracted for the ripple test and not characterised, because its two corners took 42:37 of CPU in one run (``signoff/pending``, brief:kit:fa_1-reference). Nothing has been cut to meet the shares.
 
