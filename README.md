@@ -29,7 +29,7 @@ CI runs `.ci/run`, which installs the Debian packages that the build uses and th
 | ngspice | the characteriser, signoff's simulations and the project's benches |
 | KLayout | the block's GDS merge, signoff's DRC with the kit's deck |
 | Yosys, OpenSTA | the block's netlist and timing, signoff's Liberty checks |
-| Icarus Verilog | the tile's tests |
+| Icarus Verilog | the test of the flip-flop and latch Verilog models, and the tile's tests |
 | OpenROAD | placement and routing of the block |
 | `signoff` | the sign-off command |
 
