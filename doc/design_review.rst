@@ -323,3 +323,7 @@ Three findings came from the runs of steps 8 and 10.
      - The sum output of gasc_ppm_1 dips to about 1.5 V at the end of a falling y ramp and falls about 180 ps later. The characteriser took the first 80% crossing after the edge, which could be the dip, so the y to s fall transition at a slew of 10 ps and 0.5 fF was 242.7 ps in the table where signoff's ngspice gave 75.1 ps.
      - Every crossing of an edge (20%, 50% and 80%) is the last crossing of its level within the edge's window. A monotonic output gives the same figures, and after the change only gasc_ppm_1's Liberty moved.
      - the unit test ``deck_crossings_last_in_window``, which fails with the first crossing planted back, and signoff's arcs check on gasc_ppm_1, which passed all 338 items at commit 25f48e4
+   * - C14
+     - Read at the landing: the sequential characteriser keeps two things that the combinational one dropped, pin capacitance over the input's own ramp at the slew nearest 100 ps (C3) and the first crossing of each output level (C13). D of gasc_dff_1 and of gasc_cfglat_1 is a pass-gate input, where the ramp window understates the load.
+     - Not mended yet. The same window and crossing rule as the combinational deck belong in src/char/sequential.cpp.
+     - nothing yet; signoff/pending rows brief:char:sequential-pin-capacitance and brief:char:sequential-last-crossing. signoff's arcs check passes both cells' capacitance within 1.35 times
