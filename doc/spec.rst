@@ -502,7 +502,7 @@ The farthest diffusion then lies 14.805 um from a licon centre at the left end o
 Characterisation
 ================
 
-The characteriser (``gasc_char``, in ``src/char``) reads the netlist that ``signoff extract`` writes from the committed layout (``build/extracted/NAME.spice``, with the wiring capacitance), the kit's models from ``libs.tech/combined``, and the cell's ports and functions from its stick file. It writes one Liberty cell group for each corner, ``cells/NAME/NAME__CORNER.lib``, and ``make`` joins a generated library header and every cell group into ``build/lib/gasc__CORNER.lib``, which signoff reads. One ngspice process serves one cell at one corner, loads the models once and loops over every leakage state, arc, side state and grid point in ``.control``, with one thread. The processes run in a pool up to the core count, each in its own folder under ``build/char``.
+The characteriser (``gasc_char``, in ``src/char``) reads the netlist that ``signoff extract`` writes from the committed layout (``build/extracted/NAME.spice``, with the wiring capacitance), the kit's models from ``libs.tech/combined``, and the cell's ports and functions from its stick file. It writes one Liberty cell group for each corner, ``cells/NAME/NAME__CORNER.lib``, and ``make`` joins a generated library header and every cell group into ``build/lib/gasc__CORNER.lib``, which signoff reads. The runs of a cell at a corner (every leakage state, arc, side state and grid point) are written as blocks of ``.control`` and dealt in turn into as many decks as that corner's share of the jobs, the leakage states in the first. Each deck is one ngspice process with one thread, which loads the models once (about 10 s) and loops over its blocks. The processes run in a pool up to the job count, each in its own folder under ``build/char``, and the values are read by name from all the logs of the corner, so the split does not change the Liberty.
 
 =========================  ====================================================
 item                       value
@@ -511,6 +511,8 @@ corners                    tt_025C_1v80 and ss_100C_1v60
 delay threshold            50%
 slew thresholds            20% and 80%, slew derate 1.0
 input waveform             straight ramp, its 20% to 80% time the index value
+transient step             set by ngspice's truncation error at trtol 0.15,
+                           at most a 50th of the edge's window
 table grid                 the 7 by 7 loads and slews of the kit cell compared,
                            read from the kit's Liberty of the same corner
 combinational side state   the slowest that the arc allows, kept entry by
@@ -530,6 +532,8 @@ bisection resolution       0.1 ps
 =========================  ====================================================
 
 The pin capacitance counts the charge over the whole input swing, until the output has settled, because behind a transmission gate the inner node goes on drawing charge from the driver after the input's own ramp has ended, and that charge is load to the driver. A window over the ramp alone made the capacitance depend on the slew. With the slew nearest 100 ps, 79.4 ps on the ss grid, the A0 input of gasc_tgmux2_1 showed 5.07 fF at ss_100C_1v60 against 8.73 fF over the whole swing, and the third stage of a chain of muxes came out 13.7% (rising) and 8.3% (falling) faster from the tables than in ngspice. The largest value over side states and slews is kept, so the Liberty load is never below what a slow driver sees. A pass-gate input is a distributed load, however, so the lumped capacitance that puts the chain's delay within 5% overstates the driver's output slew, by 37% rising and 58% falling in that chain. doc/characterisation.rst gives the figures.
+
+The longest transient step is a 50th of the edge's window, and ngspice's truncation error sets the step below it. Against runs of the same deck of the kit's mux2_1 at tt_025C_1v80 with the step held to a 2000th of the window, every delay of the 1014 runs stayed within 0.3%, every slew within 1% or 2 ps, and every supply charge within 0.26 fC. The internal energy of the kit's inv_2 at ss_100C_1v60 moved by up to 2.7 fJ at the largest load, where the load's CV2 is 443 fJ, and by 0.1 fJ or less up to 10 fF. The former bound, a quarter of the input ramp, kept that energy within 1.6 fJ and took twice the time.
 
 A measure that fails, a value that is missing, repeated, garbled or not finite, an ngspice error, an output that does not settle within 1% of its rail, or a delay that falls as the load grows by more than 0.5 ps or 1% of the entry (the larger) stops the cell. The error names the cell, corner, arc, side state, grid point and edge, and no Liberty file is written for the cell. An ngspice run that exits with an error is reported with the first error line of its log and the netlist line that it names. A job or refinement count below 1 is refused before any file is written.
 

@@ -55,6 +55,8 @@ public:
         for (const std::string &pin : cell.outputs)
             deck << "cload_" << lower(pin) << " " << node(pin) << " 0 1f\n";
         deck << ".control\nset numdgt=10\n";
+        head = deck.str();
+        deck.str("");
     }
 
     // leakage in every input state, with gmin far below the devices' own leakage
@@ -80,6 +82,7 @@ public:
             plan.leakage.push_back(run);
         }
         deck << "option gmin=1e-12\n";
+        close_block();
     }
 
     // one grid point of one arc in one side state: the input rises, then falls
@@ -108,8 +111,11 @@ public:
         deck << " ]\n";
         for (const std::string &pin : setup.cell.outputs)
             deck << "alter cload_" << lower(pin) << " = " << spice(grid.loads[j] * 1e-12) << "\n";
+        // the step is left to the truncation error at trtol 0.15 up to a fiftieth of the window: on mux2_1 at tt
+        // every delay stayed within 0.3% and every slew within 1% of a run at a step of window / 2000, in half
+        // the time of the former bound of a quarter ramp
         deck << "tran " << spice(run.window / 2000) << " " << spice(run.starts[1] + 1.01 * run.window) << " 0 "
-             << spice(std::min(run.window / 200, run.ramp / 4 + 1e-12)) << "\n";
+             << spice(run.window / 50) << "\n";
 
         std::size_t first = plan.expected.size();
         std::string where = "arc " + arc.input + " to " + arc.output + ", " + levels_text(arc.side_states[s]) +
@@ -123,11 +129,23 @@ public:
         }
         print(first);
         plan.runs.push_back(run);
+        close_block();
     }
 
-    std::string finish() {
-        deck << "quit\n.endc\n.end\n";
-        return deck.str();
+    // the whole deck, and the same blocks dealt round into parts that run side by side, the leakage in the first
+    void finish(std::size_t parts) {
+        const std::string tail = "quit\n.endc\n.end\n";
+        plan.deck = head;
+        for (const std::string &block : blocks)
+            plan.deck += block;
+        plan.deck += tail;
+
+        parts = std::max<std::size_t>(1, std::min(parts, blocks.size()));
+        plan.parts.assign(parts, head);
+        for (std::size_t b = 0; b < blocks.size(); ++b)
+            plan.parts[b % parts] += blocks[b];
+        for (std::string &part : plan.parts)
+            part += tail;
     }
 
 private:
@@ -135,6 +153,13 @@ private:
     Plan &plan;
     const double vdd;
     std::ostringstream deck;
+    std::string head;
+    std::vector<std::string> blocks;
+
+    void close_block() {
+        blocks.push_back(deck.str());
+        deck.str("");
+    }
 
     std::string source(const std::string &port) const {
         return (plan.volts.count(port) ? "vsupply_" : "vinput_") + lower(port);
@@ -205,7 +230,7 @@ bool supply_volts(const std::string &port, double vdd, double &volts) {
     return true;
 }
 
-Plan plan_runs(const Setup &setup) {
+Plan plan_runs(const Setup &setup, std::size_t parts) {
     const Description &cell = setup.cell;
     Plan plan;
     plan.arcs = arcs_of(cell);
@@ -238,7 +263,7 @@ Plan plan_runs(const Setup &setup) {
                 for (std::size_t j = 0; j < grid.loads.size(); ++j)
                     writer.transient(a, s, i, j);
     }
-    plan.deck = writer.finish();
+    writer.finish(parts);
     return plan;
 }
 

@@ -55,12 +55,13 @@ struct Plan {
     std::vector<Run> runs;
     std::vector<LeakageRun> leakage;
     std::vector<Expected> expected;
-    std::string deck;
+    std::string deck;                 // every run
+    std::vector<std::string> parts;   // the same runs, in decks that ngspice can run side by side
 };
 
 // the rail a supply port is held at, or false for a port that is no supply
 bool supply_volts(const std::string &port, double vdd, double &volts);
 
-Plan plan_runs(const Setup &setup);
+Plan plan_runs(const Setup &setup, std::size_t parts = 1);
 
 }  // namespace gasc::characteriser

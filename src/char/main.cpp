@@ -160,6 +160,7 @@ int liberty(const Options &options) {
     std::vector<Setup> setups;
     std::vector<Plan> plans;
     std::vector<Task> tasks;
+    std::vector<std::vector<std::size_t>> owned;  // each corner's tasks
     for (const Corner &corner : corners) {
         std::string kit = replaced(options.need("kit-lib"), corner.name);
         Group root = parse_liberty(read_file(kit), kit);
@@ -178,19 +179,26 @@ int liberty(const Options &options) {
             continue;
         }
 
+        // each corner's runs in as many decks as that corner's share of the jobs
         Plan plan;
         try {
-            plan = plan_runs(setup);
+            plan = plan_runs(setup, std::max(1, jobs / static_cast<int>(corners.size())));
         } catch (const Error &error) {
             throw Error(name + " at " + corner.name + ": " + error.what());
         }
         std::string folder = work + "/" + name + "/" + corner.name;
         std::filesystem::remove_all(folder);
-        write_file(folder + "/deck.sp", plan.deck);
-        write_file(folder + "/.spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n");
-        tasks.push_back({folder, "ngspice -b deck.sp > deck.log 2>&1"});
+        std::vector<std::size_t> mine;
+        for (std::size_t p = 0; p < plan.parts.size(); ++p) {
+            std::string part = folder + "/part" + std::to_string(p);
+            write_file(part + "/deck.sp", plan.parts[p]);
+            write_file(part + "/.spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n");
+            mine.push_back(tasks.size());
+            tasks.push_back({part, "ngspice -b deck.sp > deck.log 2>&1"});
+        }
         setups.push_back(setup);
         plans.push_back(std::move(plan));
+        owned.push_back(mine);
     }
 
     if (!sequential.empty())
@@ -202,11 +210,17 @@ int liberty(const Options &options) {
     bool failed = false;
     for (std::size_t c = 0; c < setups.size(); ++c) {
         const Setup &setup = setups[c];
-        std::string log = tasks[c].folder + "/deck.log";
+        std::string log = std::filesystem::path(tasks[owned[c].front()].folder).parent_path().string() +
+                          "/part*/deck.log";
         try {
-            std::string text = read_file(log);
-            if (status[c] != 0)
-                throw Error("ngspice failed with status " + std::to_string(status[c]) + ": " + first_error(text));
+            std::string text;
+            for (std::size_t t : owned[c]) {
+                std::string part = read_file(tasks[t].folder + "/deck.log");
+                if (status[t] != 0)
+                    throw Error("ngspice failed with status " + std::to_string(status[t]) + " in " +
+                                tasks[t].folder + ": " + first_error(part));
+                text += part;
+            }
             std::vector<double> values = read_measures(text, plans[c].expected);
             Characterised result = assemble(setup, plans[c], values);
             std::string origin = netlist + " and " + (options.kit_cell ? "the kit's Liberty" : options.need("stick")) +

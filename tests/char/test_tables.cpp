@@ -318,3 +318,54 @@ TEST(deck_crossings_last_in_window) {
             }
         }
 }
+
+// parts: every run exactly once, the leakage states in the first part, each part a whole deck
+
+namespace {
+
+std::size_t count_of(const std::string &text, const std::string &what) {
+    std::size_t count = 0;
+    for (std::size_t at = text.find(what); at != std::string::npos; at = text.find(what, at + 1))
+        ++count;
+    return count;
+}
+
+}  // namespace
+
+TEST(deck_parts_hold_every_run_once) {
+    Setup setup = three_states();
+    Plan whole = plan_runs(setup);
+    CHECK_EQUAL(whole.parts.size(), 1u);
+    CHECK(whole.parts[0] == whole.deck);
+
+    Plan plan = plan_runs(setup, 3);
+    CHECK_EQUAL(plan.parts.size(), 3u);
+    CHECK(plan.deck == whole.deck);
+    std::size_t runs = 0;
+    for (std::size_t p = 0; p < plan.parts.size(); ++p) {
+        const std::string &part = plan.parts[p];
+        CHECK_EQUAL(part.find("* gasc_char: gasc_test at tt_025C_1v80\n"), 0u);
+        CHECK_EQUAL(count_of(part, ".control\n"), 1u);
+        const std::string tail = "quit\n.endc\n.end\n";
+        CHECK(part.size() > tail.size() && part.compare(part.size() - tail.size(), tail.size(), tail) == 0);
+        CHECK_EQUAL(count_of(part, "\nop\n"), p == 0 ? count_of(whole.deck, "\nop\n") : 0u);
+        runs += count_of(part, "\ntran ");
+    }
+    CHECK_EQUAL(runs, plan.runs.size());
+    CHECK_EQUAL(count_of(whole.deck, "\ntran "), plan.runs.size());
+    for (std::size_t i = 0; i < plan.expected.size(); ++i) {
+        std::string printed = "let " + printed_name(i) + " = ";
+        std::size_t found = 0;
+        for (const std::string &part : plan.parts)
+            found += count_of(part, printed);
+        CHECK_EQUAL(found, 1u);
+    }
+}
+
+TEST(deck_parts_no_more_than_blocks) {
+    Setup setup = three_states();
+    Plan plan = plan_runs(setup, 1000);
+    CHECK_EQUAL(plan.parts.size(), plan.runs.size() + 1);
+    Plan none = plan_runs(setup, 0);
+    CHECK_EQUAL(none.parts.size(), 1u);
+}
