@@ -133,14 +133,14 @@ public:
     }
 
     // the whole deck, and the same blocks dealt round into parts that run side by side, the leakage in the first
-    void finish(std::size_t parts) {
+    void finish(std::size_t parts, std::size_t least) {
         const std::string tail = "quit\n.endc\n.end\n";
         plan.deck = head;
         for (const std::string &block : blocks)
             plan.deck += block;
         plan.deck += tail;
 
-        parts = std::max<std::size_t>(1, std::min(parts, blocks.size()));
+        parts = std::max<std::size_t>(1, std::min(parts, blocks.size() / std::max<std::size_t>(1, least)));
         plan.parts.assign(parts, head);
         for (std::size_t b = 0; b < blocks.size(); ++b)
             plan.parts[b % parts] += blocks[b];
@@ -230,7 +230,7 @@ bool supply_volts(const std::string &port, double vdd, double &volts) {
     return true;
 }
 
-Plan plan_runs(const Setup &setup, std::size_t parts) {
+Plan plan_runs(const Setup &setup, std::size_t parts, std::size_t least) {
     const Description &cell = setup.cell;
     Plan plan;
     plan.arcs = arcs_of(cell);
@@ -263,7 +263,7 @@ Plan plan_runs(const Setup &setup, std::size_t parts) {
                 for (std::size_t j = 0; j < grid.loads.size(); ++j)
                     writer.transient(a, s, i, j);
     }
-    writer.finish(parts);
+    writer.finish(parts, least);
     return plan;
 }
 

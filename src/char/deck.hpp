@@ -62,6 +62,7 @@ struct Plan {
 // the rail a supply port is held at, or false for a port that is no supply
 bool supply_volts(const std::string &port, double vdd, double &volts);
 
-Plan plan_runs(const Setup &setup, std::size_t parts = 1);
+// parts: the most decks to deal the runs into, each with at least least blocks
+Plan plan_runs(const Setup &setup, std::size_t parts = 1, std::size_t least = 1);
 
 }  // namespace gasc::characteriser

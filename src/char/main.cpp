@@ -179,10 +179,11 @@ int liberty(const Options &options) {
             continue;
         }
 
-        // each corner's runs in as many decks as that corner's share of the jobs
+        // each corner's runs in as many decks as that corner's share of the jobs allows, each deck of at least
+        // 200 runs, because a process spends about 10 s loading the models, as long as a hundred runs take
         Plan plan;
         try {
-            plan = plan_runs(setup, std::max(1, jobs / static_cast<int>(corners.size())));
+            plan = plan_runs(setup, std::max(1, jobs / static_cast<int>(corners.size())), 200);
         } catch (const Error &error) {
             throw Error(name + " at " + corner.name + ": " + error.what());
         }

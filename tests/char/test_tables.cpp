@@ -369,3 +369,13 @@ TEST(deck_parts_no_more_than_blocks) {
     Plan none = plan_runs(setup, 0);
     CHECK_EQUAL(none.parts.size(), 1u);
 }
+
+// the blocks are the leakage block and one for each run
+TEST(deck_parts_least_blocks_each) {
+    Setup setup = three_states();
+    std::size_t blocks = plan_runs(setup).runs.size() + 1;
+    CHECK_EQUAL(plan_runs(setup, 4, blocks / 2).parts.size(), 2u);
+    CHECK_EQUAL(plan_runs(setup, 4, blocks / 2 + 1).parts.size(), 1u);
+    CHECK_EQUAL(plan_runs(setup, 4, blocks + 1).parts.size(), 1u);
+    CHECK_EQUAL(plan_runs(setup, 2, 1).parts.size(), 2u);
+}
