@@ -40,7 +40,7 @@ public:
         const Description &cell = setup.cell;
         const Corner &corner = setup.corner;
         deck << "* gasc_char: " << cell.name << " at " << corner.name << "\n"
-             << ".lib \"" << setup.models << "\" " << corner.process << "\n"
+             << model_lines(setup)
              << ".include \"" << setup.netlist << "\"\n"
              << ".temp " << spice(corner.temperature) << "\n"
              << ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12\n"
@@ -228,6 +228,13 @@ bool supply_volts(const std::string &port, double vdd, double &volts) {
     else
         return false;
     return true;
+}
+
+std::string model_lines(const Setup &setup) {
+    if (trim(setup.model_text).empty())
+        throw Error(setup.cell.name + " at " + setup.corner.name + ": no model section was read from " +
+                    (setup.models.empty() ? "any library" : setup.models));
+    return setup.model_text;
 }
 
 Plan plan_runs(const Setup &setup, std::size_t parts, std::size_t least) {

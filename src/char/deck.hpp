@@ -17,6 +17,7 @@ struct Setup {
     std::vector<std::string> ports;  // in the netlist's order
     std::string netlist;             // as the deck includes it
     std::string models;              // the kit's sky130.lib.spice
+    std::string model_text;          // its section of the corner's process, as the decks hold it
     std::map<std::string, Grid> grids;  // by output
 };
 
@@ -63,6 +64,9 @@ struct Plan {
 bool supply_volts(const std::string &port, double vdd, double &volts);
 
 // parts: the most decks to deal the runs into, each with at least least blocks
+// the deck lines of the models, which must have been read
+std::string model_lines(const Setup &setup);
+
 Plan plan_runs(const Setup &setup, std::size_t parts = 1, std::size_t least = 1);
 
 }  // namespace gasc::characteriser

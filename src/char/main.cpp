@@ -9,6 +9,7 @@
 #include "common.hpp"
 #include "deck.hpp"
 #include "measure.hpp"
+#include "models.hpp"
 #include "pool.hpp"
 #include "sequential.hpp"
 #include "sequential_verilog.hpp"
@@ -171,7 +172,10 @@ int liberty(const Options &options) {
         setup.corner = corner;
         setup.ports = ports;
         setup.netlist = std::filesystem::absolute(netlist).string();
+        // the process's section of the library in place of .lib, which took ngspice 7 to 10 s a process to
+        // read where the section's own files take 0.3 s
         setup.models = models;
+        setup.model_text = model_section(models, corner.process);
         for (const std::string &output : setup.cell.outputs)
             setup.grids[output] = refined(kit_grid(library, compare, output, kit), parts);
         if (setup.cell.storage.kind != Storage::Kind::None) {
@@ -179,11 +183,10 @@ int liberty(const Options &options) {
             continue;
         }
 
-        // each corner's runs in as many decks as that corner's share of the jobs allows, each deck of at least
-        // 200 runs, because a process spends about 10 s loading the models, as long as a hundred runs take
+        // each corner's runs in as many decks as that corner's share of the jobs allows, at least 50 runs a deck
         Plan plan;
         try {
-            plan = plan_runs(setup, std::max(1, jobs / static_cast<int>(corners.size())), 200);
+            plan = plan_runs(setup, std::max(1, jobs / static_cast<int>(corners.size())), 50);
         } catch (const Error &error) {
             throw Error(name + " at " + corner.name + ": " + error.what());
         }

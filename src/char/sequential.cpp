@@ -187,7 +187,7 @@ private:
         const Setup &base = setup.base;
         std::ostringstream deck;
         deck << "* gasc_char: " << base.cell.name << " at " << base.corner.name << "\n"
-             << ".lib \"" << base.models << "\" " << base.corner.process << "\n"
+             << model_lines(base)
              << ".include \"" << base.netlist << "\"\n"
              << ".temp " << spice(base.corner.temperature) << "\n"
              << ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12\n"

@@ -34,6 +34,7 @@ Setup three_states() {
     setup.ports = {"A", "B", "C", "Y", "VGND", "VNB", "VPB", "VPWR"};
     setup.netlist = "cell.spice";
     setup.models = "sky130.lib.spice";
+    setup.model_text = ".include \"sky130_tt.spice\"\n";
     setup.grids["Y"] = {{0.01, 0.1}, {0.001, 0.01}, {0.1, 0.1, 0.1, 0.1}};
     return setup;
 }
@@ -378,4 +379,13 @@ TEST(deck_parts_least_blocks_each) {
     CHECK_EQUAL(plan_runs(setup, 4, blocks / 2 + 1).parts.size(), 1u);
     CHECK_EQUAL(plan_runs(setup, 4, blocks + 1).parts.size(), 1u);
     CHECK_EQUAL(plan_runs(setup, 2, 1).parts.size(), 2u);
+}
+
+TEST(deck_holds_model_section) {
+    Setup setup = three_states();
+    Plan plan = plan_runs(setup);
+    CHECK(plan.deck.find("\n.include \"sky130_tt.spice\"\n") != std::string::npos);
+    CHECK(plan.deck.find(".lib ") == std::string::npos);
+    setup.model_text = " \n";
+    CHECK_THROWS(plan_runs(setup), "gasc_test at tt_025C_1v80: no model section was read from sky130.lib.spice");
 }
