@@ -502,7 +502,7 @@ The farthest diffusion then lies 14.805 um from a licon centre at the left end o
 Characterisation
 ================
 
-The characteriser (``gasc_char``, in ``src/char``) reads the netlist that ``signoff extract`` writes from the committed layout (``build/extracted/NAME.spice``, with the wiring capacitance), the kit's models from ``libs.tech/combined``, and the cell's ports and functions from its stick file. It writes one Liberty cell group for each corner, ``cells/NAME/NAME__CORNER.lib``, and ``make`` joins a generated library header and every cell group into ``build/lib/gasc__CORNER.lib``, which signoff reads. The runs of a cell at a corner (every leakage state, arc, side state and grid point) are written as blocks of ``.control`` and dealt in turn into as many decks as that corner's share of the jobs, the leakage states in the first, with at least 50 blocks a deck. Each deck is one ngspice process with one thread, which loads the models once and loops over its blocks. A deck holds the lines of the corner's section of the kit's ``sky130.lib.spice`` (from ``.lib tt`` or ``.lib ss`` to its ``.endl``), with the paths of its includes made absolute, in place of the ``.lib`` line. ngspice 45 took 7 to 10 s to read the ``.lib`` line, because it reads the whole library, and reads the section's own files in 0.3 s. The Liberty of the kit's inv_2 came out the same, byte for byte, both ways. The processes run in a pool up to the job count, each in its own folder under ``build/char``, and the values are read by name from all the logs of the corner, so the split does not change the Liberty.
+The characteriser (``gasc_char``, in ``src/char``) reads the netlist that ``signoff extract`` writes from the committed layout (``build/extracted/NAME.spice``, with the wiring capacitance), the kit's models from ``libs.tech/combined``, and the cell's ports and functions from its stick file. It writes one Liberty cell group for each corner, ``cells/NAME/NAME__CORNER.lib``, and ``make`` joins a generated library header and every cell group into ``build/lib/gasc__CORNER.lib``, which signoff reads. The runs of a cell at a corner (every leakage state, arc, side state and grid point) are written as blocks of ``.control`` and dealt in turn into as many decks as that corner's share of the jobs, the leakage states in the first, with at least 50 blocks a deck. Each deck is one ngspice process with one thread, which loads the models once and loops over its blocks. A deck holds the lines of the corner's section of the kit's ``sky130.lib.spice`` (from ``.lib tt`` or ``.lib ss`` to its ``.endl``), with the paths of its includes made absolute, in place of the ``.lib`` line. On this machine ngspice 45 took 7 to 10 s to read the ``.lib`` line and 0.3 s to read the section's own files. The Liberty of the kit's inv_2 came out the same, byte for byte, both ways. The processes run in a pool up to the job count, each in its own folder under ``build/char``, and the values are read by name from all the logs of the corner, so the split does not change the Liberty.
 
 =========================  ====================================================
 item                       value
