@@ -24,45 +24,61 @@ public:
     }
 
     SearchResult from(double start, double floor, bool floored) {
+        check();
+        if (!run(start))
+            return above(start);
+        double passed = start;
+        double failed = 0;
+        if (floored && passed <= floor)
+            return {floor, floor, count};
+        for (double step = limits.first_step;; step *= 2) {
+            bool last = step >= limits.reach;
+            double next = start - std::min(step, limits.reach);
+            if (floored && next <= floor) {
+                next = floor;
+                last = false;
+            }
+            if (!run(next)) {
+                failed = next;
+                break;
+            }
+            passed = next;
+            if (floored && next == floor)
+                return {floor, floor, count};
+            if (last)
+                throw Error(what + ": passes at every offset down to " + ps(next));
+        }
+        return bisect(passed, failed);
+    }
+
+    // coarse steps up from an offset known to fail
+    SearchResult above(double start) {
+        check();
+        double passed = 0;
+        double failed = start;
+        for (double step = limits.first_step;; step *= 2) {
+            bool last = step >= limits.reach;
+            double next = start + std::min(step, limits.reach);
+            if (run(next)) {
+                passed = next;
+                break;
+            }
+            failed = next;
+            if (last)
+                throw Error(what + ": fails at every offset up to " + ps(next));
+        }
+        return bisect(passed, failed);
+    }
+
+    int trials() const { return count; }
+
+private:
+    void check() const {
         if (!(limits.resolution > 0) || !(limits.first_step > 0) || !(limits.reach > 0))
             throw Error(what + ": search limits must be positive");
-        double passed = 0;
-        double failed = 0;
-        if (run(start)) {
-            passed = start;
-            if (floored && passed <= floor)
-                return {floor, floor, count};
-            for (double step = limits.first_step;; step *= 2) {
-                bool last = step >= limits.reach;
-                double next = start - std::min(step, limits.reach);
-                if (floored && next <= floor) {
-                    next = floor;
-                    last = false;
-                }
-                if (!run(next)) {
-                    failed = next;
-                    break;
-                }
-                passed = next;
-                if (floored && next == floor)
-                    return {floor, floor, count};
-                if (last)
-                    throw Error(what + ": passes at every offset down to " + ps(next));
-            }
-        } else {
-            failed = start;
-            for (double step = limits.first_step;; step *= 2) {
-                bool last = step >= limits.reach;
-                double next = start + std::min(step, limits.reach);
-                if (run(next)) {
-                    passed = next;
-                    break;
-                }
-                failed = next;
-                if (last)
-                    throw Error(what + ": fails at every offset up to " + ps(next));
-            }
-        }
+    }
+
+    SearchResult bisect(double passed, double failed) {
         while (passed - failed > limits.resolution) {
             double middle = (passed + failed) / 2;
             (run(middle) ? passed : failed) = middle;
@@ -70,7 +86,6 @@ public:
         return {passed, failed, count};
     }
 
-private:
     const std::function<bool(double)> &trial;
     const SearchLimits &limits;
     const std::string &what;
@@ -89,16 +104,26 @@ SearchResult least_passing_above(const std::function<bool(double)> &trial, doubl
     return Search(trial, limits, what).from(std::max(start, floor), floor, true);
 }
 
+SearchResult greatest_least_passing(const std::vector<std::function<bool(double)>> &trials, double floor,
+                                    const SearchLimits &limits, const std::vector<std::string> &whats) {
+    if (trials.empty() || whats.size() != trials.size())
+        throw Error("greatest least passing offset: no trials, or not one name each");
+    SearchResult kept = least_passing_above(trials.front(), floor, floor, limits, whats.front());
+    int spent = kept.trials;
+    for (std::size_t t = 1; t < trials.size(); ++t) {
+        Search search(trials[t], limits, whats[t]);
+        if (!search.run(kept.value))
+            kept = search.above(kept.value);
+        spent += search.trials();
+    }
+    kept.trials = spent;
+    return kept;
+}
+
 bool within_push(double delay, double early_delay) {
     if (!std::isfinite(delay) || !std::isfinite(early_delay) || early_delay == 0)
         throw Error("delay push: no delay with early data to compare with");
     return delay <= early_delay + delay_push_share * std::fabs(early_delay) * (1 + 1e-12);
-}
-
-double greatest(const std::vector<double> &values, const std::string &what) {
-    if (values.empty())
-        throw Error(what + ": nothing to take the greatest of");
-    return *std::max_element(values.begin(), values.end());
 }
 
 }  // namespace gasc::characteriser

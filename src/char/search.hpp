@@ -29,13 +29,16 @@ SearchResult least_passing(const std::function<bool(double)> &trial, double star
 SearchResult least_passing_above(const std::function<bool(double)> &trial, double floor, double start,
                                  const SearchLimits &limits, const std::string &what);
 
+// the greatest over the trials of each one's least passing offset above floor. A later trial runs first at the
+// greatest so far and is searched above it only where it fails there, because a least offset below the greatest
+// is not needed. The searches keep their own limits, and the result's trials are those of all of them
+SearchResult greatest_least_passing(const std::vector<std::function<bool(double)>> &trials, double floor,
+                                    const SearchLimits &limits, const std::vector<std::string> &whats);
+
 // the output's delay after a late data or clock edge may exceed its delay with early data by this share of it;
 // a slow clock can switch the output before its own 50% point, and then the share is of the magnitude
 constexpr double delay_push_share = 0.10;
 
 bool within_push(double delay, double early_delay);
-
-// the largest of the values, which must not be empty
-double greatest(const std::vector<double> &values, const std::string &what);
 
 }  // namespace gasc::characteriser

@@ -2,10 +2,12 @@
 
 #include <algorithm>
 #include <atomic>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <functional>
+#include <future>
 #include <memory>
 #include <mutex>
 #include <sstream>
@@ -28,10 +30,21 @@ ConstraintGrid constraint_grid(const Group &library, const std::string &cell, co
             if (!table)
                 continue;
             std::string where = file + ": " + cell + " pin " + pin->names.at(0) + " " + type;
-            if (type.rfind("setup_", 0) == 0 && grid.clock_slews.empty()) {
+            bool setup = type.rfind("setup_", 0) == 0;
+            bool hold = type.rfind("hold_", 0) == 0;
+            if (setup && grid.clock_slews.empty()) {
                 Table read = read_table(*table, where);
                 grid.clock_slews = read.index_1;
                 grid.data_slews = read.index_2;
+            }
+            if (setup || hold) {
+                for (const auto &[name, rise] : {std::pair{"rise_constraint", true}, {"fall_constraint", false}}) {
+                    const Group *found = timing->child(name);
+                    Table &guide = setup ? (rise ? grid.setup_rise : grid.setup_fall)
+                                         : (rise ? grid.hold_rise : grid.hold_fall);
+                    if (found && guide.values.empty())
+                        guide = read_table(*found, where);
+                }
             } else if (type == "min_pulse_width" && grid.pulse_slews.empty()) {
                 const Attribute *index = table->attribute("index_1");
                 if (!index || !index->complex)
@@ -150,10 +163,13 @@ public:
             commands << "alter cload_" << lower(output) << " = " << spice(carries ? load : 1e-15) << "\n";
         }
         // a trial's step of stop / 50 reached 1.6 ns on gasc_dff_1 at ss with a 5 ns clock slew, and the
-        // interpolated Q edge of the early-data trial then moved by 2 ns, so no offset could pass
+        // interpolated Q edge of the early-data trial then moved by 2 ns, so no offset could pass. Elsewhere a
+        // quarter of the finest ramp bounds the step only down to stop / 2000, because the windows of the
+        // largest loads last tens of nanoseconds, where a step of 10 ps took five times the points and changed
+        // the 560 fJ that the supply gives a rising Q by 0.1 fJ
         double step = longest_step > 0 ? longest_step
                       : trial_mode   ? stop / 400
-                                     : std::min(stop / 200, std::max(finest / 4, 5e-12));
+                                     : std::min(stop / 200, std::max({finest / 4, 5e-12, stop / 2000}));
         // a little past stop, so that a measure at stop itself lies inside the run
         commands << "tran " << spice(stop / 2000) << " " << spice(stop * 1.001 + 1e-12) << " 0 " << spice(step) << "\n";
         std::vector<std::string> names;
@@ -421,8 +437,59 @@ Outcome early_outcome(const Outcome &early, const std::string &where) {
     return early;
 }
 
+}  // namespace
+
+double search_start(const Table &found, const Table &kit, std::size_t row, std::size_t column) {
+    std::size_t columns = found.index_2.size();
+    if (row >= found.index_1.size() || column >= columns || found.values.size() != row * columns + column)
+        throw Error("search start: the points before this one are not all found");
+    bool guided = kit.index_1 == found.index_1 && kit.index_2 == found.index_2 &&
+                  kit.values.size() == found.index_1.size() * columns;
+    auto guide = [&](std::size_t i, std::size_t k) { return guided ? kit.at(i, k) : 0.0; };
+    auto moved = [&](std::size_t i, std::size_t k) { return found.at(i, k) - guide(i, k); };
+    double start = guide(row, column);
+    if (row > 0 && column > 0)
+        start += moved(row, column - 1) + moved(row - 1, column) - moved(row - 1, column - 1);
+    else if (column > 0)
+        start += moved(row, column - 1);
+    else if (row > 0)
+        start += moved(row - 1, column);
+    return start * 1e-9;
+}
+
+namespace {
+
+// the trials with early data of one stored value, which the setup search runs and the hold search takes, so
+// that the tables and the count of transients do not depend on which session ran first. A setup search that
+// stops passes its error on to every point it did not reach
+class EarlyTrials {
+public:
+    explicit EarlyTrials(std::size_t points) : promised(points), taken(points) {
+        for (std::size_t at = 0; at < points; ++at)
+            taken[at] = promised[at].get_future().share();
+    }
+
+    void give(std::size_t at, const Outcome &outcome) {
+        promised.at(at).set_value(outcome);
+        given = at + 1;
+    }
+
+    void fail(std::exception_ptr error) {
+        for (std::size_t at = given; at < promised.size(); ++at)
+            promised[at].set_exception(error);
+        given = promised.size();
+    }
+
+    Outcome take(std::size_t at) const { return taken.at(at).get(); }
+
+private:
+    std::vector<std::promise<Outcome>> promised;
+    std::vector<std::shared_future<Outcome>> taken;
+    std::size_t given = 0;
+};
+
 // setup or hold over the grid of clock and data slews, for the data edge that ends at value
-Table constraint_table(Bench &bench, bool hold, bool value) {
+Table constraint_table(Bench &bench, bool hold, bool value, EarlyTrials &earlier) {
     const ConstraintGrid &grid = bench.setup.constraints;
     Trials trials(bench);
     Table table;
@@ -430,28 +497,29 @@ Table constraint_table(Bench &bench, bool hold, bool value) {
     table.index_2 = grid.data_slews;
     SearchLimits limits = bench.setup.limits;
     std::size_t columns = grid.data_slews.size();
+
+    const Table &kit = hold ? (value ? grid.hold_fall : grid.hold_rise) : (value ? grid.setup_rise : grid.setup_fall);
     for (std::size_t i = 0; i < grid.clock_slews.size(); ++i)
         for (std::size_t k = 0; k < columns; ++k) {
-            // the search starts where the neighbours of the point lead, coarse steps from the corner
-            auto at = [&](std::size_t row, std::size_t column) { return table.values[row * columns + column] * 1e-9; };
-            double start = 0;
-            if (i > 0 && k > 0)
-                start = at(i, k - 1) + at(i - 1, k) - at(i - 1, k - 1);
-            else if (k > 0)
-                start = at(i, k - 1);
-            else if (i > 0)
-                start = at(i - 1, k);
+            double start = search_start(table, kit, i, k);
             double clock_ramp = grid.clock_slews[i] * 1e-9 / slew_span;
             double data_ramp = grid.data_slews[k] * 1e-9 / slew_span;
             double span = trials.window(clock_ramp, data_ramp);
             double far = 0.75 * span;
-            limits.first_step = i == 0 && k == 0 ? bench.setup.limits.first_step : bench.setup.limits.first_step / 2;
+            limits.first_step = i == 0 && k == 0 ? bench.setup.limits.first_step : bench.setup.limits.first_step / 4;
             std::string where = std::string(hold ? "hold" : "setup") + " of " + bench.cell.storage.data +
                                 (value ? " storing 1" : " storing 0") + ", clock slew " +
                                 number_text(grid.clock_slews[i]) + " ns, data slew " + number_text(grid.data_slews[k]) +
                                 " ns";
-            Outcome early = early_outcome(trials.capture(value, clock_ramp, data_ramp, far, far, where + ", early data"),
-                                          where);
+            std::size_t at = i * columns + k;
+            Outcome early;
+            if (hold) {
+                early = early_outcome(earlier.take(at), where);
+            } else {
+                Outcome outcome = trials.capture(value, clock_ramp, data_ramp, far, far, where + ", early data");
+                earlier.give(at, outcome);
+                early = early_outcome(outcome, where);
+            }
             SearchLimits here = limits;
             double lowest = -(far - 2 * data_ramp - 0.1 * span);
             auto trial = [&](double offset) {
@@ -467,39 +535,33 @@ Table constraint_table(Bench &bench, bool hold, bool value) {
     return table;
 }
 
-struct PulseResult {
-    std::vector<double> active, inactive;
-};
-
-PulseResult pulse_tables(Bench &bench) {
+// the least width of a pulse of the clock at its active or inactive level at each slew, the greater over both values
+std::vector<double> pulse_widths(Bench &bench, bool active) {
     const ConstraintGrid &grid = bench.setup.constraints;
     Trials trials(bench);
-    PulseResult result;
+    std::vector<double> result;
     double data_ramp = grid.data_slews.front() * 1e-9 / slew_span;
-    bool flop = bench.cell.storage.kind == Storage::Kind::Flop;
-    for (bool active : {true, false}) {
-        if (!active && !flop)
-            continue;
-        for (double slew : grid.pulse_slews) {
-            double clock_ramp = slew * 1e-9 / slew_span;
-            double span = trials.window(clock_ramp, data_ramp);
-            std::vector<double> widths;
-            for (bool value : {false, true}) {
-                std::string where = std::string("pulse width of ") + bench.cell.storage.clock +
-                                    (active ? " active" : " inactive") + (value ? ", storing 1" : ", storing 0") +
-                                    ", slew " + number_text(slew) + " ns";
-                Outcome early = early_outcome(trials.pulse(value, active, clock_ramp, data_ramp, span, where), where);
-                SearchLimits limits = bench.setup.limits;
-                limits.reach = span;
-                auto trial = [&](double width) {
-                    return passes(trials.pulse(value, active, clock_ramp, data_ramp, width, where), early);
-                };
-                // a pulse is never shorter than its own ramp, which keeps both edges whole
-                double floor = clock_ramp + limits.resolution;
-                widths.push_back(least_passing_above(trial, floor, floor, limits, where).value);
-            }
-            (active ? result.active : result.inactive).push_back(greatest(widths, "pulse width") * 1e9);
+    for (double slew : grid.pulse_slews) {
+        double clock_ramp = slew * 1e-9 / slew_span;
+        double span = trials.window(clock_ramp, data_ramp);
+        std::vector<std::function<bool(double)>> searches;
+        std::vector<std::string> whats;
+        for (bool value : {false, true}) {
+            std::string where = std::string("pulse width of ") + bench.cell.storage.clock +
+                                (active ? " active" : " inactive") + (value ? ", storing 1" : ", storing 0") +
+                                ", slew " + number_text(slew) + " ns";
+            Outcome early = early_outcome(trials.pulse(value, active, clock_ramp, data_ramp, span, where), where);
+            searches.push_back([&trials, value, active, clock_ramp, data_ramp, early, where](double width) {
+                return passes(trials.pulse(value, active, clock_ramp, data_ramp, width, where), early);
+            });
+            whats.push_back(where);
         }
+        SearchLimits limits = bench.setup.limits;
+        limits.reach = span;
+
+        // a pulse is never shorter than its own ramp, which keeps both edges whole
+        double floor = clock_ramp + limits.resolution;
+        result.push_back(greatest_least_passing(searches, floor, limits, whats).value * 1e9);
     }
     return result;
 }
@@ -509,7 +571,8 @@ class TableRuns {
 public:
     TableRuns(Bench &bench, Sequential &result) : bench(bench), cell(bench.cell), result(result) {}
 
-    void leakage() {
+    // the standing power of every state (W), which the tables take to leave it out of each edge's energy
+    std::map<Levels, double> leakage() {
         const Storage &storage = cell.storage;
         auto [output, inverted] = state_output(cell);
         std::vector<std::string> sources = bench.supplies;
@@ -568,10 +631,14 @@ public:
                     standing[levels] = watts;
                 }
         bench.set("option gmin=1e-12");
+        return standing;
     }
 
-    // at every grid point a sequence of edges, each in a window of its own, as the kind asks
-    void tables() {
+    void take_standing(const std::map<Levels, double> &power) { standing = power; }
+
+    // at every grid point a sequence of edges, each in a window of its own, as the kind asks; the rows of slew
+    // from first on, every share-th, so that sessions share them
+    void tables(std::size_t first, std::size_t share) {
         auto [output, inverted] = state_output(cell);
         const Grid &grid = bench.setup.base.grids.at(output);
         const Storage &storage = cell.storage;
@@ -598,7 +665,7 @@ public:
             energy.fall.assign(grid.slews.size(), 0);
         }
         std::size_t capacitance_slew = nearest(grid.slews, 0.1);
-        for (std::size_t i = 0; i < grid.slews.size(); ++i)
+        for (std::size_t i = first; i < grid.slews.size(); i += share)
             for (std::size_t j = 0; j < grid.loads.size(); ++j)
                 point(grid, i, j, j == 0, j == 0 && i == capacitance_slew);
     }
@@ -1043,86 +1110,157 @@ Sequential characterise_sequential(const SequentialSetup &setup, const std::stri
         throw Error(cell.name + " holds no state");
     Sequential result;
     result.pulse_slews = setup.constraints.pulse_slews;
+    bool flop = cell.storage.kind == Storage::Kind::Flop;
 
-    // four parts, the longest first, shared among the sessions: setup, hold, the tables with leakage, pulse widths;
-    // then the arcs of outputs without state, in three shares
-    std::vector<std::function<void(Bench &, Sequential &)>> parts = {
-        [&](Bench &bench, Sequential &part) {
-            bench.for_trials(true);
-            part.setup_rise = constraint_table(bench, false, true);
-            part.setup_fall = constraint_table(bench, false, false);
-        },
-        [&](Bench &bench, Sequential &part) {
-            bench.for_trials(true);
-            part.hold_rise = constraint_table(bench, true, false);
-            part.hold_fall = constraint_table(bench, true, true);
-        },
-        [&](Bench &bench, Sequential &part) {
-            bench.for_trials(false);
-            TableRuns runs(bench, part);
-            runs.leakage();
-            runs.tables();
-        },
-        [&](Bench &bench, Sequential &part) {
-            bench.for_trials(true);
-            PulseResult pulses = pulse_tables(bench);
-            part.pulse_active = pulses.active;
-            part.pulse_inactive = pulses.inactive;
-        },
+    // the parts, about the longest first, shared among the sessions. The hold parts take the early trials of the
+    // setup parts and the table parts the standing power of the leakage part, each of which comes before them in
+    // the list, so that a single session never waits on itself. A part that fails passes its error on
+    std::promise<std::map<Levels, double>> leakage_done;
+    std::shared_future<std::map<Levels, double>> standing = leakage_done.get_future().share();
+    struct Part {
+        std::string name;
+        std::function<void(Bench &, Sequential &)> run;
+        std::function<void(std::exception_ptr)> failed;
     };
+    std::vector<Part> parts;
+    std::size_t points = setup.constraints.clock_slews.size() * setup.constraints.data_slews.size();
+    EarlyTrials early_one(points), early_zero(points);
+    for (bool hold : {false, true})
+        for (bool value : {true, false})
+            parts.push_back({std::string(hold ? "hold" : "setup") + (value ? " storing 1" : " storing 0"),
+                             [hold, value, &early_one, &early_zero](Bench &bench, Sequential &part) {
+                                 bench.for_trials(true);
+                                 Table table = constraint_table(bench, hold, value, value ? early_one : early_zero);
+                                 // a hold's rise table times D rising after the edge, so it stores 0
+                                 (hold ? (value ? part.hold_fall : part.hold_rise)
+                                       : (value ? part.setup_rise : part.setup_fall)) = table;
+                             },
+                             [hold, value, &early_one, &early_zero](std::exception_ptr error) {
+                                 if (!hold)
+                                     (value ? early_one : early_zero).fail(error);
+                             }});
+    parts.push_back({"leakage",
+                     [&](Bench &bench, Sequential &part) {
+                         bench.for_trials(false);
+                         TableRuns runs(bench, part);
+                         leakage_done.set_value(runs.leakage());
+                     },
+                     [&](std::exception_ptr error) { leakage_done.set_exception(error); }});
+    constexpr std::size_t table_parts = 2;
+    std::size_t table_first = parts.size();
+    for (std::size_t share = 0; share < table_parts; ++share)
+        parts.push_back({"tables " + std::to_string(share + 1) + " of " + std::to_string(table_parts),
+                         [&, share](Bench &bench, Sequential &part) {
+                             bench.for_trials(false);
+                             TableRuns runs(bench, part);
+                             runs.take_standing(standing.get());
+                             runs.tables(share, table_parts);
+                         },
+                         nullptr});
+    for (bool active : {true, false})
+        if (active || flop)
+            parts.push_back({std::string("pulse width ") + (active ? "active" : "inactive"),
+                             [active](Bench &bench, Sequential &part) {
+                                 bench.for_trials(true);
+                                 (active ? part.pulse_active : part.pulse_inactive) = pulse_widths(bench, active);
+                             },
+                             nullptr});
     constexpr std::size_t readback_parts = 3;
     for (std::size_t share = 0; share < readback_parts; ++share)
-        parts.push_back([&, share](Bench &bench, Sequential &part) {
-            bench.for_trials(false);
-            ReadbackRuns runs(bench, part);
-            if (runs.any())
-                runs.tables(share, readback_parts);
-        });
+        parts.push_back({"readback " + std::to_string(share + 1) + " of " + std::to_string(readback_parts),
+                         [share](Bench &bench, Sequential &part) {
+                             bench.for_trials(false);
+                             ReadbackRuns runs(bench, part);
+                             if (runs.any())
+                                 runs.tables(share, readback_parts);
+                         },
+                         nullptr});
+
     std::vector<Sequential> done(parts.size());
     std::vector<std::string> errors(parts.size());
+    std::vector<double> seconds(parts.size(), 0);
+    std::vector<int> counts(parts.size(), 0);
     std::atomic<std::size_t> next{0};
-    std::atomic<int> trials{0};
     auto work = [&](unsigned worker) {
         std::unique_ptr<Bench> bench;
         for (std::size_t p = next++; p < parts.size(); p = next++) {
+            auto begin = std::chrono::steady_clock::now();
             try {
                 if (!bench)
                     bench = std::make_unique<Bench>(setup, folder + "/session" + std::to_string(worker));
-                parts[p](*bench, done[p]);
+                int before = bench->trials;
+                parts[p].run(*bench, done[p]);
+                counts[p] = bench->trials - before;
             } catch (const std::exception &error) {
                 errors[p] = error.what();
+                if (parts[p].failed)
+                    parts[p].failed(std::current_exception());
             }
+            seconds[p] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
         }
-        if (bench)
-            trials += bench->trials;
     };
     std::vector<std::thread> workers;
     for (unsigned w = 0; w < std::max(1u, std::min<unsigned>(jobs, parts.size())); ++w)
         workers.emplace_back(work, w);
     for (std::thread &worker : workers)
         worker.join();
+
+    std::ostringstream times;
+    for (std::size_t p = 0; p < parts.size(); ++p) {
+        char line[160];
+        std::snprintf(line, sizeof line, "%-24s %8.1f s %6d transients\n", parts[p].name.c_str(), seconds[p],
+                      counts[p]);
+        times << line;
+    }
+    write_file(folder + "/parts.txt", times.str());
     for (const std::string &error : errors)
         if (!error.empty())
             throw Error(error);
 
-    result.setup_rise = done[0].setup_rise;
-    result.setup_fall = done[0].setup_fall;
-    result.hold_rise = done[1].hold_rise;
-    result.hold_fall = done[1].hold_fall;
-    result.arcs = done[2].arcs;
-    result.pin_energy = done[2].pin_energy;
-    result.capacitance = done[2].capacitance;
-    result.leakage = done[2].leakage;
-    result.pulse_active = done[3].pulse_active;
-    result.pulse_inactive = done[3].pulse_inactive;
-    for (std::size_t p = 4; p < parts.size(); ++p) {
+    // each table from the part that made it
+    for (std::size_t p = 0; p < parts.size(); ++p) {
+        Sequential &part = done[p];
+        result.trials += counts[p];
+        for (auto [from, to] : {std::pair{&part.setup_rise, &result.setup_rise}, {&part.setup_fall, &result.setup_fall},
+                                {&part.hold_rise, &result.hold_rise}, {&part.hold_fall, &result.hold_fall}})
+            if (!from->values.empty())
+                *to = *from;
+        if (!part.pulse_active.empty())
+            result.pulse_active = part.pulse_active;
+        if (!part.pulse_inactive.empty())
+            result.pulse_inactive = part.pulse_inactive;
+        result.leakage.insert(result.leakage.end(), part.leakage.begin(), part.leakage.end());
+        for (const auto &[pin, load] : part.capacitance)
+            result.capacitance[pin] = load;
+    }
+
+    // the rows of the delay tables from the parts that shared them
+    result.arcs = done[table_first].arcs;
+    result.pin_energy = done[table_first].pin_energy;
+    std::size_t loads = setup.base.grids.at(state_output(cell).first).loads.size();
+    for (std::size_t share = 1; share < table_parts; ++share) {
+        const Sequential &part = done[table_first + share];
+        for (std::size_t a = 0; a < result.arcs.size(); ++a)
+            for (Table ArcTables::*table : {&ArcTables::cell_rise, &ArcTables::cell_fall, &ArcTables::rise_transition,
+                                            &ArcTables::fall_transition, &ArcTables::rise_power, &ArcTables::fall_power}) {
+                const std::vector<double> &from = (part.arcs.at(a).*table).values;
+                std::vector<double> &to = (result.arcs[a].*table).values;
+                for (std::size_t at = share * loads; at < to.size(); at += table_parts * loads)
+                    std::copy_n(from.begin() + at, loads, to.begin() + at);
+            }
+        for (auto &[pin, energy] : result.pin_energy)
+            for (std::size_t i = share; i < energy.slews.size(); i += table_parts) {
+                energy.rise[i] = part.pin_energy.at(pin).rise[i];
+                energy.fall[i] = part.pin_energy.at(pin).fall[i];
+            }
+    }
+
+    // then the arcs of outputs without state
+    for (std::size_t p = table_first + table_parts; p < parts.size(); ++p) {
         result.arcs.insert(result.arcs.end(), done[p].arcs.begin(), done[p].arcs.end());
         for (const auto &[pin, energy] : done[p].pin_energy)
             result.pin_energy[pin] = energy;
-        for (const auto &[pin, load] : done[p].capacitance)
-            result.capacitance[pin] = load;
     }
-    result.trials = trials;
     return result;
 }
 

@@ -16,9 +16,16 @@ struct ConstraintGrid {
     std::vector<double> clock_slews;
     std::vector<double> data_slews;
     std::vector<double> pulse_slews;
+    // the kit cell's own tables on this grid, where present, which the searches follow from point to point
+    Table setup_rise, setup_fall, hold_rise, hold_fall;
 };
 
 ConstraintGrid constraint_grid(const Group &library, const std::string &cell, const std::string &file);
+
+// where the search of a constraint table's point starts (s): the kit's own value there (ns), moved as the
+// points found before it moved from the kit's, so that it lands close where the kit's row or column bends.
+// Without a kit table on the same grid it follows the points found alone
+double search_start(const Table &found, const Table &kit, std::size_t row, std::size_t column);
 
 struct SequentialSetup {
     Setup base;  // cell, corner, ports, netlist, models and the delay grid of each output

@@ -1,8 +1,10 @@
 #include "harness.hpp"
 
 #include "search.hpp"
+#include "sequential.hpp"
 
 #include <cmath>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -101,9 +103,93 @@ TEST(push_of_exactly_ten_percent_passes_and_just_past_fails) {
     CHECK_THROWS(within_push(std::nan(""), 1e-10), "no delay with early data");
 }
 
-TEST(greatest_keeps_the_larger_in_either_order) {
-    CHECK_EQUAL(greatest({0.16, 0.21}, "pulse width"), 0.21);
-    CHECK_EQUAL(greatest({0.21, 0.16}, "pulse width"), 0.21);
-    CHECK_EQUAL(greatest({-0.05, -0.02}, "hold"), -0.02);
-    CHECK_THROWS(greatest({}, "pulse width"), "pulse width: nothing to take the greatest of");
+TEST(greatest_least_passing_keeps_the_greater_in_either_order) {
+    for (bool greater_first : {true, false}) {
+        Threshold wide{317.3e-12};
+        Threshold narrow{161.2e-12};
+        Threshold &first = greater_first ? wide : narrow;
+        Threshold &second = greater_first ? narrow : wide;
+        SearchResult result = greatest_least_passing({std::ref(first), std::ref(second)}, 16.8e-12, limits(),
+                                                     {"pulse width storing 0", "pulse width storing 1"});
+        CHECK(result.value >= wide.edge);
+        CHECK(result.value - wide.edge <= 0.1e-12);
+        CHECK_EQUAL(result.trials, first.asked + second.asked);
+        // a narrower second trial passes at the first's width and is not searched further
+        if (greater_first)
+            CHECK_EQUAL(second.asked, 1);
+    }
+}
+
+TEST(greatest_least_passing_resolves_a_second_just_past_the_first) {
+    Threshold first{200e-12};
+    Threshold second{200.15e-12};
+    SearchResult result =
+        greatest_least_passing({std::ref(first), std::ref(second)}, 10e-12, limits(), {"active", "inactive"});
+    CHECK(result.value >= second.edge);
+    CHECK(result.value - second.edge <= 0.1e-12);
+}
+
+TEST(greatest_least_passing_fails_where_a_later_trial_never_passes) {
+    Threshold first{150e-12};
+    auto never = [](double) { return false; };
+    CHECK_THROWS(greatest_least_passing({std::ref(first), never}, 10e-12, limits(),
+                                        {"pulse width storing 0", "pulse width storing 1"}),
+                 "pulse width storing 1: fails at every offset up to");
+    SearchLimits few = limits();
+    few.trials = 3;
+    Threshold again{100e-12};
+    CHECK_THROWS(greatest_least_passing({std::ref(again), never}, 149e-12, few, {"first", "second"}),
+                 "second: no result within 3 trials");
+}
+
+TEST(greatest_least_passing_gives_the_floor_where_every_trial_passes_there) {
+    auto always = [](double) { return true; };
+    SearchResult result = greatest_least_passing({always, always}, 833.4e-12, limits(), {"active", "inactive"});
+    CHECK_EQUAL(result.value, 833.4e-12);
+    CHECK_EQUAL(result.trials, 2);
+    CHECK_THROWS(greatest_least_passing({}, 0, limits(), {}), "no trials");
+    CHECK_THROWS(greatest_least_passing({always}, 0, limits(), {"a", "b"}), "not one name each");
+}
+
+namespace {
+
+Table grid_table(std::vector<double> values) {
+    Table table;
+    table.index_1 = {0.01, 0.5, 1.5};
+    table.index_2 = {0.01, 0.5, 1.5};
+    table.values = values;
+    return table;
+}
+
+}  // namespace
+
+TEST(search_start_follows_the_kit_moved_by_the_points_found) {
+    Table kit = grid_table({0.0508, 0.1650, 0.2435, -0.0181, 0.0838, 0.1477, -0.0454, 0.0504, 0.1106});
+    Table found = grid_table({});
+    CHECK(std::fabs(search_start(found, kit, 0, 0) - 0.0508e-9) < 1e-18);
+
+    // every point 20 ps above the kit's, so each start lands on it
+    std::vector<double> shifted;
+    for (double value : kit.values)
+        shifted.push_back(value + 0.020);
+    for (std::size_t at = 1; at < 9; ++at) {
+        found.values.assign(shifted.begin(), shifted.begin() + at);
+        CHECK(std::fabs(search_start(found, kit, at / 3, at % 3) - shifted[at] * 1e-9) < 1e-18);
+    }
+
+    // a row and a column that move apart from the kit's by unequal amounts
+    found.values = {0.0730, 0.1819, 0.2509, -0.0005};
+    double expected = 0.0838 + (-0.0005 + 0.0181) + (0.1819 - 0.1650) - (0.0730 - 0.0508);
+    CHECK(std::fabs(search_start(found, kit, 1, 1) - expected * 1e-9) < 1e-18);
+}
+
+TEST(search_start_without_a_kit_table_on_the_grid_follows_the_points_alone) {
+    Table found = grid_table({0.07, 0.18, 0.25, 0.0});
+    Table other = grid_table({1, 1, 1, 1, 1, 1, 1, 1, 1});
+    other.index_2 = {0.01, 0.2, 1.5};
+    for (const Table &kit : {Table{}, other}) {
+        CHECK(std::fabs(search_start(found, kit, 1, 1) - (0.0 + 0.18 - 0.07) * 1e-9) < 1e-18);
+        CHECK_EQUAL(search_start(grid_table({}), kit, 0, 0), 0.0);
+    }
+    CHECK_THROWS(search_start(found, Table{}, 2, 0), "the points before this one are not all found");
 }
