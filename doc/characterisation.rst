@@ -348,6 +348,43 @@ The dlxtp_1 setup and hold of the rising data edge at ss lie far from the kit's 
 
 Four entries of dfxtp_1 at ss lie far above the kit's: the setup of the falling data edge at a clock slew of 5 ns and data slews of 2.5 and 5 ns (about 11 ns, where the kit gives 216 and 879 ps), and the hold of the rising data edge at the same points (2.84 and 4.65 ns, where the kit gives -25 and -296 ps). With a clock ramp of 8.3 ns the output falls before the clock's 50% point, and the moment depends on how long D has been settled. In a run at commit 9bbcdde, whose storing edges were fast, Q fell 1.9 ns earlier with D settled 21 ns before the clock edge (the trial with early data) than with D settled 0.5 to 11.3 ns before it, so no trial came within 10% of the early delay and that search stopped at its reach. With the storing edges at the slew under test, as the characteriser has them, the search passes at about 11 ns. These entries follow the trial rule and are pessimistic, and signoff's one-point check of each table passes, but no bench of the project has confirmed them. A fresh ngspice session given one early-data trial of these points alone did not repeat the delay that the same trial gave in the characteriser's session, so the result there depends on the session's history. Runs with one and with four sessions a corner gave the same tables.
 
+Run time
+--------
+
+Each corner of a sequential cell runs as parts shared among that corner's ngspice processes (doc/spec.rst, Sequential cells). ``make kit-models`` gives each kit cell half the machine's cores as jobs, so each corner of dfxtp_1 and dlxtp_1 has two processes on 8 cores and one on 2. The table gives each cell at each corner run alone with two processes (``--corner`` and ``--jobs 2``), with the characteriser of commit 38ba817 (before) and of commit a777c4f (after). CPU is user and system time from ``/usr/bin/time``. The two runs of a row ran at the same time, on an 8-core machine that other work shared, so both carry the same load.
+
+==========  ==============  ===========  ===========  =========  =========  =========  =========
+cell        corner          transients   transients   CPU (s)    CPU (s)    wall (s)   wall (s)
+                            before       after        before     after      before     after
+==========  ==============  ===========  ===========  =========  =========  =========  =========
+dfxtp_1     tt_025C_1v80    613          477          178.0      136.2      122.0      84.4
+dfxtp_1     ss_100C_1v60    724          620          238.4      159.2      195.9      102.6
+dlxtp_1     tt_025C_1v80    587          477          126.6      101.9      91.9       59.7
+dlxtp_1     ss_100C_1v60    661          546          173.8      110.4      132.2      63.9
+==========  ==============  ===========  ===========  =========  =========  =========  =========
+
+Both cells at both corners took 716.8 s of CPU before and 507.7 s after, 29% less, where the stage's share asks for about 200 s. Each process spends about 10 s loading the models, so the four processes of a cell take about 40 s of it. In ``make kit-models`` at commit a777c4f (both corners in one call, four jobs) dfxtp_1 took 307.5 s of CPU and 115.8 s of wall time and dlxtp_1 191.6 s and 58.8 s, with the same shared machine.
+
+Most of the saving is in the delay tables. Their longest step was a quarter of the fastest input ramp, at least 5 ps, and at the largest loads a run of 163 ns then took 18,210 time points. With the step bounded below by a 2000th of the run it takes 3,698, and the rising Q's supply energy of 564 fJ there moves by 0.1 fJ. Each constraint search now starts at the kit's own value moved as the points found before it moved from the kit's, which saves the long coarse walks along the first row and column, the hold searches take the setup searches' trials with early data, and the second value of a pulse width is tried at the first value's width before any search. Together these cut the transients by 14% to 22%. The parts are now the setup and the hold of each data edge, the leakage, two shares of the delay tables and each pulse width. In the runs of the table the longest part was the setup of D storing 1 of dfxtp_1 at ss, at 38.5 s of wall time with the model load of its process. At commit 38ba817 the delay tables with the leakage were one part, and with the step of that commit they took 96 s at tt and 133 s at ss of process time, measured in two shares as now (the run folders' ``parts.txt``).
+
+Against commit 38ba817 the largest change in each kind of figure was:
+
+==============================  ==============  ==============  ==============  ==============
+figure                          dfxtp_1, tt     dfxtp_1, ss     dlxtp_1, tt     dlxtp_1, ss
+==============================  ==============  ==============  ==============  ==============
+setup (ps)                      0.66            0.06            0.33            0.31
+hold (ps)                       0.26            10.07           0.55            1.00
+least pulse width (ps)          0               0               0               0
+delay                           0.02%           0.04%           0.05%           0.08%
+transition                      0.20%           0.27%           0.21%           0.32%
+internal energy                 0.25%           0.49%           0.47%           1.12%
+capacitance and leakage         0               0               0               0
+==============================  ==============  ==============  ==============  ==============
+
+The largest energy changes are in the rising output at the heaviest loads, where the internal energy is a small difference of the supply energy and CV2 (0.15 fJ of 30.7 fJ for dfxtp_1 and 0.21 fJ of 19.1 fJ for dlxtp_1 at ss). The hold of dfxtp_1's falling data edge at ss, at a clock slew of 2.5 ns and a data slew of 5 ns, moved from -1183.3 to -1193.3 ps. The trials there run with a step of about 270 ps, and Q's delay changes by several ps from one offset to the next, so the 10% push is not crossed once along the offset, and a search that starts at another point ends at another crossing. The other setup and hold changes, of up to 1 ps, come from the same scatter, which is coarser than the search's resolution of 0.1 ps.
+
+With the Liberty of either commit, signoff passed the same items: 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews stayed at 6.96% at tt and 9.31% at ss, and the median of the constraints at tt moved from 12.70% to 12.73%.
+
 How signoff judges setup and hold
 ---------------------------------
 

@@ -327,3 +327,21 @@ Three findings came from the runs of steps 8 and 10.
      - Read at the landing: the sequential characteriser keeps two things that the combinational one dropped, pin capacitance over the input's own ramp at the slew nearest 100 ps (C3) and the first crossing of each output level (C13). D of gasc_dff_1 and of gasc_cfglat_1 is a pass-gate input, where the ramp window understates the load.
      - Not mended yet. The same window and crossing rule as the combinational deck belong in src/char/sequential.cpp.
      - nothing yet; signoff/pending rows brief:char:sequential-pin-capacitance and brief:char:sequential-last-crossing. signoff's arcs check passes both cells' capacitance within 1.35 times
+
+Characteriser run time
+======================
+
+One finding came from shortening the sequential characteriser's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C15
+     - Started from the kit's tables instead of its neighbours, the search for dfxtp_1's hold of the falling data edge at ss (clock slew 2.5 ns, data slew 5 ns) ended 10.1 ps lower, at -1193.3 ps. Its trials run with a step of about 270 ps, and Q's delay there scatters by several ps from one offset to the next, so the trial rule does not pass and fail in one order along the offset and the bisection finds one of several crossings. Every other setup and hold entry of dfxtp_1 and dlxtp_1 moved by 1.0 ps or less.
+     - Not mended. A finer trial step costs trial time in every search, and the trials keep a 400th of their transient.
+     - the comparison of the kit cells' Liberty of commit a777c4f with that of commit 38ba817 in doc/characterisation.rst (Run time). signoff's arcs check, which simulates one point of each table, passed all 53 items of signoff/kit_sequential.toml with the Liberty of both commits
