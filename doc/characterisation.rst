@@ -383,6 +383,8 @@ capacitance and leakage         0               0               0               
 
 The largest energy changes are in the rising output at the heaviest loads, where the internal energy is a small difference of the supply energy and CV2 (0.15 fJ of 30.7 fJ for dfxtp_1 and 0.21 fJ of 19.1 fJ for dlxtp_1 at ss). The hold of dfxtp_1's falling data edge at ss, at a clock slew of 2.5 ns and a data slew of 5 ns, moved from -1183.3 to -1193.3 ps. The trials there run with a step of about 270 ps, and Q's delay changes by several ps from one offset to the next, so the 10% push is not crossed once along the offset, and a search that starts at another point ends at another crossing. The other setup and hold changes, of up to 1 ps, come from the same scatter, which is coarser than the search's resolution of 0.1 ps.
 
+The same characteriser changed the committed Liberty of gasc_dff_1 and gasc_cfglat_1 (``make views`` at commit a777c4f) by at most 0.06% in delay, 0.27% in transition and 0.31 ps in a pulse width, and in internal energy by up to 1.4% (0.46 fJ of 34.1 fJ for gasc_dff_1's rising Q at ss) and by 0.77 fJ in the small RI to RO rise energy of gasc_cfglat_1 at ss (-1.85 against -2.62 fJ). Its constraints moved as the kit cells' did, most at the slowest slews at ss: gasc_dff_1's hold of the rising data edge at the middle point by 11.3 ps (496.0 to 484.7 ps) and its setup of the falling edge by up to 7.8 ps, and gasc_cfglat_1's setup of the falling data edge by 18.4 ps (4257.0 to 4275.3 ps at a WE slew of 5 ns and a data slew of 2.5 ns). At tt no constraint of either cell moved by more than 2.4 ps. The tables of gasc_dff_1 above are those of commit e0f096d.
+
 With the Liberty of either commit, signoff passed the same items: 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews stayed at 6.96% at tt and 9.31% at ss, and the median of the constraints at tt moved from 12.70% to 12.73%.
 
 How signoff judges setup and hold
