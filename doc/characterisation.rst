@@ -365,7 +365,7 @@ dlxtp_1     ss_100C_1v60    661          546          173.8      110.4      132.
 
 Both cells at both corners took 716.8 s of CPU before and 507.7 s after, 29% less, where the stage's share asks for about 200 s. Each process spends about 10 s loading the models, so the four processes of a cell take about 40 s of it. In ``make kit-models`` at commit a777c4f (both corners in one call, four jobs) dfxtp_1 took 307.5 s of CPU and 115.8 s of wall time and dlxtp_1 191.6 s and 58.8 s, with the same shared machine.
 
-Most of the saving is in the delay tables. Their longest step was a quarter of the fastest input ramp, at least 5 ps, and at the largest loads a run of 163 ns then took 18,210 time points. With the step bounded below by a 2000th of the run it takes 3,698, and the rising Q's supply energy of 564 fJ there moves by 0.1 fJ. Each constraint search now starts at the kit's own value moved as the points found before it moved from the kit's, which saves the long coarse walks along the first row and column, the hold searches take the setup searches' trials with early data, and the second value of a pulse width is tried at the first value's width before any search. Together these cut the transients by 14% to 22%. The parts are now the setup and the hold of each data edge, the leakage, two shares of the delay tables and each pulse width. In the runs of the table the longest part was the setup of D storing 1 of dfxtp_1 at ss, at 38.5 s of wall time with the model load of its process. At commit 38ba817 the delay tables with the leakage were one part, and with the step of that commit they took 96 s at tt and 133 s at ss of process time, measured in two shares as now (the run folders' ``parts.txt``).
+Most of the saving is in the delay tables. Their longest step was a quarter of the fastest input ramp, at least 5 ps, and at the largest loads a run of 163 ns then took 18,210 time points. With the step bounded below by a 2000th of the run it takes 3,698, and the rising Q's supply energy of 564 fJ there moves by 0.1 fJ. Each constraint search now starts at the kit's own value moved as the points found before it moved from the kit's, which saves the long coarse walks along the first row and column. The hold searches take the setup searches' trials with early data, and the second value of a pulse width is tried at the first value's width before any search. Together these cut the transients by 14% to 22% on the kit cells. gasc_dff_1 took 2% to 4% fewer, and gasc_cfglat_1, whose constraints lie far from dlxtp_1's, 1% to 3% more (1145 against 1134 at ss, 1065 against 1033 at tt). The parts are now the setup and the hold of each data edge, the leakage, two shares of the delay tables and each pulse width. In the runs of the table the longest part was the setup of D storing 1 of dfxtp_1 at ss, at 38.5 s of wall time with the model load of its process. At commit 38ba817 the delay tables with the leakage were one part, and with the step of that commit they took 96 s at tt and 133 s at ss of process time, measured in two shares as now (the run folders' ``parts.txt``).
 
 Against commit 38ba817 the largest change in each kind of figure was:
 
