@@ -439,21 +439,17 @@ Outcome early_outcome(const Outcome &early, const std::string &where) {
 
 }  // namespace
 
-double search_start(const Table &found, const Table &kit, std::size_t row, std::size_t column) {
+double search_start(const Table &found, std::size_t row, std::size_t column) {
     std::size_t columns = found.index_2.size();
     if (row >= found.index_1.size() || column >= columns || found.values.size() != row * columns + column)
         throw Error("search start: the points before this one are not all found");
-    bool guided = kit.index_1 == found.index_1 && kit.index_2 == found.index_2 &&
-                  kit.values.size() == found.index_1.size() * columns;
-    auto guide = [&](std::size_t i, std::size_t k) { return guided ? kit.at(i, k) : 0.0; };
-    auto moved = [&](std::size_t i, std::size_t k) { return found.at(i, k) - guide(i, k); };
-    double start = guide(row, column);
+    double start = 0;
     if (row > 0 && column > 0)
-        start += moved(row, column - 1) + moved(row - 1, column) - moved(row - 1, column - 1);
+        start = found.at(row, column - 1) + found.at(row - 1, column) - found.at(row - 1, column - 1);
     else if (column > 0)
-        start += moved(row, column - 1);
+        start = found.at(row, column - 1);
     else if (row > 0)
-        start += moved(row - 1, column);
+        start = found.at(row - 1, column);
     return start * 1e-9;
 }
 
@@ -498,10 +494,9 @@ Table constraint_table(Bench &bench, bool hold, bool value, EarlyTrials &earlier
     SearchLimits limits = bench.setup.limits;
     std::size_t columns = grid.data_slews.size();
 
-    const Table &kit = hold ? (value ? grid.hold_fall : grid.hold_rise) : (value ? grid.setup_rise : grid.setup_fall);
     for (std::size_t i = 0; i < grid.clock_slews.size(); ++i)
         for (std::size_t k = 0; k < columns; ++k) {
-            double start = search_start(table, kit, i, k);
+            double start = search_start(table, i, k);
             double clock_ramp = grid.clock_slews[i] * 1e-9 / slew_span;
             double data_ramp = grid.data_slews[k] * 1e-9 / slew_span;
             double span = trials.window(clock_ramp, data_ramp);

@@ -22,10 +22,10 @@ struct ConstraintGrid {
 
 ConstraintGrid constraint_grid(const Group &library, const std::string &cell, const std::string &file);
 
-// where the search of a constraint table's point starts (s): the kit's own value there (ns), moved as the
-// points found before it moved from the kit's, so that it lands close where the kit's row or column bends.
-// Without a kit table on the same grid it follows the points found alone
-double search_start(const Table &found, const Table &kit, std::size_t row, std::size_t column);
+// where the search of a constraint table's point starts (s): where the points found before it lead, the one to
+// the left moved as the row above moved, and 0 at the first point. The kit's own tables are never a start, so
+// that a search of a kit cell cannot lean towards the value it is compared with
+double search_start(const Table &found, std::size_t row, std::size_t column);
 
 struct SequentialSetup {
     Setup base;  // cell, corner, ports, netlist, models and the delay grid of each output

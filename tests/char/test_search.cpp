@@ -163,33 +163,16 @@ Table grid_table(std::vector<double> values) {
 
 }  // namespace
 
-TEST(search_start_follows_the_kit_moved_by_the_points_found) {
-    Table kit = grid_table({0.0508, 0.1650, 0.2435, -0.0181, 0.0838, 0.1477, -0.0454, 0.0504, 0.1106});
-    Table found = grid_table({});
-    CHECK(std::fabs(search_start(found, kit, 0, 0) - 0.0508e-9) < 1e-18);
+TEST(search_start_follows_the_points_found) {
+    CHECK_EQUAL(search_start(grid_table({}), 0, 0), 0.0);
+    CHECK(std::fabs(search_start(grid_table({0.07}), 0, 1) - 0.07e-9) < 1e-18);
+    CHECK(std::fabs(search_start(grid_table({0.07, 0.18, 0.25}), 1, 0) - 0.07e-9) < 1e-18);
 
-    // every point 20 ps above the kit's, so each start lands on it
-    std::vector<double> shifted;
-    for (double value : kit.values)
-        shifted.push_back(value + 0.020);
-    for (std::size_t at = 1; at < 9; ++at) {
-        found.values.assign(shifted.begin(), shifted.begin() + at);
-        CHECK(std::fabs(search_start(found, kit, at / 3, at % 3) - shifted[at] * 1e-9) < 1e-18);
-    }
-
-    // a row and a column that move apart from the kit's by unequal amounts
-    found.values = {0.0730, 0.1819, 0.2509, -0.0005};
-    double expected = 0.0838 + (-0.0005 + 0.0181) + (0.1819 - 0.1650) - (0.0730 - 0.0508);
-    CHECK(std::fabs(search_start(found, kit, 1, 1) - expected * 1e-9) < 1e-18);
-}
-
-TEST(search_start_without_a_kit_table_on_the_grid_follows_the_points_alone) {
-    Table found = grid_table({0.07, 0.18, 0.25, 0.0});
-    Table other = grid_table({1, 1, 1, 1, 1, 1, 1, 1, 1});
-    other.index_2 = {0.01, 0.2, 1.5};
-    for (const Table &kit : {Table{}, other}) {
-        CHECK(std::fabs(search_start(found, kit, 1, 1) - (0.0 + 0.18 - 0.07) * 1e-9) < 1e-18);
-        CHECK_EQUAL(search_start(grid_table({}), kit, 0, 0), 0.0);
-    }
-    CHECK_THROWS(search_start(found, Table{}, 2, 0), "the points before this one are not all found");
+    // a row and a column that move by unequal amounts, in both orders
+    CHECK(std::fabs(search_start(grid_table({0.07, 0.18, 0.25, 0.0}), 1, 1) - (0.0 + 0.18 - 0.07) * 1e-9) < 1e-18);
+    CHECK(std::fabs(search_start(grid_table({0.07, 0.0, 0.25, 0.18}), 1, 1) - (0.18 + 0.0 - 0.07) * 1e-9) < 1e-18);
+    CHECK(std::fabs(search_start(grid_table({0.05, 0.10, 0.20, 0.30, 0.32}), 1, 2) - (0.32 + 0.20 - 0.10) * 1e-9) <
+          1e-18);
+    CHECK_THROWS(search_start(grid_table({0.07, 0.18, 0.25, 0.0}), 2, 0), "the points before this one are not all found");
+    CHECK_THROWS(search_start(grid_table({0.07}), 1, 1), "the points before this one are not all found");
 }
