@@ -12,6 +12,7 @@
 #include <thread>
 
 #include "common.hpp"
+#include "edge_window.hpp"
 #include "session.hpp"
 
 namespace gasc::characteriser {
@@ -597,10 +598,9 @@ public:
             energy.rise.assign(grid.slews.size(), 0);
             energy.fall.assign(grid.slews.size(), 0);
         }
-        std::size_t capacitance_slew = nearest(grid.slews, 0.1);
         for (std::size_t i = 0; i < grid.slews.size(); ++i)
             for (std::size_t j = 0; j < grid.loads.size(); ++j)
-                point(grid, i, j, j == 0, j == 0 && i == capacitance_slew);
+                point(grid, i, j, j == 0, capacitance_point(grid, i, j));
     }
 
 private:
@@ -662,28 +662,22 @@ private:
                 stored = levels[data];
             after_state.push_back(stored);
             std::string tag = std::to_string(s);
+            EdgeWindow window{begin, ramp, span};
             if (step.arc >= 0) {
                 bool rises = stored != inverted;
-                std::string way = rises ? " rise=1" : " fall=1";
                 for (double share : {0.2, 0.5, 0.8})
                     measures.push_back({"q" + std::to_string(int(share * 100)) + "_" + tag,
-                                        "when " + wire + "=" + spice(share * bench.vdd) + way + " td=" + spice(begin),
-                                        false});
-                measures.push_back({"end_" + tag, "find " + wire + " at=" + spice(begin + span), false});
+                                        crossing_measure(wire, share * bench.vdd, rises, window), false});
+                measures.push_back({"end_" + tag, level_measure(wire, window), false});
             }
             if (step.arc >= 0 || (energies && step.energy)) {
                 for (const std::string &supply : bench.supplies)
                     if (bench.supply_level.at(supply) != 0)
-                        measures.push_back({"s" + lower(supply) + "_" + tag,
-                                            "integ i(" + bench.source(supply) + ") from=" + spice(begin) +
-                                                " to=" + spice(begin + span),
-                                            false});
+                        measures.push_back(
+                            {"s" + lower(supply) + "_" + tag, charge_measure(bench.source(supply), window), false});
             }
             if (capacitance)
-                measures.push_back({"in_" + tag,
-                                    "integ i(" + bench.source(step.pin) + ") from=" + spice(begin) +
-                                        " to=" + spice(begin + ramp),
-                                    false});
+                measures.push_back({"in_" + tag, charge_measure(bench.source(step.pin), window), false});
         }
         double stop = lead + steps.size() * span;
         std::string where = "tables at slew " + number_text(grid.slews[i]) + " ns, load " +
@@ -713,11 +707,8 @@ private:
                     throw Error(cell.name + ": no leakage for the state " + state_text(order(), state));
                 supply -= standing_power->second * span;
             }
-            if (capacitance) {
-                Capacitance &pin = result.capacitance[step.pin];
-                double charge = std::fabs(found.at("in_" + tag)) / bench.vdd * 1e12;
-                (step.level ? pin.rise : pin.fall) = std::max(step.level ? pin.rise : pin.fall, charge);
-            }
+            if (capacitance)
+                keep_capacitance(result.capacitance[step.pin], step.level, found.at("in_" + tag), bench.vdd);
             std::size_t at = i * grid.loads.size() + j;
             if (step.arc >= 0) {
                 ArcTables &arc = result.arcs[step.arc];
@@ -857,7 +848,6 @@ private:
             table->index_2 = grid.loads;
             table->values.assign(grid.slews.size() * grid.loads.size(), 0);
         }
-        std::size_t capacitance_slew = nearest(grid.slews, 0.1);
         for (std::size_t i = 0; i < grid.slews.size(); ++i)
             for (std::size_t j = 0; j < grid.loads.size(); ++j) {
                 Edge rise, fall;
@@ -867,7 +857,7 @@ private:
                     side.erase(stored_output);
                     bool follows = arc.follows[s];
                     auto [up, down] = run(kind, input, arc.output, side, stored, follows, grid, i, j,
-                                          kind == Kind::Side && j == 0 && i == capacitance_slew);
+                                          kind == Kind::Side && capacitance_point(grid, i, j));
                     keep_slower(follows ? rise : fall, up);
                     keep_slower(follows ? fall : rise, down);
                 }
@@ -897,26 +887,19 @@ private:
         std::string wire = "v(" + node(output) + ")";
         std::vector<Measure> measures;
         for (int e = 0; e < 2; ++e) {
-            double begin = (e == 0 ? first_edge : second_edge) - ramp / 2;
+            EdgeWindow window{(e == 0 ? first_edge : second_edge) - ramp / 2, ramp, span};
             bool rises = (e == 0) == follows;
-            std::string way = rises ? " rise=1" : " fall=1";
             std::string tag = std::to_string(e);
             for (double share : {0.2, 0.5, 0.8})
                 measures.push_back({"q" + std::to_string(int(share * 100)) + "_" + tag,
-                                    "when " + wire + "=" + spice(share * bench.vdd) + way + " td=" + spice(begin),
-                                    false});
-            measures.push_back({"end_" + tag, "find " + wire + " at=" + spice(begin + span), false});
+                                    crossing_measure(wire, share * bench.vdd, rises, window), false});
+            measures.push_back({"end_" + tag, level_measure(wire, window), false});
             for (const std::string &supply : bench.supplies)
                 if (bench.supply_level.at(supply) != 0)
-                    measures.push_back({"s" + lower(supply) + "_" + tag,
-                                        "integ i(" + bench.source(supply) + ") from=" + spice(begin) +
-                                            " to=" + spice(begin + span),
-                                        false});
+                    measures.push_back(
+                        {"s" + lower(supply) + "_" + tag, charge_measure(bench.source(supply), window), false});
             if (capacitance)
-                measures.push_back({"in_" + tag,
-                                    "integ i(" + bench.source(input) + ") from=" + spice(begin) +
-                                        " to=" + spice(begin + ramp),
-                                    false});
+                measures.push_back({"in_" + tag, charge_measure(bench.source(input), window), false});
         }
         double stop = second_edge - ramp / 2 + span;
         std::string where = "arc " + input + " to " + output + " at " + side_text(side) + ", stored " +
@@ -950,12 +933,8 @@ private:
             if (rises)
                 edge.energy -= load * bench.vdd * bench.vdd;
             (e == 0 ? edges.first : edges.second) = edge;
-            if (capacitance) {
-                Capacitance &pin = result.capacitance[input];
-                bool input_rises = e == 0;
-                double charge = std::fabs(found.at("in_" + tag)) / bench.vdd * 1e12;
-                (input_rises ? pin.rise : pin.fall) = std::max(input_rises ? pin.rise : pin.fall, charge);
-            }
+            if (capacitance)
+                keep_capacitance(result.capacitance[input], e == 0, found.at("in_" + tag), bench.vdd);
         }
         return edges;
     }

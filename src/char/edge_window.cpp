@@ -1,0 +1,51 @@
+#include "edge_window.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "common.hpp"
+
+namespace gasc::characteriser {
+
+namespace {
+
+std::string spice(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+std::string span_text(const EdgeWindow &window) {
+    return " from=" + spice(window.begin) + " to=" + spice(window.begin + window.span);
+}
+
+}  // namespace
+
+std::string crossing_measure(const std::string &wire, double level, bool rises, const EdgeWindow &window) {
+    return "when " + wire + "=" + spice(level) + (rises ? " rise=last" : " fall=last") + span_text(window);
+}
+
+std::string level_measure(const std::string &wire, const EdgeWindow &window) {
+    return "find " + wire + " at=" + spice(window.begin + window.span);
+}
+
+std::string charge_measure(const std::string &source, const EdgeWindow &window) {
+    return "integ i(" + source + ")" + span_text(window);
+}
+
+bool capacitance_point(const Grid &grid, std::size_t slew, std::size_t load) {
+    if (slew >= grid.slews.size() || load >= grid.loads.size())
+        throw Error("grid point outside the grid");
+    return grid.loads[load] == *std::min_element(grid.loads.begin(), grid.loads.end());
+}
+
+void keep_capacitance(Capacitance &pin, bool input_rises, double charge, double vdd) {
+    if (!std::isfinite(charge) || !(vdd > 0))
+        throw Error("no pin charge to take a capacitance from");
+    double picofarads = std::fabs(charge) / vdd * 1e12;
+    double &kept = input_rises ? pin.rise : pin.fall;
+    kept = std::max(kept, picofarads);
+}
+
+}  // namespace gasc::characteriser
