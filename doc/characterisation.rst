@@ -193,7 +193,7 @@ The ripple of gasc_ppm_1 is 33% faster in its worst delay for 5% more energy, an
 gasc_cfglat_1
 =============
 
-The figures were made at commit 6162d2e. The kit cell's enable is GATE, and it has no readback mux, so RE, RI and RO have no counterpart. The kit column is the kit's Liberty only; the characteriser's own run on the kit's dlxtp_1 is in the section below. Delays are at the middle point of the delay grid, setup and hold at the middle of the 3 by 3 constraint grid (D and WE slews of 0.5 ns at tt and 2.5 ns at ss), and the pulse width at the sharpest WE slew (10 ps), because at the other slews both cells' widths are the WE ramp itself. The leakage of a stored bit is the range over the states with WE low, in pW, and the energy of a write is the internal energy of the WE to Q arc, rising plus falling, in fJ.
+The figures were made at commit 6162d2e, and the input capacitance at commit 52267bf, over the whole window of each edge at every slew of the grid. No table of the cell moved with that change. The kit cell's enable is GATE, and it has no readback mux, so RE, RI and RO have no counterpart. The kit column is the kit's Liberty only; the characteriser's own run on the kit's dlxtp_1 is in the section below. Delays are at the middle point of the delay grid, setup and hold at the middle of the 3 by 3 constraint grid (D and WE slews of 0.5 ns at tt and 2.5 ns at ss), and the pulse width at the sharpest WE slew (10 ps), because at the other slews both cells' widths are the WE ramp itself. The leakage of a stored bit is the range over the states with WE low, in pW, and the energy of a write is the internal energy of the WE to Q arc, rising plus falling, in fJ. Capacitance is in fF, and the kit's enable GATE stands beside WE.
 
 tt_025C_1v80, input slew 122.5 ps, load 8.95 fF:
 
@@ -208,6 +208,8 @@ hold, D rising / falling       -150.5 / -368.0     -170.1 / -12.6
 WE pulse width                 70.8                177.5
 leakage of a stored bit        1521 to 2281        7.2 to 8.6
 energy of a write              62.9                38.6
+input capacitance D / WE       6.80 / 4.92         1.77 / 1.75
+input capacitance RE / RI      6.28 / 7.25
 =============================  ==================  =========================
 
 ss_100C_1v60, input slew 223.6 ps, load 13.07 fF:
@@ -222,6 +224,8 @@ hold, D rising / falling       -717.4 / -927.6     -596.8 / -5.3
 WE pulse width                 120.2               398.3
 leakage of a stored bit        8922 to 13373       10874 to 16003
 energy of a write              50.7                31.7
+input capacitance D / WE       6.97 / 4.85         1.66 / 1.64
+input capacitance RE / RI      6.21 / 7.47
 =============================  ==================  =========================
 
 gasc_cfglat_1 is three times the kit cell's area, of which a factor of two is the site's height. The rest is the readback mux and its buffer (10 devices) and the rail-tied gates and spare column that its layout needs (doc/spec.rst). Its D to Q and WE to Q delays are shorter on every edge at both corners, and its WE pulse is 2.5 to 3.3 times shorter. In gasc_cfglat_1, D reaches X through one transmission gate and the keeper is off while WE is high. The kit cell's circuit was not examined.
@@ -232,7 +236,7 @@ The leakage of a stored bit is the figure that matters for thousands of configur
 gasc_dff_1
 ==========
 
-The figures were made at commit e0f096d by ``make models``. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
+The figures were made at commit e0f096d by ``make models``, and the input capacitance at commit 52267bf, over the whole window of each edge at every slew of the grid. No table of the cell moved with that change. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
 
 tt_025C_1v80, clock slew 122.5 ps, load 9.00 fF, clock and data slews of 500 ps for setup and hold:
 
@@ -245,7 +249,7 @@ setup, D rising / falling              -17.2 / 129.1       83.8 / 199.8
 hold, D rising / falling               168.9 / -72.8       -60.3 / -140.8
 least pulse width, CLK high / low      128.0 / 146.8       168.7 / 208.2
 clock energy rise / fall               24.17 / 29.84       17.45 / 22.43
-input capacitance CLK / D              2.09 / 5.38         1.79 / 1.68
+input capacitance CLK / D              2.33 / 6.29         1.79 / 1.68
 leakage, range over the 8 states       768 to 1521         8.04 to 9.23
 leakage, mean                          1042                8.44
 area (um2)                             32.5312             20.0192
@@ -262,12 +266,12 @@ setup, D rising / falling              -52.7 / 455.9       280.3 / 586.1
 hold, D rising / falling               496.0 / 84.0        -225.1 / -452.1
 least pulse width, CLK high / low      210.3 / 218.9       375.2 / 454.3
 clock energy rise / fall               19.21 / 23.47       13.71 / 16.97
-input capacitance CLK / D              1.93 / 4.25         1.66 / 1.58
+input capacitance CLK / D              2.29 / 6.43         1.66 / 1.58
 leakage, range over the 8 states       4674 to 8914        12992 to 17674
 leakage, mean                          6391                14652
 =====================================  ==================  ======================
 
-gasc_dff_1 is 1.625 times the kit cell's area (13 sites against the kit cell's 16, on a site twice as tall). It is faster from the clock, by 10% to 17% at tt and 27% to 29% at ss, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The least pulse widths are 24% to 52% shorter. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 168.9 ps at tt and 496.0 ps at ss where the kit's is negative. The setup of the rising data edge is slightly negative, and that of the falling edge 22% to 35% below the kit's. D loads its driver with 5.38 fF, 3.2 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 33% to 39% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 123 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
+gasc_dff_1 is 1.625 times the kit cell's area (13 sites against the kit cell's 16, on a site twice as tall). It is faster from the clock, by 10% to 17% at tt and 27% to 29% at ss, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The least pulse widths are 24% to 52% shorter. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 168.9 ps at tt and 496.0 ps at ss where the kit's is negative. The setup of the rising data edge is slightly negative, and that of the falling edge 22% to 35% below the kit's. D loads its driver with 6.29 fF at tt, 3.7 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. Over the input's own ramp at the slew nearest 100 ps, as the characteriser took it before commit 52267bf, D showed 5.38 fF at tt and 4.25 fF at ss. The clock energy lies 33% to 39% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 123 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
 
 The block's timing test reports only maximum paths. A run of ``tests/block_sta.tcl`` with ``-path_delay min`` at commit e0f096d found the shortest register-to-register path of the block at 1.244 ns at tt and 1.753 ns at ss, with a hold slack of 1.150 and 1.600 ns, so the hold time costs the block nothing. A register feeding another through a single gasc_tgmux2_1, as in the frame register, would leave far less.
 

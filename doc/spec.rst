@@ -542,7 +542,7 @@ Sequential cells
 
 A stick file states a flip-flop as ``function Q = ff(CLK, D)`` (Q takes D at the rising edge of CLK) and a latch as ``function Q = latch(WE, D)`` (Q follows D while WE is high). A ``!`` before the clock inverts its sense and a ``!`` before the form inverts the output. The generator refuses a form whose clock or data is not an input port. In Liberty the cell holds an ``ff ("IQ", "IQ_N")`` group with ``clocked_on`` and ``next_state``, or a ``latch`` group with ``enable`` and ``data_in``, and the output's function is ``IQ`` (or ``IQ_N``).
 
-The tables of a sequential cell come from one transient at each point of the delay grid, in which the clock (or enable) and the data switch in turn, each edge in a window of its own. A flip-flop gives the clock-to-Q tables (``rising_edge``, non-unate) and a latch the enable-to-Q and D-to-Q tables (``rising_edge`` and ``combinational``). Both edges of the clock and of D with the output still give each input pin's own energy, over the slews of the delay grid at its lightest load. The energy of an edge is the supply energy of its window less the leakage of the state reached, and less the load's CV2 where the output rises.
+The tables of a sequential cell come from one transient at each point of the delay grid, in which the clock (or enable) and the data switch in turn, each edge in a window of its own. A flip-flop gives the clock-to-Q tables (``rising_edge``, non-unate) and a latch the enable-to-Q and D-to-Q tables (``rising_edge`` and ``combinational``). Both edges of the clock and of D with the output still give each input pin's own energy, over the slews of the delay grid at its lightest load. The energy of an edge is the supply energy of its window less the leakage of the state reached, and less the load's CV2 where the output rises. Pin capacitance and the output's crossings follow the rule of combinational cells. The charge of an input's source is integrated over the whole window of each of its edges, divided by the swing, and the largest value over every slew of the grid at its lightest load is kept. Each crossing (20%, 50% and 80%) is the last of its level within the edge's window.
 
 Setup and hold are the time between the 50% points of the data edge and of the capturing clock edge (the active edge of a flip-flop, the closing edge of a latch), as defined in High Speed Digital FIR Filter Design, sections 4.3 and 4.4.3. A positive setup places the data edge before the clock edge and a positive hold after it, so either may be negative. The rising data edge gives ``rise_constraint`` and the falling edge ``fall_constraint``.
 
@@ -584,7 +584,7 @@ Trials only pass or fail, so they run at ngspice's own truncation tolerance (trt
 
 The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 
-Inputs of a sequential cell that are neither its clock nor its data, such as RE and RI of gasc_cfglat_1, are held during the latch's own trials and tables at the first state in which the most outputs without state read the stored value (RE high and RI low), so that those outputs load the stored output the most. Such an output (RO) gets an arc from each input of its function, the stored value's arc taken from D while the latch is open and from WE as it opens. Each run first writes the stored value that its side state asks, and each table entry is that of the slowest side state. Only the measured output carries the grid's load, and the others 1 fF. RE and RI take their capacitance from their own arcs and their energy from edges in a state where no output moves. The leakage of the readback arcs' windows, below a part in 10^5 of their energies, is left in them.
+Inputs of a sequential cell that are neither its clock nor its data, such as RE and RI of gasc_cfglat_1, are held during the latch's own trials and tables at the first state in which the most outputs without state read the stored value (RE high and RI low), so that those outputs load the stored output the most. Such an output (RO) gets an arc from each input of its function, the stored value's arc taken from D while the latch is open and from WE as it opens. Each run first writes the stored value that its side state asks, and each table entry is that of the slowest side state. Only the measured output carries the grid's load, and the others 1 fF. RE and RI take their capacitance from their own arcs, the largest over side states and slews, and their energy from edges in a state where no output moves. The leakage of the readback arcs' windows, below a part in 10^5 of their energies, is left in them.
 
 Minimum WE strobe
 -----------------
