@@ -16,6 +16,14 @@ std::string spice(double value) {
     return buffer;
 }
 
+const EdgeWindow &checked(const EdgeWindow &window) {
+    bool finite = std::isfinite(window.begin) && std::isfinite(window.ramp) && std::isfinite(window.span);
+    if (!finite || window.begin < 0 || !(window.ramp > 0) || !(window.span > window.ramp))
+        throw Error("edge window from " + number_text(window.begin) + " s over " + number_text(window.span) +
+                    " s does not hold its ramp of " + number_text(window.ramp) + " s");
+    return window;
+}
+
 std::string span_text(const EdgeWindow &window) {
     return " from=" + spice(window.begin) + " to=" + spice(window.begin + window.span);
 }
@@ -23,15 +31,16 @@ std::string span_text(const EdgeWindow &window) {
 }  // namespace
 
 std::string crossing_measure(const std::string &wire, double level, bool rises, const EdgeWindow &window) {
-    return "when " + wire + "=" + spice(level) + (rises ? " rise=last" : " fall=last") + span_text(window);
+    return "when " + wire + "=" + spice(level) + (rises ? " rise=last" : " fall=last") +
+           span_text(checked(window));
 }
 
 std::string level_measure(const std::string &wire, const EdgeWindow &window) {
-    return "find " + wire + " at=" + spice(window.begin + window.span);
+    return "find " + wire + " at=" + spice(checked(window).begin + window.span);
 }
 
 std::string charge_measure(const std::string &source, const EdgeWindow &window) {
-    return "integ i(" + source + ")" + span_text(window);
+    return "integ i(" + source + ")" + span_text(checked(window));
 }
 
 bool capacitance_point(const Grid &grid, std::size_t slew, std::size_t load) {

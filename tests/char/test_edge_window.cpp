@@ -42,6 +42,17 @@ TEST(sequential_charge_over_whole_window) {
     CHECK_EQUAL(charge_measure("vinput_d", window), std::string("integ i(vinput_d) from=1e-09 to=1.9e-09"));
 }
 
+TEST(sequential_window_must_hold_its_ramp) {
+    CHECK_EQUAL(charge_measure("vinput_d", EdgeWindow{0, 0.2e-9, 0.2001e-9}),
+                std::string("integ i(vinput_d) from=0 to=2.001e-10"));
+    CHECK_THROWS(charge_measure("vinput_d", EdgeWindow{0, 0.2e-9, 0.2e-9}), "does not hold its ramp");
+    CHECK_THROWS(crossing_measure("v(n_q)", 0.9, true, EdgeWindow{1e-9, 0, 0.9e-9}), "does not hold its ramp");
+    CHECK_THROWS(level_measure("v(n_q)", EdgeWindow{-1e-12, 0.2e-9, 0.9e-9}), "does not hold its ramp");
+    EdgeWindow garbled = window;
+    garbled.span = std::numeric_limits<double>::quiet_NaN();
+    CHECK_THROWS(charge_measure("vinput_d", garbled), "does not hold its ramp");
+}
+
 TEST(sequential_capacitance_at_every_slew_lightest_load) {
     Grid grid = four_slews();
     for (std::size_t i = 0; i < grid.slews.size(); ++i) {
