@@ -326,4 +326,4 @@ Three findings came from the runs of steps 8 and 10.
    * - C14
      - Read at the landing: the sequential characteriser keeps two things that the combinational one dropped, pin capacitance over the input's own ramp at the slew nearest 100 ps (C3) and the first crossing of each output level (C13). D of gasc_dff_1 and of gasc_cfglat_1 is a pass-gate input, where the ramp window understates the load.
      - The table runs and the readback runs of the sequential characteriser now take each crossing (20%, 50% and 80%) as the last of its level in the edge's window, and the pin charge over the whole window of each edge, the largest over every slew of the grid at the lightest load and, for RE and RI, over side states. Both build their measures from src/char/edge_window.cpp. With the characteriser of commit 52267bf only the capacitance of gasc_dff_1 and gasc_cfglat_1 moved, and no table. D of gasc_dff_1 went from 5.38 to 6.29 fF at tt and from 4.25 to 6.43 fF at ss.
-     - the unit tests ``sequential_crossings_last_in_window``, ``sequential_charge_over_whole_window``, ``sequential_capacitance_at_every_slew_lightest_load``, ``sequential_capacitance_largest_over_slews`` and ``sequential_capacitance_refuses_missing_charge``. The first crossing, the ramp window, the slew nearest 100 ps and a charge kept last in place of the largest, each planted as a patch in ``tests/faults/char``, fail one of them. A plant at the call sites in src/char/sequential.cpp is not caught by a unit test, because those runs need ngspice. signoff's liberty and arcs checks passed all 63 and 337 items at commit 6865e7f, where the largest charge over the swing that its ngspice gave for D, CLK, RE and RI lay within 0.3% of the Liberty capacitance at both corners, and that of WE 2.6% to 2.9% below it
+     - the unit tests ``sequential_crossings_last_in_window``, ``sequential_charge_over_whole_window``, ``sequential_window_must_hold_its_ramp``, ``sequential_capacitance_at_every_slew_lightest_load``, ``sequential_capacitance_largest_over_slews`` and ``sequential_capacitance_refuses_missing_charge``. The first crossing, the ramp window, the slew nearest 100 ps and a charge kept last in place of the largest, each planted as a patch in ``tests/faults/char``, make at least one of them fail. A plant at the call sites in src/char/sequential.cpp is not caught by a unit test, because those runs need ngspice. signoff's liberty and arcs checks passed all 63 and 337 items at commit 6865e7f, where the largest charge over the swing that its ngspice gave for D, CLK, RE and RI lay within 0.3% of the Liberty capacitance at both corners, and that of WE 2.6% to 2.9% below it
