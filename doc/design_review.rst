@@ -325,8 +325,8 @@ Three findings came from the runs of steps 8 and 10.
      - the unit test ``deck_crossings_last_in_window``, which fails with the first crossing planted back, and signoff's arcs check on gasc_ppm_1, which passed all 338 items at commit 25f48e4
    * - C14
      - Read at the landing: the sequential characteriser keeps two things that the combinational one dropped, pin capacitance over the input's own ramp at the slew nearest 100 ps (C3) and the first crossing of each output level (C13). D of gasc_dff_1 and of gasc_cfglat_1 is a pass-gate input, where the ramp window understates the load.
-     - Not mended yet. The same window and crossing rule as the combinational deck belong in src/char/sequential.cpp.
-     - nothing yet; signoff/pending rows brief:char:sequential-pin-capacitance and brief:char:sequential-last-crossing. signoff's arcs check passes both cells' capacitance within 1.35 times
+     - The table runs and the readback runs of the sequential characteriser now take each crossing (20%, 50% and 80%) as the last of its level in the edge's window, and the pin charge over the whole window of each edge, the largest over every slew of the grid at the lightest load and, for RE and RI, over side states. Both build their measures from src/char/edge_window.cpp. With the characteriser of commit 52267bf only the capacitance of gasc_dff_1 and gasc_cfglat_1 moved, and no table. D of gasc_dff_1 went from 5.38 to 6.29 fF at tt and from 4.25 to 6.43 fF at ss.
+     - the unit tests ``sequential_crossings_last_in_window``, ``sequential_charge_over_whole_window``, ``sequential_window_must_hold_its_ramp``, ``sequential_capacitance_at_every_slew_lightest_load``, ``sequential_capacitance_largest_over_slews`` and ``sequential_capacitance_refuses_missing_charge``. The first crossing, the ramp window, the slew nearest 100 ps and a charge kept last in place of the largest, each planted as a patch in ``tests/faults/char``, make at least one of them fail. A plant at the call sites in src/char/sequential.cpp is not caught by a unit test, because those runs need ngspice. signoff's liberty and arcs checks passed all 63 and 337 items at commit 6865e7f, where the largest charge over the swing that its ngspice gave for D, CLK, RE and RI lay within 0.3% of the Liberty capacitance at both corners, and that of WE 2.6% to 2.9% below it. When the parts of a cell's runs are joined, each pin keeps the larger capacitance of each edge over the parts (``sequential_capacitance_joined_over_parts``), because the delay tables run in two shares of the slews
 
 Characteriser run time
 ======================
@@ -343,5 +343,5 @@ One finding came from shortening the sequential characteriser's runs.
      - covered by
    * - C15
      - Started from the kit's tables instead of its neighbours, the search for dfxtp_1's hold of the falling data edge at ss (clock slew 2.5 ns, data slew 5 ns) ended 10.1 ps lower, at -1193.3 ps. Its trials run with a step of about 270 ps, and Q's delay there scatters by several ps from one offset to the next, so the trial rule does not pass and fail in one order along the offset and the bisection finds one of several crossings. Every other setup and hold entry of dfxtp_1 and dlxtp_1 moved by 1.0 ps or less. The same change moved gasc_dff_1's hold of the rising data edge at ss by 11.3 ps and gasc_cfglat_1's setup of the falling data edge at ss by 18.4 ps, both at slews of 2.5 ns or more.
-     - Not mended. A finer trial step costs trial time in every search, and the trials keep a 400th of their transient.
+     - The start from the kit's tables was taken out again at the merge, so that a search of a kit cell never starts at the value that the reference check compares it with. Each search starts where the points found before it lead. The scatter itself is not mended: a finer trial step costs trial time in every search, and the trials keep a 400th of their transient.
      - the comparison of the kit cells' Liberty of commit a777c4f with that of commit 38ba817 in doc/characterisation.rst (Run time). signoff's arcs check, which simulates one point of each table, passed all 53 items of signoff/kit_sequential.toml with the Liberty of both commits

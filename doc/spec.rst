@@ -546,7 +546,7 @@ Sequential cells
 
 A stick file states a flip-flop as ``function Q = ff(CLK, D)`` (Q takes D at the rising edge of CLK) and a latch as ``function Q = latch(WE, D)`` (Q follows D while WE is high). A ``!`` before the clock inverts its sense and a ``!`` before the form inverts the output. The generator refuses a form whose clock or data is not an input port. In Liberty the cell holds an ``ff ("IQ", "IQ_N")`` group with ``clocked_on`` and ``next_state``, or a ``latch`` group with ``enable`` and ``data_in``, and the output's function is ``IQ`` (or ``IQ_N``).
 
-The tables of a sequential cell come from one transient at each point of the delay grid, in which the clock (or enable) and the data switch in turn, each edge in a window of its own. A flip-flop gives the clock-to-Q tables (``rising_edge``, non-unate) and a latch the enable-to-Q and D-to-Q tables (``rising_edge`` and ``combinational``). Both edges of the clock and of D with the output still give each input pin's own energy, over the slews of the delay grid at its lightest load. The energy of an edge is the supply energy of its window less the leakage of the state reached, and less the load's CV2 where the output rises.
+The tables of a sequential cell come from one transient at each point of the delay grid, in which the clock (or enable) and the data switch in turn, each edge in a window of its own. A flip-flop gives the clock-to-Q tables (``rising_edge``, non-unate) and a latch the enable-to-Q and D-to-Q tables (``rising_edge`` and ``combinational``). Both edges of the clock and of D with the output still give each input pin's own energy, over the slews of the delay grid at its lightest load. The energy of an edge is the supply energy of its window less the leakage of the state reached, and less the load's CV2 where the output rises. Pin capacitance and the output's crossings follow the rule of combinational cells. The charge of an input's source is integrated over the whole window of each of its edges, divided by the swing, and the largest value over every slew of the grid at its lightest load is kept. Each crossing (20%, 50% and 80%) is the last of its level within the edge's window.
 
 Setup and hold are the time between the 50% points of the data edge and of the capturing clock edge (the active edge of a flip-flop, the closing edge of a latch), as defined in High Speed Digital FIR Filter Design, sections 4.3 and 4.4.3. A positive setup places the data edge before the clock edge and a positive hold after it, so either may be negative. The rising data edge gives ``rise_constraint`` and the falling edge ``fall_constraint``.
 
@@ -568,12 +568,11 @@ passing trial                  the output lies within 10% of the value's rail at
                                delay's magnitude
 delay of a trial               from the clock's 50% point for a flip-flop, from the data's
                                50% point for a latch
-search                         from the kit cell's own value at the point, moved as the
-                               points found before it moved from the kit's (from the
-                               neighbouring points alone where the kit has no table on the
-                               grid), coarse steps of 20 ps at the first point and 5 ps
-                               elsewhere, doubling until a trial passes and one fails, then
-                               bisection
+search                         from 0 at the first point, elsewhere from the point to the
+                               left moved as the row above moved, coarse steps of 20 ps at
+                               the first point and 5 ps elsewhere, doubling until a trial
+                               passes and one fails, then bisection; the kit's tables are
+                               never a start
 result                         the least offset that passed, after the bracket has narrowed
                                to 0.1 ps
 limits                         60 trials a search; an offset at most as far below the start
@@ -590,11 +589,11 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7), where the tables run at a trtol of 0.15. A trial's longest step is a 400th of its transient. The tables' longest step is a quarter of the fastest input ramp, but no less than 5 ps or a 2000th of the transient and no more than a 200th. With a 50th, the step reached 1.6 ns for gasc_dff_1 at ss_100C_1v60 with a clock slew of 5 ns, the interpolated Q edge of the early-data trial landed 2 ns before the simulated one, and no later trial came within 10% of it. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once (about 10 s) and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7), where the tables run at a trtol of 0.15. A trial's longest step is a 400th of its transient. The tables' longest step is a quarter of the fastest input ramp, but no less than 5 ps or a 2000th of the transient and no more than a 200th. With a 50th, the step reached 1.6 ns for gasc_dff_1 at ss_100C_1v60 with a clock slew of 5 ns, the interpolated Q edge of the early-data trial landed 2 ns before the simulated one, and no later trial came within 10% of it. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
 
 The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 
-Inputs of a sequential cell that are neither its clock nor its data, such as RE and RI of gasc_cfglat_1, are held during the latch's own trials and tables at the first state in which the most outputs without state read the stored value (RE high and RI low), so that those outputs load the stored output the most. Such an output (RO) gets an arc from each input of its function, the stored value's arc taken from D while the latch is open and from WE as it opens. Each run first writes the stored value that its side state asks, and each table entry is that of the slowest side state. Only the measured output carries the grid's load, and the others 1 fF. RE and RI take their capacitance from their own arcs and their energy from edges in a state where no output moves. The leakage of the readback arcs' windows, below a part in 10^5 of their energies, is left in them.
+Inputs of a sequential cell that are neither its clock nor its data, such as RE and RI of gasc_cfglat_1, are held during the latch's own trials and tables at the first state in which the most outputs without state read the stored value (RE high and RI low), so that those outputs load the stored output the most. Such an output (RO) gets an arc from each input of its function, the stored value's arc taken from D while the latch is open and from WE as it opens. Each run first writes the stored value that its side state asks, and each table entry is that of the slowest side state. Only the measured output carries the grid's load, and the others 1 fF. RE and RI take their capacitance from their own arcs, the largest over side states and slews, and their energy from edges in a state where no output moves. The leakage of the readback arcs' windows, below a part in 10^5 of their energies, is left in them.
 
 Minimum WE strobe
 -----------------
