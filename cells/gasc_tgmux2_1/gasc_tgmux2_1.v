@@ -29,7 +29,7 @@ module gasc_tgmux2_1 (
     specify
         (A0 +=> Y) = (0.170, 0.165);
         (A1 +=> Y) = (0.173, 0.163);
-        (S => Y) = (0.212, 0.219);
+        (S => Y) = (0.213, 0.219);
     endspecify
 endmodule
 `endcelldefine
