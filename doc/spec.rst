@@ -589,7 +589,7 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7), where the tables run at a trtol of 0.15. A trial's longest step is a 400th of its transient. The tables' longest step is a quarter of the fastest input ramp, but no less than 5 ps or a 2000th of the transient and no more than a 200th. With a 50th, the step reached 1.6 ns for gasc_dff_1 at ss_100C_1v60 with a clock slew of 5 ns, the interpolated Q edge of the early-data trial landed 2 ns before the simulated one, and no later trial came within 10% of it. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7), where the tables run at a trtol of 0.15. A trial's longest step is a 400th of its transient. The longest step of the delay tables and of the readback arcs is a 50th of an edge's window, as in the combinational deck, and the leakage runs take a tenth of their 1 ms. With a 50th, the step reached 1.6 ns for gasc_dff_1 at ss_100C_1v60 with a clock slew of 5 ns, the interpolated Q edge of the early-data trial landed 2 ns before the simulated one, and no later trial came within 10% of it. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
 
 The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 

@@ -70,6 +70,10 @@ namespace {
 
 // the input ramp's 20 to 80% share of the swing, which the slew index measures
 constexpr double slew_span = 0.6;
+
+// the tables' longest step is a 50th of an edge's window, as in the combinational deck; ngspice's truncation
+// error sets the step below it
+constexpr double edge_steps = 50;
 constexpr double lead = 20e-12;
 
 std::string spice(double value) {
@@ -164,10 +168,7 @@ public:
             commands << "alter cload_" << lower(output) << " = " << spice(carries ? load : 1e-15) << "\n";
         }
         // a trial's step of stop / 50 reached 1.6 ns on gasc_dff_1 at ss with a 5 ns clock slew, and the
-        // interpolated Q edge of the early-data trial then moved by 2 ns, so no offset could pass. Elsewhere a
-        // quarter of the finest ramp bounds the step only down to stop / 2000, because the windows of the
-        // largest loads last tens of nanoseconds, where a step of 10 ps took five times the points and changed
-        // the 560 fJ that the supply gives a rising Q by 0.1 fJ
+        // interpolated Q edge of the early-data trial then moved by 2 ns, so no offset could pass
         double step = longest_step > 0 ? longest_step
                       : trial_mode   ? stop / 400
                                      : std::min(stop / 200, std::max({finest / 4, 5e-12, stop / 2000}));
@@ -744,7 +745,7 @@ private:
         double stop = lead + steps.size() * span;
         std::string where = "tables at slew " + number_text(grid.slews[i]) + " ns, load " +
                             number_text(grid.loads[j]) + " pF";
-        std::vector<double> values = bench.run(waves, load, stop, measures, where);
+        std::vector<double> values = bench.run(waves, load, stop, measures, where, span / edge_steps);
         std::map<std::string, double> found;
         for (std::size_t m = 0; m < measures.size(); ++m)
             found[measures[m].name] = values[m];
@@ -967,7 +968,7 @@ private:
         std::string where = "arc " + input + " to " + output + " at " + side_text(side) + ", stored " +
                             (stored ? "1" : "0") + ", slew " + number_text(grid.slews[i]) + " ns, load " +
                             number_text(grid.loads[j]) + " pF";
-        std::vector<double> values = bench.run(waves, load, stop, measures, where, 0, output);
+        std::vector<double> values = bench.run(waves, load, stop, measures, where, span / edge_steps, output);
         std::map<std::string, double> found;
         for (std::size_t m = 0; m < measures.size(); ++m)
             found[measures[m].name] = values[m];
