@@ -40,7 +40,7 @@ SLOW := ss_100C_1v60
 KIT_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 # the sequential cells keep the kit's own delay grid, which signoff's check between points accepts
 KIT_REFINE = $(if $(filter %dfxtp_1 %dlxtp_1,$(1)),1,2)
-# fa_1 is extracted for the ripple benches only: characterising it takes about 42 minutes of CPU
+# fa_1 is extracted for the ripple benches only: characterising it took 42:37 of CPU at commit 422f269
 KIT_EXTRACTED := sky130_fd_sc_hd__fa_1
 CHARACTERISE = $(CHARACTERISER) liberty --corners $(LIMITS) --models $(MODELS) --kit-lib '$(KIT_LIB)'
 

@@ -355,41 +355,15 @@ Four entries of dfxtp_1 at ss lie far above the kit's: the setup of the falling 
 Run time
 --------
 
-Each corner of a sequential cell runs as parts shared among that corner's ngspice processes (doc/spec.rst, Sequential cells). ``make kit-models`` gives each kit cell half the machine's cores as jobs, so each corner of dfxtp_1 and dlxtp_1 has two processes on 8 cores and one on 2. The table gives each cell at each corner run alone with two processes (``--corner`` and ``--jobs 2``), with the characteriser of commit 38ba817 (before) and of commit a777c4f (after). CPU is user and system time from ``/usr/bin/time``. The two runs of a row ran at the same time, on an 8-core machine that other work shared, so both carry the same load.
+``make check`` characterises the four kit cells in its stage 'kit reference' (``make kit-models``, then signoff on ``signoff/kit.toml`` and ``signoff/kit_sequential.toml``). Each kit cell gets half the machine's cores as jobs, and each corner of a cell gets half of those. Three changes cut the stage's CPU time.
 
-==========  ==============  ===========  ===========  =========  =========  =========  =========
-cell        corner          transients   transients   CPU (s)    CPU (s)    wall (s)   wall (s)
-                            before       after        before     after      before     after
-==========  ==============  ===========  ===========  =========  =========  =========  =========
-dfxtp_1     tt_025C_1v80    613          477          178.0      136.2      122.0      84.4
-dfxtp_1     ss_100C_1v60    724          620          238.4      159.2      195.9      102.6
-dlxtp_1     tt_025C_1v80    587          477          126.6      101.9      91.9       59.7
-dlxtp_1     ss_100C_1v60    661          546          173.8      110.4      132.2      63.9
-==========  ==============  ===========  ===========  =========  =========  =========  =========
+- The decks hold the corner's section of the kit's model library in place of the ``.lib`` line (doc/spec.rst, Characterisation). Each ngspice process loads the models in 0.3 s instead of 7 to 10 s, and the kit's inv_2 came out the same byte for byte (commit 39f2df4).
+- The combinational runs take a longest step of a 50th of the edge's window instead of a quarter of the input ramp, and each corner's runs are dealt into decks that run side by side. mux2_1 at both corners took 186 s of CPU with two jobs at commit e753e1d, where commit 38ba817 took 366 s, with the models still loaded by ``.lib``.
+- The sequential work of a corner is cut into finer parts (each setup and hold table, the leakage, two shares of the delay tables and each pulse width), the setup and hold searches of a value share their trial with early data, the second value of a pulse width is tried first at the first value's width, and the delay tables and readback arcs take a longest step of a 50th of the edge's window. At commit 1b78737, with both corners on two cores (``taskset -c 0,1``, one job a corner), dfxtp_1 took 238 s of CPU and 135 s of wall time and dlxtp_1 150 s and 85 s. At commit 38ba817 the two cells took 717 s of CPU together, measured a corner at a time with two jobs each.
 
-Both cells at both corners took 716.8 s of CPU before and 507.7 s after, 29% less, where the stage's share asks for about 200 s. Each process spends about 10 s loading the models, so the four processes of a cell take about 40 s of it. In ``make kit-models`` at commit a777c4f (both corners in one call, four jobs) dfxtp_1 took 307.5 s of CPU and 115.8 s of wall time and dlxtp_1 191.6 s and 58.8 s, with the same shared machine.
+The searches still start from the points found before them, never from the kit's tables (design review C15), so the searches take about as many trials as at commit 38ba817. With this characteriser the kit cells' Liberty moved, against that of commit 38ba817, as follows. Every setup, hold and pulse width is unchanged. Delays moved by 0.3% or less and transitions by 0.6% or less, except mux2_1 entries at which two side states lie within a fraction of a picosecond and the slower one changed, where a transition moved by up to 9.5% (one entry at ss). The internal energy moved most at the largest loads, where it is a small difference of the supply's energy and the load's CV2: by up to 2.7 fJ for inv_2 at ss (443 fJ of CV2) and by up to 2.7% (0.5 fJ) for dlxtp_1. The pin capacitance of dfxtp_1 and dlxtp_1 rose by 6% to 26%, which is the window of design review C14 and not the run time.
 
-Most of the saving is in the delay tables. Their longest step was a quarter of the fastest input ramp, at least 5 ps, and at the largest loads a run of 163 ns then took 18,210 time points. With the step bounded below by a 2000th of the run it takes 3,698, and the rising Q's supply energy of 564 fJ there moves by 0.1 fJ. Each constraint search now starts at the kit's own value moved as the points found before it moved from the kit's, which saves the long coarse walks along the first row and column. The hold searches take the setup searches' trials with early data, and the second value of a pulse width is tried at the first value's width before any search. Together these cut the transients by 14% to 22% on the kit cells. gasc_dff_1 took 2% to 4% fewer, and gasc_cfglat_1, whose constraints lie far from dlxtp_1's, 1% to 3% more (1145 against 1134 at ss, 1065 against 1033 at tt). The parts are now the setup and the hold of each data edge, the leakage, two shares of the delay tables and each pulse width. In the runs of the table the longest part was the setup of D storing 1 of dfxtp_1 at ss, at 38.5 s of wall time with the model load of its process. At commit 38ba817 the delay tables with the leakage were one part, and with the step of that commit they took 96 s at tt and 133 s at ss of process time, measured in two shares as now (the run folders' ``parts.txt``).
-
-Against commit 38ba817 the largest change in each kind of figure was:
-
-==============================  ==============  ==============  ==============  ==============
-figure                          dfxtp_1, tt     dfxtp_1, ss     dlxtp_1, tt     dlxtp_1, ss
-==============================  ==============  ==============  ==============  ==============
-setup (ps)                      0.66            0.06            0.33            0.31
-hold (ps)                       0.26            10.07           0.55            1.00
-least pulse width (ps)          0               0               0               0
-delay                           0.02%           0.04%           0.05%           0.08%
-transition                      0.20%           0.27%           0.21%           0.32%
-internal energy                 0.25%           0.49%           0.47%           1.12%
-capacitance and leakage         0               0               0               0
-==============================  ==============  ==============  ==============  ==============
-
-The largest energy changes are in the rising output at the heaviest loads, where the internal energy is a small difference of the supply energy and CV2 (0.15 fJ of 30.7 fJ for dfxtp_1 and 0.21 fJ of 19.1 fJ for dlxtp_1 at ss). The hold of dfxtp_1's falling data edge at ss, at a clock slew of 2.5 ns and a data slew of 5 ns, moved from -1183.3 to -1193.3 ps. The trials there run with a step of about 270 ps, and Q's delay changes by several ps from one offset to the next, so the 10% push is not crossed once along the offset, and a search that starts at another point ends at another crossing. The other setup and hold changes, of up to 1 ps, come from the same scatter, which is coarser than the search's resolution of 0.1 ps.
-
-The same characteriser changed the committed Liberty of gasc_dff_1 and gasc_cfglat_1 (``make views`` at commit a777c4f) by at most 0.06% in delay, 0.27% in transition and 0.31 ps in a pulse width, and in internal energy by up to 1.4% (0.46 fJ of 34.1 fJ for gasc_dff_1's rising Q at ss) and by 0.77 fJ in the small RI to RO rise energy of gasc_cfglat_1 at ss (-1.85 against -2.62 fJ). Its constraints moved as the kit cells' did, most at the slowest slews at ss: gasc_dff_1's hold of the rising data edge at the middle point by 11.3 ps (496.0 to 484.7 ps) and its setup of the falling edge by up to 7.8 ps, and gasc_cfglat_1's setup of the falling data edge by 18.4 ps (4257.0 to 4275.3 ps at a WE slew of 5 ns and a data slew of 2.5 ns). At tt no constraint of either cell moved by more than 2.4 ps. The tables of gasc_dff_1 above are those of commit e0f096d.
-
-With the Liberty of either commit, signoff passed the same items: 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews stayed at 6.96% at tt and 9.31% at ss, and the median of the constraints at tt moved from 12.70% to 12.73%.
+The stage took 2:21 on 8 cores (commit 602131c) and 5:09 on 2 cores (commit 602131c), against the plan's share of 4 minutes on both (doc/ci_times.rst). On 2 cores the searches of setup and hold take most of it. Each takes about 16 trials a grid point at about 0.2 s a trial, because the start from the neighbouring points lies tens of picoseconds from the result and the bisection runs down to 0.1 ps, and mux2_1's 1,014 runs a corner on the kit's grid cut in two take about 85 s a corner. With the Liberty of commit 602131c signoff passed 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews came out at 7.02% at tt and 9.34% at ss (6.96% and 9.31% at commit 38ba817), and the median of the constraints at tt at 12.70%, as before.
 
 How signoff judges setup and hold
 ---------------------------------

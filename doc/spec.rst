@@ -539,7 +539,7 @@ A measure that fails, a value that is missing, repeated, garbled or not finite, 
 
 The Verilog model ``cells/NAME/NAME.v`` is generated from the stick file's functions and the tt Liberty. Each specify delay is the middle entry, index [3][3] counted from 0, of the arc's cell_rise and cell_fall tables at tt_025C_1v80 (for gasc_inv_2, a slew of 122.5 ps and a load of 12.87 fF).
 
-The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, mux2_1, dfxtp_1 and dlxtp_1, on the kit's layout extracted by ``signoff extract``. The grid of the combinational cells cuts each step of the kit's grid in two, because signoff checks a kind-models library halfway between grid points as well, and the sequential cells keep the kit's grid, which passes that check. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures. The kit's fa_1 is extracted for the ripple benches but not characterised in ``make check``, because its two corners take about 42 minutes of CPU on the refined grid (signoff/pending, brief:kit:fa_1-reference).
+The characteriser also runs on the kit's sky130_fd_sc_hd__inv_2, mux2_1, dfxtp_1 and dlxtp_1, on the kit's layout extracted by ``signoff extract``. The grid of the combinational cells cuts each step of the kit's grid in two, because signoff checks a kind-models library halfway between grid points as well, and the sequential cells keep the kit's grid, which passes that check. ``signoff run signoff/kit.toml --only liberty,arcs,reference`` in ``make check`` judges that library and prints the characteriser's median error against the kit's own tables. doc/characterisation.rst gives the figures. The kit's fa_1 is extracted for the ripple benches but not characterised in ``make check``, because its two corners took 42:37 of CPU on the refined grid with the characteriser of commit 422f269 (signoff/pending, brief:kit:fa_1-reference).
 
 Sequential cells
 ----------------
