@@ -6,6 +6,8 @@ Every timed cell of the library is characterised by ``gasc_char`` on the netlist
 
 Each cell has three columns. The gasc figures come from the cell's committed Liberty files, made by ``make models``. The kit columns come from the kit's own Liberty files, and from the project's characteriser run on the kit's extracted layout (``make kit-models``), whose grid cuts each step of the kit's grid in two, so the kit's middle point is index 6 of 13 there. Times are in ps, energies in fJ per edge, capacitance in fF and leakage in pW, all at the middle grid point of the kit cell's tables.
 
+Each section names the commit whose Liberty gave its figures, and the figures were not made again with every later characteriser. The committed Liberty of commit e4a53b3 differs from that of commit 38ba817, for all five cells at both corners, by at most 0.33% in a delay, 0.6% in a transition and 0.14% in a constraint, where the pin capacitance of gasc_dff_1 and gasc_cfglat_1 rose as design review C14 describes, and the internal energy moved by up to 0.6% of the load's CV2 at the largest loads (Run time, below).
+
 gasc_inv_2
 ==========
 
