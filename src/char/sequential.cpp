@@ -31,21 +31,10 @@ ConstraintGrid constraint_grid(const Group &library, const std::string &cell, co
             if (!table)
                 continue;
             std::string where = file + ": " + cell + " pin " + pin->names.at(0) + " " + type;
-            bool setup = type.rfind("setup_", 0) == 0;
-            bool hold = type.rfind("hold_", 0) == 0;
-            if (setup && grid.clock_slews.empty()) {
+            if (type.rfind("setup_", 0) == 0 && grid.clock_slews.empty()) {
                 Table read = read_table(*table, where);
                 grid.clock_slews = read.index_1;
                 grid.data_slews = read.index_2;
-            }
-            if (setup || hold) {
-                for (const auto &[name, rise] : {std::pair{"rise_constraint", true}, {"fall_constraint", false}}) {
-                    const Group *found = timing->child(name);
-                    Table &guide = setup ? (rise ? grid.setup_rise : grid.setup_fall)
-                                         : (rise ? grid.hold_rise : grid.hold_fall);
-                    if (found && guide.values.empty())
-                        guide = read_table(*found, where);
-                }
             } else if (type == "min_pulse_width" && grid.pulse_slews.empty()) {
                 const Attribute *index = table->attribute("index_1");
                 if (!index || !index->complex)

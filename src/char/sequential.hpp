@@ -16,8 +16,6 @@ struct ConstraintGrid {
     std::vector<double> clock_slews;
     std::vector<double> data_slews;
     std::vector<double> pulse_slews;
-    // the kit cell's own tables on this grid, where present, which the searches follow from point to point
-    Table setup_rise, setup_fall, hold_rise, hold_fall;
 };
 
 ConstraintGrid constraint_grid(const Group &library, const std::string &cell, const std::string &file);
