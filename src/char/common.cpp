@@ -71,6 +71,12 @@ bool parse_number(const std::string &text, double &value) {
     return true;
 }
 
+std::string spice(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
 std::string number_text(double value) {
     if (value == 0)
         return "0";

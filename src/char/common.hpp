@@ -20,6 +20,9 @@ std::string lower(std::string text);
 // a whole finite number, or false
 bool parse_number(const std::string &text, double &value);
 
+// nine significant digits, as SPICE decks take a number
+std::string spice(double value);
+
 // seven significant digits, never in a form that Liberty readers refuse
 std::string number_text(double value);
 

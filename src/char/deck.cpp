@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "common.hpp"
+#include "edge_window.hpp"
 
 namespace gasc::characteriser {
 
@@ -14,12 +15,6 @@ namespace {
 constexpr double slew_span = 0.6;
 
 std::string node(const std::string &port) { return "n_" + lower(port); }
-
-std::string spice(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
 
 std::string levels_text(const Levels &levels) {
     std::string text;
@@ -125,7 +120,7 @@ public:
             bool rises = arc.follows[s] == (e == 0);
             run.edges[e].where = where + arc.input + (e == 0 ? " rising, " : " falling, ") + arc.output +
                                  (rises ? " rise" : " fall");
-            edge_measures(run.edges[e], arc, rises, run.starts[e], run.starts[e] + run.window);
+            edge_measures(run.edges[e], arc, rises, EdgeWindow{run.starts[e], run.ramp, run.window});
         }
         print(first);
         plan.runs.push_back(run);
@@ -188,31 +183,26 @@ private:
         deck << "meas tran " << measure_name(index) << " " << text << "\n";
     }
 
-    // the pin's charge is taken over the whole window, because behind a pass gate the inner node goes on
-    // drawing charge from the driver after the input's own ramp has ended
-    void edge_measures(EdgeMeasures &measures, const Arc &arc, bool rises, double start, double end) {
+    // the crossings are the last of their level in the window and the charges are over the whole window
+    // (edge_window.hpp gives the reasons), as in the sequential runs
+    void edge_measures(EdgeMeasures &measures, const Arc &arc, bool rises, const EdgeWindow &window) {
         std::string edge = measures.where + ", ";
         std::string output = "v(" + node(arc.output) + ")";
-        std::string span = " from=" + spice(start) + " to=" + spice(end);
-
-        // the last crossing of each level in the window, because an output that dips past one level and
-        // recovers before its real edge would otherwise give that edge a slew from the dip
-        std::string way = (rises ? " rise=last" : " fall=last") + span;
         measures.lower = expect(edge + "20% crossing");
-        measure(measures.lower, "when " + output + "=" + spice(0.2 * vdd) + way);
+        measure(measures.lower, crossing_measure(output, 0.2 * vdd, rises, window));
         measures.middle = expect(edge + "50% crossing");
-        measure(measures.middle, "when " + output + "=" + spice(0.5 * vdd) + way);
+        measure(measures.middle, crossing_measure(output, 0.5 * vdd, rises, window));
         measures.upper = expect(edge + "80% crossing");
-        measure(measures.upper, "when " + output + "=" + spice(0.8 * vdd) + way);
+        measure(measures.upper, crossing_measure(output, 0.8 * vdd, rises, window));
         measures.level = expect(edge + "level at the end of the window");
-        measure(measures.level, "find " + output + " at=" + spice(end));
+        measure(measures.level, level_measure(output, window));
         measures.input_charge = expect(edge + "charge of " + arc.input);
-        measure(measures.input_charge, "integ i(" + source(arc.input) + ")" + span);
+        measure(measures.input_charge, charge_measure(source(arc.input), window));
         for (const std::string &supply : plan.supplies) {
             if (plan.volts.at(supply) == 0)
                 continue;
             measures.supply_charges.push_back(expect(edge + "charge of " + supply));
-            measure(measures.supply_charges.back(), "integ i(" + source(supply) + ")" + span);
+            measure(measures.supply_charges.back(), charge_measure(source(supply), window));
         }
     }
 };

@@ -10,12 +10,6 @@ namespace gasc::characteriser {
 
 namespace {
 
-std::string spice(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
-
 const EdgeWindow &checked(const EdgeWindow &window) {
     bool finite = std::isfinite(window.begin) && std::isfinite(window.ramp) && std::isfinite(window.span);
     if (!finite || window.begin < 0 || !(window.ramp > 0) || !(window.span > window.ramp))

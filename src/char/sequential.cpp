@@ -65,12 +65,6 @@ constexpr double slew_span = 0.6;
 constexpr double edge_steps = 50;
 constexpr double lead = 20e-12;
 
-std::string spice(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
-
 std::string node(const std::string &port) { return "n_" + lower(port); }
 
 struct Edge {
