@@ -52,3 +52,26 @@ def run_deck(deck, needs=()):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exit {result.returncode}\n{result.stdout}{result.stderr}")
     return result.stdout
+
+
+# the corner's section of the kit's model library, with its includes made absolute: ngspice reads a .lib line
+# of the combined library in several seconds and the section's own files in a fraction of one
+def model_lines(process):
+    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise RuntimeError(f"{library} is missing")
+    lines = library.read_text().splitlines()
+    try:
+        begin = lines.index(f".lib {process}")
+        end = lines.index(f".endl {process}", begin)
+    except ValueError:
+        raise ValueError(f"{library} has no section {process}") from None
+    section = []
+    for line in lines[begin + 1:end]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise ValueError(f"{library}: unreadable include {line!r}")
+            line = f".include {(library.parent / words[1].strip(chr(34))).resolve()}"
+        section.append(line)
+    return section
