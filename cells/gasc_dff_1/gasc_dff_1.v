@@ -33,8 +33,8 @@ module gasc_dff_1 (
     assign Q = state;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.334, 0.287);
-        $setuphold(posedge CLK, D, 0.129, 0.169, notifier);
+        (posedge CLK => (Q +: D)) = (0.379, 0.348);
+        $setuphold(posedge CLK, D, 0.111, 0.200, notifier);
         $width(posedge CLK, 0.833, 0, notifier);
         $width(negedge CLK, 0.833, 0, notifier);
     endspecify
