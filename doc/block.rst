@@ -46,7 +46,7 @@ The netlist is ``build/block/barrel8.v``. It is not committed, because CI rebuil
 Floorplan
 =========
 
-``initialize_floorplan`` sizes a square core for 50% utilisation of the netlist's cell area, with a margin of 5.44 um (one row) at the bottom and top and 2.76 um (six sites) at the left and right, and fills it with whole rows of whole sites. The core's lower left corner is therefore at (2.76, 5.44) um, a whole number of sites and rows from the die origin, and the tracks keep their positions relative to the cells. The rest of the square is left above the top row and right of the last site, so the die extends 9.04 um above the core and 2.80 um to its right. The core has 10 rows of 126 sites, alternately unflipped and flipped, so neighbouring rows share each rail and the n-well band at each VPWR rail.
+``initialize_floorplan`` sizes a square core for 50% utilisation of the netlist's cell area, with a margin of 5.44 um (one row) at the bottom and top and 2.76 um (six sites) at the left and right, and fills it with whole rows of whole sites. The core's lower left corner is therefore at (2.76, 5.44) um, a whole number of sites and rows from the die origin, and the tracks keep their positions relative to the cells. The rest of the square is left above the top row and right of the last site, so the die extends 6.83 um above the core and 3.19 um to its right at commit d8dbf2a. The core then has 12 rows of 144 sites, alternately unflipped and flipped, so neighbouring rows share each rail and the n-well band at each VPWR rail.
 
 ``make_tracks`` takes each routing layer's pitch and offset from the kit's technology LEF. The li1 and met2 tracks then pass through the site centres, where the cells' pins are centred, and the met1 tracks through the pin centres in y. The 26 signal pins are placed on met3 at the die's left and right edges, at least four tracks apart.
 
@@ -115,14 +115,14 @@ Report
 Figures
 =======
 
-The figures come from commit 25f48e4, built with ``make block`` on 8 cores and 4 OpenROAD threads, with every logic cell of the library in the block.
+The figures come from commit d8dbf2a, built with ``make block`` on 8 cores and 4 OpenROAD threads, with every logic cell of the library in the block. The run times further down were measured at commit 25f48e4.
 
 ==================================  ====================
 figure                              value
 ==================================  ====================
-die                                 70.97 um x 76.33 um
-core                                65.32 um x 65.28 um
-core area                           4264.1 um2
+die                                 72.19 um x 77.55 um
+core                                66.24 um x 65.28 um
+core area                           4324.1 um2
 rows                                12
 gasc_tgmux2_1                       55
 gasc_inv_2                          8
@@ -130,9 +130,9 @@ gasc_ppm_1                          4
 gasc_dff_1                          16
 gasc_cfglat_1                       8
 gasc_tap                            28
-gasc_fill_1                         820
-cell area, logic and taps           2212.1 um2
-utilisation, logic and taps         51.9%
+gasc_fill_1                         812
+cell area, logic and taps           2292.2 um2
+utilisation, logic and taps         53.0%
 pins                                64
 detailed-routing violations         0
 pins without an access point        0
@@ -175,13 +175,13 @@ violations after the 1st iteration  12                          4
 Timing
 ======
 
-OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). A clock of 100 ns is defined on ``clk``, with a transition of 0.05 ns and no tree, every input has a transition of 0.05 ns and every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. Two groups of paths are reported, from the registers' clock pins and from the inputs, each to the registers' data pins. The figures come from commit 25f48e4.
+OpenSTA times the synthesized netlist, whose logic the placed block keeps, with the library's Liberty of each corner (``tests/block_sta.tcl``). A clock of 100 ns is defined on ``clk``, with a transition of 0.05 ns and no tree, every input has a transition of 0.05 ns and every output the load of an A0 input of gasc_tgmux2_1, and no wire parasitics are read. Two groups of paths are reported, from the registers' clock pins and from the inputs, each to the registers' data pins. The figures come from commit d8dbf2a.
 
 ==============  =================  ==============  ==============  ==============
 corner          register path      table sum       input path      table sum
 ==============  =================  ==============  ==============  ==============
-tt_025C_1v80    1.653 ns           1.653 ns        1.296 ns        1.296 ns
-ss_100C_1v60    2.437 ns           2.437 ns        1.899 ns        1.899 ns
+tt_025C_1v80    1.700 ns           1.700 ns        1.299 ns        1.299 ns
+ss_100C_1v60    2.529 ns           2.529 ns        1.910 ns        1.910 ns
 ==============  =================  ==============  ==============  ==============
 
 The worst input path runs from ``right`` through seven muxes and one inverter to the data pin of a result register. A rising ``right`` selects the reversed word, whose bit 7 rotates into bit 0 in the 1-bit stage and moves through the 2-bit and 4-bit stages. The direction select at the output returns it, and the complement select passes its inverse:
@@ -207,15 +207,15 @@ The test also doubles every ``cell_rise`` and ``cell_fall`` value in a copy of t
 
 A miss of the bound passes as a listed miss only while ``signoff/pending`` holds the row ``brief:block:worst-path-delay`` with its figure, and that row fails the test once the path is back within the bound. No such row is needed at present.
 
-At commit 25f48e4 the input path gives 1.296 ns in STA and 1.241 ns in ngspice at tt_025C_1v80 (STA 4.4% above), and the doubled library 2.592 ns, which fails the comparison as it must.
+At commit d8dbf2a the input path gives 1.299 ns in STA and 1.244 ns in ngspice at tt_025C_1v80 (STA 4.4% above), and the doubled library 2.598 ns, which fails the comparison as it must.
 
-The register path's first stage is gasc_dff_1's clock-to-Q, read from its ``rising_edge`` tables. Setup is not part of the path delay, and no hold check is reported. ``tests/test_block_register_launch.py`` simulates that first stage at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's load, against STA's clock-to-Q delay. At commit 25f48e4 it gave:
+The register path's first stage is gasc_dff_1's clock-to-Q, read from its ``rising_edge`` tables. Setup is not part of the path delay, and no hold check is reported. ``tests/test_block_register_launch.py`` simulates that first stage at each corner: the extracted gasc_dff_1, clocked by a straight ramp with STA's clock slew and loaded by STA's load, against STA's clock-to-Q delay. At commit d8dbf2a it gave:
 
 ==============  =====================  ==========  ==========  ====================
 corner          edge, load             STA         ngspice     the other edge
 ==============  =====================  ==========  ==========  ====================
-tt_025C_1v80    Q rising, 15.48 fF     0.3494 ns   0.3496 ns   0.2976 ns
-ss_100C_1v60    Q rising, 15.89 fF     0.5234 ns   0.5235 ns   0.4742 ns
+tt_025C_1v80    Q rising, 15.48 fF     0.3959 ns   0.3969 ns   0.3629 ns
+ss_100C_1v60    Q rising, 15.89 fF     0.6053 ns   0.6065 ns   0.5724 ns
 ==============  =====================  ==========  ==========  ====================
 
 STA's delay doubled and the other edge of Q both fail the comparison in the same test. The rest of the register path is not simulated, and ``signoff/pending`` lists it (brief:block:register-path-spice).

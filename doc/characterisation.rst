@@ -238,23 +238,23 @@ The leakage of a stored bit is the figure that matters for thousands of configur
 gasc_dff_1
 ==========
 
-The figures were made at commit e0f096d by ``make models``, and the input capacitance at commit 52267bf, over the whole window of each edge at every slew of the grid. No table of the cell moved with that change. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
+The figures were made by ``make views`` at commit d8dbf2a, where the slave keeper reads an inverter of its own. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
 
 tt_025C_1v80, clock slew 122.5 ps, load 9.00 fF, clock and data slews of 500 ps for setup and hold:
 
 =====================================  ==================  ======================
 figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
-clock-to-Q rise / fall                 333.7 / 287.1       369.7 / 345.5
-Q transition rise / fall               123.2 / 98.7        96.4 / 53.3
-setup, D rising / falling              -17.2 / 129.1       83.8 / 199.8
-hold, D rising / falling               168.9 / -72.8       -60.3 / -140.8
-least pulse width, CLK high / low      128.0 / 146.8       168.7 / 208.2
-clock energy rise / fall               24.17 / 29.84       17.45 / 22.43
-input capacitance CLK / D              2.33 / 6.29         1.79 / 1.68
-leakage, range over the 8 states       768 to 1521         8.04 to 9.23
-leakage, mean                          1042                8.44
-area (um2)                             32.5312             20.0192
+clock-to-Q rise / fall                 379.1 / 347.8       369.7 / 345.5
+Q transition rise / fall               119.5 / 104.4       96.4 / 53.3
+setup, D rising / falling              -42.7 / 110.6       83.8 / 199.8
+hold, D rising / falling               199.5 / -51.9       -60.3 / -140.8
+least pulse width, CLK high / low      165.3 / 166.6       168.7 / 208.2
+clock energy rise / fall               29.58 / 34.90       17.45 / 22.43
+input capacitance CLK / D              2.28 / 6.43         1.79 / 1.68
+leakage, range over the 8 states       939 to 2281         8.04 to 9.23
+leakage, mean                          1423                8.44
+area (um2)                             37.536              20.0192
 =====================================  ==================  ======================
 
 ss_100C_1v60, clock slew 223.6 ps, load 13.16 fF, clock and data slews of 2.5 ns for setup and hold:
@@ -262,30 +262,30 @@ ss_100C_1v60, clock slew 223.6 ps, load 13.16 fF, clock and data slews of 2.5 ns
 =====================================  ==================  ======================
 figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
-clock-to-Q rise / fall                 574.4 / 523.3       806.4 / 719.4
-Q transition rise / fall               214.7 / 206.2       213.7 / 132.3
-setup, D rising / falling              -52.7 / 455.9       280.3 / 586.1
-hold, D rising / falling               496.0 / 84.0        -225.1 / -452.1
-least pulse width, CLK high / low      210.3 / 218.9       375.2 / 454.3
-clock energy rise / fall               19.21 / 23.47       13.71 / 16.97
-input capacitance CLK / D              2.29 / 6.43         1.66 / 1.58
-leakage, range over the 8 states       4674 to 8914        12992 to 17674
-leakage, mean                          6391                14652
+clock-to-Q rise / fall                 656.1 / 619.1       806.4 / 719.4
+Q transition rise / fall               213.9 / 209.3       213.7 / 132.3
+setup, D rising / falling              -107.0 / 355.3      280.3 / 586.1
+hold, D rising / falling               524.5 / 190.0       -225.1 / -452.1
+least pulse width, CLK high / low      265.4 / 247.8       375.2 / 454.3
+clock energy rise / fall               23.55 / 27.50       13.71 / 16.97
+input capacitance CLK / D              2.25 / 6.58         1.66 / 1.58
+leakage, range over the 8 states       5883 to 13367       12992 to 17674
+leakage, mean                          8617                14652
 =====================================  ==================  ======================
 
-gasc_dff_1 is 1.625 times the kit cell's area (13 sites against the kit cell's 16, on a site twice as tall). It is faster from the clock, by 10% to 17% at tt and 27% to 29% at ss, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The least pulse widths are 24% to 52% shorter. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 168.9 ps at tt and 496.0 ps at ss where the kit's is negative. The setup of the rising data edge is slightly negative, and that of the falling edge 22% to 35% below the kit's. D loads its driver with 6.29 fF at tt, 3.7 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. Over the input's own ramp at the slew nearest 100 ps, as the characteriser took it before commit 52267bf, D showed 5.38 fF at tt and 4.25 fF at ss. The clock energy lies 33% to 39% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 123 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
+gasc_dff_1 is 1.875 times the kit cell's area (15 sites against the kit cell's 16, on a site twice as tall). At tt its clock-to-Q is within 3% of the kit cell's, and at ss it is 14% to 19% faster, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The slave node drives two inverters, the slave's own and the output, and that load made clock-to-Q 45 ps (rise) to 61 ps (fall) slower at tt than in the cell of commit 0240740, whose slave keeper read Q. The least pulse widths are 2% to 45% shorter than the kit's. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 199.5 ps at tt and 524.5 ps at ss where the kit's is negative. The setup of the rising data edge is negative, and that of the falling edge 39% to 45% below the kit's. D loads its driver with 6.43 fF at tt, 3.8 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 56% to 70% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 169 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
 
 The block's timing test reports only maximum paths. A run of ``tests/block_sta.tcl`` with ``-path_delay min`` at commit e0f096d found the shortest register-to-register path of the block at 1.244 ns at tt and 1.753 ns at ss, with a hold slack of 1.150 and 1.600 ns, so the hold time costs the block nothing. A register feeding another through a single gasc_tgmux2_1, as in the frame register, would leave far less.
 
-The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run at commit e0f096d:
+The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run at commit d8dbf2a:
 
 ===================  ============  ============  ==========
 figure               Liberty       bench         difference
 ===================  ============  ============  ==========
-clock-to-Q rise      333.7 ps      334.5 ps      0.2%
-clock-to-Q fall      287.1 ps      287.3 ps      0.1%
-setup, D rising      110.1 ps      115.0 ps      4.3%
-setup, D falling     220.2 ps      225.0 ps      2.1%
+clock-to-Q rise      379.1 ps      379.7 ps      0.1%
+clock-to-Q fall      347.8 ps      347.8 ps      0.0%
+setup, D rising      92.8 ps       95.0 ps       2.3%
+setup, D falling     216.0 ps      220.0 ps      1.8%
 ===================  ============  ============  ==========
 
 The bench's setup is the least offset that passed on a 5 ps step, so it lies up to 5 ps above the search's value.

@@ -329,7 +329,7 @@ cell             function                     devices                           
 gasc_inv_2       Y = !A                       two N and two P fingers, 3 sites    sky130_fd_sc_hd__inv_2
 gasc_tgmux2_1    Y = S ? A1 : A0              10 devices, 8 sites                 sky130_fd_sc_hd__mux2_1
 gasc_ppm_1       x + y - z = 2c - s           28 devices, 10 sites                sky130_fd_sc_hd__fa_1
-gasc_dff_1       Q takes D at CLK rising      20 devices, 13 sites                sky130_fd_sc_hd__dfxtp_1
+gasc_dff_1       Q takes D at CLK rising      24 devices, 15 sites                sky130_fd_sc_hd__dfxtp_1
 gasc_cfglat_1    Q latches D while WE;        24 devices, 18 sites                sky130_fd_sc_hd__dlxtp_1
                  RO = RE ? Q : RI
 gasc_tap         VPWR to VPB, VGND to VNB     ptap and ntap, 1 site               none
@@ -447,7 +447,7 @@ The readback bench (``bench/cfglat_readback.sp``) writes both levels, raises RE 
 gasc_dff_1
 ----------
 
-gasc_dff_1 is the flip-flop of the tile's slices and of the frame register. Q takes D at the rising edge of CLK (``function Q = ff(CLK, D)``). It is a static master-slave pair of transmission-gate latches, and two clock inverters inside the cell make CKB and CK from CLK, so the cell has one clock pin. While CLK is low the master's gate passes D to M and the slave holds S, and while CLK is high the master holds M and its gate passes MB to S. Each latch holds its node with a clocked inverter, whose clock devices sit next to the node.
+gasc_dff_1 is the flip-flop of the tile's slices and of the frame register. Q takes D at the rising edge of CLK (``function Q = ff(CLK, D)``). It is a static master-slave pair of transmission-gate latches, and two clock inverters inside the cell make CKB and CK from CLK, so the cell has one clock pin. While CLK is low the master's gate passes D to M and the slave holds S, and while CLK is high the master holds M and its gate passes MB to S. Each latch holds its node with a clocked inverter, whose clock devices sit next to the node. The slave keeper reads SB from an inverter of its own, and the output inverter drives Q alone, so the load on Q never enters the slave's loop.
 
 ==============  ===============================  ======  ======  ==========================================
 devices         nets                             N (um)  P (um)  use
@@ -459,14 +459,19 @@ master          M to MB                          0.42    0.84    drives the slav
 inverter                                                         keeper
 master keeper   MB to M, N on CK, P on CKB       0.42    0.84    holds M while CLK is high
 slave gate      MB to S, N on CK, P on CKB       0.42    0.84    open while CLK is high
-output          S to Q                           0.42    0.84    drives Q and the slave keeper
+slave inverter  S to SB                          0.42    0.84    drives the slave keeper only
+slave keeper    SB to S, N on CKB, P on CK       0.42    0.84    holds S while CLK is low
+output          S to Q                           0.42    0.84    drives Q only
 inverter
-slave keeper    Q to S, N on CKB, P on CK        0.42    0.84    holds S while CLK is low
+rail-tied       between CKB and Q, N on VGND,    0.42    0.84    always off, joins two diffusion runs
+gates           P on VPWR
 ==============  ===============================  ======  ======  ==========================================
 
-All fingers are 0.42 um (N) and 0.84 um (P), so each band holds two diffusion runs of one width. The clock inverters form the first run, and the output inverter, the slave and the master the second, which runs from Q at its left end to D at its right end, with the keepers' series devices on shared diffusion (``~``). The two runs are split by a break of one empty site, because the clock inverters' outputs and the ends D and Q are the four nets of odd degree in each band's diffusion graph. The master gate and the master keeper, and the slave gate and the slave keeper, are crossed clock pairs in neighbouring columns. The output inverter also drives the slave keeper, which saves a fifth inverter and lets the load on Q slow the slave's loop, but not change what it holds.
+All fingers are 0.42 um (N) and 0.84 um (P). In each band's diffusion graph the rail, the clock inverters' outputs, Q, SB and D have odd degree, so each band needs three runs. The clock inverters and the output inverter form the first two, joined by the rail-tied gate, and the third runs from SB to D through the slave inverter, the slave and the master, with the keepers' series devices on shared diffusion (``~``). A break of one empty site separates it from the output inverter. The master gate and the master keeper, and the slave gate and the slave keeper, are crossed clock pairs in neighbouring columns.
 
-The cell is 13 sites wide, as its stick file asks (32.53 um2, 1.625 times sky130_fd_sc_hd__dfxtp_1). Of 56 orders of the two runs and of each keeper's series devices that were generated with the router of commit d3d0d74, two routed in 13 sites and none of the others did. Both have the second run from Q to D, and the cell takes the one that needed fewer negotiation iterations (33).
+The cell is 15 sites wide, as its stick file asks (37.54 um2, 1.875 times sky130_fd_sc_hd__dfxtp_1). With the generator of commit 0240740, 96 orders of the three runs joined by two rail-tied gates (14 sites asked) routed in 17 sites at best, and of 192 orders joined by one such gate and one break (15 sites asked) only the cell's order routed in 15 sites. Without a ``pin`` statement the router placed CLK over site 1 and reached its gate through about 14 um of met1 around the cell, which gave CLK 5.8 fF at tt_025C_1v80. The stick file therefore puts CLK over site 0, where li1 alone joins it to its gate (2.3 fF).
+
+The Liberty searches the least CLK pulse width at the lightest load. ``tests/test_dff_pulse_load.py``, in the ``dff bench`` stage of ``make check``, runs the extracted cell at both corners with Q at the Liberty's max_capacitance and at half of it, searches the least CLK high pulse that stores both values, and fails where it exceeds the Liberty's min_pulse_width at a CLK slew of 10 ps.
 
 gasc_tap and gasc_fill_1
 ------------------------
