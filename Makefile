@@ -234,6 +234,7 @@ check: layout
 	@$(call stage,inv_2 energy test,$(PYTHON_EXE) -m unittest tests/test_inv_energy.py)
 	@$(call stage,cfglat constraint test,$(PYTHON_EXE) -m unittest tests/test_cfglat_constraints.py)
 	@$(call stage,dff bench,$(PYTHON_EXE) -m unittest tests/test_dff_bench.py tests/test_dff_pulse_load.py)
+	@$(call stage,constraint step test,$(PYTHON_EXE) -m unittest tests/test_constraint_step.py)
 	@$(call stage,kit reference,$(KIT_REFERENCE))
 	@$(call stage,sequential kit tests,$(PYTHON_EXE) -m unittest tests/test_dfxtp_bench.py tests/test_sequential_verilog.py)
 	@$(call stage,ripple test,$(MAKE) --no-print-directory $(KIT_EXTRACTED:%=build/extracted/%.spice) && $(PYTHON_EXE) -m unittest tests/test_ripple.py)
