@@ -47,7 +47,7 @@ module gasc_cfglat_1 (
         (posedge WE => (RO +: D)) = (0.412, 0.345);
         (RI +=> RO) = (0.191, 0.184);
         (D +=> RO) = (0.368, 0.341);
-        $setuphold(negedge WE, D, 0.478, -0.152, notifier);
+        $setuphold(negedge WE, D, 0.479, -0.148, notifier);
         $width(posedge WE, 0.833, 0, notifier);
     endspecify
 endmodule

@@ -65,6 +65,13 @@ constexpr double slew_span = 0.6;
 constexpr double edge_steps = 50;
 constexpr double lead = 20e-12;
 
+// A trial's longest step is a 400th of its transient, and at most a 20th of the cell's settle time at its
+// fastest slew. At a 400th alone it reached 177 ps for gasc_dff_1 at ss with 2.5 ns slews, far coarser than the
+// race at the master gate, and the hold found was 100 ps short of the offset at which a 2 ps step stores the
+// value. A ramp needs no bound of its own, because its corners are breakpoints
+constexpr double trial_steps = 400;
+constexpr double capture_steps = 20;
+
 std::string node(const std::string &port) { return "n_" + lower(port); }
 
 struct Edge {
@@ -113,11 +120,12 @@ public:
         }
     }
 
-    // a trial only passes or fails, so it runs at ngspice's own truncation tolerance and step, which moved the
-    // clock-to-Q delay of dfxtp_1 by 0.1 ps at tt and cut a trial's time by four
+    // a trial only passes or fails, so it runs at ngspice's own truncation tolerance, which moved the clock-to-Q
+    // delay of dfxtp_1 by 0.1 ps at tt and cut a trial's time by four. Gear's damping moved the capture of
+    // gasc_dff_1's master at ss by tens of ps at steps that the trapezoidal rule resolves, so trials run
+    // trapezoidal
     void for_trials(bool trials) {
-        trial_mode = trials;
-        set(trials ? "option trtol=7" : "option trtol=0.15");
+        set(trials ? "option trtol=7 method=trap" : "option trtol=0.15 method=gear");
     }
 
     const SequentialSetup &setup;
@@ -150,11 +158,8 @@ public:
             bool carries = loaded.empty() ? cell.storage.outputs.count(output) > 0 : output == loaded;
             commands << "alter cload_" << lower(output) << " = " << spice(carries ? load : 1e-15) << "\n";
         }
-        // a trial's step of stop / 50 reached 1.6 ns on gasc_dff_1 at ss with a 5 ns clock slew, and the
-        // interpolated Q edge of the early-data trial then moved by 2 ns, so no offset could pass
         double step = longest_step > 0 ? longest_step
-                      : trial_mode   ? stop / 400
-                                     : std::min(stop / 200, std::max({finest / 4, 5e-12, stop / 2000}));
+                                       : std::min(stop / 200, std::max({finest / 4, 5e-12, stop / 2000}));
         // a little past stop, so that a measure at stop itself lies inside the run
         commands << "tran " << spice(stop / 2000) << " " << spice(stop * 1.001 + 1e-12) << " 0 " << spice(step) << "\n";
         std::vector<std::string> names;
@@ -180,7 +185,6 @@ public:
 
 private:
     Session session;
-    bool trial_mode = false;
 
     std::string prepare(const std::string &folder) {
         std::filesystem::remove_all(folder);
@@ -302,6 +306,21 @@ std::size_t nearest(const std::vector<double> &values, double wanted) {
     return best;
 }
 
+}  // namespace
+
+double trial_step(const Grid &grid, double stop) {
+    if (grid.slews.empty() || grid.loads.empty() || grid.settle.size() != grid.slews.size() * grid.loads.size())
+        throw Error("trial step: the grid's settle times do not match its slews and loads");
+    std::size_t i = std::min_element(grid.slews.begin(), grid.slews.end()) - grid.slews.begin();
+    std::size_t j = std::min_element(grid.loads.begin(), grid.loads.end()) - grid.loads.begin();
+    double settle = grid.settle[i * grid.loads.size() + j] * 1e-9;
+    if (!(settle > 0) || !(stop > 0))
+        throw Error("trial step: no settle time or transient to divide");
+    return std::min(stop / trial_steps, settle / capture_steps);
+}
+
+namespace {
+
 // s: the time an edge needs to reach the output and settle, at the lightest load and the nearest slew
 double settle_time(const SequentialSetup &setup, double slew_ns) {
     const Grid &grid = setup.base.grids.at(state_output(setup.base.cell).first);
@@ -403,7 +422,7 @@ private:
             {{"level", "find " + wire + " at=" + spice(stop), false},
              {"toward", "when " + wire + "=" + half + (high ? " rise=1" : " fall=1") + " td=" + spice(from), true},
              {"back", "when " + wire + "=" + half + " cross=2 td=" + spice(from), true}},
-            where);
+            where, trial_step(bench.setup.base.grids.at(output), stop));
         Outcome outcome;
         outcome.right = std::fabs(found[0] - (high ? bench.vdd : 0)) < 0.1 * bench.vdd;
         outcome.glitch = !std::isnan(found[2]);

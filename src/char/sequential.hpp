@@ -25,6 +25,10 @@ ConstraintGrid constraint_grid(const Group &library, const std::string &cell, co
 // that a search of a kit cell cannot lean towards the value it is compared with
 double search_start(const Table &found, std::size_t row, std::size_t column);
 
+// a trial's longest step (s) for a transient of stop (s): a 400th of it, or a 20th of the settle time at the grid's
+// fastest slew and lightest load where that is shorter
+double trial_step(const Grid &grid, double stop);
+
 struct SequentialSetup {
     Setup base;  // cell, corner, ports, netlist, models and the delay grid of each output
     ConstraintGrid constraints;

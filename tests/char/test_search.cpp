@@ -176,3 +176,42 @@ TEST(search_start_follows_the_points_found) {
     CHECK_THROWS(search_start(grid_table({0.07, 0.18, 0.25, 0.0}), 2, 0), "the points before this one are not all found");
     CHECK_THROWS(search_start(grid_table({0.07}), 1, 1), "the points before this one are not all found");
 }
+
+namespace {
+
+// settle times that differ at every point, the fastest slew and lightest load given 0.6 ns
+Grid settled_grid(std::vector<double> slews, std::vector<double> loads) {
+    Grid grid;
+    grid.slews = slews;
+    grid.loads = loads;
+    for (double slew : slews)
+        for (double load : loads)
+            grid.settle.push_back(slew < 0.1 && load < 0.001 ? 0.6 : 1.0 + slew + 10 * load);
+    return grid;
+}
+
+}  // namespace
+
+// a 20th of the settle time at the fastest slew and lightest load, or a 400th of the trial if shorter
+TEST(trial_step_bounded_by_settle_and_transient) {
+    Grid grid = settled_grid({0.01, 0.5, 1.5}, {0.0005, 0.01, 0.1});
+    CHECK(std::fabs(trial_step(grid, 120e-9) - 30e-12) < 1e-18);
+    CHECK(std::fabs(trial_step(grid, 12.1e-9) - 30e-12) < 1e-18);
+    CHECK(std::fabs(trial_step(grid, 11.9e-9) - 11.9e-9 / 400) < 1e-18);
+
+    // the fastest slew and lightest load wherever they stand in the grid
+    Grid turned = settled_grid({1.5, 0.5, 0.01}, {0.1, 0.01, 0.0005});
+    CHECK(std::fabs(trial_step(turned, 120e-9) - 30e-12) < 1e-18);
+}
+
+TEST(trial_step_refuses_garbled_grid) {
+    Grid grid = settled_grid({0.01, 0.5}, {0.0005, 0.01});
+    Grid short_settle = grid;
+    short_settle.settle.pop_back();
+    CHECK_THROWS(trial_step(short_settle, 1e-9), "settle times do not match");
+    Grid zero = grid;
+    zero.settle[0] = 0;
+    CHECK_THROWS(trial_step(zero, 1e-9), "no settle time");
+    CHECK_THROWS(trial_step(grid, 0), "no settle time");
+    CHECK_THROWS(trial_step(Grid{}, 1e-9), "settle times do not match");
+}
