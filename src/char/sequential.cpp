@@ -67,8 +67,8 @@ constexpr double lead = 20e-12;
 
 // A trial's longest step is a 400th of its transient, and at most a 20th of the cell's settle time at its
 // fastest slew. At a 400th alone it reached 177 ps for gasc_dff_1 at ss with 2.5 ns slews, far coarser than the
-// race at the master gate, and the hold found was 100 ps short of the offset at which a 2 ps step stores the
-// value. A ramp needs no bound of its own, because its corners are breakpoints
+// race at the master gate, and the hold found there was 190 ps where trials with a 2 ps step fail up to 260 ps.
+// A ramp needs no bound of its own, because its corners are breakpoints
 constexpr double trial_steps = 400;
 constexpr double capture_steps = 20;
 
