@@ -101,8 +101,8 @@ def liberty_figures(text, point):
     return Figures(offset, load, slowest)
 
 
-# one instance a trial; each first stores the opposite value, then D reaches the value setup before the
-# capturing clock edge and leaves it hold after it
+# one instance a trial; each first stores the opposite value, a latch holding it closed for a span, then D
+# reaches the value setup before the capturing clock edge and leaves it hold after it
 class Bench:
     def __init__(self, point, figures, offsets, limits=LIMITS):
         process, self.vdd, temperature = corner_settings(point.corner, limits)
@@ -130,7 +130,9 @@ class Bench:
             lines.append(f"v{side.lower()} {side.lower()} 0 {level * vdd:g}")
 
         if self.latch:
-            clock_points = [(self.capture - clock_ramp / 2, vdd), (self.capture + clock_ramp / 2, 0)]
+            clock_points = [(first - clock_ramp / 2, vdd), (first + clock_ramp / 2, 0),
+                            (first + span - clock_ramp / 2, 0), (first + span + clock_ramp / 2, vdd),
+                            (self.capture - clock_ramp / 2, vdd), (self.capture + clock_ramp / 2, 0)]
             lines.append(pwl("vclock", "clock", vdd, clock_points))
         else:
             clock_points = [(first - clock_ramp / 2, 0), (first + clock_ramp / 2, vdd),

@@ -359,8 +359,12 @@ public:
             from = capture - clock_ramp / 2;
             reference = capture;
         } else {
+            // the latch holds the opposite value for a span before it opens for the trial, as a written latch
+            // does. Held open from the start, gasc_cfglat_1's setup at tt came out 15 ps short
             clock.start = storage.active_high;
-            clock.to(!storage.active_high, capture, clock_ramp);
+            clock.to(!storage.active_high, first, clock_ramp)
+                .to(storage.active_high, first + span, clock_ramp)
+                .to(!storage.active_high, capture, clock_ramp);
             from = capture - setup - data_ramp / 2;
             reference = capture - setup;
         }
