@@ -195,7 +195,7 @@ The ripple of gasc_ppm_1 is 33% faster in its worst delay for 5% more energy, an
 gasc_cfglat_1
 =============
 
-The figures were made at commit 6162d2e, and the input capacitance at commit 52267bf, over the whole window of each edge at every slew of the grid. No table of the cell moved with that change. The kit cell's enable is GATE, and it has no readback mux, so RE, RI and RO have no counterpart. The kit column is the kit's Liberty only; the characteriser's own run on the kit's dlxtp_1 is in the section below. Delays are at the middle point of the delay grid, setup and hold at the middle of the 3 by 3 constraint grid (D and WE slews of 0.5 ns at tt and 2.5 ns at ss), and the pulse width at the sharpest WE slew (10 ps), because at the other slews both cells' widths are the WE ramp itself. The leakage of a stored bit is the range over the states with WE low, in pW, and the energy of a write is the internal energy of the WE to Q arc, rising plus falling, in fJ. Capacitance is in fF, and the kit's enable GATE stands beside WE.
+The figures were made at commit 6162d2e, the input capacitance at commit 52267bf, over the whole window of each edge at every slew of the grid, and the setup, hold and pulse width at commit bc84338, with the trial of design review C17. The kit cell's enable is GATE, and it has no readback mux, so RE, RI and RO have no counterpart. The kit column is the kit's Liberty only; the characteriser's own run on the kit's dlxtp_1 is in the section below. Delays are at the middle point of the delay grid, setup and hold at the middle of the 3 by 3 constraint grid (D and WE slews of 0.5 ns at tt and 2.5 ns at ss), and the pulse width at the sharpest WE slew (10 ps), because at the other slews both cells' widths are the WE ramp itself. The leakage of a stored bit is the range over the states with WE low, in pW, and the energy of a write is the internal energy of the WE to Q arc, rising plus falling, in fJ. Capacitance is in fF, and the kit's enable GATE stands beside WE.
 
 tt_025C_1v80, input slew 122.5 ps, load 8.95 fF:
 
@@ -205,8 +205,8 @@ figure                         gasc_cfglat_1       kit dlxtp_1, Liberty
 area (um2)                     45.0432             15.0144
 D to Q rise / fall             234.9 / 220.3       385.0 / 283.1
 WE to Q rise / fall            278.3 / 224.5       371.0 / 319.2
-setup, D rising / falling      280.3 / 478.0       190.0 / 22.8
-hold, D rising / falling       -150.5 / -368.0     -170.1 / -12.6
+setup, D rising / falling      273.9 / 478.8       190.0 / 22.8
+hold, D rising / falling       -147.8 / -369.6     -170.1 / -12.6
 WE pulse width                 70.8                177.5
 leakage of a stored bit        1521 to 2281        7.2 to 8.6
 energy of a write              62.9                38.6
@@ -221,9 +221,9 @@ figure                         gasc_cfglat_1       kit dlxtp_1, Liberty
 =============================  ==================  =========================
 D to Q rise / fall             407.3 / 408.4       843.1 / 590.2
 WE to Q rise / fall            482.7 / 421.4       815.1 / 676.0
-setup, D rising / falling      1015.9 / 2338.5     683.2 / 24.0
-hold, D rising / falling       -717.4 / -927.6     -596.8 / -5.3
-WE pulse width                 120.2               398.3
+setup, D rising / falling      920.7 / 2313.3      683.2 / 24.0
+hold, D rising / falling       -692.7 / -914.5     -596.8 / -5.3
+WE pulse width                 121.1               398.3
 leakage of a stored bit        8922 to 13373       10874 to 16003
 energy of a write              50.7                31.7
 input capacitance D / WE       6.97 / 4.85         1.66 / 1.64
@@ -232,13 +232,13 @@ input capacitance RE / RI      6.21 / 7.47
 
 gasc_cfglat_1 is three times the kit cell's area, of which a factor of two is the site's height. The rest is the readback mux and its buffer (10 devices) and the rail-tied gates and spare column that its layout needs (doc/spec.rst). Its D to Q and WE to Q delays are shorter on every edge at both corners, and its WE pulse is 2.5 to 3.3 times shorter. In gasc_cfglat_1, D reaches X through one transmission gate and the keeper is off while WE is high. The kit cell's circuit was not examined.
 
-The setup of a falling D is long: 478 ps at tt and 2.34 ns at ss, against 23 and 24 ps for the kit cell. The likely cause is that while WE falls slowly the write gate's N device turns off before its P device, so that a late 0 is written through the P device alone, and the trial rule then finds Q's delay more than 10% past its delay with early data. This was not examined further. A tile writes its frames with settled data, so the long setup costs write time only where the strobe's edge is slow.
+The setup of a falling D is long: 479 ps at tt and 2.31 ns at ss, against 23 and 24 ps for the kit cell. The likely cause is that while WE falls slowly the write gate's N device turns off before its P device, so that a late 0 is written through the P device alone, and the trial rule then finds Q's delay more than 10% past its delay with early data. This was not examined further. A tile writes its frames with settled data, so the long setup costs write time only where the strobe's edge is slow.
 
 The leakage of a stored bit is the figure that matters for thousands of configuration bits, and it is the cell's weak point. At tt it is about 200 times the kit cell's, because only the keeper's two pull-ups are hvt devices, and the write gate's, inverters' and readback mux's P devices are sky130_fd_pr__pfet_01v8. 10,000 configuration bits would leak about 18 uW at tt. At ss the kit's Liberty gives a similar leakage, but as noted for inv_2 the combined models give the kit's layout far less there. The energy split between the rise and fall tables differs between the two characterisations, so the sums are given.
 gasc_dff_1
 ==========
 
-The figures were made by ``make views`` at commit d8dbf2a, where the slave keeper reads an inverter of its own. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
+The figures were made by ``make views`` at commit d8dbf2a, where the slave keeper reads an inverter of its own, and the setup, hold and pulse widths at commit 6bd6d12, with the trial step of design review C17. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
 
 tt_025C_1v80, clock slew 122.5 ps, load 9.00 fF, clock and data slews of 500 ps for setup and hold:
 
@@ -247,9 +247,9 @@ figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
 clock-to-Q rise / fall                 379.1 / 347.8       369.7 / 345.5
 Q transition rise / fall               119.5 / 104.4       96.4 / 53.3
-setup, D rising / falling              -42.7 / 110.6       83.8 / 199.8
-hold, D rising / falling               199.5 / -51.9       -60.3 / -140.8
-least pulse width, CLK high / low      165.3 / 166.6       168.7 / 208.2
+setup, D rising / falling              -44.1 / 109.8       83.8 / 199.8
+hold, D rising / falling               211.2 / -44.8       -60.3 / -140.8
+least pulse width, CLK high / low      165.3 / 166.8       168.7 / 208.2
 clock energy rise / fall               29.58 / 34.90       17.45 / 22.43
 input capacitance CLK / D              2.28 / 6.43         1.79 / 1.68
 leakage, range over the 8 states       939 to 2281         8.04 to 9.23
@@ -264,28 +264,28 @@ figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
 clock-to-Q rise / fall                 656.1 / 619.1       806.4 / 719.4
 Q transition rise / fall               213.9 / 209.3       213.7 / 132.3
-setup, D rising / falling              -107.0 / 355.3      280.3 / 586.1
-hold, D rising / falling               524.5 / 190.0       -225.1 / -452.1
-least pulse width, CLK high / low      265.4 / 247.8       375.2 / 454.3
+setup, D rising / falling              -113.4 / 346.6      280.3 / 586.1
+hold, D rising / falling               564.8 / 263.0       -225.1 / -452.1
+least pulse width, CLK high / low      265.4 / 247.9       375.2 / 454.3
 clock energy rise / fall               23.55 / 27.50       13.71 / 16.97
 input capacitance CLK / D              2.25 / 6.58         1.66 / 1.58
 leakage, range over the 8 states       5883 to 13367       12992 to 17674
 leakage, mean                          8617                14652
 =====================================  ==================  ======================
 
-gasc_dff_1 is 1.875 times the kit cell's area (15 sites against the kit cell's 16, on a site twice as tall). At tt its clock-to-Q is within 3% of the kit cell's, and at ss it is 14% to 19% faster, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The slave node drives two inverters, the slave's own and the output, and that load made clock-to-Q 45 ps (rise) to 61 ps (fall) slower at tt than in the cell of commit 0240740, whose slave keeper read Q. The least pulse widths are 2% to 45% shorter than the kit's. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 199.5 ps at tt and 524.5 ps at ss where the kit's is negative. The setup of the rising data edge is negative, and that of the falling edge 39% to 45% below the kit's. D loads its driver with 6.43 fF at tt, 3.8 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 56% to 70% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 169 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
+gasc_dff_1 is 1.875 times the kit cell's area (15 sites against the kit cell's 16, on a site twice as tall). At tt its clock-to-Q is within 3% of the kit cell's, and at ss it is 14% to 19% faster, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The slave node drives two inverters, the slave's own and the output, and that load made clock-to-Q 45 ps (rise) to 61 ps (fall) slower at tt than in the cell of commit 0240740, whose slave keeper read Q. The least pulse widths are 2% to 45% shorter than the kit's. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 211.2 ps at tt and 564.8 ps at ss where the kit's is negative. The setup of the rising data edge is negative, and that of the falling edge 41% to 45% below the kit's. D loads its driver with 6.43 fF at tt, 3.8 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 56% to 70% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 169 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
 
 The block's timing test reports only maximum paths. A run of ``tests/block_sta.tcl`` with ``-path_delay min`` at commit e0f096d found the shortest register-to-register path of the block at 1.244 ns at tt and 1.753 ns at ss, with a hold slack of 1.150 and 1.600 ns, so the hold time costs the block nothing. A register feeding another through a single gasc_tgmux2_1, as in the frame register, would leave far less.
 
-The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run at commit d8dbf2a:
+The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run at commit 6bd6d12:
 
 ===================  ============  ============  ==========
 figure               Liberty       bench         difference
 ===================  ============  ============  ==========
 clock-to-Q rise      379.1 ps      379.7 ps      0.1%
 clock-to-Q fall      347.8 ps      347.8 ps      0.0%
-setup, D rising      92.8 ps       95.0 ps       2.3%
-setup, D falling     216.0 ps      220.0 ps      1.8%
+setup, D rising      93.2 ps       95.0 ps       1.9%
+setup, D falling     218.8 ps      220.0 ps      0.6%
 ===================  ============  ============  ==========
 
 The bench's setup is the least offset that passed on a 5 ps step, so it lies up to 5 ps above the search's value.
@@ -311,7 +311,7 @@ At tt the rise transition of mux2_1 lies about 22% above the kit's table on all 
 Sequential kit cells
 ====================
 
-The characteriser's sequential method (doc/spec.rst, Sequential cells) was proved on the kit's sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 before any gasc flip-flop or latch was drawn. Both are extracted from the kit's layout by ``signoff extract`` and characterised on the kit's own 7 by 7 delay grid, which signoff's check between grid points accepts for them, and on the kit's 3 by 3 grids of clock and data slews for setup and hold and its three slews for pulse widths. The figures below come from ``make kit-models`` with the characteriser of commit c27c832. Times are in ps. Delays and transitions are at the middle point of the delay grid (slew 122.5 ps at tt and 223.6 ps at ss, and a load of 9.0 fF at tt and 13.2 fF at ss for dfxtp_1, 9.0 and 13.1 fF for dlxtp_1), setup and hold at the middle point of the constraint grid (clock and data slews of 500 ps at tt, 2.5 ns at ss), and pulse widths at the fastest clock slew (10 ps), because at the other two slews both the kit and the characteriser give the clock's own ramp.
+The characteriser's sequential method (doc/spec.rst, Sequential cells) was proved on the kit's sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 before any gasc flip-flop or latch was drawn. Both are extracted from the kit's layout by ``signoff extract`` and characterised on the kit's own 7 by 7 delay grid, which signoff's check between grid points accepts for them, and on the kit's 3 by 3 grids of clock and data slews for setup and hold and its three slews for pulse widths. The delays and transitions below come from ``make kit-models`` with the characteriser of commit c27c832, and the setup, hold and pulse widths with that of commit bc84338. Times are in ps. Delays and transitions are at the middle point of the delay grid (slew 122.5 ps at tt and 223.6 ps at ss, and a load of 9.0 fF at tt and 13.2 fF at ss for dfxtp_1, 9.0 and 13.1 fF for dlxtp_1), setup and hold at the middle point of the constraint grid (clock and data slews of 500 ps at tt, 2.5 ns at ss), and pulse widths at the fastest clock slew (10 ps), because at the other two slews both the kit and the characteriser give the clock's own ramp.
 
 sky130_fd_sc_hd__dfxtp_1:
 
@@ -322,12 +322,12 @@ clock to Q, cell rise           379.7           369.7           683.5           
 clock to Q, cell fall           366.3           345.5           656.8           719.4
 clock to Q, rise transition     111.1           96.4            213.3           213.7
 clock to Q, fall transition     52.6            53.3            105.3           132.3
-setup, D rising                 102.0           83.8            324.8           280.3
-setup, D falling                226.6           199.8           717.6           586.1
-hold, D rising                  -66.1           -60.3           -248.6          -225.1
-hold, D falling                 -142.1          -140.8          -547.9          -452.1
-least high pulse                161.8           168.7           284.4           375.2
-least low pulse                 235.4           208.2           406.1           454.3
+setup, D rising                 98.3            83.8            310.4           280.3
+setup, D falling                225.0           199.8           715.3           586.1
+hold, D rising                  -64.6           -60.3           -244.8          -225.1
+hold, D falling                 -141.6          -140.8          -543.2          -452.1
+least high pulse                161.2           168.7           284.4           375.2
+least low pulse                 234.3           208.2           402.8           454.3
 ==============================  ==============  ==============  ==============  ==============
 
 sky130_fd_sc_hd__dlxtp_1:
@@ -341,18 +341,18 @@ GATE to Q, rise transition      110.3           96.7            211.8           
 GATE to Q, fall transition      52.0            52.8            104.4           130.6
 D to Q, cell rise               407.8           385.0           718.3           843.1
 D to Q, cell fall               298.9           283.1           539.8           590.2
-setup, D rising                 174.4           190.0           427.9           683.2
-setup, D falling                16.2            22.8            -0.9            24.0
-hold, D rising                  -147.6          -170.1          -254.6          -596.8
-hold, D falling                 -6.8            -12.6           15.0            -5.3
-least high pulse                178.1           177.5           310.0           398.3
+setup, D rising                 171.0           190.0           417.6           683.2
+setup, D falling                20.0            22.8            8.1             24.0
+hold, D rising                  -148.4          -170.1          -277.8          -596.8
+hold, D falling                 -8.3            -12.6           12.3            -5.3
+least high pulse                177.8           177.5           310.9           398.3
 ==============================  ==============  ==============  ==============  ==============
 
-At tt the 36 setup and hold entries of dfxtp_1 lie at a median of 21 ps and at most 75 ps from the kit's, and those of dlxtp_1 at a median of 23 ps and at most 90 ps. The clock-to-Q delays of dfxtp_1 lie 2% to 4% above the kit's at the median of their tables, and its rise transition 15% above. Its setup includes the 10% push of the clock-to-Q delay, which the kit's Liberty states for itself as ``violation_delay_degrade_pct``. At ss both cells are 9% to 16% faster than the kit's tables in delay and 20% in fall transition, as inv_2 and mux2_1 are in fall delay, so the kit's ss tables do not describe what the combined models give the kit's own layout.
+At tt the 36 setup and hold entries of dfxtp_1 lie at a median of 18 ps and at most 72 ps from the kit's, and those of dlxtp_1 at a median of 19 ps and at most 83 ps. The clock-to-Q delays of dfxtp_1 lie 2% to 4% above the kit's at the median of their tables, and its rise transition 15% above. Its setup includes the 10% push of the clock-to-Q delay, which the kit's Liberty states for itself as ``violation_delay_degrade_pct``. At ss both cells are 9% to 16% faster than the kit's tables in delay and 20% in fall transition, as inv_2 and mux2_1 are in fall delay, so the kit's ss tables do not describe what the combined models give the kit's own layout.
 
-The dlxtp_1 setup and hold of the rising data edge at ss lie far from the kit's (427.9 against 683.2 ps, and -254.6 against -596.8 ps). The two tables of the kit sum to 86 ps there and the characteriser's to 173 ps, so the kit's window is the narrower one and not a safer one.
+The dlxtp_1 setup and hold of the rising data edge at ss lie far from the kit's (417.6 against 683.2 ps, and -277.8 against -596.8 ps). The two tables of the kit sum to 86 ps there and the characteriser's to 140 ps, so the kit's window is the narrower one and not a safer one.
 
-Four entries of dfxtp_1 at ss lie far above the kit's: the setup of the falling data edge at a clock slew of 5 ns and data slews of 2.5 and 5 ns (about 11 ns, where the kit gives 216 and 879 ps), and the hold of the rising data edge at the same points (2.84 and 4.65 ns, where the kit gives -25 and -296 ps). With a clock ramp of 8.3 ns the output falls before the clock's 50% point, and the moment depends on how long D has been settled. In a run at commit 9bbcdde, whose storing edges were fast, Q fell 1.9 ns earlier with D settled 21 ns before the clock edge (the trial with early data) than with D settled 0.5 to 11.3 ns before it, so no trial came within 10% of the early delay and that search stopped at its reach. With the storing edges at the slew under test, as the characteriser has them, the search passes at about 11 ns. These entries follow the trial rule and are pessimistic, and signoff's one-point check of each table passes, but no bench of the project has confirmed them. A fresh ngspice session given one early-data trial of these points alone did not repeat the delay that the same trial gave in the characteriser's session, so the result there depends on the session's history. Runs with one and with four sessions a corner gave the same tables.
+At ss the 36 setup and hold entries of dfxtp_1 lie at a median of 122 ps and at most 314 ps from the kit's, and those of dlxtp_1 at a median of 88 ps and at most 550 ps. With the trials' step of a 400th of the transient, four entries of dfxtp_1 at ss, the setup of the falling data edge and the hold of the rising one at a clock slew of 5 ns and data slews of 2.5 and 5 ns, came out near 11 ns and 2.8 to 4.7 ns, where the kit gives 216 and 879 ps and -25 and -296 ps. With the step of design review C17 they are 492 and 1193 ps and -194 and -336 ps.
 
 Run time
 --------
@@ -363,24 +363,24 @@ Run time
 - The combinational runs take a longest step of a 50th of the edge's window instead of a quarter of the input ramp, and each corner's runs are dealt into decks that run side by side. mux2_1 at both corners took 186 s of CPU with two jobs at commit e753e1d, where commit 38ba817 took 366 s, with the models still loaded by ``.lib``.
 - The sequential work of a corner is cut into finer parts (each setup and hold table, the leakage, two shares of the delay tables and each pulse width), the setup and hold searches of a value share their trial with early data, the second value of a pulse width is tried first at the first value's width, and the delay tables and readback arcs take a longest step of a 50th of the edge's window. At commit 1b78737, with both corners on two cores (``taskset -c 0,1``, one job a corner), dfxtp_1 took 238 s of CPU and 135 s of wall time and dlxtp_1 150 s and 85 s. At commit 38ba817 the two cells took 717 s of CPU together, measured a corner at a time with two jobs each.
 
-The searches still start from the points found before them, never from the kit's tables (design review C15), so the searches take about as many trials as at commit 38ba817. With this characteriser the kit cells' Liberty moved, against that of commit 38ba817, as follows. Every setup, hold and pulse width is unchanged. Delays moved by 0.3% or less and transitions by 0.6% or less, except mux2_1 entries at which two side states lie within a fraction of a picosecond and the slower one changed, where a transition moved by up to 9.5% (one entry at ss). The internal energy moved most at the largest loads, where it is a small difference of the supply's energy and the load's CV2: by up to 2.7 fJ for inv_2 at ss (443 fJ of CV2) and by up to 2.7% (0.5 fJ) for dlxtp_1. The pin capacitance of dfxtp_1 and dlxtp_1 rose by 6% to 26%, which is the window of design review C14 and not the run time.
+The searches still start from the points found before them, never from the kit's tables (design review C15), so the searches take about as many trials as at commit 38ba817. With the characteriser of commit 602131c the kit cells' Liberty moved, against that of commit 38ba817, as follows. Every setup, hold and pulse width is unchanged. Delays moved by 0.3% or less and transitions by 0.6% or less, except mux2_1 entries at which two side states lie within a fraction of a picosecond and the slower one changed, where a transition moved by up to 9.5% (one entry at ss). The internal energy moved most at the largest loads, where it is a small difference of the supply's energy and the load's CV2: by up to 2.7 fJ for inv_2 at ss (443 fJ of CV2) and by up to 2.7% (0.5 fJ) for dlxtp_1. The pin capacitance of dfxtp_1 and dlxtp_1 rose by 6% to 26%, which is the window of design review C14 and not the run time.
 
-The stage took 2:21 on 8 cores (commit 602131c) and 5:09 on 2 cores (commit 602131c), against the plan's share of 4 minutes on both (doc/ci_times.rst). On 2 cores the searches of setup and hold take most of it. Each takes about 16 trials a grid point at about 0.2 s a trial, because the start from the neighbouring points lies tens of picoseconds from the result and the bisection runs down to 0.1 ps, and mux2_1's 1,014 runs a corner on the kit's grid cut in two take about 85 s a corner. With the Liberty of commit 602131c signoff passed 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews came out at 7.02% at tt and 9.34% at ss (6.96% and 9.31% at commit 38ba817), and the median of the constraints at tt at 12.70%, as before.
+The stage took 2:22 on 8 cores and 8:40 on 2 cores in the runs of 2026-12-21 (doc/ci_times.rst), against the plan's share of 4 minutes on both, and 5:09 on 2 cores at commit 602131c. Since commit 6bd6d12 a trial steps at most a 20th of the settle time (design review C17), and the setup and hold searches of dfxtp_1 and dlxtp_1 take most of the stage. In the 2-core run each search took 97 to 153 trials for its 9 grid points, at 0.2 to 0.9 s a trial, and mux2_1's 1,014 runs a corner on the kit's grid cut in two took about 85 s a corner at commit 602131c. In the 8-core run of commit 99cc1d2 signoff passed 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews came out at 7.02% at tt and 9.34% at ss, and the median of the constraints at tt at 12.06% (12.70% at commit 602131c).
 
 How signoff judges setup and hold
 ---------------------------------
 
 signoff's arcs check takes one grid point of each constraint table. It simulates the cell with the data edge 5% of the constraint's magnitude on the safe side of the table's value, where the cell must work, and 30% of the magnitude on the unsafe side, where it must be disturbed. A negative value is therefore moved by its magnitude, towards more negative holds and setups, and the disturbance goes to the unsafe side as it should, for example for the hold of dfxtp_1's falling data edge at tt::
 
-   the table gives -233.8 ps at slews CLK 10 ps, D 500 ps; the cell works at -222.1 ps and is disturbed at -304 ps
+   the table gives -237.3 ps at slews CLK 10 ps, D 500 ps; the cell works at -225.5 ps and is disturbed at -308.5 ps
 
 and for the setup of dlxtp_1's falling data edge, which is negative at tt::
 
-   the table gives -152 ps at slews GATE 500 ps, D 10 ps; the cell works at -142.7 ps and is disturbed at -197.5 ps
+   the table gives -155.8 ps at slews GATE 500 ps, D 10 ps; the cell works at -146.6 ps and is disturbed at -202.5 ps
 
-At each corner all 8 setup and hold items and all 3 pulse-width items of the two cells passed. A value at or near zero would be disturbed by 30% of almost nothing, so signoff cannot judge it. No table point that signoff chose in this run was near zero, but the tables hold such values (the setup of dfxtp_1's rising data edge at tt is 3.3 and 5.2 ps at a data slew of 10 ps and clock slews of 0.5 and 1.5 ns). The project's own bench (``tests/test_dfxtp_bench.py``) stands in for them, and no 'tool:' row is needed because no item failed.
+At each corner all 8 setup and hold items and all 3 pulse-width items of the two cells passed. A value at or near zero would be disturbed by 30% of almost nothing, so signoff cannot judge it. No table point that signoff chose in this run was near zero, but the tables hold such values (the setup of dfxtp_1's rising data edge at tt is -0.1 and -6.4 ps at a data slew of 10 ps and clock slews of 0.5 and 1.5 ns, with the characteriser of commit bc84338). The project's own bench (``tests/test_dfxtp_bench.py``) stands in for them, and no 'tool:' row is needed because no item failed.
 
-signoff's reference check prints the median error of the constraints and does not judge it, because definitions vary. It was 12.06% at tt, over the 72 setup and hold entries and 9 pulse widths of both cells. At ss the sequential cells stand in a library and a configuration of their own (``signoff/kit_sequential.toml``), which runs the liberty and arcs checks without the median, because with them the ss median of delays and slews was 10.22% against the bar of 10%, and dfxtp_1 was furthest at 12%. In that run the median of the constraints at ss was 24.2%. The two cells are listed in ``signoff/pending`` as left out of the kit library at ss.
+signoff's reference check prints the median error of the constraints and does not judge it, because definitions vary. It was 12.06% at tt with the characteriser of commit bc84338, over the 72 setup and hold entries and 9 pulse widths of both cells. At ss the sequential cells stand in a library and a configuration of their own (``signoff/kit_sequential.toml``), which runs the liberty and arcs checks without the median, because with them the ss median of delays and slews was 10.22% against the bar of 10%, and dfxtp_1 was furthest at 12%. In that run the median of the constraints at ss was 24.2%. The two cells are listed in ``signoff/pending`` as left out of the kit library at ss.
 
 ==============  ==========  ==========  ==========  ==========  ==========  ====
 corner          median      inv_2       mux2_1      dfxtp_1     dlxtp_1     bar

@@ -343,11 +343,11 @@ One finding came from shortening the sequential characteriser's runs.
      - covered by
    * - C15
      - Started from the kit's tables instead of its neighbours, the search for dfxtp_1's hold of the falling data edge at ss (clock slew 2.5 ns, data slew 5 ns) ended 10.1 ps lower, at -1193.3 ps. Its trials run with a step of about 270 ps, and Q's delay there scatters by several ps from one offset to the next, so the trial rule does not pass and fail in one order along the offset and the bisection finds one of several crossings. Every other setup and hold entry of dfxtp_1 and dlxtp_1 moved by 1.0 ps or less. The same change moved gasc_dff_1's hold of the rising data edge at ss by 11.3 ps and gasc_cfglat_1's setup of the falling data edge at ss by 18.4 ps, both at slews of 2.5 ns or more.
-     - The start from the kit's tables was taken out again at the merge, so that a search of a kit cell never starts at the value that the reference check compares it with. Each search starts where the points found before it lead. The scatter itself is not mended: a finer trial step costs trial time in every search, and the trials keep a 400th of their transient.
+     - The start from the kit's tables was taken out again at the merge, so that a search of a kit cell never starts at the value that the reference check compares it with. Each search starts where the points found before it lead. The scatter came from the trials' step of a 400th of the transient, which C17 bounds.
      - the comparison of the kit cells' Liberty of commit a777c4f with that of commit 38ba817, which found the moves above. With the start from the points found (commit e7d3a8d) every setup, hold and pulse width entry of dfxtp_1 and dlxtp_1 at both corners came out as at commit 38ba817 (doc/characterisation.rst, Run time). The unit test ``search_start_follows_the_points_found`` holds the start, and the planted ``search_start_row_for_column`` fails it. No test holds a search of a non-monotonic trial to one crossing, and signoff/pending row brief:char:search-non-monotone keeps it open
 
-Flip-flop under load
-====================
+Pulse width under load and the trial step
+=========================================
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +361,7 @@ Flip-flop under load
      - With Q loaded, gasc_dff_1 needed 0.93 ns of CLK high at 162 fF (tt) against its Liberty's 0.128 ns.
      - The slave keeper reads an inverter of S, not Q.
      - ``tests/test_dff_pulse_load.py``
+   * - C17
+     - At its Liberty hold (190 ps at ss, 2.5 ns slews) gasc_dff_1 stored the wrong value: trials stepped 177 ps.
+     - Trials run trapezoidal, stepping at most a 20th of the settle time. A latch holds before its trial.
+     - ``tests/test_constraint_step.py``

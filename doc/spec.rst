@@ -558,9 +558,10 @@ Setup and hold are the time between the 50% points of the data edge and of the c
 =============================  ============================================================
 item                           value
 =============================  ============================================================
-trial                          the cell first stores the opposite value, then the data
-                               reaches the value setup before the capturing edge and leaves
-                               it hold after it
+trial                          the cell first stores the opposite value, which a latch then
+                               holds closed for one window before it opens again, then the
+                               data reaches the value setup before the capturing edge and
+                               leaves it hold after it
 trial load                     the lightest load of the delay grid
 early data                     setup and hold both 0.75 of the trial's window, one trial a
                                grid point and value, which the setup and hold searches share
@@ -594,7 +595,7 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7), where the tables run at a trtol of 0.15. A trial's longest step is a 400th of its transient. The longest step of the delay tables and of the readback arcs is a 50th of an edge's window, as in the combinational deck, and the leakage runs take a tenth of their 1 ms. With a 50th, the step reached 1.6 ns for gasc_dff_1 at ss_100C_1v60 with a clock slew of 5 ns, the interpolated Q edge of the early-data trial landed 2 ns before the simulated one, and no later trial came within 10% of it. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and with the trapezoidal rule, where the tables run at a trtol of 0.15 with Gear's. A trial's longest step is a 400th of its transient, and at most a 20th of the settle time at the grid's fastest slew and lightest load, which gives 13.5 ps for gasc_dff_1 and 14.5 ps for gasc_cfglat_1 at tt_025C_1v80, and 28.3 ps and 30.4 ps at ss_100C_1v60. A ramp's corners are breakpoints of the transient, so a fast edge needs no bound of its own. The bound is set by the race at the capturing gate, which lasts a few of the cell's own inverter delays even where the clock and the data ramp slowly. With a 400th alone the step reached 177 ps for gasc_dff_1 at ss_100C_1v60 with clock and data slews of 2.5 ns, and the hold of its falling data edge came out at 190.0 ps, where trials with a longest step of 2 ps fail at every offset up to 260 ps. At offsets 20 to 40 ps apart around that edge, trials with Gear's rule passed and failed as the 2 ps trials did at a step of 10 ps but not at 30 ps, and trials with the trapezoidal rule did at 30 ps. A latch's trial keeps the enable closed for one window before the write, so that the latch holds the opposite value first, as a latch of a frame does between writes. With the enable high from the start, gasc_cfglat_1's setup of a rising D at tt_025C_1v80 (WE slew 10 ps, D slew 1.5 ns) came out at 221.1 ps, where a latch written after a hold stores the wrong value at 225 ps and fails the delay rule at 232 ps. The longest step of the delay tables and of the readback arcs is a 50th of an edge's window, as in the combinational deck, and the leakage runs take a tenth of their 1 ms. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
 
 The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 
