@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 import tempfile
 import unittest
@@ -9,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from liberty_reader import Table, number, numbers, parse_liberty
+from liberty_reader import Table, number, numbers
 from ngspice_bench import model_lines, read_figures, run_deck
 from test_dff_bench import CELL, LIMITS, NETLIST, SLEW_SHARE, cell_group, corner_settings, pwl, ramp, timing_group
 
