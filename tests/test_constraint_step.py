@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import sys
 import tempfile
 import unittest
@@ -10,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from liberty_reader import Table
 from ngspice_bench import model_lines, read_figures, run_deck
-from test_dff_bench import LIMITS, SLEW_SHARE, cell_group, corner_settings, pwl
+from test_dff_bench import LIMITS, SLEW_SHARE, cell_group, corner_settings, figure, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -172,15 +171,7 @@ class Bench:
             return judge(read_figures(run_deck(deck)), self.point.value, self.vdd, self.references, len(self.offsets))
 
 
-def figure(figures, name):
-    try:
-        value = float(figures[name])
-    except (KeyError, ValueError):
-        return None
-    return value if math.isfinite(value) else None
-
-
-# whether each trial passes, next to the early one, which must
+# whether each trial passes beside the early one, which must store the value
 def judge(figures, value, vdd, references, count):
     outcomes = []
     for index in range(count + 1):
