@@ -4,7 +4,7 @@ CI times
 
 ``make check`` prints the time of each stage, and ``.ci/run`` adds the package and build stages. The build stage runs ``make layout``, and the characterisation runs as a stage of ``make check``. The budget is 30 minutes on 8 cores and 60 minutes on 2 cores.
 
-The figures below are from three runs of ``.ci/run`` made on 2026-12-21 with an empty HOME. The 8-core run, on a fresh clone of commit 99cc1d2, ran alone on the machine. The 6-core and 2-core runs ran at the same time on one 8-core machine, the first under ``taskset -c 2-7`` and the second under ``taskset -c 0,1``, on fresh clones of a commit whose tree differs from that of 99cc1d2 only in two commit names in doc/characterisation.rst. All three ended with exit status 0 and ``SIGNOFF OPEN``, with only the goals of cells not drawn yet open.
+The figures below are from three runs of ``.ci/run`` made on 2026-12-21 with an empty HOME, on fresh clones whose sources, cells and tests were those of commit bc84338. The runs came before the documentation commit that follows it and before two commits that take unused code out of two tests. The 8-core run ran alone on the machine. The 6-core and 2-core runs ran at the same time on one 8-core machine, the first under ``taskset -c 2-7`` and the second under ``taskset -c 0,1``. All three ended with exit status 0 and ``SIGNOFF OPEN``, with only the goals of cells not drawn yet open.
 
 =======================  =========  =========  ==========  ==================
 stage                    8 cores    6 cores    2 cores     budget (8 / 2)
