@@ -201,6 +201,8 @@ class Row:
     early: float
     delay: float
     bare: bool = False
+    plant: float = None
+    planted_passed: bool = False
 
     def text(self):
         point = self.point
@@ -211,13 +213,34 @@ class Row:
                 f"{1000 * self.early:.1f} ps), {'passes' if self.bare else 'fails'} at the offset itself")
 
 
+# a factor of 2 to the unsafe side: a positive constraint halved, a negative one doubled
+def toward_unsafe(value):
+    return value / 2 if value > 0 else 2 * value
+
+
+# a copy of the liberty text with every value of the point's table moved so
+def planted(text, point):
+    clock, data, _, _ = PINS[point.cell]
+    cell = cell_group(text, point.cell)
+    found = [group for group in cell.child("pin", data).children("timing")
+             if group.attributes.get("related_pin") == clock and group.attributes.get("timing_type") == point.kind]
+    if len(found) != 1:
+        raise ValueError(f"{point.cell}: {len(found)} {point.kind} groups of {data}, not one")
+    for row in found[0].child(point.table).complex["values"]:
+        moved = ", ".join(f"{toward_unsafe(float(item)):.7g}" for item in row.split(","))
+        text = text.replace(f'"{row}"', f'"{moved}"', 1)
+    return text
+
+
 def run_point(point):
     path = liberty_path(point.cell, point.corner)
     if not path.is_file():
         raise RuntimeError(f"{path} is missing (run make views)")
-    figures = liberty_figures(path.read_text(), point)
-    results, early, delays = Bench(point, figures, [figures.offset + MARGIN, figures.offset]).run()
-    return Row(point, figures.offset, results[0], early, delays[0], results[1])
+    text = path.read_text()
+    figures = liberty_figures(text, point)
+    plant = liberty_figures(planted(text, point), point).offset
+    results, early, delays = Bench(point, figures, [figures.offset + MARGIN, figures.offset, plant]).run()
+    return Row(point, figures.offset, results[0], early, delays[0], results[1], plant, results[2])
 
 
 class JudgeTest(unittest.TestCase):
@@ -253,6 +276,18 @@ class JudgeTest(unittest.TestCase):
         self.assertEqual(Point("c", "tt", "setup_falling", "rise_constraint", 1, 1).value, 1)
         self.assertEqual(Point("c", "tt", "setup_falling", "fall_constraint", 1, 1).value, 0)
 
+    def test_plant_moves_each_sign_to_the_unsafe_side(self):
+        self.assertAlmostEqual(toward_unsafe(0.2), 0.1)
+        self.assertAlmostEqual(toward_unsafe(-0.2), -0.4)
+        point = POINTS[0]
+        path = liberty_path(point.cell, point.corner)
+        if not path.is_file():
+            self.fail(f"{path} is missing")
+        text = path.read_text()
+        copy = planted(text, point)
+        self.assertNotEqual(copy, text)
+        self.assertLess(liberty_figures(copy, point).offset, liberty_figures(text, point).offset)
+
     def test_garbled_liberty_fails(self):
         point = POINTS[0]
         path = liberty_path(point.cell, point.corner)
@@ -279,6 +314,14 @@ class ConstraintStepTest(unittest.TestCase):
         for row in self.rows:
             print(row.text(), flush=True)
         self.assertTrue(all(row.passed for row in self.rows))
+
+    # the offset of a copy of the liberty planted a factor of 2 to the unsafe side must fail at every row
+    def test_factor_of_two_planted_fails(self):
+        for row in self.rows:
+            with self.subTest(cell=row.point.cell, corner=row.point.corner):
+                print(f"  planted {row.point.cell} {row.point.corner}: {1000 * row.plant:.1f} ps "
+                      f"{'passes' if row.planted_passed else 'fails'}", flush=True)
+                self.assertFalse(row.planted_passed)
 
 
 if __name__ == "__main__":
