@@ -44,10 +44,17 @@ class Point:
         return int((self.table == "rise_constraint") != self.kind.startswith("hold"))
 
 
-# a flip-flop's hold of a falling D at ss and at tt, and a latch's setup of a rising D at tt
+# a flip-flop's hold of a falling D at ss and at tt, at equal slews and with a sharp clock and a slow D, where
+# the clock-to-Q moves slowly with the offset; a latch's setup of a rising D at a sharp WE, and of both D edges
+# at a sharp D with WE at the grid's slowest slew at each corner
 POINTS = [Point("gasc_dff_1", "ss_100C_1v60", "hold_rising", "fall_constraint", 2.5, 2.5),
           Point("gasc_dff_1", "tt_025C_1v80", "hold_rising", "fall_constraint", 1.5, 1.5),
-          Point("gasc_cfglat_1", "tt_025C_1v80", "setup_falling", "rise_constraint", 0.01, 1.5)]
+          Point("gasc_dff_1", "ss_100C_1v60", "hold_rising", "fall_constraint", 0.01, 5),
+          Point("gasc_cfglat_1", "tt_025C_1v80", "setup_falling", "rise_constraint", 0.01, 1.5),
+          Point("gasc_cfglat_1", "tt_025C_1v80", "setup_falling", "rise_constraint", 1.5, 0.01),
+          Point("gasc_cfglat_1", "tt_025C_1v80", "setup_falling", "fall_constraint", 1.5, 0.01),
+          Point("gasc_cfglat_1", "ss_100C_1v60", "setup_falling", "rise_constraint", 5, 0.01),
+          Point("gasc_cfglat_1", "ss_100C_1v60", "setup_falling", "fall_constraint", 5, 0.01)]
 
 # clock, data, stored output and the side inputs at the levels where the readback loads Q (RE high, RI low)
 PINS = {"gasc_dff_1": ("CLK", "D", "Q", {}),
@@ -101,7 +108,9 @@ def liberty_figures(text, point):
 
 
 # one instance a trial; each first stores the opposite value, a latch holding it closed for a span, then D
-# reaches the value setup before the capturing clock edge and leaves it hold after it
+# reaches the value setup before the capturing clock edge and leaves it hold after it. A latch's span holds its
+# enable's ramp twice, so that early data, a quarter span after the middle of the reopening edge, moves only
+# once the enable is fully open: (2 c + 4 d + 2 s) / 4 > c / 2 + d / 2 for ramps c and d
 class Bench:
     def __init__(self, point, figures, offsets, limits=LIMITS):
         process, self.vdd, temperature = corner_settings(point.corner, limits)
@@ -110,12 +119,12 @@ class Bench:
         ports = subckt_ports(netlist(point.cell).read_text(), point.cell)
         clock_ramp = point.clock_slew / SLEW_SHARE
         data_ramp = point.data_slew / SLEW_SHARE
-        span = clock_ramp + 4 * data_ramp + 2 * figures.settle + 0.05
+        self.latch = point.kind.endswith("falling")
+        span = (2 if self.latch else 1) * clock_ramp + 4 * data_ramp + 2 * figures.settle + 0.05
         far = EARLY_SHARE * span
         first = LEAD + max(clock_ramp, data_ramp) / 2
         self.capture = first + 2 * span
         self.stop = self.capture + span
-        self.latch = point.kind.endswith("falling")
         self.point = point
         self.offsets = list(offsets)
         value = point.value
