@@ -72,6 +72,20 @@ constexpr double lead = 20e-12;
 constexpr double trial_steps = 400;
 constexpr double capture_steps = 20;
 
+// Inside a trial's windows, around the capturing edge and the output's answer, breakpoints lie a 100th of the
+// same settle time apart. ngspice cuts its step to a tenth of the gap after each breakpoint and doubles it from
+// there, so the step there is at most about 0.4 of the gap: 2.3 ps for gasc_dff_1 at ss, where its clock-to-Q
+// comes within 0.2 ps of a 2 ps step's with a sharp clock and a slow D. There the delay moves 0.4 ps per ps of
+// hold, so an error of the delay moves the hold about three times as far
+constexpr double capture_marks = 100;
+
+// the deck's marker sources, one for each run of breakpoints: flat pulses, whose four corners a period are
+// breakpoints
+constexpr std::size_t marker_sources = 2;
+
+// a passing trial answers within 1.1 times the early trial's delay; its breakpoints run to 1.5 times it
+constexpr double answer_share = 1.5;
+
 std::string node(const std::string &port) { return "n_" + lower(port); }
 
 struct Edge {
@@ -143,7 +157,7 @@ public:
     // the load goes on the outputs that carry the state, or on the one output named, and 1 fF on the others
     std::vector<double> run(const std::map<std::string, Wave> &waves, double load, double stop,
                             const std::vector<Measure> &measures, const std::string &where, double longest_step = 0,
-                            const std::string &loaded = "") {
+                            const std::string &loaded = "", const std::vector<MarkRun> &marks = {}) {
         std::ostringstream commands;
         double finest = stop;
         for (const std::string &pin : cell.inputs) {
@@ -153,6 +167,21 @@ public:
             commands << "alter @" << source(pin) << "[pwl] = [ " << pwl(found->second, pin, where) << " ]\n";
             for (const Edge &edge : found->second.edges)
                 finest = std::min(finest, edge.ramp);
+        }
+        // a marker source's corners are breakpoints of the transient, and it drives nothing; one without a run
+        // starts past the transient
+        if (marks.size() > marker_sources)
+            throw Error(where + ": " + std::to_string(marks.size()) + " runs of breakpoints for " +
+                        std::to_string(marker_sources) + " marker sources");
+        for (std::size_t k = 0; k < marker_sources; ++k) {
+            MarkRun run = k < marks.size() ? marks[k] : MarkRun{2 * stop, stop, 1};
+            if (k < marks.size() &&
+                !(run.begin > 0 && run.spacing > 0 && run.count > 0 && run.begin + (run.count - 1) * run.spacing < stop))
+                throw Error(where + ": a run of breakpoints from " + spice(run.begin) + " s lies outside the transient");
+            std::string spacing = spice(run.spacing);
+            commands << "alter @vmark_" << k << "[pulse] = [ 0 0 " << spice(run.begin) << " " << spacing << " "
+                     << spacing << " " << spacing << " " << spice(4 * run.spacing) << " " << (run.count + 3) / 4
+                     << " ]\n";
         }
         for (const std::string &output : cell.outputs) {
             bool carries = loaded.empty() ? cell.storage.outputs.count(output) > 0 : output == loaded;
@@ -209,6 +238,8 @@ private:
             deck << "vinput_" << lower(pin) << " " << node(pin) << " 0 pwl(0 0 1 0)\n";
         for (const std::string &pin : base.cell.outputs)
             deck << "cload_" << lower(pin) << " " << node(pin) << " 0 1f\n";
+        for (std::size_t k = 0; k < marker_sources; ++k)
+            deck << "vmark_" << k << " n_mark_" << k << " 0 pulse(0 0 1 1 1 1 4 1)\n";
         deck << ".end\n";
         write_file(folder + "/deck.sp", deck.str());
         write_file(folder + "/.spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n");
@@ -308,15 +339,60 @@ std::size_t nearest(const std::vector<double> &values, double wanted) {
 
 }  // namespace
 
-double trial_step(const Grid &grid, double stop) {
+namespace {
+
+// s: the settle time at the grid's fastest slew and lightest load
+double fastest_settle(const Grid &grid, const std::string &what) {
     if (grid.slews.empty() || grid.loads.empty() || grid.settle.size() != grid.slews.size() * grid.loads.size())
-        throw Error("trial step: the grid's settle times do not match its slews and loads");
+        throw Error(what + ": the grid's settle times do not match its slews and loads");
     std::size_t i = std::min_element(grid.slews.begin(), grid.slews.end()) - grid.slews.begin();
     std::size_t j = std::min_element(grid.loads.begin(), grid.loads.end()) - grid.loads.begin();
     double settle = grid.settle[i * grid.loads.size() + j] * 1e-9;
-    if (!(settle > 0) || !(stop > 0))
-        throw Error("trial step: no settle time or transient to divide");
+    if (!(settle > 0))
+        throw Error(what + ": no settle time to divide");
+    return settle;
+}
+
+}  // namespace
+
+double trial_step(const Grid &grid, double stop) {
+    double settle = fastest_settle(grid, "trial step");
+    if (!(stop > 0))
+        throw Error("trial step: no transient to divide");
     return std::min(stop / trial_steps, settle / capture_steps);
+}
+
+std::vector<MarkRun> trial_marks(const Grid &grid, std::vector<TimeWindow> windows, double stop) {
+    double spacing = fastest_settle(grid, "trial marks") / capture_marks;
+    for (const TimeWindow &window : windows)
+        if (!(window.begin > 0) || !(window.end > window.begin) || !(window.begin < stop) || !std::isfinite(stop))
+            throw Error("trial marks: a window from " + spice(window.begin) + " to " + spice(window.end) +
+                        " s is not a span of the transient to " + spice(stop) + " s");
+    std::sort(windows.begin(), windows.end(),
+              [](const TimeWindow &a, const TimeWindow &b) { return a.begin < b.begin; });
+    std::vector<MarkRun> runs;
+    for (std::size_t at = 0; at < windows.size();) {
+        TimeWindow joined = windows[at];
+        for (++at; at < windows.size() && windows[at].begin <= joined.end; ++at)
+            joined.end = std::max(joined.end, windows[at].end);
+        double end = std::min(joined.end, stop * (1 - 1e-12));
+        auto count = static_cast<std::size_t>(std::floor((end - joined.begin) / spacing + 1e-9)) + 1;
+        if (joined.begin + (count - 1) * spacing >= stop)
+            --count;
+        runs.push_back({joined.begin, spacing, count});
+    }
+    return runs;
+}
+
+std::vector<TimeWindow> trial_windows(double capture, double clock_ramp, double reference, double answer) {
+    if (!(clock_ramp > 0) || !std::isfinite(clock_ramp) || !(answer != 0) || !std::isfinite(answer))
+        throw Error("trial windows: no clock ramp or answer to resolve");
+    return {{capture - clock_ramp / 4, capture + std::max(clock_ramp / 4, answer)},
+            {reference + std::min(0.0, answer), reference + std::max(0.0, answer)}};
+}
+
+double trial_window(bool latch, double clock_ramp, double data_ramp, double settle) {
+    return (latch ? 2 : 1) * clock_ramp + 4 * data_ramp + 2 * settle + 50e-12;
 }
 
 namespace {
@@ -336,12 +412,15 @@ public:
     }
 
     double window(double clock_ramp, double data_ramp) const {
-        return clock_ramp + 4 * data_ramp + 2 * settle_time(bench.setup, clock_ramp * slew_span * 1e9) + 50e-12;
+        return trial_window(storage.kind == Storage::Kind::Latch, clock_ramp, data_ramp, settle(clock_ramp));
     }
 
+    double settle(double clock_ramp) const { return settle_time(bench.setup, clock_ramp * slew_span * 1e9); }
+
     // setup and hold: the data reaches value setup before the capturing edge and leaves it hold after it
+    // early is the trial with early data, or null for that trial itself
     Outcome capture(bool value, double clock_ramp, double data_ramp, double setup, double hold,
-                    const std::string &where) {
+                    const std::string &where, const Outcome *early = nullptr) {
         double span = window(clock_ramp, data_ramp);
         double first = lead + std::max(clock_ramp, data_ramp) / 2;
         double capture = first + 2 * span;
@@ -369,7 +448,11 @@ public:
             reference = capture - setup;
         }
         data.to(value, capture - setup, data_ramp).to(!value, capture + hold, data_ramp);
-        return judge(waves, value, capture + span, from, reference, where);
+        // the trial with early data, whose delay is not known yet, is resolved for twice the settle time
+        double answer = early ? answer_share * early->delay : 2 * settle(clock_ramp);
+        return judge(waves, value, capture + span, from, reference, where,
+                     trial_marks(bench.setup.base.grids.at(state_output(cell).first),
+                                 trial_windows(capture, clock_ramp, reference, answer), capture + span));
     }
 
     // a pulse of the clock or enable at its active level, or for a flip-flop at its inactive level, of width
@@ -416,7 +499,7 @@ private:
     std::map<std::string, Wave> quiet() const { return still_waves(cell); }
 
     Outcome judge(const std::map<std::string, Wave> &waves, bool value, double stop, double from, double reference,
-                  const std::string &where) {
+                  const std::string &where, const std::vector<MarkRun> &marks = {}) {
         auto [output, inverted] = state_output(cell);
         bool high = value != inverted;
         std::string wire = "v(" + node(output) + ")";
@@ -426,7 +509,7 @@ private:
             {{"level", "find " + wire + " at=" + spice(stop), false},
              {"toward", "when " + wire + "=" + half + (high ? " rise=1" : " fall=1") + " td=" + spice(from), true},
              {"back", "when " + wire + "=" + half + " cross=2 td=" + spice(from), true}},
-            where, trial_step(bench.setup.base.grids.at(output), stop));
+            where, trial_step(bench.setup.base.grids.at(output), stop), "", marks);
         Outcome outcome;
         outcome.right = std::fabs(found[0] - (high ? bench.vdd : 0)) < 0.1 * bench.vdd;
         outcome.glitch = !std::isnan(found[2]);
@@ -526,8 +609,8 @@ Table constraint_table(Bench &bench, bool hold, bool value, EarlyTrials &earlier
             SearchLimits here = limits;
             double lowest = -(far - 2 * data_ramp - 0.1 * span);
             auto trial = [&](double offset) {
-                Outcome outcome = hold ? trials.capture(value, clock_ramp, data_ramp, far, offset, where)
-                                       : trials.capture(value, clock_ramp, data_ramp, offset, far, where);
+                Outcome outcome = hold ? trials.capture(value, clock_ramp, data_ramp, far, offset, where, &early)
+                                       : trials.capture(value, clock_ramp, data_ramp, offset, far, where, &early);
                 return passes(outcome, early);
             };
             start = std::max(0.5 * lowest, std::min(-0.5 * lowest, start));

@@ -29,6 +29,33 @@ double search_start(const Table &found, std::size_t row, std::size_t column);
 // fastest slew and lightest load where that is shorter
 double trial_step(const Grid &grid, double stop);
 
+// a span of a trial's transient (s)
+struct TimeWindow {
+    double begin = 0, end = 0;
+};
+
+// the spans of a trial that its breakpoints resolve (s): the middle half of the capturing edge, where the clock's
+// first gates switch, on to the output's answer, and the output's answer after the reference, which is the
+// capturing edge for a flip-flop and the data's edge for a latch. answer (s) is signed: 1.5 times the early
+// trial's delay, within which every passing trial answers, or twice the settle time for the early trial itself
+std::vector<TimeWindow> trial_windows(double capture, double clock_ramp, double reference, double answer);
+
+// a run of a trial's breakpoints: count of them, spacing (s) apart from begin (s)
+struct MarkRun {
+    double begin = 0, spacing = 0;
+    std::size_t count = 0;
+};
+
+// a trial's breakpoints: every 100th of the settle time at the grid's fastest slew and lightest load, through
+// each window, in one run where windows overlap, and before stop (s), the transient's end
+std::vector<MarkRun> trial_marks(const Grid &grid, std::vector<TimeWindow> windows, double stop);
+
+// the span (s) between a trial's edges, from the clock's ramp, the data's ramp and the settle time: the clock's
+// ramp, four data ramps, twice the settle time and 50 ps. A latch's holds its enable's ramp twice, so that early
+// data, which moves three quarters of a span before the capture and so a quarter span after the middle of the
+// enable's reopening, moves only once the enable is fully open
+double trial_window(bool latch, double clock_ramp, double data_ramp, double settle);
+
 struct SequentialSetup {
     Setup base;  // cell, corner, ports, netlist, models and the delay grid of each output
     ConstraintGrid constraints;

@@ -212,6 +212,100 @@ TEST(trial_step_refuses_garbled_grid) {
     Grid zero = grid;
     zero.settle[0] = 0;
     CHECK_THROWS(trial_step(zero, 1e-9), "no settle time");
-    CHECK_THROWS(trial_step(grid, 0), "no settle time");
+    CHECK_THROWS(trial_step(grid, 0), "no transient");
     CHECK_THROWS(trial_step(Grid{}, 1e-9), "settle times do not match");
+}
+
+namespace {
+
+// breakpoints a 100th of 0.6 ns apart, 6 ps
+bool run_is(const MarkRun &run, double begin, std::size_t count) {
+    return std::fabs(run.begin - begin) < 1e-18 && std::fabs(run.spacing - 6e-12) < 1e-18 && run.count == count;
+}
+
+}  // namespace
+
+// a 100th of the settle time at the fastest slew and lightest load, wherever they stand in the grid
+TEST(trial_marks_every_100th_of_the_fastest_settle) {
+    std::vector<TimeWindow> window = {{1e-9, 1.1e-9}};
+    for (const Grid &grid : {settled_grid({0.01, 0.5, 1.5}, {0.0005, 0.01, 0.1}),
+                             settled_grid({1.5, 0.5, 0.01}, {0.1, 0.01, 0.0005})}) {
+        std::vector<MarkRun> runs = trial_marks(grid, window, 10e-9);
+        CHECK(runs.size() == 1 && run_is(runs[0], 1e-9, 17));
+    }
+    Grid one = settled_grid({0.01}, {0.0005});
+    CHECK(run_is(trial_marks(one, {{1e-9, 1.096e-9}}, 10e-9).at(0), 1e-9, 17));
+    CHECK(run_is(trial_marks(one, {{1e-9, 1.0959e-9}}, 10e-9).at(0), 1e-9, 16));
+}
+
+// overlapping windows in either order give one run, disjoint ones a run each in time order, and none reaches stop
+TEST(trial_marks_join_windows_and_end_before_stop) {
+    Grid grid = settled_grid({0.01, 0.5}, {0.0005, 0.01});
+    for (const std::vector<TimeWindow> &windows : {std::vector<TimeWindow>{{1e-9, 1.1e-9}, {1.05e-9, 1.2e-9}},
+                                                   std::vector<TimeWindow>{{1.05e-9, 1.2e-9}, {1e-9, 1.1e-9}},
+                                                   std::vector<TimeWindow>{{1.05e-9, 1.07e-9}, {1e-9, 1.2e-9}}}) {
+        std::vector<MarkRun> runs = trial_marks(grid, windows, 10e-9);
+        CHECK(runs.size() == 1 && run_is(runs[0], 1e-9, 34));
+    }
+    std::vector<MarkRun> apart = trial_marks(grid, {{2e-9, 2.03e-9}, {1e-9, 1.03e-9}}, 10e-9);
+    CHECK(apart.size() == 2 && run_is(apart[0], 1e-9, 6) && run_is(apart[1], 2e-9, 6));
+    CHECK(run_is(trial_marks(grid, {{1e-9, 2e-9}}, 1.0239e-9).at(0), 1e-9, 4));
+    CHECK(run_is(trial_marks(grid, {{1e-9, 2e-9}}, 1.0241e-9).at(0), 1e-9, 5));
+    CHECK(trial_marks(grid, {}, 10e-9).empty());
+}
+
+TEST(trial_marks_refuse_garbled_windows_and_grid) {
+    Grid grid = settled_grid({0.01, 0.5}, {0.0005, 0.01});
+    CHECK_THROWS(trial_marks(grid, {{1.1e-9, 1e-9}}, 10e-9), "not a span");
+    CHECK_THROWS(trial_marks(grid, {{0, 1e-9}}, 10e-9), "not a span");
+    CHECK_THROWS(trial_marks(grid, {{11e-9, 12e-9}}, 10e-9), "not a span");
+    CHECK_THROWS(trial_marks(grid, {{1e-9, std::nan("")}}, 10e-9), "not a span");
+    CHECK_THROWS(trial_marks(grid, {{1e-9, 2e-9}}, std::nan("")), "not a span");
+    Grid short_settle = grid;
+    short_settle.settle.pop_back();
+    CHECK_THROWS(trial_marks(short_settle, {{1e-9, 2e-9}}, 10e-9), "settle times do not match");
+    Grid zero = grid;
+    zero.settle[0] = 0;
+    CHECK_THROWS(trial_marks(zero, {{1e-9, 2e-9}}, 10e-9), "no settle time");
+}
+
+namespace {
+
+bool window_is(const TimeWindow &window, double begin, double end) {
+    return std::fabs(window.begin - begin) < 1e-18 && std::fabs(window.end - end) < 1e-18;
+}
+
+}  // namespace
+
+// the middle half of the capturing edge on to the answer, whichever of the two is longer, and the answer after
+// the reference, before it where the early delay was negative
+TEST(trial_windows_cover_the_capture_and_the_answer) {
+    std::vector<TimeWindow> sharp = trial_windows(10e-9, 1e-9, 10e-9, 0.6e-9);
+    CHECK(sharp.size() == 2 && window_is(sharp[0], 9.75e-9, 10.6e-9) && window_is(sharp[1], 10e-9, 10.6e-9));
+    std::vector<TimeWindow> slow = trial_windows(10e-9, 8e-9, 10e-9, 1e-9);
+    CHECK(slow.size() == 2 && window_is(slow[0], 8e-9, 12e-9) && window_is(slow[1], 10e-9, 11e-9));
+    std::vector<TimeWindow> latch = trial_windows(10e-9, 0.4e-9, 8e-9, 0.3e-9);
+    CHECK(latch.size() == 2 && window_is(latch[0], 9.9e-9, 10.3e-9) && window_is(latch[1], 8e-9, 8.3e-9));
+    std::vector<TimeWindow> before = trial_windows(10e-9, 0.4e-9, 8e-9, -0.3e-9);
+    CHECK(before.size() == 2 && window_is(before[0], 9.9e-9, 10.1e-9) && window_is(before[1], 7.7e-9, 8e-9));
+    CHECK_THROWS(trial_windows(10e-9, 1e-9, 10e-9, 0), "no clock ramp or answer");
+    CHECK_THROWS(trial_windows(10e-9, 1e-9, 10e-9, std::nan("")), "no clock ramp or answer");
+    CHECK_THROWS(trial_windows(10e-9, 0, 10e-9, 1e-9), "no clock ramp or answer");
+}
+
+// A latch's trial closes the enable at its first edge, reopens it a span later and closes it for the capture a
+// span after that; early data moves three quarters of a span before the capture. It must begin to move after
+// the reopening edge has ended, for a slow enable with sharp data, sharp or slow data with no settle time, and
+// a sharp enable with slow data. A flip-flop's window keeps one clock ramp
+TEST(trial_window_opens_a_latch_before_early_data) {
+    const double cases[][3] = {{8.33e-9, 16.7e-12, 0.6e-9}, {8.33e-9, 16.7e-12, 0}, {8.33e-9, 8.33e-9, 0},
+                               {16.7e-12, 8.33e-9, 0.6e-9}, {2.5e-9, 2.5e-9, 0.1e-9}};
+    for (const auto &ramps : cases) {
+        double clock = ramps[0], data = ramps[1], settle = ramps[2];
+        double span = trial_window(true, clock, data, settle);
+        double reopened = span + clock / 2;
+        double early = 2 * span - 0.75 * span - data / 2;
+        CHECK(early > reopened);
+        CHECK(std::fabs(trial_window(false, clock, data, settle) - (clock + 4 * data + 2 * settle + 50e-12)) < 1e-18);
+    }
 }
