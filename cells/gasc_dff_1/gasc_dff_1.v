@@ -34,7 +34,7 @@ module gasc_dff_1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.379, 0.348);
-        $setuphold(posedge CLK, D, 0.110, 0.211, notifier);
+        $setuphold(posedge CLK, D, 0.110, 0.212, notifier);
         $width(posedge CLK, 0.833, 0, notifier);
         $width(negedge CLK, 0.833, 0, notifier);
     endspecify
