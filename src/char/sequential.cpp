@@ -72,16 +72,16 @@ constexpr double lead = 20e-12;
 constexpr double trial_steps = 400;
 constexpr double capture_steps = 20;
 
-// Inside a trial's windows, around the capturing edge and the output's answer, breakpoints lie a 100th of the
-// same settle time apart. ngspice cuts its step to a tenth of the gap after each breakpoint and doubles it from
-// there, so the step there is at most about 0.4 of the gap: 2.3 ps for gasc_dff_1 at ss, where its clock-to-Q
-// comes within 0.2 ps of a 2 ps step's with a sharp clock and a slow D. There the delay moves 0.4 ps per ps of
-// hold, so an error of the delay moves the hold about three times as far
+// Through the output's answer in a setup or hold trial, breakpoints lie a 100th of the same settle time apart.
+// ngspice cuts its step to a tenth of the gap after each breakpoint and doubles it from there, so the step there
+// is at most about 0.4 of the gap: 2.3 ps for gasc_dff_1 at ss, where its clock-to-Q comes within 0.2 ps of a
+// 2 ps step's with a sharp clock and a slow D. There the delay moves 0.4 ps per ps of hold, so an error of the
+// delay moves the hold about three times as far
 constexpr double capture_marks = 100;
 
-// the deck's marker sources, one for each run of breakpoints: flat pulses, whose four corners a period are
-// breakpoints
-constexpr std::size_t marker_sources = 2;
+// the deck's marker source, which carries a trial's run of breakpoints: a flat pulse, whose four corners a
+// period are breakpoints
+constexpr std::size_t marker_sources = 1;
 
 // a passing trial answers within 1.1 times the early trial's delay; its breakpoints run to 1.5 times it
 constexpr double answer_share = 1.5;
@@ -384,11 +384,10 @@ std::vector<MarkRun> trial_marks(const Grid &grid, std::vector<TimeWindow> windo
     return runs;
 }
 
-std::vector<TimeWindow> trial_windows(double capture, double clock_ramp, double reference, double answer) {
-    if (!(clock_ramp > 0) || !std::isfinite(clock_ramp) || !(answer != 0) || !std::isfinite(answer))
-        throw Error("trial windows: no clock ramp or answer to resolve");
-    return {{capture - clock_ramp / 4, capture + std::max(clock_ramp / 4, answer)},
-            {reference + std::min(0.0, answer), reference + std::max(0.0, answer)}};
+TimeWindow answer_window(double reference, double answer) {
+    if (!(answer != 0) || !std::isfinite(answer) || !std::isfinite(reference))
+        throw Error("answer window: no answer to resolve");
+    return {reference + std::min(0.0, answer), reference + std::max(0.0, answer)};
 }
 
 double trial_window(bool latch, double clock_ramp, double data_ramp, double settle) {
@@ -452,7 +451,7 @@ public:
         double answer = early ? answer_share * early->delay : 2 * settle(clock_ramp);
         return judge(waves, value, capture + span, from, reference, where,
                      trial_marks(bench.setup.base.grids.at(state_output(cell).first),
-                                 trial_windows(capture, clock_ramp, reference, answer), capture + span));
+                                 {answer_window(reference, answer)}, capture + span));
     }
 
     // a pulse of the clock or enable at its active level, or for a flip-flop at its inactive level, of width

@@ -34,11 +34,11 @@ struct TimeWindow {
     double begin = 0, end = 0;
 };
 
-// the spans of a trial that its breakpoints resolve (s): the middle half of the capturing edge, where the clock's
-// first gates switch, on to the output's answer, and the output's answer after the reference, which is the
-// capturing edge for a flip-flop and the data's edge for a latch. answer (s) is signed: 1.5 times the early
-// trial's delay, within which every passing trial answers, or twice the settle time for the early trial itself
-std::vector<TimeWindow> trial_windows(double capture, double clock_ramp, double reference, double answer);
+// the span of a trial that its breakpoints resolve (s): the output's answer after the reference, which is the
+// capturing edge's 50% point for a flip-flop and the data edge's for a latch, or before it where the early delay
+// is negative. answer (s) is signed: 1.5 times the early trial's delay, within which every passing trial answers,
+// or twice the settle time for the early trial itself
+TimeWindow answer_window(double reference, double answer);
 
 // a run of a trial's breakpoints: count of them, spacing (s) apart from begin (s)
 struct MarkRun {

@@ -277,20 +277,13 @@ bool window_is(const TimeWindow &window, double begin, double end) {
 
 }  // namespace
 
-// the middle half of the capturing edge on to the answer, whichever of the two is longer, and the answer after
-// the reference, before it where the early delay was negative
-TEST(trial_windows_cover_the_capture_and_the_answer) {
-    std::vector<TimeWindow> sharp = trial_windows(10e-9, 1e-9, 10e-9, 0.6e-9);
-    CHECK(sharp.size() == 2 && window_is(sharp[0], 9.75e-9, 10.6e-9) && window_is(sharp[1], 10e-9, 10.6e-9));
-    std::vector<TimeWindow> slow = trial_windows(10e-9, 8e-9, 10e-9, 1e-9);
-    CHECK(slow.size() == 2 && window_is(slow[0], 8e-9, 12e-9) && window_is(slow[1], 10e-9, 11e-9));
-    std::vector<TimeWindow> latch = trial_windows(10e-9, 0.4e-9, 8e-9, 0.3e-9);
-    CHECK(latch.size() == 2 && window_is(latch[0], 9.9e-9, 10.3e-9) && window_is(latch[1], 8e-9, 8.3e-9));
-    std::vector<TimeWindow> before = trial_windows(10e-9, 0.4e-9, 8e-9, -0.3e-9);
-    CHECK(before.size() == 2 && window_is(before[0], 9.9e-9, 10.1e-9) && window_is(before[1], 7.7e-9, 8e-9));
-    CHECK_THROWS(trial_windows(10e-9, 1e-9, 10e-9, 0), "no clock ramp or answer");
-    CHECK_THROWS(trial_windows(10e-9, 1e-9, 10e-9, std::nan("")), "no clock ramp or answer");
-    CHECK_THROWS(trial_windows(10e-9, 0, 10e-9, 1e-9), "no clock ramp or answer");
+// the answer after the reference, before it where the early delay was negative
+TEST(answer_window_follows_the_reference) {
+    CHECK(window_is(answer_window(10e-9, 0.6e-9), 10e-9, 10.6e-9));
+    CHECK(window_is(answer_window(8e-9, -0.3e-9), 7.7e-9, 8e-9));
+    CHECK_THROWS(answer_window(10e-9, 0), "no answer");
+    CHECK_THROWS(answer_window(10e-9, std::nan("")), "no answer");
+    CHECK_THROWS(answer_window(std::nan(""), 1e-9), "no answer");
 }
 
 // A latch's trial closes the enable at its first edge, reopens it a span later and closes it for the capture a
