@@ -74,9 +74,9 @@ constexpr double capture_steps = 20;
 
 // Through the output's answer in a setup or hold trial, breakpoints lie a 100th of the same settle time apart.
 // ngspice cuts its step to a tenth of the gap after each breakpoint and doubles it from there, so the step there
-// is at most about 0.4 of the gap: 2.3 ps for gasc_dff_1 at ss, where its clock-to-Q comes within 0.2 ps of a
-// 2 ps step's with a sharp clock and a slow D. There the delay moves 0.4 ps per ps of hold, so an error of the
-// delay moves the hold about three times as far
+// is at most about 0.4 of the gap: 2.3 ps for gasc_dff_1 at ss, where such breakpoints from a sharp clock edge
+// to twice the settle time after it put its clock-to-Q with a slow D within 0.2 ps of a 2 ps step's. There the
+// delay moves 0.4 ps per ps of hold, so an error of the delay moves the hold about three times as far
 constexpr double capture_marks = 100;
 
 // the deck's marker source, which carries a trial's run of breakpoints: a flat pulse, whose four corners a
