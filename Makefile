@@ -36,8 +36,9 @@ KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_SEQUENTIAL := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__mux2_1 $(KIT_SEQUENTIAL)
 SLOW := ss_100C_1v60
-# ngspice sessions of each kit cell: the two sequential cells share the cores
-KIT_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+# ngspice sessions of each kit cell: twice the cores, so that each corner of a sequential cell has as many as the
+# machine has cores and the corner that ends last keeps them all busy
+KIT_JOBS := $(shell echo $$(( 2 * $$(nproc) )))
 # the sequential cells keep the kit's own delay grid, which signoff's check between points accepts
 KIT_REFINE = $(if $(filter %dfxtp_1 %dlxtp_1,$(1)),1,2)
 # fa_1 is extracted for the ripple benches only: characterising it took 42:37 of CPU at commit 422f269

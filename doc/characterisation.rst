@@ -195,7 +195,7 @@ The ripple of gasc_ppm_1 is 33% faster in its worst delay for 5% more energy, an
 gasc_cfglat_1
 =============
 
-The figures were made at commit 6162d2e, the input capacitance at commit 52267bf, over the whole window of each edge at every slew of the grid, and the setup, hold and pulse width at commit bc84338, with the trial of design review C17. The kit cell's enable is GATE, and it has no readback mux, so RE, RI and RO have no counterpart. The kit column is the kit's Liberty only; the characteriser's own run on the kit's dlxtp_1 is in the section below. Delays are at the middle point of the delay grid, setup and hold at the middle of the 3 by 3 constraint grid (D and WE slews of 0.5 ns at tt and 2.5 ns at ss), and the pulse width at the sharpest WE slew (10 ps), because at the other slews both cells' widths are the WE ramp itself. The leakage of a stored bit is the range over the states with WE low, in pW, and the energy of a write is the internal energy of the WE to Q arc, rising plus falling, in fJ. Capacitance is in fF, and the kit's enable GATE stands beside WE.
+The figures were made at commit 6162d2e, the input capacitance at commit 52267bf, over the whole window of each edge at every slew of the grid, and the setup, hold and pulse width with the characteriser of commit 25c0e9a, with the trials of design review C18. The kit cell's enable is GATE, and it has no readback mux, so RE, RI and RO have no counterpart. The kit column is the kit's Liberty only; the characteriser's own run on the kit's dlxtp_1 is in the section below. Delays are at the middle point of the delay grid, setup and hold at the middle of the 3 by 3 constraint grid (D and WE slews of 0.5 ns at tt and 2.5 ns at ss), and the pulse width at the sharpest WE slew (10 ps), because at the other slews both cells' widths are the WE ramp itself. The leakage of a stored bit is the range over the states with WE low, in pW, and the energy of a write is the internal energy of the WE to Q arc, rising plus falling, in fJ. Capacitance is in fF, and the kit's enable GATE stands beside WE.
 
 tt_025C_1v80, input slew 122.5 ps, load 8.95 fF:
 
@@ -205,9 +205,9 @@ figure                         gasc_cfglat_1       kit dlxtp_1, Liberty
 area (um2)                     45.0432             15.0144
 D to Q rise / fall             234.9 / 220.3       385.0 / 283.1
 WE to Q rise / fall            278.3 / 224.5       371.0 / 319.2
-setup, D rising / falling      273.9 / 478.8       190.0 / 22.8
+setup, D rising / falling      273.1 / 479.0       190.0 / 22.8
 hold, D rising / falling       -147.8 / -369.6     -170.1 / -12.6
-WE pulse width                 70.8                177.5
+WE pulse width                 70.9                177.5
 leakage of a stored bit        1521 to 2281        7.2 to 8.6
 energy of a write              62.9                38.6
 input capacitance D / WE       6.80 / 4.92         1.77 / 1.75
@@ -221,7 +221,7 @@ figure                         gasc_cfglat_1       kit dlxtp_1, Liberty
 =============================  ==================  =========================
 D to Q rise / fall             407.3 / 408.4       843.1 / 590.2
 WE to Q rise / fall            482.7 / 421.4       815.1 / 676.0
-setup, D rising / falling      920.7 / 2313.3      683.2 / 24.0
+setup, D rising / falling      917.4 / 2312.3      683.2 / 24.0
 hold, D rising / falling       -692.7 / -914.5     -596.8 / -5.3
 WE pulse width                 121.1               398.3
 leakage of a stored bit        8922 to 13373       10874 to 16003
@@ -238,7 +238,7 @@ The leakage of a stored bit is the figure that matters for thousands of configur
 gasc_dff_1
 ==========
 
-The figures were made by ``make views`` at commit d8dbf2a, where the slave keeper reads an inverter of its own, and the setup, hold and pulse widths at commit 6bd6d12, with the trial step of design review C17. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
+The figures were made by ``make views`` at commit d8dbf2a, where the slave keeper reads an inverter of its own, and the setup, hold and pulse widths with the characteriser of commit 25c0e9a, with the trials of design review C18. Only the kit's Liberty column is given, because the characteriser's run on the kit's dfxtp_1 keeps the kit's own grid and is set beside the kit's tables in the section Sequential kit cells. Clock-to-Q and the Q transition are at the middle point of the delay grid, setup and hold at the middle point of the 3 by 3 grid of clock and data slews, and the least pulse widths at the fastest clock slew (10 ps), because at the other two slews both cells give the clock's own ramp. The clock energy is the internal energy of a CLK edge with D still, and the leakage is over the 8 states of CLK, D and Q.
 
 tt_025C_1v80, clock slew 122.5 ps, load 9.00 fF, clock and data slews of 500 ps for setup and hold:
 
@@ -247,8 +247,8 @@ figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
 clock-to-Q rise / fall                 379.1 / 347.8       369.7 / 345.5
 Q transition rise / fall               119.5 / 104.4       96.4 / 53.3
-setup, D rising / falling              -44.1 / 109.8       83.8 / 199.8
-hold, D rising / falling               211.2 / -44.8       -60.3 / -140.8
+setup, D rising / falling              -44.1 / 109.9       83.8 / 199.8
+hold, D rising / falling               211.9 / -44.5       -60.3 / -140.8
 least pulse width, CLK high / low      165.3 / 166.8       168.7 / 208.2
 clock energy rise / fall               29.58 / 34.90       17.45 / 22.43
 input capacitance CLK / D              2.28 / 6.43         1.79 / 1.68
@@ -264,8 +264,8 @@ figure                                 gasc_dff_1          kit dfxtp_1, Liberty
 =====================================  ==================  ======================
 clock-to-Q rise / fall                 656.1 / 619.1       806.4 / 719.4
 Q transition rise / fall               213.9 / 209.3       213.7 / 132.3
-setup, D rising / falling              -113.4 / 346.6      280.3 / 586.1
-hold, D rising / falling               564.8 / 263.0       -225.1 / -452.1
+setup, D rising / falling              -113.4 / 348.4      280.3 / 586.1
+hold, D rising / falling               567.3 / 264.4       -225.1 / -452.1
 least pulse width, CLK high / low      265.4 / 247.9       375.2 / 454.3
 clock energy rise / fall               23.55 / 27.50       13.71 / 16.97
 input capacitance CLK / D              2.25 / 6.58         1.66 / 1.58
@@ -273,19 +273,19 @@ leakage, range over the 8 states       5883 to 13367       12992 to 17674
 leakage, mean                          8617                14652
 =====================================  ==================  ======================
 
-gasc_dff_1 is 1.875 times the kit cell's area (15 sites against the kit cell's 16, on a site twice as tall). At tt its clock-to-Q is within 3% of the kit cell's, and at ss it is 14% to 19% faster, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The slave node drives two inverters, the slave's own and the output, and that load made clock-to-Q 45 ps (rise) to 61 ps (fall) slower at tt than in the cell of commit 0240740, whose slave keeper read Q. The least pulse widths are 2% to 45% shorter than the kit's. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 211.2 ps at tt and 564.8 ps at ss where the kit's is negative. The setup of the rising data edge is negative, and that of the falling edge 41% to 45% below the kit's. D loads its driver with 6.43 fF at tt, 3.8 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 56% to 70% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 169 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
+gasc_dff_1 is 1.875 times the kit cell's area (15 sites against the kit cell's 16, on a site twice as tall). At tt its clock-to-Q is within 3% of the kit cell's, and at ss it is 14% to 19% faster, because D reaches the master through one transmission gate and Q comes from the slave node through one inverter, where the kit cell buffers D and Q. The slave node drives two inverters, the slave's own and the output, and that load made clock-to-Q 45 ps (rise) to 61 ps (fall) slower at tt than in the cell of commit 0240740, whose slave keeper read Q. The least pulse widths are 2% to 45% shorter than the kit's. The price is the hold time. The master gate closes only when CK and CKB have switched, two inverter delays after CLK, while D still passes, so the hold of the rising data edge is 211.9 ps at tt and 567.3 ps at ss where the kit's is negative. The setup of the rising data edge is negative, and that of the falling edge 41% to 45% below the kit's. D loads its driver with 6.43 fF at tt, 3.8 times the kit's, because it drives the master node through the open gate, as the data inputs of gasc_tgmux2_1 do. The clock energy lies 56% to 70% above the kit's at tt, because each clock edge switches CKB, CK and the eight gates of the crossed pairs. The leakage at tt is 169 times the kit's mean, because the P devices are sky130_fd_pr__pfet_01v8 where the kit cell's are hvt, as for the other gasc cells.
 
 The block's timing test reports only maximum paths. A run of ``tests/block_sta.tcl`` with ``-path_delay min`` at commit e0f096d found the shortest register-to-register path of the block at 1.244 ns at tt and 1.753 ns at ss, with a hold slack of 1.150 and 1.600 ns, so the hold time costs the block nothing. A register feeding another through a single gasc_tgmux2_1, as in the frame register, would leave far less.
 
-The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run at commit 6bd6d12:
+The second simulation (``tests/test_dff_bench.py``, in ``make check``) runs gasc_dff_1 at tt in a deck of its own, written without the characteriser's code, and compares it with the committed Liberty. It holds one flip-flop for each data offset of the setup search, 21 offsets 100 ps apart and then 21 offsets 5 ps apart below the first that passed, with the same trial rule (the stored value at the end and a clock-to-Q delay no more than 10% above the one with data 2 ns early). Clock-to-Q is compared at a clock slew of 122.5 ps and a load of 9.00 fF within 4%, and setup at a clock slew of 10 ps and a data slew of 500 ps within 10%. In the run on the Liberty of the characteriser of commit 25c0e9a:
 
 ===================  ============  ============  ==========
 figure               Liberty       bench         difference
 ===================  ============  ============  ==========
 clock-to-Q rise      379.1 ps      379.7 ps      0.1%
 clock-to-Q fall      347.8 ps      347.8 ps      0.0%
-setup, D rising      93.2 ps       95.0 ps       1.9%
-setup, D falling     218.8 ps      220.0 ps      0.6%
+setup, D rising      93.0 ps       95.0 ps       2.1%
+setup, D falling     219.5 ps      220.0 ps      0.2%
 ===================  ============  ============  ==========
 
 The bench's setup is the least offset that passed on a 5 ps step, so it lies up to 5 ps above the search's value.
@@ -311,7 +311,7 @@ At tt the rise transition of mux2_1 lies about 22% above the kit's table on all 
 Sequential kit cells
 ====================
 
-The characteriser's sequential method (doc/spec.rst, Sequential cells) was proved on the kit's sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 before any gasc flip-flop or latch was drawn. Both are extracted from the kit's layout by ``signoff extract`` and characterised on the kit's own 7 by 7 delay grid, which signoff's check between grid points accepts for them, and on the kit's 3 by 3 grids of clock and data slews for setup and hold and its three slews for pulse widths. The delays and transitions below come from ``make kit-models`` with the characteriser of commit c27c832, and the setup, hold and pulse widths with that of commit bc84338. Times are in ps. Delays and transitions are at the middle point of the delay grid (slew 122.5 ps at tt and 223.6 ps at ss, and a load of 9.0 fF at tt and 13.2 fF at ss for dfxtp_1, 9.0 and 13.1 fF for dlxtp_1), setup and hold at the middle point of the constraint grid (clock and data slews of 500 ps at tt, 2.5 ns at ss), and pulse widths at the fastest clock slew (10 ps), because at the other two slews both the kit and the characteriser give the clock's own ramp.
+The characteriser's sequential method (doc/spec.rst, Sequential cells) was proved on the kit's sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 before any gasc flip-flop or latch was drawn. Both are extracted from the kit's layout by ``signoff extract`` and characterised on the kit's own 7 by 7 delay grid, which signoff's check between grid points accepts for them, and on the kit's 3 by 3 grids of clock and data slews for setup and hold and its three slews for pulse widths. The delays and transitions below come from ``make kit-models`` with the characteriser of commit c27c832, and the setup, hold and pulse widths with that of commit 25c0e9a. Times are in ps. Delays and transitions are at the middle point of the delay grid (slew 122.5 ps at tt and 223.6 ps at ss, and a load of 9.0 fF at tt and 13.2 fF at ss for dfxtp_1, 9.0 and 13.1 fF for dlxtp_1), setup and hold at the middle point of the constraint grid (clock and data slews of 500 ps at tt, 2.5 ns at ss), and pulse widths at the fastest clock slew (10 ps), because at the other two slews both the kit and the characteriser give the clock's own ramp.
 
 sky130_fd_sc_hd__dfxtp_1:
 
@@ -322,10 +322,10 @@ clock to Q, cell rise           379.7           369.7           683.5           
 clock to Q, cell fall           366.3           345.5           656.8           719.4
 clock to Q, rise transition     111.1           96.4            213.3           213.7
 clock to Q, fall transition     52.6            53.3            105.3           132.3
-setup, D rising                 98.3            83.8            310.4           280.3
-setup, D falling                225.0           199.8           715.3           586.1
-hold, D rising                  -64.6           -60.3           -244.8          -225.1
-hold, D falling                 -141.6          -140.8          -543.2          -452.1
+setup, D rising                 98.4            83.8            310.3           280.3
+setup, D falling                224.9           199.8           715.0           586.1
+hold, D rising                  -64.4           -60.3           -244.5          -225.1
+hold, D falling                 -140.9          -140.8          -542.9          -452.1
 least high pulse                161.2           168.7           284.4           375.2
 least low pulse                 234.3           208.2           402.8           454.3
 ==============================  ==============  ==============  ==============  ==============
@@ -341,23 +341,23 @@ GATE to Q, rise transition      110.3           96.7            211.8           
 GATE to Q, fall transition      52.0            52.8            104.4           130.6
 D to Q, cell rise               407.8           385.0           718.3           843.1
 D to Q, cell fall               298.9           283.1           539.8           590.2
-setup, D rising                 171.0           190.0           417.6           683.2
-setup, D falling                20.0            22.8            8.1             24.0
-hold, D rising                  -148.4          -170.1          -277.8          -596.8
-hold, D falling                 -8.3            -12.6           12.3            -5.3
-least high pulse                177.8           177.5           310.9           398.3
+setup, D rising                 170.8           190.0           418.0           683.2
+setup, D falling                19.6            22.8            7.3             24.0
+hold, D rising                  -148.5          -170.1          -278.1          -596.8
+hold, D falling                 -8.4            -12.6           12.2            -5.3
+least high pulse                177.7           177.5           311.0           398.3
 ==============================  ==============  ==============  ==============  ==============
 
 At tt the 36 setup and hold entries of dfxtp_1 lie at a median of 18 ps and at most 72 ps from the kit's, and those of dlxtp_1 at a median of 19 ps and at most 83 ps. The clock-to-Q delays of dfxtp_1 lie 2% to 4% above the kit's at the median of their tables, and its rise transition 15% above. Its setup includes the 10% push of the clock-to-Q delay, which the kit's Liberty states for itself as ``violation_delay_degrade_pct``. At ss both cells are 9% to 16% faster than the kit's tables in delay and 20% in fall transition, as inv_2 and mux2_1 are in fall delay, so the kit's ss tables do not describe what the combined models give the kit's own layout.
 
-The dlxtp_1 setup and hold of the rising data edge at ss lie far from the kit's (417.6 against 683.2 ps, and -277.8 against -596.8 ps). The two tables of the kit sum to 86 ps there and the characteriser's to 140 ps, so the kit's window is the narrower one and not a safer one.
+The dlxtp_1 setup and hold of the rising data edge at ss lie far from the kit's (418.0 against 683.2 ps, and -278.1 against -596.8 ps). The two tables of the kit sum to 86 ps there and the characteriser's to 140 ps, so the kit's window is the narrower one and not a safer one.
 
-At ss the 36 setup and hold entries of dfxtp_1 lie at a median of 122 ps and at most 314 ps from the kit's, and those of dlxtp_1 at a median of 88 ps and at most 550 ps. With the trials' step of a 400th of the transient, four entries of dfxtp_1 at ss, the setup of the falling data edge and the hold of the rising one at a clock slew of 5 ns and data slews of 2.5 and 5 ns, came out near 11 ns and 2.8 to 4.7 ns, where the kit gives 216 and 879 ps and -25 and -296 ps. With the step of design review C17 they are 492 and 1193 ps and -194 and -336 ps.
+At ss the 36 setup and hold entries of dfxtp_1 lie at a median of 122 ps and at most 314 ps from the kit's, and those of dlxtp_1 at a median of 88 ps and at most 550 ps. With the trials' step of a 400th of the transient, four entries of dfxtp_1 at ss, the setup of the falling data edge and the hold of the rising one at a clock slew of 5 ns and data slews of 2.5 and 5 ns, came out near 11 ns and 2.8 to 4.7 ns, where the kit gives 216 and 879 ps and -25 and -296 ps. With the trials of design review C18 they are 492 and 1193 ps and -194 and -335 ps.
 
 Run time
 --------
 
-``make check`` characterises the four kit cells in its stage 'kit reference' (``make kit-models``, then signoff on ``signoff/kit.toml`` and ``signoff/kit_sequential.toml``). Each kit cell gets half the machine's cores as jobs, and each corner of a cell gets half of those. Three changes cut the stage's CPU time.
+``make check`` characterises the four kit cells in its stage 'kit reference' (``make kit-models``, then signoff on ``signoff/kit.toml`` and ``signoff/kit_sequential.toml``). Each kit cell gets twice the machine's cores as jobs, and each corner of a cell gets half of those, so that the corner that ends last keeps every core busy. Three changes cut the stage's CPU time.
 
 - The decks hold the corner's section of the kit's model library in place of the ``.lib`` line (doc/spec.rst, Characterisation). Each ngspice process loads the models in 0.3 s instead of 7 to 10 s, and the kit's inv_2 came out the same byte for byte (commit 39f2df4).
 - The combinational runs take a longest step of a 50th of the edge's window instead of a quarter of the input ramp, and each corner's runs are dealt into decks that run side by side. mux2_1 at both corners took 186 s of CPU with two jobs at commit e753e1d, where commit 38ba817 took 366 s, with the models still loaded by ``.lib``.
@@ -372,15 +372,15 @@ How signoff judges setup and hold
 
 signoff's arcs check takes one grid point of each constraint table. It simulates the cell with the data edge 5% of the constraint's magnitude on the safe side of the table's value, where the cell must work, and 30% of the magnitude on the unsafe side, where it must be disturbed. A negative value is therefore moved by its magnitude, towards more negative holds and setups, and the disturbance goes to the unsafe side as it should, for example for the hold of dfxtp_1's falling data edge at tt::
 
-   the table gives -237.3 ps at slews CLK 10 ps, D 500 ps; the cell works at -225.5 ps and is disturbed at -308.5 ps
+   the table gives -237 ps at slews CLK 10 ps, D 500 ps; the cell works at -225.2 ps and is disturbed at -308.1 ps
 
 and for the setup of dlxtp_1's falling data edge, which is negative at tt::
 
-   the table gives -155.8 ps at slews GATE 500 ps, D 10 ps; the cell works at -146.6 ps and is disturbed at -202.5 ps
+   the table gives -152.3 ps at slews GATE 500 ps, D 10 ps; the cell works at -143 ps and is disturbed at -197.9 ps
 
-At each corner all 8 setup and hold items and all 3 pulse-width items of the two cells passed. A value at or near zero would be disturbed by 30% of almost nothing, so signoff cannot judge it. No table point that signoff chose in this run was near zero, but the tables hold such values (the setup of dfxtp_1's rising data edge at tt is -0.1 and -6.4 ps at a data slew of 10 ps and clock slews of 0.5 and 1.5 ns, with the characteriser of commit bc84338). The project's own bench (``tests/test_dfxtp_bench.py``) stands in for them, and no 'tool:' row is needed because no item failed.
+At each corner all 8 setup and hold items and all 3 pulse-width items of the two cells passed. A value at or near zero would be disturbed by 30% of almost nothing, so signoff cannot judge it. No table point that signoff chose in this run was near zero, but the tables hold such values (the setup of dfxtp_1's rising data edge at tt is 0.3 and -5.9 ps at a data slew of 10 ps and clock slews of 0.5 and 1.5 ns, with the characteriser of commit 25c0e9a). The project's own bench (``tests/test_dfxtp_bench.py``) stands in for them, and no 'tool:' row is needed because no item failed.
 
-signoff's reference check prints the median error of the constraints and does not judge it, because definitions vary. It was 12.06% at tt with the characteriser of commit bc84338, over the 72 setup and hold entries and 9 pulse widths of both cells. At ss the sequential cells stand in a library and a configuration of their own (``signoff/kit_sequential.toml``), which runs the liberty and arcs checks without the median, because with them the ss median of delays and slews was 10.22% against the bar of 10%, and dfxtp_1 was furthest at 12%. In that run the median of the constraints at ss was 24.2%. The two cells are listed in ``signoff/pending`` as left out of the kit library at ss.
+signoff's reference check prints the median error of the constraints and does not judge it, because definitions vary. It was 12.06% at tt with the characteriser of commit 25c0e9a, over the 72 setup and hold entries and 9 pulse widths of both cells. At ss the sequential cells stand in a library and a configuration of their own (``signoff/kit_sequential.toml``), which runs the liberty and arcs checks without the median, because with them the ss median of delays and slews was 10.22% against the bar of 10%, and dfxtp_1 was furthest at 12%. In that run the median of the constraints at ss was 24.2%. The two cells are listed in ``signoff/pending`` as left out of the kit library at ss.
 
 ==============  ==========  ==========  ==========  ==========  ==========  ====
 corner          median      inv_2       mux2_1      dfxtp_1     dlxtp_1     bar

@@ -365,3 +365,7 @@ Pulse width under load and the trial step
      - At its Liberty hold (190 ps at ss, 2.5 ns slews) gasc_dff_1 stored the wrong value: trials stepped 177 ps.
      - Trials run trapezoidal, stepping at most a 20th of the settle time. A latch holds before its trial.
      - ``tests/test_constraint_step.py``
+   * - C18
+     - Setup of gasc_cfglat_1 at slow WE, sharp D: 15% to 33% short; one gasc_dff_1 hold 9 ps short.
+     - A latch's window holds its enable ramp twice. Fine breakpoints resolve the output's answer.
+     - ``tests/test_constraint_step.py``

@@ -565,8 +565,9 @@ trial                          the cell first stores the opposite value, which a
 trial load                     the lightest load of the delay grid
 early data                     setup and hold both 0.75 of the trial's window, one trial a
                                grid point and value, which the setup and hold searches share
-trial window                   clock ramp + 4 data ramps + twice the kit cell's slowest
-                               delay or six transitions at the lightest load + 50 ps
+trial window                   clock ramp (twice for a latch) + 4 data ramps + twice the
+                               kit cell's slowest delay or six transitions at the lightest
+                               load + 50 ps
 passing trial                  the output lies within 10% of the value's rail at the end of
                                the window, it crossed 50% towards the value once after the
                                capturing edge began and never crossed back, and its delay
@@ -595,7 +596,7 @@ leakage                        in every stored state (8 of a flip-flop, 6 of a l
 
 A trial that captures the value at the bare limit, with a slower output, fails, so each constraint includes the output's 10% push. A slow clock can switch the output before the clock's own 50% point, which gives a negative delay, and the push is then taken of its magnitude. A search that fails at every offset up to its reach, passes at every offset down to it, or spends its 60 trials stops the cell with the grid point in the error, and no Liberty file is written. The inner nodes of the stacks settle through leakage alone, over microseconds, so leakage is read at the end of a 1 ms transient and not from an operating point, which would not keep the stored value.
 
-Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and with the trapezoidal rule, where the tables run at a trtol of 0.15 with Gear's. A trial's longest step is a 400th of its transient, and at most a 20th of the settle time at the grid's fastest slew and lightest load, which gives 13.5 ps for gasc_dff_1 and 14.5 ps for gasc_cfglat_1 at tt_025C_1v80, and 28.3 ps and 30.4 ps at ss_100C_1v60. A ramp's corners are breakpoints of the transient, so a fast edge needs no bound of its own. The bound is set by the race at the capturing gate, which lasts a few of the cell's own inverter delays even where the clock and the data ramp slowly. With a 400th alone the step reached 177 ps for gasc_dff_1 at ss_100C_1v60 with clock and data slews of 2.5 ns, and the hold of its falling data edge came out at 190.0 ps, where trials with a longest step of 2 ps fail at every offset up to 260 ps. At offsets 20 to 40 ps apart around that edge, trials with Gear's rule passed and failed as the 2 ps trials did at a step of 10 ps but not at 30 ps, and trials with the trapezoidal rule did at 30 ps. A latch's trial keeps the enable closed for one window before the write, so that the latch holds the opposite value first, as a latch of a frame does between writes. With the enable high from the start, gasc_cfglat_1's setup of a rising D at tt_025C_1v80 (WE slew 10 ps, D slew 1.5 ns) came out at 221.1 ps, where a latch written after a hold stores the wrong value at 225 ps and fails the delay rule at 232 ps. The longest step of the delay tables and of the readback arcs is a 50th of an edge's window, as in the combinational deck, and the leakage runs take a tenth of their 1 ms. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
+Trials only pass or fail, so they run at ngspice's own truncation tolerance (trtol 7) and with the trapezoidal rule, where the tables run at a trtol of 0.15 with Gear's. A trial's longest step is a 400th of its transient, and at most a 20th of the settle time at the grid's fastest slew and lightest load, which gives 13.5 ps for gasc_dff_1 and 14.5 ps for gasc_cfglat_1 at tt_025C_1v80, and 28.3 ps and 30.4 ps at ss_100C_1v60. A ramp's corners are breakpoints of the transient, so a fast edge needs no bound of its own. The bound is set by the race at the capturing gate, which lasts a few of the cell's own inverter delays even where the clock and the data ramp slowly. With a 400th alone the step reached 177 ps for gasc_dff_1 at ss_100C_1v60 with clock and data slews of 2.5 ns, and the hold of its falling data edge came out at 190.0 ps, where trials with a longest step of 2 ps fail at every offset up to 260 ps. At offsets 20 to 40 ps apart around that edge, trials with Gear's rule passed and failed as the 2 ps trials did at a step of 10 ps but not at 30 ps, and trials with the trapezoidal rule did at 30 ps. Through the output's answer in a setup or hold trial the step is finer: breakpoints a 100th of the same settle time apart (2.7 ps for gasc_dff_1 and 2.9 ps for gasc_cfglat_1 at tt_025C_1v80, 5.7 ps and 6.1 ps at ss_100C_1v60) run from the point from which the trial's delay is measured for 1.5 times the early trial's delay (before it, where that delay is negative). Every passing trial's output answers within 1.1 times that delay. The trial with early data, whose delay is not yet known, takes twice the settle time in its place. ngspice cuts its step to a tenth of the gap after each breakpoint and doubles it from there, so the step inside is at most about 0.4 of the gap, and a flat pulse source of the deck carries the breakpoints. With a sharp clock and a slow data edge, gasc_dff_1's clock-to-Q at ss_100C_1v60 moves only 0.4 ps per ps of hold, so an error of the delay moves the hold about three times as far. In bench decks of that point, breakpoints a 100th of the settle time apart from the clock edge to twice the settle time after it put the clock-to-Q within 0.2 ps of the delay with a 2 ps step, and breakpoints a 40th apart 0.3 to 0.6 ps short of it. A latch's trial keeps the enable closed for one window before the write, so that the latch holds the opposite value first, as a latch of a frame does between writes. Its window holds the enable's ramp twice, so that early data, which moves a quarter window after the middle of the reopening edge, moves only once the enable is fully open, at every grid point. With the enable high from the start, gasc_cfglat_1's setup of a rising D at tt_025C_1v80 (WE slew 10 ps, D slew 1.5 ns) came out at 221.1 ps, where a latch written after a hold stores the wrong value at 225 ps and fails the delay rule at 232 ps. The longest step of the delay tables and of the readback arcs is a 50th of an edge's window, as in the combinational deck, and the leakage runs take a tenth of their 1 ms. On the kit's dfxtp_1 at tt the looser tolerance moved the clock-to-Q delay by 0.1 ps. The characteriser drives ngspice through a pipe, so one process loads the models once and answers every trial of its share. The work of a cell at a corner is cut into parts, which are shared among as many ngspice processes as the jobs allow: the setup and the hold of each data edge, the leakage, the delay tables in two shares of their slew rows, each pulse width, and three shares for the arcs of outputs without state where a cell has them. A hold part waits for the early-data trials of the setup part of the same value, and the table parts wait for the leakage, which they subtract from each edge's energy. Those parts come later in the list, so a single process never waits for itself. Each corner's run folder holds ``parts.txt`` with the wall time and the transients of every part.
 
 The Verilog model of a sequential cell holds the state in a ``reg`` that a violated timing check sets to ``x`` through a notifier. Its specify block gives the clock (and a latch's data) to Q delays from the middle entries of the tt tables, ``$setuphold`` with the larger of the rising and falling data edge's middle entries, and ``$width`` from the middle entries of the pulse widths. An output without state is an ``assign`` of its function, which may read the stored output, and its specify paths come from the middle entries of each of its timing groups.
 
