@@ -365,7 +365,7 @@ Run time
 
 The searches still start from the points found before them, never from the kit's tables (design review C15), so the searches take about as many trials as at commit 38ba817. With the characteriser of commit 602131c the kit cells' Liberty moved, against that of commit 38ba817, as follows. Every setup, hold and pulse width is unchanged. Delays moved by 0.3% or less and transitions by 0.6% or less, except mux2_1 entries at which two side states lie within a fraction of a picosecond and the slower one changed, where a transition moved by up to 9.5% (one entry at ss). The internal energy moved most at the largest loads, where it is a small difference of the supply's energy and the load's CV2: by up to 2.7 fJ for inv_2 at ss (443 fJ of CV2) and by up to 2.7% (0.5 fJ) for dlxtp_1. The pin capacitance of dfxtp_1 and dlxtp_1 rose by 6% to 26%, which is the window of design review C14 and not the run time.
 
-The stage took 2:22 on 8 cores and 8:40 on 2 cores in the runs of 2026-12-21 (doc/ci_times.rst), against the plan's share of 4 minutes on both, and 5:09 on 2 cores at commit 602131c. Since commit 6bd6d12 a trial steps at most a 20th of the settle time (design review C17), and the setup and hold searches of dfxtp_1 and dlxtp_1 take most of the stage. In the 2-core run each search took 97 to 153 trials for its 9 grid points, at 0.2 to 0.9 s a trial, and mux2_1's 1,014 runs a corner on the kit's grid cut in two took about 85 s a corner at commit 602131c. In the 8-core run signoff passed 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews came out at 7.02% at tt and 9.34% at ss, and the median of the constraints at tt at 12.06% (12.70% at commit 602131c).
+The stage took 17:46 on 2 cores in the run of commit 6733956 and 10:09 on 6 cores in the run of commit 3d25875 (doc/ci_times.rst), against the plan's share of 4 minutes, and 5:09 on 2 cores at commit 602131c. A trial steps at most a 20th of the settle time (design review C17) and carries breakpoints through the output's answer (design review C18), and the setup and hold searches of dfxtp_1 and dlxtp_1 take most of the stage. In the 2-core run each search took 97 to 153 trials for its 9 grid points, at 0.7 to 4.6 s a trial, and mux2_1's 1,014 runs a corner on the kit's grid cut in two took about 85 s a corner at commit 602131c. In the 6-core run signoff passed 26 of the 28 liberty items of ``signoff/kit.toml`` (the two open rows of ``signoff/pending``), both reference items and all 142 arcs items, and all 10 liberty and 53 arcs items of ``signoff/kit_sequential.toml``. The medians of delays and slews came out at 7.02% at tt and 9.34% at ss, and the median of the constraints at tt at 12.06% (12.70% at commit 602131c).
 
 How signoff judges setup and hold
 ---------------------------------
